@@ -88,8 +88,6 @@ def gather(figures):
             elif part in needed:
                 raise MeasureError(f"conversion {name} has no {key}")
         found[name] = one
-    if "offset" not in found:
-        raise MeasureError("the log names no offset conversion (res_offset)")
     if len(found) < 2:
         raise MeasureError("the log names no conversion besides the offset one")
     return found
@@ -98,11 +96,14 @@ def gather(figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="held-residue error of a run's conversions")
     parser.add_argument("log", help="ngspice log with the conversions' measures")
+    parser.add_argument("--offset", default="offset", help="name of the conversion at 0 V (res_NAME)")
     parser.add_argument("--within", type=float, help="also print within = 1 when the worst error is at most this, in %%FS")
     arguments = parser.parse_args(argv)
     try:
         found = gather(read_figures(arguments.log))
-        offset = found.pop("offset")
+        if arguments.offset not in found:
+            raise MeasureError(f"the log names no offset conversion (res_{arguments.offset})")
+        offset = found.pop(arguments.offset)
         errors = score(list(found.values()), offset)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

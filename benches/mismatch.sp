@@ -1,0 +1,44 @@
+Pulsett stage: one mismatch sample, conversions at 0, +/- 0.59 and +/- 0.17 V
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.include ../spice/pulsett.spice
+.include load.spice
+.include harness.spice
+.param vdd=1.8
+.param vref=0.6
+
+vvdd vdd 0 {vdd}
+vvcm vcm 0 {vdd/2}
+vvrefp vrefp 0 {vdd/2+vref/2}
+vvrefn vrefn 0 {vdd/2-vref/2}
+iibias vdd ibias 10u
+vphi1 phi1 0 pulse(0 {vdd} 0 1n 1n 46n 100n)
+vphi2 phi2 0 pulse(0 {vdd} 50n 1n 1n 46n 100n)
+vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
+
+vind vind 0 pwl(0 0.3 98.5n 0.3 99.5n -0.3 198.5n -0.3 199.5n 0 298.5n 0 299.5n 0.59
++ 398.5n 0.59 399.5n -0.59 498.5n -0.59 499.5n 0.17 598.5n 0.17 599.5n -0.17)
+vpre vpre 0 pwl(0 -0.6 99.2n -0.6 99.7n 0.6 199.2n 0.6 199.7n -0.6 299.2n -0.6 299.7n 0.6
++ 399.2n 0.6 399.7n -0.6 499.2n -0.6 499.7n 0.6)
+
+xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 pulsett
+
+.control
+set num_threads=1
+save v(srcp) v(srcn) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd)
++ v(xload.bp) v(xload.tp) v(xload.bn) v(xload.tn)
+tran 0.05n 700n
+
+let held = (v(xload.bp)-v(xload.tp))-(v(xload.bn)-v(xload.tn))
+foreach k 2 3 4 5 6
+  let tin = $k*100e-9+40e-9
+  let tcode = $k*100e-9+90e-9
+  let thold = $k*100e-9+99e-9
+  meas tran vin_$k find v(srcp,srcn) at=$&tin
+  meas tran res_$k find held at=$&thold
+  meas tran d1_$k find v(d1) at=$&tcode
+  meas tran d0_$k find v(d0) at=$&tcode
+  meas tran vref_$k find v(vrefp,vrefn) at=$&tcode
+  meas tran supply_$k find v(vdd) at=$&tcode
+end
+.endc
+.end

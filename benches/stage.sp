@@ -1,0 +1,62 @@
+Pulsett stage: conversions at 10 MS/s into the next stage's sampling network
+.include ../spice/pulsett.spice
+.include load.spice
+.include harness.spice
+.param vdd=1.8
+.param vref=0.6
+
+* supplies, references and bias
+vvdd vdd 0 {vdd}
+vvcm vcm 0 {vdd/2}
+vvrefp vrefp 0 {vdd/2+vref/2}
+vvrefn vrefn 0 {vdd/2-vref/2}
+iibias vdd ibias 10u
+
+* phases, 50% points at 0.5, 47.5 and 50.5, 97.5 ns
+vphi1 phi1 0 pulse(0 {vdd} 0 1n 1n 46n 100n)
+vphi2 phi2 0 pulse(0 {vdd} 50n 1n 1n 46n 100n)
+vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
+
+* input: three warm-up conversions, the offset conversion at 0 V, then six
+vind vind 0 pwl(0 0.3 98.5n 0.3 99.5n -0.3 198.5n -0.3 199.5n 0 398.5n 0 399.5n 0.59
++ 498.5n 0.59 499.5n -0.59 598.5n -0.59 599.5n 0.17 698.5n 0.17 699.5n -0.17
++ 798.5n -0.17 799.5n 0.4 898.5n 0.4 899.5n -0.1)
+
+* next stage holds the opposite full-scale residue from its previous cycle
+vpre vpre 0 pwl(0 -0.6 99.2n -0.6 99.7n 0.6 199.2n 0.6 199.7n -0.6 299.2n -0.6 299.7n 0.6
++ 399.2n 0.6 399.7n -0.6 499.2n -0.6 499.7n 0.6 599.2n 0.6 599.7n -0.6 699.2n -0.6 699.7n 0.6
++ 799.2n 0.6 799.7n -0.6 899.2n -0.6 899.7n 0.6)
+
+xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 pulsett
+
+.control
+set num_threads=1
+save v(srcp) v(srcn) v(outp) v(outn) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(vcm)
++ v(xload.bp) v(xload.tp) v(xload.bn) v(xload.tn) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+tran 0.05n 1000n
+
+* conversions 3 (offset) to 9
+let held = (v(xload.bp)-v(xload.tp))-(v(xload.bn)-v(xload.tn))
+let vocm = (v(outp)+v(outn))/2
+foreach k 3 4 5 6 7 8 9
+  let tin = $k*100e-9+40e-9
+  let tcode = $k*100e-9+90e-9
+  let tcm = $k*100e-9+96e-9
+  let thold = $k*100e-9+99e-9
+  meas tran vin_$k find v(srcp,srcn) at=$&tin
+  meas tran res_$k find held at=$&thold
+  meas tran d1_$k find v(d1) at=$&tcode
+  meas tran d0_$k find v(d0) at=$&tcode
+  meas tran vref_$k find v(vrefp,vrefn) at=$&tcode
+  meas tran supply_$k find v(vdd) at=$&tcode
+  meas tran vocm_$k find vocm at=$&tcm
+  meas tran vcm_$k find v(vcm) at=$&tcm
+end
+
+* supply and reference power over the seven scored conversions
+let drawn = -v(vdd)*i(vvdd)-v(vrefp)*i(vvrefp)-v(vrefn)*i(vvrefn)-v(vcm)*i(vvcm)
+meas tran drawn_avg avg drawn from=300e-9 to=1000e-9
+let power_mw = drawn_avg*1e3
+print power_mw
+.endc
+.end

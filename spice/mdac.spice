@@ -1,0 +1,58 @@
+* mdac: flip-around 1.5-bit multiplying DAC with bottom-plate sampling
+
+.subckt mdac vdd vss ibias vcm vrefp vrefn inp inn outp outn
++ p1 p1b p1d p1db p2 p2b p2d p2db refp refpb ref0 ref0b refm refmb
+
+* the summing node of the positive half drives the inverting input, so the loop is negative
+xamp vdd vss ibias vcm sumn sump outp outn vicm p1 p1b p2 p2b amplifier
+
+* positive half: Cs and Cf as four 100 fF units each
+xcsp1 sump bsp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
+xcsp2 sump bsp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
+xcsp3 sump bsp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
+xcsp4 sump bsp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
+xcfp1 sump bfp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
+xcfp2 sump bfp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
+xcfp3 sump bfp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
+xcfp4 sump bfp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
+
+* negative half
+xcsn1 sumn bsn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
+xcsn2 sumn bsn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
+xcsn3 sumn bsn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
+xcsn4 sumn bsn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
+xcfn1 sumn bfn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
+xcfn2 sumn bfn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
+xcfn3 sumn bfn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
+xcfn4 sumn bfn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
+
+* sampling in phi1
+xsinsp inp bsp p1d p1db vdd vss sw_in
+xsinfp inp bfp p1d p1db vdd vss sw_in
+xsinsn inn bsn p1d p1db vdd vss sw_in
+xsinfn inn bfn p1d p1db vdd vss sw_in
+xstopp sump vicm p1 vss sw_top
+xstopn sumn vicm p1 vss sw_top
+xshort outp outn p1 p1b vdd vss sw_out
+
+* amplification in phi2
+xsfbp bfp outp p2d p2db vdd vss sw_fb
+xsfbn bfn outn p2d p2db vdd vss sw_fb
+xsrefpp bsp vrefp refp refpb vdd vss sw_ref
+xsrefzp bsp vcm ref0 ref0b vdd vss sw_ref
+xsrefmp bsp vrefn refm refmb vdd vss sw_ref
+xsrefpn bsn vrefn refp refpb vdd vss sw_ref
+xsrefzn bsn vcm ref0 ref0b vdd vss sw_ref
+xsrefmn bsn vrefp refm refmb vdd vss sw_ref
+
+* estimated wire loads
+cwsump sump 0 8f
+cwsumn sumn 0 8f
+cwbsp bsp 0 6f
+cwbsn bsn 0 6f
+cwbfp bfp 0 6f
+cwbfn bfn 0 6f
+cwoutp outp 0 15f
+cwoutn outn 0 15f
+cwvicm vicm 0 10f
+.ends mdac
