@@ -5,7 +5,9 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists test unit signoff clean
 
 all: netlists
 
@@ -16,6 +18,16 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; the pending list is printed after the verdicts
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification, its
+limits and the plan. They worked concrete cases through it by hand, and one switch case was
+checked with a device-level ngspice run of the kit's models. Every fix below is in the design,
+and no limit was eased. A second reading of the plan added case 13. The last column names the
+bench, test or recorded run that would fail if the fault came back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Mismatch run at slow_hot. The +/-0.17 V inputs lie 20 mV from a +/-0.15 V threshold,
+       so a 15 mV comparator offset flips a code with p = 0.17. Scored against the ideal code,
+       a legal flip reads as a 50 %FS error, and 19 of 20 samples then pass with p = 0.11.
+     - high
+     - Each conversion is scored against 2 Vin - D Vref with the code that the stage put out
+       on d1, d0. Only a code that redundancy cannot correct counts as 100 %FS.
+     - ``mismatch`` row; ``tests/test_residue.py`` (codes within and beyond redundancy)
+   * - 2
+     - Band bench. With the thresholds moved out, +0.27 V rightly gives D = 0, but against
+       the ideal code the error reads 50 %FS. With them moved in, the 0 V offset conversion
+       sits on both thresholds and gives a random code.
+     - medium
+     - The codes must be those that the moved thresholds call for. The offset comes from a
+       0 V conversion with the nominal ladder earlier in the same run.
+     - ``redundancy`` row (``band`` bench); ``tests/test_residue.py`` (moved threshold)
+   * - 3
+     - Typical, output at 0.6 V. This stage's Cf switch opened about 0.11 ns before the next
+       stage's top plates on a shared phi2 edge, so the next stage sampled about 1 mV of
+       signal-dependent switch charge.
+     - medium
+     - The next stage's top plates open on phi2, and this stage's Cf and reference switches
+       on phi2d, at least 0.3 ns later at every corner. The held residue is read across the
+       next stage's capacitors after they open.
+     - ``function`` rows, whose benches read the held residue from the next stage's
+       capacitors; clock_gen delay runs in the design notes
+   * - 4
+     - Agreement at typical. The transient is noiseless but the model adds about 340 uV rms
+       to the held residue, so the worst of six conversions exceeds 0.3 mV with p = 0.94.
+     - medium
+     - The agreement run sets the model's noise, comparator offset and capacitor mismatch to
+       zero.
+     - not built yet (listed in ``signoff/pending``)
+   * - 5
+     - Typical, phi1. The shorted outputs carry about 0.2 pF against 0.9 pF in phi2, so the
+       CM loop's unity gain rises three to four times and 65 degrees in phi2 can fall near
+       31 degrees in phi1.
+     - medium
+     - The loops bench measures the CM loop and each booster in both phases and reports the
+       lower margin.
+     - ``pm_cm``, ``pm_booster_*`` rows (``loops`` bench)
+   * - 6
+     - At the plan's first bounds (booster unity gain 600 MHz, folding-node pole 1 GHz) the
+       sensed node costs 31 degrees and the booster's own folding node 17 degrees, so the
+       booster margin is 42 degrees against 45. booster_p sensed a slower node with the same
+       budget.
+     - medium
+     - Booster unity gain between 2 beta fu and 0.4 times the pole of the node it senses, at
+       each corner, with a folding-node pole of 1.5 GHz or more. booster_p has its own window,
+       and the loops bench prints both node poles.
+     - ``pm_booster_*`` rows (``loops`` bench)
+   * - 7
+     - slow_cold, alternating +0.59 and -0.59 V. A register clock-to-Q of 0.6 to 0.77 ns plus
+       the encoder let the old select close its switch for about 1 ns, kicking the summing
+       node 0.26 V the wrong way and briefly shorting vrefp to vrefn.
+     - medium
+     - The encoder takes the latched comparator outputs directly and settles in the
+       non-overlap gap. The reference-switch drives are phi2d AND select, break-before-make.
+       The register holds only the code output d1, d0.
+     - ``function`` rows (alternating full-scale inputs in the ``stage`` bench); logic bench
+   * - 8
+     - The plan counted 55 transients at an unmeasured 2 CPU-minutes. Planted faults, block
+       configurations and serial steps add about 40%, 85 to 120 minutes on 2 cores.
+     - medium
+     - The cost of one stage transient is measured, CI prints each bench's CPU time, and
+       faults aim at short or typical-only rows.
+     - CPU times printed by each CI run
+   * - 9
+     - The load line left out the CMFB capacitors, the drains and the next stage's previous
+       charge. CL_eff is about 0.9 pF, and settling at slow_hot comes to about 29 ns.
+     - low
+     - The budget was recomputed. The benches' next-stage load holds the opposite full-scale
+       residue in phi1.
+     - ``next_stage`` load in every stage bench
+   * - 10
+     - slow_cold, a switch at vcm = 0.81 V. Standard-threshold devices have thresholds of
+       0.91 V (nfet) and 1.10 V (pfet) there, so a 10 um gate has 8.6 kohm, and 80 kohm at
+       0.95 V. Tracking, the D = 0 reference, the Cf switch and the CMFB all fail.
+     - high
+     - Every transmission gate is nfet_01v8_lvt and pfet_01v8_lvt, sized at vcm at
+       slow_cold.
+     - ``switch_ron`` rows (``switches`` bench, 0.51 to 1.11 V at every corner)
+   * - 11
+     - ss, 1.62 V, -40 C. The lvt pair's |Vgs| is 0.8 to 1.0 V, so with vicm at 0.45 V the
+       tail keeps only 0.17 to 0.37 V, at or under its Vdsat plus margin.
+     - high
+     - vicm near 0.3 V, from a replica of the pair and tail in bias. The pair's n-well is tied
+       to its common source.
+     - ``saturation`` row (``swing`` bench, which includes the tail, at every corner)
+   * - 12
+     - ss, 1.62 V, -40 C. A pfet_01v8 cascode with its source at 1.37 V needs its gate near
+       0.1 V, below booster_p's output range, and booster_n's standard PMOS pair leaves
+       0.17 V for its tail.
+     - high
+     - lvt cascodes on both sides and an lvt input pair in booster_n.
+     - ``saturation`` row; booster input and output level table at every corner in the
+       design notes
+   * - 13
+     - The saturation row read Vds - Vdsat at +/-0.58 V residues, 10 mV short of full swing,
+       and 1.5 ns after phi2 falls, when phi2d has opened the loop and the output is free to
+       move.
+     - medium
+     - The swing bench converts +/-0.6 V inputs, full-swing residues, and reads every
+       ota_core device just before phi2 falls, with the loop closed.
+     - ``saturation`` row (``swing`` bench)
