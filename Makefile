@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists test unit signoff clean
 
-all: netlists
+all: netlists logic
 
 netlists: $(NETLISTS)
 
@@ -19,7 +19,7 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@
 
-test: unit signoff
+test: unit logic-test signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -28,6 +28,8 @@ unit:
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+include logic.mk
 
 clean:
 	rm -rf build
