@@ -7,11 +7,18 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test unit signoff clean
+.PHONY: all netlists schematics test unit signoff clean
 
-all: netlists logic
+all: netlists schematics logic
 
 netlists: $(NETLISTS)
+
+# the leaf schematics of the comparator, switches, ladder and clock generator are typed out by
+# a script; signoff's rebuilt check compares this copy with the committed one
+GENERATED_SCH := build/sch/clock_gen.sch
+schematics: $(GENERATED_SCH)
+$(GENERATED_SCH): scripts/leaf_schematics.py
+	$(PYTHON) scripts/leaf_schematics.py build/sch
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch

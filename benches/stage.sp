@@ -36,6 +36,8 @@ save v(srcp) v(srcn) v(outp) v(outn) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(vcm)
 tran 0.05n 1000n
 
 * conversions 3 (offset) to 9
+let vind = v(srcp)-v(srcn)
+let vrefd = v(vrefp)-v(vrefn)
 let held = (v(xload.bp)-v(xload.tp))-(v(xload.bn)-v(xload.tn))
 let vocm = (v(outp)+v(outn))/2
 foreach k 3 4 5 6 7 8 9
@@ -43,11 +45,11 @@ foreach k 3 4 5 6 7 8 9
   let tcode = $k*100e-9+90e-9
   let tcm = $k*100e-9+96e-9
   let thold = $k*100e-9+99e-9
-  meas tran vin_$k find v(srcp,srcn) at=$&tin
+  meas tran vin_$k find vind at=$&tin
   meas tran res_$k find held at=$&thold
   meas tran d1_$k find v(d1) at=$&tcode
   meas tran d0_$k find v(d0) at=$&tcode
-  meas tran vref_$k find v(vrefp,vrefn) at=$&tcode
+  meas tran vref_$k find vrefd at=$&tcode
   meas tran supply_$k find v(vdd) at=$&tcode
   meas tran vocm_$k find vocm at=$&tcm
   meas tran vcm_$k find v(vcm) at=$&tcm

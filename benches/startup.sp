@@ -30,16 +30,18 @@ save v(srcp) v(srcn) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd)
 + v(xload.bp) v(xload.tp) v(xload.bn) v(xload.tn)
 tran 0.05n 1400n
 
+let vind = v(srcp)-v(srcn)
+let vrefd = v(vrefp)-v(vrefn)
 let held = (v(xload.bp)-v(xload.tp))-(v(xload.bn)-v(xload.tn))
 foreach k 10 11 12 13
   let tin = $k*100e-9+40e-9
   let tcode = $k*100e-9+90e-9
   let thold = $k*100e-9+99e-9
-  meas tran vin_$k find v(srcp,srcn) at=$&tin
+  meas tran vin_$k find vind at=$&tin
   meas tran res_$k find held at=$&thold
   meas tran d1_$k find v(d1) at=$&tcode
   meas tran d0_$k find v(d0) at=$&tcode
-  meas tran vref_$k find v(vrefp,vrefn) at=$&tcode
+  meas tran vref_$k find vrefd at=$&tcode
   meas tran supply_$k find v(vdd) at=$&tcode
 end
 .endc
