@@ -4,6 +4,27 @@ Design notes
 Each failure met while designing Pulsett, with its cause and the fix. Runs named here are
 schematic simulations unless a note says otherwise.
 
+Stage timing
+------------
+
+Held residue moved when phi2 fell
+   With the prototype amplifier at typical the output settled to 0.5798 V for a +0.59 V
+   input, yet the next stage held 0.5912 V, a 0.9 %FS error (stage bench, schematic). This
+   stage's Cf switch opened on p2d at the same instant as the next stage's bottom-plate
+   switches, which are driven by the same clock_gen delay on swapped phases. Released open
+   loop, the output ran 0.25 V away and pushed charge through the top-plate parasitics of the
+   next stage's capacitors. clock_gen now delays p2d by six inverter stages against two for
+   p1d, so this stage releases its output only after the next stage's bottom plates are open.
+
+Held residue read after the next stage's bottom plates opened
+   Read 1.5 ns after phi2 fell, the voltage across the next stage's capacitors still carried
+   about 7 mV of the charge that its own 36/132 um bottom-plate switches inject as they open,
+   with both plates floating. That charge moves the voltage across the capacitors but not the
+   top-plate charge that a real next stage converts. The benches now read the held residue
+   once the next stage's top plates are open, at the instant the p side of its bottom-plate
+   switches starts to turn off (p1db rising through 10% of the supply). With both changes the
+   worst error of the stage bench fell from 0.94 to 0.087 %FS.
+
 Decision logic
 --------------
 

@@ -210,6 +210,7 @@ def clock_gen():
 
     # output stage sizes: p1d drives four sw_in, p2d two sw_fb
     drives = {"1": (5, 20, 8), "2": (3, 10, 3)}
+    stages = {"1": 2, "2": 6}
     for phase in ("1", "2"):
         taper, heavy, light = drives[phase]
         source = f"phi{phase}"
@@ -223,14 +224,18 @@ def clock_gen():
         cell.inverter(f"{plain}c", f"{plain}b", plain, 2, 4, "sw_top, sw_out and cmfb n gates")
 
         # delay line
-        note = "L 0.6 sets 0.55 ns, 0.36 ns at ff -40 C"
-        cell.inverter(f"{delayed}s1", f"{plain}_n1", f"{delayed}_s1", 0.5, 1, note, length=0.6)
-        cell.inverter(f"{delayed}s2", f"{delayed}_s1", f"{delayed}_s2", 0.5, 1, note, length=0.6)
+        # phi2d runs four stages longer than phi1d, so this stage's output is released only after
+        # the next stage, clocked by the same cell on swapped phases, has opened its bottom plates
+        note = "L 0.6 sets 0.55 ns, 0.36 ns at ff -40 C" if phase == "1" else "L 0.6, longer than p1d"
+        line = f"{plain}_n1"
+        for stage in range(1, stages[phase] + 1):
+            cell.inverter(f"{delayed}s{stage}", line, f"{delayed}_s{stage}", 0.5, 1, note, length=0.6)
+            line = f"{delayed}_s{stage}"
 
         # delayed outputs
-        cell.inverter(f"{delayed}a", f"{delayed}_s2", f"{delayed}_s3", 1, 2, "restores edge rate")
-        cell.inverter(f"{delayed}b", f"{delayed}_s3", f"{delayed}_s4", taper, 2 * taper, "fanout 4 taper")
-        cell.inverter(f"{delayed}c", f"{delayed}_s4", f"{delayed}b", heavy, 2 * heavy, "switch p gates, 0.1-0.2 ns edge")
+        cell.inverter(f"{delayed}a", line, f"{delayed}_o1", 1, 2, "restores edge rate")
+        cell.inverter(f"{delayed}b", f"{delayed}_o1", f"{delayed}_o2", taper, 2 * taper, "fanout 4 taper")
+        cell.inverter(f"{delayed}c", f"{delayed}_o2", f"{delayed}b", heavy, 2 * heavy, "switch p gates, 0.1-0.2 ns edge")
         cell.inverter(f"{delayed}e", f"{delayed}b", delayed, light, 2 * light, "switch n gates, lags the p gates")
 
     # comparator clock
