@@ -37,6 +37,7 @@ signoff: all
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 include logic.mk
+include model.mk
 
 clean:
 	rm -rf build

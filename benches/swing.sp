@@ -1,0 +1,64 @@
+Pulsett stage: Vds - Vdsat of every ota_core device at full-swing residues, loop closed
+.include ../spice/pulsett.spice
+.include load.spice
+.include harness.spice
+.param vdd=1.8
+.param vref=0.6
+
+vvdd vdd 0 {vdd}
+vvcm vcm 0 {vdd/2}
+vvrefp vrefp 0 {vdd/2+vref/2}
+vvrefn vrefn 0 {vdd/2-vref/2}
+iibias vdd ibias 10u
+vphi1 phi1 0 pulse(0 {vdd} 0 1n 1n 46n 100n)
+vphi2 phi2 0 pulse(0 {vdd} 50n 1n 1n 46n 100n)
+vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
+
+* two warm-up conversions, then +0.6 V and -0.6 V for residues of +/-0.6 V, the full swing
+vind vind 0 pwl(0 0.3 98.5n 0.3 99.5n -0.3 198.5n -0.3 199.5n 0.6 298.5n 0.6 299.5n -0.6)
+vpre vpre 0 pwl(0 -0.6 99.2n -0.6 99.7n 0.6 199.2n 0.6 199.7n -0.6 299.2n -0.6 299.7n 0.6)
+
+xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 pulsett
+
+.control
+set num_threads=1
+set devices = ( xdut.xstage.xmdac.xamp.xopen.xcore.xm1.msky130_fd_pr__pfet_01v8
++ xdut.xstage.xmdac.xamp.xopen.xcore.xm2.msky130_fd_pr__pfet_01v8_lvt
++ xdut.xstage.xmdac.xamp.xopen.xcore.xm3.msky130_fd_pr__pfet_01v8_lvt
++ xdut.xstage.xmdac.xamp.xopen.xcore.xm4.msky130_fd_pr__nfet_01v8
++ xdut.xstage.xmdac.xamp.xopen.xcore.xm5.msky130_fd_pr__nfet_01v8
++ xdut.xstage.xmdac.xamp.xopen.xcore.xm6.msky130_fd_pr__nfet_01v8_lvt
++ xdut.xstage.xmdac.xamp.xopen.xcore.xm7.msky130_fd_pr__nfet_01v8_lvt
++ xdut.xstage.xmdac.xamp.xopen.xcore.xm8.msky130_fd_pr__pfet_01v8_lvt
++ xdut.xstage.xmdac.xamp.xopen.xcore.xm9.msky130_fd_pr__pfet_01v8_lvt
++ xdut.xstage.xmdac.xamp.xopen.xcore.xm10.msky130_fd_pr__pfet_01v8
++ xdut.xstage.xmdac.xamp.xopen.xcore.xm11.msky130_fd_pr__pfet_01v8
++ xdut.xstage.xmdac.xamp.xopen.xcore.xm12.msky130_fd_pr__pfet_01v8
++ xdut.xstage.xmdac.xamp.xopen.xcore.xm13.msky130_fd_pr__pfet_01v8 )
+* device parameters by name; ngspice reads $device[...] as a list index
+set vds = "[vds]"
+set vdsat = "[vdsat]"
+save v(outp) v(outn)
+foreach device $devices
+  save @m.$device$vds @m.$device$vdsat
+end
+tran 0.05n 400n
+
+* read just before phi2 falls, while the feedback is still closed
+let outd = v(outp)-v(outn)
+let worst = 10
+foreach k 2 3
+  let tread = $k*100e-9+96.8e-9
+  meas tran outd_$k find outd at=$&tread
+  foreach device $devices
+    let margin = abs(@m.$device$vds)-abs(@m.$device$vdsat)
+    meas tran margin_now find margin at=$&tread
+    if margin_now lt worst
+      let worst = margin_now
+    end
+  end
+end
+let margin_mv = worst*1e3
+print margin_mv
+.endc
+.end

@@ -1,0 +1,80 @@
+`timescale 1ns / 1ps
+
+// Settings are plusargs (+cycles=1993). With +inputs=FILE the bench converts the listed
+// inputs and writes their held residues; without it, it converts a coherent sine.
+module model_tb;
+
+  localparam real PI = 3.14159265358979323846;
+
+  real vcm = 0.9;
+  real amplitude = 0.566;
+  real phase = 0.3;
+  int samples = 4096;
+  int cycles = 1993;
+  string codes_file = "codes.txt";
+  string inputs_file = "";
+  string residues_file = "residues.txt";
+
+  real inp, inn;
+  logic phi1 = 1'b0, phi2 = 1'b0;
+  real residue;
+  logic d1, d0;
+  int code;
+
+  pulsett_stage stage (.inp, .inn, .phi1, .phi2, .residue, .d1, .d0);
+  ideal_backend backend (.residue, .d1, .d0, .sample(phi1), .code);
+
+  // one period, called 1 ns after phi1 rises: phi1 0 to 47 ns, phi2 50 to 97 ns
+  task automatic convert(input real vin);
+    inp = vcm + vin / 2;
+    inn = vcm - vin / 2;
+    #46 phi1 = 1'b0;
+    #3 phi2 = 1'b1;
+    #47 phi2 = 1'b0;
+    #3 phi1 = 1'b1;
+    #1;
+  endtask
+
+  int codes, inputs, residues, index;
+  real vin;
+
+  initial begin
+    void'($value$plusargs("vcm=%f", vcm));
+    void'($value$plusargs("amplitude=%f", amplitude));
+    void'($value$plusargs("phase=%f", phase));
+    void'($value$plusargs("samples=%d", samples));
+    void'($value$plusargs("cycles=%d", cycles));
+    void'($value$plusargs("codes=%s", codes_file));
+    void'($value$plusargs("inputs=%s", inputs_file));
+    void'($value$plusargs("residues=%s", residues_file));
+
+    phi1 = 1'b1;
+    #1;
+
+    if (inputs_file != "") begin
+      inputs = $fopen(inputs_file, "r");
+      if (inputs == 0) $fatal(1, "cannot read %s", inputs_file);
+      residues = $fopen(residues_file, "w");
+      if (residues == 0) $fatal(1, "cannot write %s", residues_file);
+      index = 0;
+      while ($fscanf(inputs, "%f", vin) == 1) begin
+        convert(vin);
+        $fdisplay(residues, "%0d %.9e %.9e %0d", index, vin, residue, d1 ? 1 : (d0 ? 0 : -1));
+        index += 1;
+      end
+      if (!$feof(inputs)) $fatal(1, "%s: not a number after %0d inputs", inputs_file, index);
+      if (index == 0) $fatal(1, "%s holds no input", inputs_file);
+      $fclose(residues);
+    end else begin
+      codes = $fopen(codes_file, "w");
+      if (codes == 0) $fatal(1, "cannot write %s", codes_file);
+      for (index = 0; index < samples; index += 1) begin
+        convert(amplitude * $sin(2 * PI * cycles * index / samples + phase));
+        $fdisplay(codes, "%0d", code);
+      end
+      $fclose(codes);
+    end
+    $finish;
+  end
+
+endmodule

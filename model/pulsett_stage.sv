@@ -1,0 +1,129 @@
+`timescale 1ns / 1ps
+
+// unit normal draw; $dist_normal returns integers
+`define NORMAL(seed) ($dist_normal(seed, 0, 1000000) * 1e-6)
+
+// Real-number model of the Pulsett stage. Every setting is read from a plusarg of the same
+// name (+tau=1.8e-9), in volts, seconds and volts per second.
+module pulsett_stage (
+  input  real  inp,
+  input  real  inn,
+  input  logic phi1,
+  input  logic phi2,
+  output real  residue,
+  output logic d1,
+  output logic d0
+);
+
+  real vref = 0.6;
+  real ktc_noise = 111e-6;
+  real offset_high = 0.0;
+  real offset_low = 0.0;
+  real cap_sigma = 0.0;
+  real dc_gain_db = 85.0;
+  real beta = 0.43;
+  real tau = 1.8e-9;
+  real doublet_share = 1e-3;
+  real doublet_tau = 5e-9;
+  real slew_rate = 150e6;
+  real dead_time = 1e-9;
+  real amp_noise = 298e-6;
+  real hold_noise = 157e-6;
+  integer ktc_seed = 11;
+  integer cap_seed = 12;
+  integer amp_seed = 13;
+  integer hold_seed = 14;
+
+  real ratio_error_p, ratio_error_n;
+  real sampled, amplify_start, amplify_time;
+  logic high, low, selp, sel0, selm;
+
+  initial begin
+    void'($value$plusargs("vref=%f", vref));
+    void'($value$plusargs("ktc_noise=%f", ktc_noise));
+    void'($value$plusargs("offset_high=%f", offset_high));
+    void'($value$plusargs("offset_low=%f", offset_low));
+    void'($value$plusargs("cap_sigma=%f", cap_sigma));
+    void'($value$plusargs("dc_gain_db=%f", dc_gain_db));
+    void'($value$plusargs("beta=%f", beta));
+    void'($value$plusargs("tau=%f", tau));
+    void'($value$plusargs("doublet_share=%f", doublet_share));
+    void'($value$plusargs("doublet_tau=%f", doublet_tau));
+    void'($value$plusargs("slew_rate=%f", slew_rate));
+    void'($value$plusargs("dead_time=%f", dead_time));
+    void'($value$plusargs("amp_noise=%f", amp_noise));
+    void'($value$plusargs("hold_noise=%f", hold_noise));
+    void'($value$plusargs("ktc_seed=%d", ktc_seed));
+    void'($value$plusargs("cap_seed=%d", cap_seed));
+    void'($value$plusargs("amp_seed=%d", amp_seed));
+    void'($value$plusargs("hold_seed=%d", hold_seed));
+
+    // capacitor ratio errors
+    ratio_error_p = cap_sigma * `NORMAL(cap_seed);
+    ratio_error_n = cap_sigma * `NORMAL(cap_seed);
+    $display("ratio_error_p = %.6e", ratio_error_p);
+    $display("ratio_error_n = %.6e", ratio_error_n);
+
+    residue = 0.0;
+  end
+
+  // sampling with kT/C noise, frozen on the fall of phi1
+  always @(negedge phi1) begin
+    sampled = inp - inn + ktc_noise * `NORMAL(ktc_seed);
+
+    // comparators
+    high = sampled > vref / 4 + offset_high;
+    low = sampled > -vref / 4 + offset_low;
+  end
+
+  // encoder and decision register
+  always_comb begin
+    selp = high & low;
+    selm = ~high & ~low;
+    sel0 = ~(selp | selm);
+  end
+
+  always @(posedge phi2) begin
+    d1 <= selp;
+    d0 <= sel0;
+    amplify_start = $realtime;
+  end
+
+  // amplification, held when phi2 falls
+  always @(negedge phi2) begin : amplify
+    real code, ratio_p, ratio_n, target, slow, fast, size, slew_time, remaining, settled;
+
+    code = selp ? 1.0 : (sel0 ? 0.0 : -1.0);
+    amplify_time = ($realtime - amplify_start) * 1e-9 - dead_time;
+    if (amplify_time < 0.0)
+      amplify_time = 0.0;
+
+    // charge transfer with capacitor mismatch
+    ratio_p = 1.0 + ratio_error_p;
+    ratio_n = 1.0 + ratio_error_n;
+    target = (1.0 + ratio_p) * sampled / 2 - ratio_p * code * vref / 2
+           + (1.0 + ratio_n) * sampled / 2 - ratio_n * code * vref / 2;
+
+    // finite dc gain
+    target = target / (1.0 + 1.0 / (10.0 ** (dc_gain_db / 20) * beta));
+
+    // pole-zero doublet
+    slow = doublet_share * target;
+    fast = target - slow;
+
+    // slew, then linear settling
+    size = (fast < 0.0) ? -fast : fast;
+    slew_time = size / slew_rate - tau;
+    if (slew_time > 0.0 && amplify_time < slew_time)
+      remaining = size - slew_rate * amplify_time;
+    else if (slew_time > 0.0)
+      remaining = slew_rate * tau * $exp(-(amplify_time - slew_time) / tau);
+    else
+      remaining = size * $exp(-amplify_time / tau);
+    settled = target - (fast < 0.0 ? -remaining : remaining) - slow * $exp(-amplify_time / doublet_tau);
+
+    // amplifier noise and the next stage's sampling noise
+    residue = settled + amp_noise * `NORMAL(amp_seed) + hold_noise * `NORMAL(hold_seed);
+  end
+
+endmodule
