@@ -13,12 +13,13 @@ all: netlists schematics logic
 
 netlists: $(NETLISTS)
 
-# the leaf schematics of the comparator, switches, ladder and clock generator are typed out by
-# a script; signoff's rebuilt check compares this copy with the committed one
-GENERATED_SCH := build/sch/clock_gen.sch
-schematics: $(GENERATED_SCH)
-$(GENERATED_SCH): scripts/leaf_schematics.py
+# every leaf schematic is typed out by a script; signoff's rebuilt check compares this copy
+# with the committed one
+schematics: build/sch/clock_gen.sch build/sch/ota_core.sch
+build/sch/clock_gen.sch: scripts/leaf_schematics.py
 	$(PYTHON) scripts/leaf_schematics.py build/sch
+build/sch/ota_core.sch: scripts/amplifier_schematics.py scripts/amplifier_cells.py
+	$(PYTHON) scripts/amplifier_schematics.py scripts/amplifier_cells.py build/sch
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
