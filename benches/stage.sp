@@ -17,15 +17,17 @@ vphi1 phi1 0 pulse(0 {vdd} 0 1n 1n 46n 100n)
 vphi2 phi2 0 pulse(0 {vdd} 50n 1n 1n 46n 100n)
 vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
 
-* input: three warm-up conversions, the offset conversion at 0 V, then six
-vind vind 0 pwl(0 0.3 98.5n 0.3 99.5n -0.3 198.5n -0.3 199.5n 0 398.5n 0 399.5n 0.59
-+ 498.5n 0.59 499.5n -0.59 598.5n -0.59 599.5n 0.17 698.5n 0.17 699.5n -0.17
-+ 798.5n -0.17 799.5n 0.4 898.5n 0.4 899.5n -0.1)
+* input: six warm-up conversions for the bias and CMFB, the offset conversion at 0 V, then six
+vind vind 0 pwl(0 0.3 98.5n 0.3 99.5n -0.3 198.5n -0.3 199.5n 0.3 298.5n 0.3 299.5n -0.3
++ 398.5n -0.3 399.5n 0.3 498.5n 0.3 499.5n 0.0 698.5n 0.0 699.5n 0.59 798.5n 0.59 799.5n -0.59
++ 898.5n -0.59 899.5n 0.17 998.5n 0.17 999.5n -0.17 1098.5n -0.17 1099.5n 0.4
++ 1198.5n 0.4 1199.5n -0.1)
 
 * next stage holds the opposite full-scale residue from its previous cycle
-vpre vpre 0 pwl(0 -0.6 99.2n -0.6 99.7n 0.6 199.2n 0.6 199.7n -0.6 299.2n -0.6 299.7n 0.6
-+ 399.2n 0.6 399.7n -0.6 499.2n -0.6 499.7n 0.6 599.2n 0.6 599.7n -0.6 699.2n -0.6 699.7n 0.6
-+ 799.2n 0.6 799.7n -0.6 899.2n -0.6 899.7n 0.6)
+vpre vpre 0 pwl(0 0.6 99.2n 0.6 99.7n -0.6 199.2n -0.6 199.7n 0.6 299.2n 0.6 299.7n -0.6
++ 399.2n -0.6 399.7n 0.6 499.2n 0.6 499.7n -0.6 599.2n -0.6 599.7n 0.6 699.2n 0.6 699.7n -0.6
++ 799.2n -0.6 799.7n 0.6 899.2n 0.6 899.7n -0.6 999.2n -0.6 999.7n 0.6 1099.2n 0.6 1099.7n -0.6
++ 1199.2n -0.6 1199.7n 0.6)
 
 xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 pulsett
 
@@ -33,19 +35,19 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 pulsett
 set num_threads=1
 save v(srcp) v(srcn) v(outp) v(outn) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(vcm) v(xload.p1db)
 + v(xload.bp) v(xload.tp) v(xload.bn) v(xload.tn) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-tran 0.05n 1000n
+tran 0.05n 1300n
 
-* conversions 3 (offset) to 9
+* conversions 6 (offset) to 12
 let vind = v(srcp)-v(srcn)
 let vrefd = v(vrefp)-v(vrefn)
 * the next stage's top plates open first. Its charge is read as the p side of its bottom-plate
 * switches starts to open, because their switch charge then moves the voltage across the
 * capacitors but not the top-plate charge that the next stage converts.
-meas tran supply_start find v(vdd) at=999e-9
+meas tran supply_start find v(vdd) at=1299e-9
 let low = 0.1*supply_start
 let held = (v(xload.bp)-v(xload.tp))-(v(xload.bn)-v(xload.tn))
 let vocm = (v(outp)+v(outn))/2
-foreach k 3 4 5 6 7 8 9
+foreach k 6 7 8 9 10 11 12
   let tin = $k*100e-9+40e-9
   let tcode = $k*100e-9+90e-9
   let tcm = $k*100e-9+96e-9
@@ -63,7 +65,7 @@ end
 
 * supply and reference power over the seven scored conversions
 let drawn = -v(vdd)*i(vvdd)-v(vrefp)*i(vvrefp)-v(vrefn)*i(vvrefn)-v(vcm)*i(vvcm)
-meas tran drawn_avg avg drawn from=300e-9 to=1000e-9
+meas tran drawn_avg avg drawn from=600e-9 to=1300e-9
 let power_mw = drawn_avg*1e3
 print power_mw
 .endc

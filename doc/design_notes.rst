@@ -25,6 +25,12 @@ Held residue read after the next stage's bottom plates opened
    switches starts to turn off (p1db rising through 10% of the supply). With both changes the
    worst error of the stage bench fell from 0.94 to 0.087 %FS.
 
+Output common mode read before the CMFB had settled
+   With three warm-up conversions the output common mode of the first scored conversions read
+   0.80 V against 0.90 V at typical (97 mV, stage bench, schematic). The switched-capacitor
+   CMFB starts from whatever charge the operating point leaves on its capacitors and halves its
+   error each period. The stage bench now runs six warm-up conversions, and the error is 8 mV.
+
 Decision logic
 --------------
 
