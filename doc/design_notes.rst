@@ -25,6 +25,13 @@ Held residue read after the next stage's bottom plates opened
    switches starts to turn off (p1db rising through 10% of the supply). With both changes the
    worst error of the stage bench fell from 0.94 to 0.087 %FS.
 
+Outputs railed in the non-overlap gap
+   The settle bench showed each amplification phase starting from a differential output of
+   -1.5 V rather than 0 (typical, schematic). The output short opened on p1, but Cf closed
+   the loop only on p2d about 4 ns later, and in between the amplifier ran open loop and
+   railed, so every step slewed 2.1 V. The short is now driven by p2db and stays closed
+   whenever Cf is open. The step now starts within 20 mV of 0.
+
 Output common mode read before the CMFB had settled
    With three warm-up conversions the output common mode of the first scored conversions read
    0.80 V against 0.90 V at typical (97 mV, stage bench, schematic). The switched-capacitor

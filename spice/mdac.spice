@@ -33,7 +33,8 @@ xsinsn inn bsn p1d p1db vdd vss sw_in
 xsinfn inn bfn p1d p1db vdd vss sw_in
 xstopp sump vicm p1 vss sw_top
 xstopn sumn vicm p1 vss sw_top
-xshort outp outn p1 p1b vdd vss sw_out
+* the outputs stay shorted until Cf closes the loop, or the open-loop amplifier rails in the gap
+xshort outp outn p2db p2d vdd vss sw_out
 
 * amplification in phi2
 xsfbp bfp outp p2d p2db vdd vss sw_fb
