@@ -26,23 +26,25 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 pulsett
 
 .control
 set num_threads=1
-save v(srcp) v(srcn) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(xload.p1db)
+save v(srcp) v(srcn) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(xload.p1) v(xload.p1db)
 + v(xload.bp) v(xload.tp) v(xload.bn) v(xload.tn)
 tran 0.05n 1400n
 
 let vind = v(srcp)-v(srcn)
 let vrefd = v(vrefp)-v(vrefn)
-* the next stage's top plates open first. Its charge is read as the p side of its bottom-plate
-* switches starts to open, because their switch charge then moves the voltage across the
-* capacitors but not the top-plate charge that the next stage converts.
+* the next stage's charge is read halfway between its top plates opening and its bottom-plate
+* switches starting to open. The edges of those large switches move the voltage across the
+* floating capacitors, but not the top-plate charge that the next stage converts.
 meas tran supply_start find v(vdd) at=1399e-9
-let low = 0.1*supply_start
+let half = 0.5*supply_start
 let held = (v(xload.bp)-v(xload.tp))-(v(xload.bn)-v(xload.tn))
 foreach k 10 11 12 13
   let tin = $k*100e-9+40e-9
   let tcode = $k*100e-9+90e-9
   let tfall = $k*100e-9+97e-9
-  meas tran tfreeze when v(xload.p1db)=$&low rise=1 td=$&tfall
+  meas tran ttop when v(xload.p1)=$&half fall=1 td=$&tfall
+  meas tran tbottom when v(xload.p1db)=$&half rise=1 td=$&tfall
+  let tfreeze = (ttop+tbottom)/2
   meas tran vin_$k find vind at=$&tin
   meas tran res_$k find held at=$&tfreeze
   meas tran d1_$k find v(d1) at=$&tcode

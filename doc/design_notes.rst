@@ -16,14 +16,17 @@ Held residue moved when phi2 fell
    next stage's capacitors. clock_gen now delays p2d by six inverter stages against two for
    p1d, so this stage releases its output only after the next stage's bottom plates are open.
 
-Held residue read after the next stage's bottom plates opened
+Held residue read after the next stage's bottom plates started to open
    Read 1.5 ns after phi2 fell, the voltage across the next stage's capacitors still carried
    about 7 mV of the charge that its own 36/132 um bottom-plate switches inject as they open,
-   with both plates floating. That charge moves the voltage across the capacitors but not the
+   with both plates floating. Read as the p gate of those switches passed 10% of the supply,
+   it still carried 0.9 mV of their gate edge, a systematic +0.15% gain error that used most
+   of the mismatch budget (stage and mismatch benches, schematic). Neither changes the
    top-plate charge that a real next stage converts. The benches now read the held residue
-   once the next stage's top plates are open, at the instant the p side of its bottom-plate
-   switches starts to turn off (p1db rising through 10% of the supply). With both changes the
-   worst error of the stage bench fell from 0.94 to 0.087 %FS.
+   halfway between the next stage's top-plate gate falling and its bottom-plate p gate
+   rising, about 0.25 ns from either edge at typical. The worst error of the stage bench at
+   typical went from 0.94 %FS (both faults) to 0.0037 %FS, which matches the 29 uV static
+   error that 1/(A beta) gives at 93.6 dB.
 
 Outputs railed in the non-overlap gap
    The settle bench showed each amplification phase starting from a differential output of
@@ -37,6 +40,100 @@ Output common mode read before the CMFB had settled
    0.80 V against 0.90 V at typical (97 mV, stage bench, schematic). The switched-capacitor
    CMFB starts from whatever charge the operating point leaves on its capacitors and halves its
    error each period. The stage bench now runs six warm-up conversions, and the error is 8 mV.
+
+Amplifier
+---------
+
+Booster CMFB with a diode load had no headroom
+   booster_n summed the reference side of its CMFB pairs into an NMOS diode at about 0.77 V,
+   while the sense pairs' common source sat near 0.84 V. The reference devices went into
+   triode and the folding node rose to 0.47 V. The sense-side drains now feed the booster's
+   folding nodes directly and the reference side goes to the rail.
+
+Booster CMFB range too small
+   5 uA CMFB tails could not absorb about 1.5 uA of systematic imbalance. The tails are 10 uA
+   and the output-branch sources are sized (9 uA in booster_n) so the sense pair sits in the
+   middle of its range.
+
+Bias cascode in triode at slow_cold
+   The cascoded pull-down that sets vbp left its cascode at Vds 0.14 V against a Vdsat of
+   0.11 V, because vbp is only 0.39 V there. The cascode was removed. The plain mirror's 6%
+   current error is absorbed by the CMFB loops.
+
+CMFB control node read from a transient railed the operating point
+   The gain from the CMFB control node to the output common mode is near 60 dB, so holding
+   the node at the value a transient settled at put the .op output at 0.28 V. The AC and
+   noise benches hold the node through 1 Gohm with a source trimmed by the output common
+   mode, which is out of the way above 10 kHz.
+
+Floating top plates shifted the input common mode in the gain bench
+   In the frozen phi2 transient, the output common mode moved while the CMFB settled and
+   pulled the inputs by 0.34 V through Cf. The dc_gain bench holds the top plates to vicm
+   through 1 kohm for its transient and floats them on 1 Tohm for the AC run.
+
+Output common-mode offset of +48 mV
+   The switched-capacitor CMFB leaves an output error equal to the gate shift that the
+   controlled PMOS sources need, and a 10/10 finger split between fixed and controlled
+   sources needed a large one. The split is 7 fixed to 10 controlled fingers, and the error is
+   -17 to +25 mV over the corners (amplifier alone, ideal-feedback testbench).
+
+Swing margins too small at slow_hot
+   With outputs at vcm +/- 0.3 V the NMOS cascodes kept 18 mV and the PMOS cascodes 46 mV.
+   The replica resistors on vrefn and vrefp were lowered to 22 kohm and 24 kohm and the
+   cascodes widened to 16 um (NMOS) and 80 um (PMOS).
+
+booster_p unity gain below its window
+   booster_p reached 224 MHz against 2 beta fu = 248 MHz at typical. Its compensation
+   capacitor is 2 x 2 um and its input devices 6 um wide.
+
+Input common mode is not 0.3 V at every corner
+   The bias sets vicm from a replica of the input device under a resistor that holds the
+   tail's Vds near 0.75 V, so vicm follows the supply: 0.32 V at slow_cold, 0.66 V at
+   typical, 0.89 V at fast_cold. The tail keeps 554 mV or more above its Vdsat at every
+   corner, which is what the plan's 0.3 V served. The top-plate switches are lvt NMOS with
+   their gate at the supply, and still conduct at 0.9 V.
+
+Comparator, switches and clock generator
+----------------------------------------
+
+Comparator hysteresis of +/-11 mV
+   The NAND set-reset latch loaded the StrongARM outputs directly, and its input capacitance
+   depended on the held state. Matched inverters now buffer both outputs into a NOR latch,
+   and the hysteresis is 0.5 mV.
+
+Switch on-resistance read 8 to 10% low in the first sizing
+   The first sizing used bare device lines without the nrd and nrs terms that the kit's
+   xschem symbols write. The gates were resized on the netlisted cells (sw_in 36/132 um,
+   sw_ref and sw_fb 28/114 um, n and p widths).
+
+Delay line too slow, then inverted
+   Inverters at L 0.5 um loaded by 4 x 4 um MIM capacitors gave 2 ns at typical. The MIM loads
+   were dropped and the two slow stages use L 0.6 um, for 0.55 ns at typical and 0.36 ns at
+   fast_cold. An early version had an even number of inversions ahead of p1d, which made p1d
+   the inverse of phi1. The line now starts from the non-inverted buffered node.
+
+Duplicate device names in clock_gen
+   The NAND and inverter helpers of the schematic script produced the same device names and
+   ngspice stopped with "device already exists". The NANDs are named G*.
+
+Stage model
+-----------
+
+Icarus rejects inout function arguments
+   A normal(seed) helper around $dist_normal would not elaborate, so a macro draws in place.
+
+$isunknown misread a known value in Icarus
+   It returned 1 for {1, 0}, and the backend never counted a code. The check is written as
+   (d1 ^ d0) !== 1'bx.
+
+Conversion period of 101 ns
+   A 1 ns read delay after each conversion stretched the period. The convert task starts
+   1 ns after phi1 rises and keeps 100 ns.
+
+Settling fit with near-equal time constants
+   When the two fitted time constants were close, least squares returned large opposite
+   amplitudes. The doublet is held to at least twice the main time constant, and a fit that
+   misses the simulated error at the hold by more than 50 uV fails the bench.
 
 Decision logic
 --------------
@@ -83,3 +180,216 @@ ngspice control-language traps in the transistor check
    ``>`` and ``<`` inside ``let`` are read as redirection, so comparisons use ``gt`` and
    ``lt``. Vectors made before ``linearize`` are not visible in the new plot. An undefined
    vector in ``if`` reads as false, so the deck also checks the exact count of checks (109).
+
+Operating points at typical
+---------------------------
+
+Read from an operating-point run of the amplifier alone, its outputs held at vcm by an
+ideal-feedback testbench that is not kept in the repository (tt, 1.8 V, 27 C, schematic).
+Currents in uA, voltages in V. Every device is saturated. The booster outputs sit at 0.96 V
+(gn, NMOS cascode gates) and 1.12 V (gp, PMOS cascode gates).
+
+.. list-table:: ota_core
+   :header-rows: 1
+
+   * - Device
+     - Id
+     - Vgs
+     - Vds
+     - Vdsat
+   * - M1 tail
+     - 228
+     - 1.129
+     - 0.766
+     - 0.167
+   * - M2, M3 input pair
+     - 114
+     - 0.375
+     - 0.757
+     - 0.099
+   * - M4, M5 sinks
+     - 202
+     - 0.770
+     - 0.274
+     - 0.146
+   * - M6, M7 NMOS cascodes
+     - 88
+     - 0.689
+     - 0.623
+     - 0.096
+   * - M8, M9 PMOS cascodes
+     - 88
+     - 0.438
+     - 0.661
+     - 0.107
+   * - M10, M11 fixed sources
+     - 37
+     - 1.129
+     - 0.236
+     - 0.166
+   * - M12, M13 CMFB sources
+     - 51
+     - 1.124
+     - 0.236
+     - 0.163
+
+.. list-table:: booster_n
+   :header-rows: 1
+
+   * - Device
+     - Id
+     - Vgs
+     - Vds
+     - Vdsat
+   * - M1 tail
+     - 11.7
+     - 1.129
+     - 1.160
+     - 0.167
+   * - M2, M3 input pair
+     - 5.9
+     - 0.363
+     - 0.417
+     - 0.093
+   * - M4, M5 sinks
+     - 19.8
+     - 0.770
+     - 0.220
+     - 0.146
+   * - M6, M7 NMOS cascodes
+     - 9.9
+     - 0.739
+     - 0.740
+     - 0.121
+   * - M8, M9 PMOS cascodes
+     - 9.9
+     - 0.478
+     - 0.571
+     - 0.122
+   * - M10, M11 sources
+     - 9.9
+     - 1.129
+     - 0.262
+     - 0.168
+   * - M12, M13 CMFB tails
+     - 11.7
+     - 1.129
+     - 1.117
+     - 0.167
+   * - M14, M16 CMFB sense
+     - 4.0
+     - 0.405
+     - 0.458
+     - 0.133
+   * - M15, M17 CMFB reference
+     - 7.7
+     - 0.457
+     - 0.679
+     - 0.166
+
+.. list-table:: booster_p
+   :header-rows: 1
+
+   * - Device
+     - Id
+     - Vgs
+     - Vds
+     - Vdsat
+   * - M1 tail
+     - 11.0
+     - 0.770
+     - 0.895
+     - 0.147
+   * - M2, M3 input pair
+     - 5.5
+     - 0.666
+     - 0.651
+     - 0.059
+   * - M4, M5 sources
+     - 21.5
+     - 1.129
+     - 0.251
+     - 0.166
+   * - M6, M7 PMOS cascodes
+     - 9.9
+     - 0.490
+     - 0.422
+     - 0.131
+   * - M8, M9 NMOS cascodes
+     - 9.9
+     - 0.736
+     - 0.897
+     - 0.119
+   * - M10, M11 sinks
+     - 9.9
+     - 0.770
+     - 0.223
+     - 0.146
+   * - M12, M13 CMFB tails
+     - 11.0
+     - 0.770
+     - 0.815
+     - 0.147
+   * - M14, M16 CMFB sense
+     - 6.1
+     - 0.745
+     - 0.730
+     - 0.089
+   * - M15, M17 CMFB reference
+     - 4.9
+     - 0.728
+     - 0.982
+     - 0.081
+
+Booster levels and headroom at every corner
+-------------------------------------------
+
+Read from operating-point runs of the amplifier alone with its outputs held at vcm +/- 0.3 V
+per side by the same testbench, not kept in the repository (schematic). Margins are the least Vds - Vdsat in mV. Levels are in V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail
+     - Sinks
+     - NMOS cascodes
+     - PMOS cascodes
+     - PMOS sources
+     - booster_n input, output, output range
+     - booster_p input, output, output range
+   * - typical
+     - 599
+     - 127
+     - 223
+     - 239
+     - 70
+     - 0.275, 0.96, 0.34 to 1.41
+     - 1.563, 1.10, 0.34 to 1.42
+   * - slow_hot
+     - 625
+     - 89
+     - 118
+     - 94
+     - 78
+     - 0.265, 0.96, 0.39 to 1.19
+     - 1.355, 0.87, 0.39 to 1.19
+   * - slow_cold
+     - 563
+     - 99
+     - 211
+     - 155
+     - 104
+     - 0.218, 0.95, 0.32 to 1.28
+     - 1.365, 0.67, 0.32 to 1.27
+   * - fast_cold
+     - 554
+     - 166
+     - 335
+     - 390
+     - 59
+     - 0.281, 0.96, 0.29 to 1.65
+     - 1.773, 1.32, 0.29 to 1.65
+
+The swing bench reads the same margins inside the converting stage, at full-swing residues
+just before phi2 falls, and its least figure is the saturation row.
