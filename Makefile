@@ -32,9 +32,12 @@ test: unit logic-test signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole; the pending list is printed after the verdicts
+# every configuration, whole, with the CPU time of each bench; then the pending list
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do \
+	  /usr/bin/time -f "signoff run $$config: %U s user, %S s system, %e s wall" signoff run $$config || status=1; \
+	  $(PYTHON) scripts/cpu_report.py build/signoff/$$(basename $$config .toml) || status=1; \
+	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 include logic.mk

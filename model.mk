@@ -5,7 +5,7 @@ MODEL_BUILD := build/model
 .PHONY: model-test model-run
 
 model-test:
-	$(PYTHON) -m pytest -q tests/test_spectrum.py
+	$(PYTHON) -m pytest -q tests/test_spectrum.py tests/test_model.py
 
 # the model on the plan's amplifier figures at 85 C, with no block simulation
 model-run:

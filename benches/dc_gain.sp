@@ -57,5 +57,6 @@ ac dec 10 10 1k
 let gain = (v(outp) - v(outn))/(v(inp) - v(inn))
 let gain_db = db(mag(gain[0]))
 echo gain_db = $&gain_db
+rusage time
 .endc
 .end

@@ -366,5 +366,6 @@ alter @ibp2p[acmag] = 0
 alter @ibp2n[acmag] = 0
 alter @ibp1p[acmag] = 0
 alter @ibp1n[acmag] = 0
+rusage time
 .endc
 .end

@@ -75,5 +75,6 @@ let input_uv = sqrt(sampled^2 + amplified^2)*1e6
 let sampled_uv = sampled*1e6
 let amplified_uv = amplified*1e6
 print sampled_uv amplified_uv input_uv
+rusage time
 .endc
 .end

@@ -70,5 +70,6 @@ let drawn = -v(vdd)*i(vvdd)-v(vrefp)*i(vvrefp)-v(vrefn)*i(vvrefn)-v(vcm)*i(vvcm)
 meas tran drawn_avg avg drawn from=600e-9 to=1300e-9
 let power_mw = drawn_avg*1e3
 print power_mw
+rusage time
 .endc
 .end

@@ -52,5 +52,6 @@ foreach k 10 11 12 13
   meas tran vref_$k find vrefd at=$&tcode
   meas tran supply_$k find v(vdd) at=$&tcode
 end
+rusage time
 .endc
 .end

@@ -14,9 +14,11 @@ vphi1 phi1 0 pulse(0 {vdd} 0 1n 1n 46n 100n)
 vphi2 phi2 0 pulse(0 {vdd} 50n 1n 1n 46n 100n)
 vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
 
-* two warm-up conversions, then +0.6 V and -0.6 V for residues of +/-0.6 V, the full swing
-vind vind 0 pwl(0 0.3 98.5n 0.3 99.5n -0.3 198.5n -0.3 199.5n 0.6 298.5n 0.6 299.5n -0.6)
-vpre vpre 0 pwl(0 -0.6 99.2n -0.6 99.7n 0.6 199.2n 0.6 199.7n -0.6 299.2n -0.6 299.7n 0.6)
+* six warm-up conversions, then +0.6 V and -0.6 V for residues of +/-0.6 V, the full swing
+vind vind 0 pwl(0 0.3 98.5n 0.3 99.5n -0.3 198.5n -0.3 199.5n 0.3 298.5n 0.3 299.5n -0.3
++ 398.5n -0.3 399.5n 0.3 498.5n 0.3 499.5n -0.3 598.5n -0.3 599.5n 0.6 698.5n 0.6 699.5n -0.6)
+vpre vpre 0 pwl(0 0.6 99.2n 0.6 99.7n -0.6 199.2n -0.6 199.7n 0.6 299.2n 0.6 299.7n -0.6
++ 399.2n -0.6 399.7n 0.6 499.2n 0.6 499.7n -0.6 699.2n -0.6 699.7n 0.6)
 
 xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 pulsett
 
@@ -42,12 +44,12 @@ save v(outp) v(outn)
 foreach device $devices
   save @m.$device$vds @m.$device$vdsat
 end
-tran 0.05n 400n
+tran 0.05n 800n
 
 * read just before phi2 falls, while the feedback is still closed
 let outd = v(outp)-v(outn)
 let worst = 10
-foreach k 2 3
+foreach k 6 7
   let tread = $k*100e-9+96.8e-9
   meas tran outd_$k find outd at=$&tread
   foreach device $devices
@@ -60,5 +62,6 @@ foreach k 2 3
 end
 let margin_mv = worst*1e3
 print margin_mv
+rusage time
 .endc
 .end

@@ -42,5 +42,6 @@ dc vy 0.2 0.4 0.01
 let r_top = 1m/abs(i(vttop))
 let ron_top_ohm = vecmax(r_top)
 print ron_top_ohm
+rusage time
 .endc
 .end

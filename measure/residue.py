@@ -43,20 +43,22 @@ def correctable(vin, code, vref):
     return abs(vin - between) <= vref / 4
 
 
+def code_of(one):
+    """The code that a conversion put out, or None where it is unknown or redundancy cannot correct it."""
+    code = decision(one["d1"], one["d0"], one["supply"])
+    if code is None:
+        return None
+    if "th" in one:
+        return code if code == ideal_decision(one["vin"], one["th"]) else None
+    return code if correctable(one["vin"], code, one["vref"]) else None
+
+
 def score(conversions, offset):
     """Error in %FS of each conversion against 2 vin - D vref, with the offset conversion's error removed.
 
     conversions and offset are dicts with vin, res, d1, d0, vref, supply and, where the sub-ADC
     thresholds were moved, th (the differential threshold that D = +1 needs).
     """
-    def code_of(one):
-        code = decision(one["d1"], one["d0"], one["supply"])
-        if code is None:
-            return None
-        if "th" in one:
-            return code if code == ideal_decision(one["vin"], one["th"]) else None
-        return code if correctable(one["vin"], code, one["vref"]) else None
-
     offset_code = code_of(offset)
     if offset_code is None:
         raise MeasureError("the offset conversion has no usable code")
@@ -70,6 +72,28 @@ def score(conversions, offset):
         error = one["res"] - error_offset - (2 * one["vin"] - code * one["vref"])
         errors.append(abs(error) / FULL_SCALE * 100)
     return errors
+
+
+def signed_errors(conversions, offset):
+    """Signed held-residue error in volts of each conversion, res - (2 vin - D vref), with the offset
+    conversion's error removed, and the code D that was put out.
+
+    A code that is unknown or that redundancy cannot correct raises MeasureError, because it has
+    no residue error to compare.
+    """
+    def coded(one):
+        code = code_of(one)
+        if code is None:
+            raise MeasureError(f"conversion at {one['vin']:.4g} V has no usable code")
+        return code
+
+    offset_code = coded(offset)
+    error_offset = offset["res"] - (2 * offset["vin"] - offset_code * offset["vref"])
+    found = []
+    for one in conversions:
+        code = coded(one)
+        found.append((one["res"] - error_offset - (2 * one["vin"] - code * one["vref"]), code))
+    return found
 
 
 def gather(figures):

@@ -14,6 +14,7 @@ module model_tb;
   string codes_file = "codes.txt";
   string inputs_file = "";
   string residues_file = "residues.txt";
+  string decisions_file = "";
 
   real inp, inn;
   logic phi1 = 1'b0, phi2 = 1'b0;
@@ -25,17 +26,23 @@ module model_tb;
   ideal_backend backend (.residue, .d1, .d0, .sample(phi1), .code);
 
   // one period, called 1 ns after phi1 rises: phi1 0 to 47 ns, phi2 50 to 97 ns
-  task automatic convert(input real vin);
+  task automatic convert(input real vin, input bit forced = 1'b0, input int decision = 0);
     inp = vcm + vin / 2;
     inn = vcm - vin / 2;
     #46 phi1 = 1'b0;
-    #3 phi2 = 1'b1;
+
+    // a given decision replaces the comparators' before the encoder is read
+    #1 if (forced) begin
+      stage.high = decision > 0;
+      stage.low = decision >= 0;
+    end
+    #2 phi2 = 1'b1;
     #47 phi2 = 1'b0;
     #3 phi1 = 1'b1;
     #1;
   endtask
 
-  int codes, inputs, residues, index;
+  int codes, inputs, residues, decisions, index, decision;
   real vin;
 
   initial begin
@@ -47,6 +54,7 @@ module model_tb;
     void'($value$plusargs("codes=%s", codes_file));
     void'($value$plusargs("inputs=%s", inputs_file));
     void'($value$plusargs("residues=%s", residues_file));
+    void'($value$plusargs("decisions=%s", decisions_file));
 
     phi1 = 1'b1;
     #1;
@@ -56,9 +64,18 @@ module model_tb;
       if (inputs == 0) $fatal(1, "cannot read %s", inputs_file);
       residues = $fopen(residues_file, "w");
       if (residues == 0) $fatal(1, "cannot write %s", residues_file);
+      if (decisions_file != "") begin
+        decisions = $fopen(decisions_file, "r");
+        if (decisions == 0) $fatal(1, "cannot read %s", decisions_file);
+      end
       index = 0;
       while ($fscanf(inputs, "%f", vin) == 1) begin
-        convert(vin);
+        if (decisions_file != "") begin
+          if ($fscanf(decisions, "%d", decision) != 1 || decision < -1 || decision > 1)
+            $fatal(1, "%s: no decision for input %0d", decisions_file, index);
+          convert(vin, 1'b1, decision);
+        end else
+          convert(vin);
         $fdisplay(residues, "%0d %.9e %.9e %0d", index, vin, residue, d1 ? 1 : (d0 ? 0 : -1));
         index += 1;
       end

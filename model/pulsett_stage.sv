@@ -15,6 +15,8 @@ module pulsett_stage (
   output logic d0
 );
 
+  localparam real PI = 3.14159265358979323846;
+
   real vref = 0.6;
   real ktc_noise = 111e-6;
   real offset_high = 0.0;
@@ -23,10 +25,15 @@ module pulsett_stage (
   real dc_gain_db = 85.0;
   real beta = 0.43;
   real tau = 1.8e-9;
+  real ring_frequency = 0.0;
+  real ring_sine = 0.0;
+  real linear_error = 0.27;
   real doublet_share = 1e-3;
   real doublet_tau = 5e-9;
   real slew_rate = 150e6;
   real dead_time = 1e-9;
+  real hold_delay = 0.8e-9;
+  real freeze_gain_error = 0.0;
   real amp_noise = 298e-6;
   real hold_noise = 157e-6;
   integer ktc_seed = 11;
@@ -47,10 +54,15 @@ module pulsett_stage (
     void'($value$plusargs("dc_gain_db=%f", dc_gain_db));
     void'($value$plusargs("beta=%f", beta));
     void'($value$plusargs("tau=%f", tau));
+    void'($value$plusargs("ring_frequency=%f", ring_frequency));
+    void'($value$plusargs("ring_sine=%f", ring_sine));
+    void'($value$plusargs("linear_error=%f", linear_error));
     void'($value$plusargs("doublet_share=%f", doublet_share));
     void'($value$plusargs("doublet_tau=%f", doublet_tau));
     void'($value$plusargs("slew_rate=%f", slew_rate));
     void'($value$plusargs("dead_time=%f", dead_time));
+    void'($value$plusargs("hold_delay=%f", hold_delay));
+    void'($value$plusargs("freeze_gain_error=%f", freeze_gain_error));
     void'($value$plusargs("amp_noise=%f", amp_noise));
     void'($value$plusargs("hold_noise=%f", hold_noise));
     void'($value$plusargs("ktc_seed=%d", ktc_seed));
@@ -89,12 +101,12 @@ module pulsett_stage (
     amplify_start = $realtime;
   end
 
-  // amplification, held when phi2 falls
+  // amplification, held as the next stage freezes its charge after phi2 falls
   always @(negedge phi2) begin : amplify
-    real code, ratio_p, ratio_n, target, slow, fast, size, slew_time, remaining, settled;
+    real code, ratio_p, ratio_n, target, slow, fast, size, slew_time, start, ring, remaining, output_level;
 
     code = selp ? 1.0 : (sel0 ? 0.0 : -1.0);
-    amplify_time = ($realtime - amplify_start) * 1e-9 - dead_time;
+    amplify_time = ($realtime - amplify_start) * 1e-9 + hold_delay - dead_time;
     if (amplify_time < 0.0)
       amplify_time = 0.0;
 
@@ -111,19 +123,23 @@ module pulsett_stage (
     slow = doublet_share * target;
     fast = target - slow;
 
-    // slew, then linear settling
+    // slew down to linear_error
     size = (fast < 0.0) ? -fast : fast;
-    slew_time = size / slew_rate - tau;
-    if (slew_time > 0.0 && amplify_time < slew_time)
-      remaining = size - slew_rate * amplify_time;
-    else if (slew_time > 0.0)
-      remaining = slew_rate * tau * $exp(-(amplify_time - slew_time) / tau);
-    else
-      remaining = size * $exp(-amplify_time / tau);
-    settled = target - (fast < 0.0 ? -remaining : remaining) - slow * $exp(-amplify_time / doublet_tau);
+    slew_time = (size > linear_error) ? (size - linear_error) / slew_rate : 0.0;
+    start = (size > linear_error) ? linear_error : size;
 
-    // amplifier noise and the next stage's sampling noise
-    residue = settled + amp_noise * `NORMAL(amp_seed) + hold_noise * `NORMAL(hold_seed);
+    // damped ringing after the slew
+    if (amplify_time < slew_time)
+      remaining = size - slew_rate * amplify_time;
+    else begin
+      ring = 2.0 * PI * ring_frequency * (amplify_time - slew_time);
+      remaining = start * $exp(-(amplify_time - slew_time) / tau) * ($cos(ring) + ring_sine * $sin(ring));
+    end
+    output_level = target - (fast < 0.0 ? -remaining : remaining) - slow * $exp(-amplify_time / doublet_tau);
+
+    // charge freeze in the next stage, with its own noise and the amplifier's
+    residue = (1.0 + freeze_gain_error) * output_level
+            + amp_noise * `NORMAL(amp_seed) + hold_noise * `NORMAL(hold_seed);
   end
 
 endmodule

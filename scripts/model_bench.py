@@ -35,31 +35,36 @@ SAMPLES = 4096
 CYCLES = 1993
 AMPLITUDE = 0.6 * 10 ** (-0.5 / 20)
 
-# block simulation: D = 0 steps to +/- STEP_INPUT * 2, with phi2 held for LONG_PHASE
+# block simulation: D = 0 steps to +/- STEP_INPUT * 2 into a next stage that holds the opposite
+# full-scale residue, with phi2 held for LONG_PHASE in the fitted steps
 STEP_INPUT = 0.29
-PERIOD = 100e-9
-LONG_PHASE = 250e-9
+PREVIOUS_RESIDUE = 0.6
+PHASE = 47e-9
+LONG_PHASE = 100e-9
+WARM_UP = 6
 FIT_START = 0.1
 FIT_FLOOR = 1e-4
 SETTLED_SPAN = 10e-9
 SLOPE_GRID = 0.05e-9
 SLOPE_SPAN = 0.3e-9
+HOLD_MISMATCH = 20e-6
 
-# phi2 is 47 ns between its 50% points
-HOLD_TIME = 47e-9
-HOLD_MISMATCH = 50e-6
-
-# two nearly equal time constants fit any tail with huge opposite amplitudes
-DOUBLET_SEPARATION = 2.0
+# a doublet near the ringing's own decay fits any tail with huge opposite amplitudes
+DOUBLET_SEPARATION = 1.5
 
 PLAN = {
     "dc_gain_db": 85.0,
     "beta": BETA,
     "tau": 1.8e-9,
+    "ring_frequency": 0.0,
+    "ring_sine": 0.0,
+    "linear_error": 150e6 * 1.8e-9,
     "doublet_share": 1e-3,
     "doublet_tau": 5e-9,
     "slew_rate": 150e6,
     "dead_time": 1e-9,
+    "hold_delay": 0.8e-9,
+    "freeze_gain_error": 0.0,
 }
 
 
@@ -84,21 +89,28 @@ def environment(fixed):
 
 
 def phase_edges(conversions):
-    """PWL points of phi1, phi2 (as shares of vdd) and the input, with the phi2 window of each conversion.
+    """PWL points of phi1, phi2 (as shares of vdd), the input and the next stage's previous residue,
+    with the phi2 window of each conversion.
 
-    phi1 is high for 47 ns and phi2 rises 3 ns after it falls. The input moves 1 ns before phi1 rises.
+    phi1 is high for 47 ns and phi2 rises 3 ns after it falls. The input moves 1 ns before phi1
+    rises, and the previous residue just before that, while the next stage is in its own phase.
     """
-    phi1, phi2, vind, windows = [], [(0.0, 0.0)], [], []
+    phi1, phi2, vind, vpre, windows = [], [(0.0, 0.0)], [], [], []
     start, previous = 0.0, None
-    for vin, phase in conversions:
-        vind += [(start - 1.5e-9, previous), (start - 0.5e-9, vin)] if previous is not None else [(0.0, vin)]
+    for vin, phase, held in conversions:
+        if previous is None:
+            vind.append((0.0, vin))
+            vpre.append((0.0, held))
+        else:
+            vind += [(start - 1.5e-9, previous[0]), (start - 0.5e-9, vin)]
+            vpre += [(start - 0.8e-9, previous[1]), (start - 0.3e-9, held)]
         rise = start + 50e-9
         fall = rise + phase
         phi1 += [(start, 0.0), (start + 1e-9, 1.0), (start + 47e-9, 1.0), (start + 48e-9, 0.0)]
         phi2 += [(rise, 0.0), (rise + 1e-9, 1.0), (fall, 1.0), (fall + 1e-9, 0.0)]
         windows.append((rise + 0.5e-9, fall + 0.5e-9))
-        start, previous = fall + 3e-9, vin
-    return phi1, phi2, vind, windows, start
+        start, previous = fall + 3e-9, (vin, held)
+    return phi1, phi2, vind, vpre, windows, start
 
 
 def pwl(points, supply=False):
@@ -106,10 +118,28 @@ def pwl(points, supply=False):
     return "pwl(" + " ".join(f"{time:.4e} {{{value:.6g}{unit}}}" for time, value in points) + ")"
 
 
+def step_conversions():
+    """Warm-up conversions, two long steps for the fit and two held at the normal phase."""
+    pair = [(STEP_INPUT, -PREVIOUS_RESIDUE), (-STEP_INPUT, PREVIOUS_RESIDUE)]
+    warm_up = [(vin, PHASE, held) for _ in range(WARM_UP // 2) for vin, held in pair]
+    return (warm_up + [(vin, LONG_PHASE, held) for vin, held in pair]
+            + [(vin, PHASE, held) for vin, held in pair])
+
+
 def step_deck(root, header, netlist):
-    conversions = [(STEP_INPUT, 47e-9), (-STEP_INPUT, 47e-9), (STEP_INPUT, LONG_PHASE), (-STEP_INPUT, LONG_PHASE)]
-    phi1, phi2, vind, windows, stop = phase_edges(conversions)
+    conversions = step_conversions()
+    phi1, phi2, vind, vpre, windows, stop = phase_edges(conversions)
     includes = "\n".join(f".include {root / level}" for level in LEVELS)
+    held = len(conversions) - 2
+    measures = []
+    for index in (held, held + 1):
+        fall = windows[index][1] - 0.5e-9
+        measures += [f"meas tran ttop_{index} when v(xload.p1)=$&half fall=1 td={fall:.4e}",
+                     f"meas tran tbottom_{index} when v(xload.p1db)=$&half rise=1 td={fall:.4e}",
+                     f"let tfreeze_{index} = (ttop_{index}+tbottom_{index})/2",
+                     f"print tfreeze_{index}",
+                     f"meas tran held_{index} find held at=$&tfreeze_{index}"]
+    measures = "\n".join(measures)
     deck = f"""Pulsett model parameters: flip-around steps into the next stage's sampling network
 .include {header}
 .include {netlist}
@@ -128,6 +158,7 @@ vselp selp 0 0
 vsel0 sel0 0 {{vdd}}
 vselm selm 0 0
 vind vind 0 {pwl(vind)}
+vpre vpre 0 {pwl(vpre)}
 
 bsrcp srcp 0 v=v(vcm)+v(vind)/2
 bsrcn srcn 0 v=v(vcm)-v(vind)/2
@@ -140,23 +171,34 @@ xmdac vdd 0 ibias vcm vrefp vrefn inp inn outp outn p1 p1b p1d p1db p2 p2b p2d p
 + refp refpb ref0 ref0b refm refmb mdac
 cwcmpclk cmpclk 0 10f
 
-* the next stage holds a zero residue, so each step starts from the shorted outputs
+* next stage with the opposite full-scale residue from its previous cycle
+bprep prep 0 v=v(vcm)+v(vpre)/2
+bpren pren 0 v=v(vcm)-v(vpre)/2
 vvicmnext vicmnext 0 0.3
-xload vdd 0 outp outn phi2 phi1 vicmnext vcm vcm next_stage
+xload vdd 0 outp outn phi2 phi1 vicmnext prep pren next_stage
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xmdac.sump) v(xmdac.sumn)
+save v(outp) v(outn) v(xmdac.sump) v(xmdac.sumn) v(vdd) v(xload.p1) v(xload.p1db)
++ v(xload.bp) v(xload.tp) v(xload.bn) v(xload.tn)
 tran 0.1n {stop:.4e}
 wrdata steps.txt v(outp)-v(outn) v(xmdac.sump)-v(xmdac.sumn)
+
+* held residue across the next stage's capacitors, halfway between its top-plate and bottom-plate edges
+meas tran supply find v(vdd) at=1e-9
+let half = 0.5*supply
+let held = (v(xload.bp)-v(xload.tp))-(v(xload.bn)-v(xload.tn))
+{measures}
 .endc
 .end
 """
-    return deck, windows[2:]
+    fitted = windows[len(conversions) - 4:len(conversions) - 2]
+    normal = [(index, windows[index]) for index in (held, held + 1)]
+    return deck, fitted, normal
 
 
-def run_ngspice(deck_path, log_path):
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+def run_ngspice(deck_path, log_path, environment=None):
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, env=environment,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log_path.write_text(result.stdout)
     bad = [line for line in result.stdout.splitlines()
@@ -174,34 +216,50 @@ def settled_value(time, value, end):
     return float(value[inside].mean())
 
 
-def grid_fit(time, error, weight, tau_range, doublet_range, points=60):
-    best = None
-    for tau in numpy.geomspace(*tau_range, points):
-        for doublet in numpy.geomspace(*doublet_range, points):
-            if doublet < tau * DOUBLET_SEPARATION:
-                continue
-            basis = numpy.stack([numpy.exp(-time / tau), numpy.exp(-time / doublet)], axis=1)
-            amplitudes, *_ = numpy.linalg.lstsq(basis * weight[:, None], error * weight, rcond=None)
-            misfit = float(numpy.sum(((basis @ amplitudes - error) * weight) ** 2))
-            if best is None or misfit < best[0]:
-                best = (misfit, tau, doublet, amplitudes)
-    return best
+def tail_basis(time, tau, omega, doublet_tau):
+    decay = numpy.exp(-time / tau)
+    return numpy.stack([decay * numpy.cos(omega * time), decay * numpy.sin(omega * time),
+                        numpy.exp(-time / doublet_tau)], axis=1)
 
 
-def fit_two_poles(time, error, floor):
-    """error = fast exp(-t/tau) + slow exp(-t/doublet), weighted by 1/(|error| + floor).
+def tail_misfit(time, error, weight, tau, omega, doublet_tau):
+    basis = tail_basis(time, tau, omega, doublet_tau)
+    amplitudes, *_ = numpy.linalg.lstsq(basis * weight[:, None], error * weight, rcond=None)
+    return float(numpy.sum(((basis @ amplitudes - error) * weight) ** 2)), amplitudes
 
-    The slow term may have either sign. The time constants come from a coarse and then a fine
-    grid, with the amplitudes solved by least squares at each point.
+
+def fit_tail(time, error, floor):
+    """error = exp(-t/tau) (cosine a cos wt + sine a sin wt) + slow exp(-t/doublet_tau).
+
+    Weighted by 1/(|error| + floor). tau, w and doublet_tau come from a coarse grid that is then
+    narrowed around its best point, with the amplitudes solved by least squares at each point.
+    Returns tau, w, doublet_tau and the three amplitudes.
     """
     weight = 1 / (numpy.abs(error) + floor)
-    _, tau, doublet, _ = grid_fit(time, error, weight, (0.2e-9, 20e-9), (0.5e-9, 200e-9))
-    _, tau, doublet, (fast, slow) = grid_fit(time, error, weight, (tau / 1.2, tau * 1.2),
-                                             (doublet / 1.2, doublet * 1.2))
-    return fast, tau, slow, doublet
+    taus = numpy.geomspace(0.2e-9, 30e-9, 24)
+    omegas = numpy.linspace(0.0, 2 * math.pi / 8e-9, 24)
+    doublets = numpy.geomspace(1e-9, 300e-9, 16)
+    best = None
+    for narrowing in range(8):
+        for tau in taus:
+            for omega in omegas:
+                for doublet_tau in doublets:
+                    if doublet_tau < DOUBLET_SEPARATION * tau:
+                        continue
+                    misfit, amplitudes = tail_misfit(time, error, weight, tau, omega, doublet_tau)
+                    if best is None or misfit < best[0]:
+                        best = (misfit, tau, omega, doublet_tau, amplitudes)
+        _, tau, omega, doublet_tau, _ = best
+        ratio = 1.3 ** (0.6 ** narrowing)
+        span = (omegas[1] - omegas[0]) * 1.2
+        taus = numpy.geomspace(tau / ratio, tau * ratio, 9)
+        omegas = numpy.linspace(max(0.0, omega - span), omega + span, 9)
+        doublets = numpy.geomspace(doublet_tau / ratio, doublet_tau * ratio, 9)
+    _, tau, omega, doublet_tau, amplitudes = best
+    return tau, omega, doublet_tau, amplitudes
 
 
-def extract_step(time, dout, dsum, window):
+def extract_step(time, dout, dsum, window, hold_time):
     start, end = window
     final = settled_value(time, dout, end)
     summing = settled_value(time, dsum, end)
@@ -218,82 +276,123 @@ def extract_step(time, dout, dsum, window):
     spread = max(1, int(round(SLOPE_SPAN / SLOPE_GRID)))
     slew_rate = float(numpy.convolve(slope, numpy.ones(spread) / spread, mode="valid").max())
 
-    # linear settling and doublet, from where the error is under FIT_START of the step
+    # ringing and doublet, from where the error is under FIT_START of the step
     inside = numpy.nonzero(error < FIT_START * abs(final))[0]
     if len(inside) == 0 or len(error) - inside[0] < 50:
         raise MeasureError("the step has too few points in its settling window")
     fit = slice(inside[0], None)
-    fast, tau, slow, doublet = fit_two_poles(t[fit], error[fit], FIT_FLOOR * abs(final))
-    held_error = float(numpy.interp(HOLD_TIME, t, error))
-    return {"final": final, "summing": summing, "slew_rate": slew_rate, "held_error": held_error,
-            "fast": fast, "tau": tau, "slow": slow, "doublet_tau": doublet}
+    tau, omega, doublet_tau, (cosine, sine, slow) = fit_tail(t[fit] - t[fit][0], error[fit],
+                                                             FIT_FLOOR * abs(final))
+    if hold_time > t[-1]:
+        raise MeasureError("the fitted step ends before the hold instant")
+    return {"final": final, "summing": summing, "slew_rate": slew_rate,
+            "held_error": float(numpy.interp(hold_time, t, error)), "fit_start": float(t[fit][0]),
+            "tau": tau, "omega": omega, "cosine": cosine, "sine": sine,
+            "slow": slow, "doublet_tau": doublet_tau}
 
 
-def settling_error(size, tau, share, doublet_tau, slew_rate, time):
-    """Error left by the model's slew, linear settling and doublet after time, for a step of size."""
-    slow = share * size
+def settling_error(size, parameters, time):
+    """Error that the model leaves after time (counted from its dead time) for a step of size."""
+    slow = parameters["doublet_share"] * size
     fast = size - slow
-    slew_time = fast / slew_rate - tau
-    if slew_time > 0 and time < slew_time:
-        remaining = fast - slew_rate * time
-    elif slew_time > 0:
-        remaining = slew_rate * tau * math.exp(-(time - slew_time) / tau)
+    linear = parameters["linear_error"]
+    slew_time = max(fast - linear, 0.0) / parameters["slew_rate"]
+    if time < slew_time:
+        remaining = fast - parameters["slew_rate"] * time
     else:
-        remaining = fast * math.exp(-time / tau)
-    return remaining + slow * math.exp(-time / doublet_tau)
+        ring = 2 * math.pi * parameters["ring_frequency"] * (time - slew_time)
+        remaining = (min(fast, linear) * math.exp(-(time - slew_time) / parameters["tau"])
+                     * (math.cos(ring) + parameters["ring_sine"] * math.sin(ring)))
+    return remaining + slow * math.exp(-time / parameters["doublet_tau"])
+
+
+def step_parameters(step, slew_rate):
+    """Model settings that put the model's tail on the fitted one for this step's size.
+
+    The model counts its time from the dead time and its doublet from there too, so the dead
+    time and the doublet share are solved together.
+    """
+    size = abs(step["final"])
+    if step["cosine"] <= 0:
+        raise MeasureError(f"the fitted ringing starts on the far side of the final value "
+                           f"({step['cosine'] * 1e3:.3f} mV)")
+    dead = 0.0
+    for _ in range(30):
+        share = step["slow"] / size * math.exp((step["fit_start"] - dead) / step["doublet_tau"])
+        dead = max(step["fit_start"] - max(size * (1 - share) - step["cosine"], 0.0) / slew_rate, 0.0)
+    return {
+        "tau": step["tau"],
+        "ring_frequency": step["omega"] / (2 * math.pi),
+        "ring_sine": step["sine"] / step["cosine"],
+        "linear_error": step["cosine"],
+        "doublet_share": share,
+        "doublet_tau": step["doublet_tau"],
+        "slew_rate": slew_rate,
+        "dead_time": dead,
+    }
+
+
+def worse_step(rise, fall):
+    return max(rise, fall, key=lambda step: abs(step["held_error"]))
+
+
+def check_hold(steps, parameters, hold_time):
+    """The fitted form must reproduce every step where the stage holds it."""
+    for step in steps:
+        modelled = settling_error(abs(step["final"]), parameters, hold_time - parameters["dead_time"])
+        if not abs(modelled - step["held_error"]) <= HOLD_MISMATCH:
+            raise MeasureError(f"the fitted settling does not follow the step: error at the hold "
+                               f"{step['held_error'] * 1e3:.4f} mV, fitted {modelled * 1e3:.4f} mV")
+
+
+def read_held(log_path, normal):
+    figures = read_figures(log_path)
+    held = []
+    for index, (start, end) in normal:
+        for name in (f"ttop_{index}", f"tbottom_{index}", f"tfreeze_{index}", f"held_{index}"):
+            if name not in figures or math.isnan(figures[name]):
+                raise MeasureError(f"the step simulation printed no {name}")
+        freeze = figures[f"tfreeze_{index}"] - start
+        if not 0 < freeze - (end - start) < 5e-9:
+            raise MeasureError(f"the next stage freezes its charge {freeze * 1e9:.2f} ns after phi2 rises")
+        held.append((freeze, figures[f"held_{index}"]))
+    return held
 
 
 def extract(workdir, root, header, netlist):
     for level in LEVELS:
         if not (root / level).is_file():
             raise BenchError(f"{level} is missing, so the amplifier cannot be simulated")
-    deck, windows = step_deck(root, header, netlist)
+    deck, fitted, normal = step_deck(root, header, netlist)
     deck_path = workdir / "model_steps.sp"
     deck_path.write_text(deck)
     run_ngspice(deck_path, workdir / "model_steps.log")
     rows = numpy.array(read_columns(workdir / "steps.txt"))
     time, dout, dsum = rows[:, 0], rows[:, 1], rows[:, 3]
-    if time[-1] < windows[-1][1]:
+    if time[-1] < normal[-1][1][1]:
         raise MeasureError("the step simulation ended early")
-    rise, fall = (extract_step(time, dout, dsum, window) for window in windows)
+    held = read_held(workdir / "model_steps.log", normal)
+    hold_time = sum(freeze for freeze, _ in held) / len(held)
+    rise, fall = (extract_step(time, dout, dsum, window, hold_time) for window in fitted)
 
-    # gain from the summing node, time constants from the slower of the two steps
+    # gain from the summing node, settling from the step with more error at the hold
     gain = (rise["final"] - fall["final"]) / abs(rise["summing"] - fall["summing"])
     if not gain > 1:
         raise MeasureError(f"the summing node gives no gain ({gain:.3g})")
-    slower = max(rise, fall, key=lambda step: step["tau"])
-    size = abs(slower["final"])
+    worse = worse_step(rise, fall)
     slew_rate = min(rise["slew_rate"], fall["slew_rate"])
-    tau = slower["tau"]
+    parameters = {"dc_gain_db": 20 * math.log10(gain), "beta": BETA}
+    parameters.update(step_parameters(worse, slew_rate))
+    parameters["hold_delay"] = hold_time - PHASE
 
-    # dead time and doublet share that put the model's tail where the fit put it; the model
-    # counts its time from the dead time, so the two are solved together
-    dead, share = 0.0, slower["slow"] / size
-    for _ in range(20):
-        share = slower["slow"] / size * math.exp(-dead / slower["doublet_tau"])
-        fast = size * (1 - share)
-        slew_time = fast / slew_rate - tau
-        if slew_time > 0:
-            dead = tau * math.log(slower["fast"] / (slew_rate * tau)) - slew_time
-        else:
-            dead = tau * math.log(slower["fast"] / fast)
-        dead = max(dead, 0.0)
-    # the fit must reproduce the step where the stage holds it
-    held = slower["held_error"]
-    modelled = settling_error(size, tau, share, slower["doublet_tau"], slew_rate, HOLD_TIME - dead)
-    if abs(modelled - held) > HOLD_MISMATCH:
-        raise MeasureError(f"the step does not follow linear settling with a doublet: error at the hold "
-                           f"{held * 1e3:.3f} mV, fitted {modelled * 1e3:.3f} mV")
-    return {
-        "dc_gain_db": 20 * math.log10(gain),
-        "beta": BETA,
-        "tau": tau,
-        "doublet_share": share,
-        "doublet_tau": slower["doublet_tau"],
-        "slew_rate": slew_rate,
-        "dead_time": dead,
-        "step_gain_error": 1 - (rise["final"] - fall["final"]) / (4 * STEP_INPUT),
-    }
+    check_hold((rise, fall), parameters, hold_time)
+
+    # the next stage's charge freeze scales the held residue against the model's output
+    ideal = 2 * STEP_INPUT / (1 + 1 / (gain * BETA))
+    outputs = [ideal - settling_error(ideal, parameters, freeze - parameters["dead_time"]) for freeze, _ in held]
+    parameters["freeze_gain_error"] = (held[0][1] - held[1][1]) / (outputs[0] + outputs[1]) - 1
+    parameters["step_gain_error"] = 1 - (rise["final"] - fall["final"]) / (4 * STEP_INPUT)
+    return parameters
 
 
 def noise_and_mismatch(temp, seed):
@@ -351,36 +450,9 @@ def tone(workdir, root, parameters):
     print(result.stdout, end="")
 
 
-def agreement(workdir, root, parameters, inputs):
-    quiet = dict(parameters, ktc_noise=0, amp_noise=0, hold_noise=0, cap_sigma=0, offset_high=0, offset_low=0)
-    (workdir / "inputs.txt").write_text("".join(f"{vin:.9g}\n" for vin in inputs.values()))
-    run_model(workdir, root, dict(quiet, inputs="inputs.txt", residues="residues.txt"))
-    rows = read_columns(workdir / "residues.txt")
-    if len(rows) != len(inputs):
-        raise BenchError(f"the model held {len(rows)} residues for {len(inputs)} inputs")
-    for name, (_, vin, residue, code) in zip(inputs, rows):
-        print(f"vin_{name} = {vin:.6g}")
-        print(f"res_{name} = {residue:.9g}")
-        print(f"d_{name} = {int(code)}")
-        print(f"error_{name}_mv = {(residue - (2 * vin - code * VREF)) * 1e3:.6f}")
-
-
-def agreement_inputs(arguments):
-    if arguments.inputs_from:
-        figures = read_figures(arguments.inputs_from)
-        found = {key[4:]: value for key, value in figures.items() if key.startswith("vin_")}
-        if not found or any(math.isnan(value) for value in found.values()):
-            raise BenchError(f"{arguments.inputs_from} names no usable vin_K")
-        return found
-    return {str(index): vin for index, vin in enumerate(arguments.agreement, 1)}
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="block simulations at the signoff corner, then the stage model")
     parser.add_argument("--fixed", action="store_true", help="take the amplifier figures from the plan, with no simulation")
-    parser.add_argument("--agreement", type=float, nargs="+", metavar="VIN",
-                        help="held residues of these inputs with noise, offsets and mismatch at zero")
-    parser.add_argument("--inputs-from", help="the agreement's inputs, from the vin_K lines of a log")
     arguments = parser.parse_args(argv)
     root = Path.cwd()
     try:
@@ -400,11 +472,7 @@ def main(argv=None):
         for name, value in parameters.items():
             print(f"{name} = {printable(value)}")
         parameters.pop("step_gain_error", None)
-
-        if arguments.agreement or arguments.inputs_from:
-            agreement(workdir, root, parameters, agreement_inputs(arguments))
-        else:
-            tone(workdir, root, parameters)
+        tone(workdir, root, parameters)
     except (BenchError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -106,3 +106,19 @@ def test_unknown_offset_code_fails():
     broken["d1"] = 0.9
     with pytest.raises(MeasureError):
         residue.score([conversion(0.4, 1)], broken)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_signed_errors_keep_their_sign_and_code(sign):
+    found = residue.signed_errors([conversion(0.59, 1, sign * 0.3e-3), conversion(-0.1, 0, -sign * 0.1e-3)],
+                                  offset_conversion())
+    assert found == [(pytest.approx(sign * 0.3e-3, abs=1e-12), 1), (pytest.approx(-sign * 0.1e-3, abs=1e-12), 0)]
+
+
+def test_signed_errors_refuse_an_uncorrectable_code():
+    with pytest.raises(MeasureError):
+        residue.signed_errors([conversion(0.59, -1)], offset_conversion())
+    broken = offset_conversion()
+    broken["d1"] = 0.9
+    with pytest.raises(MeasureError):
+        residue.signed_errors([conversion(0.4, 1)], broken)

@@ -1,7 +1,4 @@
-import importlib.util
 import math
-import subprocess
-from pathlib import Path
 
 import numpy
 import pytest
@@ -114,51 +111,3 @@ def test_constant_record_fails(tmp_path, capsys):
     status, figures = run(capsys, path)
     assert status != 0
     assert figures == {}
-
-
-def run_model(tmp_path, *plusargs):
-    root = Path(__file__).resolve().parent.parent
-    binary = tmp_path / "model_tb.vvp"
-    sources = [str(root / "model" / name) for name in ("pulsett_stage.sv", "ideal_backend.sv", "model_tb.sv")]
-    subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", str(binary), *sources], check=True)
-    subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=tmp_path, check=True, stdout=subprocess.DEVNULL)
-
-
-QUIET = ("+ktc_noise=0", "+amp_noise=0", "+hold_noise=0", "+doublet_share=0", "+tau=0.5e-9")
-
-
-def test_model_with_an_ideal_stage_is_an_ideal_converter(tmp_path):
-    run_model(tmp_path, *QUIET, "+dc_gain_db=200", "+offset_high=0.1", "+offset_low=-0.1")
-    figures = spectrum.analyse(spectrum.read_codes(tmp_path / "codes.txt"), CYCLES, 10)
-    assert figures["sndr_db"] == pytest.approx(61.96 - 0.5, abs=0.2)
-    histogram = [int(line.split()[1]) for line in (tmp_path / "histogram.txt").read_text().splitlines()]
-    assert len(histogram) == 1024 and sum(histogram) == SAMPLES
-
-
-def test_model_static_error_is_one_over_loop_gain(tmp_path):
-    (tmp_path / "inputs.txt").write_text("0.59\n-0.17\n0.1\n")
-    run_model(tmp_path, *QUIET, "+dc_gain_db=60", "+beta=0.5", "+inputs=inputs.txt")
-    rows = [line.split() for line in (tmp_path / "residues.txt").read_text().splitlines()]
-    expected = [(0.58, 1), (0.26, -1), (0.2, 0)]
-    for row, (ideal, code) in zip(rows, expected, strict=True):
-        assert float(row[2]) == pytest.approx(ideal / (1 + 1 / 500), abs=1e-9)
-        assert int(row[3]) == code
-
-
-def test_two_pole_fit_recovers_known_settling():
-    bench = load_bench()
-    time = numpy.linspace(0, 240e-9, 4800)
-    error = 0.05 * numpy.exp(-time / 2e-9) - 0.002 * numpy.exp(-time / 12e-9)
-    fast, tau, slow, doublet = bench.fit_two_poles(time, error, 5e-5)
-    assert tau == pytest.approx(2e-9, rel=0.02)
-    assert doublet == pytest.approx(12e-9, rel=0.02)
-    assert fast == pytest.approx(0.05, rel=0.02)
-    assert slow == pytest.approx(-0.002, rel=0.05)
-
-
-def load_bench():
-    path = Path(__file__).resolve().parent.parent / "scripts" / "model_bench.py"
-    spec = importlib.util.spec_from_file_location("model_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module

@@ -1,0 +1,190 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_agreement  # noqa: E402
+import model_bench  # noqa: E402
+from measure import spectrum  # noqa: E402
+from measure.waveform import MeasureError  # noqa: E402
+
+SAMPLES = 4096
+CYCLES = 1993
+SETTLING = {"tau": 2e-9, "ring_frequency": 20e6, "ring_sine": -0.5, "linear_error": 0.05,
+            "doublet_share": 0.01, "doublet_tau": 8e-9, "slew_rate": 100e6, "dead_time": 5e-9}
+
+
+def test_small_step_settles_with_one_time_constant():
+    parameters = dict(SETTLING, ring_frequency=0.0, ring_sine=0.0, doublet_share=0.0)
+    assert model_bench.settling_error(0.01, parameters, 4e-9) == pytest.approx(0.01 * math.exp(-2))
+
+
+def test_large_step_slews_to_the_linear_error():
+    parameters = dict(SETTLING, doublet_share=0.0)
+    assert model_bench.settling_error(0.55, parameters, 2e-9) == pytest.approx(0.55 - 0.2)
+    assert model_bench.settling_error(0.55, parameters, 5e-9) == pytest.approx(0.05)
+
+
+def tail(time, tau=5e-9, omega=2 * math.pi * 40e6, doublet_tau=15e-9):
+    decay = numpy.exp(-time / tau)
+    return decay * (0.02 * numpy.cos(omega * time) - 0.01 * numpy.sin(omega * time)) + 0.002 * numpy.exp(-time / doublet_tau)
+
+
+def test_tail_fit_finds_a_known_tail():
+    time = numpy.arange(0, 80e-9, 0.05e-9)
+    tau, omega, doublet_tau, amplitudes = model_bench.fit_tail(time, tail(time), 5e-5)
+    fitted = model_bench.tail_basis(time, tau, omega, doublet_tau) @ amplitudes
+    assert tau == pytest.approx(5e-9, rel=0.05)
+    assert omega == pytest.approx(2 * math.pi * 40e6, rel=0.05)
+    assert doublet_tau == pytest.approx(15e-9, rel=0.05)
+    assert numpy.max(numpy.abs(fitted - tail(time))) < 1e-4
+    assert numpy.max(numpy.abs(fitted - tail(time))[time > 20e-9]) < 1e-6
+
+
+def synthetic_step(sign, size=0.58, slew=100e6, dead=5e-9, start=10e-9):
+    """A step that stands still for dead, slews, then follows tail() from its end."""
+    time = numpy.arange(0, 160e-9, 0.05e-9)
+    linear = float(tail(numpy.array([0.0]))[0])
+    slew_end = dead + (size - linear) / slew
+    error = numpy.where(time < dead, size, size - slew * (time - dead))
+    after = time >= slew_end
+    error[after] = tail(time[after] - slew_end)
+    output = sign * (size - error)
+    return time + start, output, numpy.zeros_like(time), (start, start + 150e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_extracted_settling_reproduces_the_step(sign):
+    time, output, summing, window = synthetic_step(sign)
+    step = model_bench.extract_step(time, output, summing, window, 40e-9)
+    parameters = model_bench.step_parameters(step, step["slew_rate"])
+    assert parameters["slew_rate"] == pytest.approx(100e6, rel=0.02)
+    assert parameters["dead_time"] == pytest.approx(5e-9, abs=0.3e-9)
+    model_bench.check_hold([step], parameters, 40e-9)
+
+
+def test_a_step_off_the_fitted_form_fails_the_hold_check():
+    time, output, summing, window = synthetic_step(1)
+    step = model_bench.extract_step(time, output, summing, window, 40e-9)
+    parameters = model_bench.step_parameters(step, step["slew_rate"])
+    step["held_error"] += 3 * model_bench.HOLD_MISMATCH
+    with pytest.raises(MeasureError):
+        model_bench.check_hold([step], parameters, 40e-9)
+
+
+@pytest.mark.parametrize("order", [(1e-4, -3e-4), (-3e-4, 1e-4)])
+def test_worse_step_in_either_order(order):
+    first, second = ({"held_error": error} for error in order)
+    assert model_bench.worse_step(first, second)["held_error"] == -3e-4
+
+
+def test_held_residues_need_their_measures(tmp_path):
+    log = tmp_path / "model_steps.log"
+    window = (100e-9, 147e-9)
+    log.write_text("ttop_8 = 1.476e-07\ntbottom_8 = 1.48e-07\ntfreeze_8 = 1.478e-07\nheld_8 = 5.807e-01\n")
+    assert model_bench.read_held(log, [(8, window)]) == [(pytest.approx(47.8e-9), 0.5807)]
+    log.write_text("ttop_8 = 1.476e-07\ntbottom_8 = 1.48e-07\ntfreeze_8 = 1.478e-07\nheld_8 = failed\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_held(log, [(8, window)])
+    log.write_text("held_8 = 5.807e-01\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_held(log, [(8, window)])
+
+
+def run_model(tmp_path, parameters, inputs, decisions=None):
+    (tmp_path / "inputs.txt").write_text("".join(f"{vin}\n" for vin in inputs))
+    settings = dict(parameters, ktc_noise=0, amp_noise=0, hold_noise=0, cap_sigma=0,
+                    offset_high=0, offset_low=0, dc_gain_db=200, inputs="inputs.txt", residues="residues.txt")
+    if decisions is not None:
+        (tmp_path / "decisions.txt").write_text("".join(f"{code}\n" for code in decisions))
+        settings["decisions"] = "decisions.txt"
+    model_bench.run_model(tmp_path, ROOT, settings)
+    return [(row[2], int(row[3])) for row in model_bench.read_columns(tmp_path / "residues.txt")]
+
+
+def test_model_follows_its_own_equations(tmp_path):
+    assert shutil.which("iverilog"), "iverilog is needed for the model"
+    parameters = dict(SETTLING, hold_delay=0.8e-9, freeze_gain_error=2e-3)
+    held = run_model(tmp_path, parameters, [0.59, 0.1, -0.4])
+    for (residue, code), vin in zip(held, [0.59, 0.1, -0.4]):
+        ideal = 2 * vin - code * 0.6
+        size = abs(ideal)
+        error = model_bench.settling_error(size, parameters, 47e-9 + 0.8e-9 - 5e-9)
+        assert residue == pytest.approx(1.002 * math.copysign(size - error, ideal), abs=1e-9)
+    assert [code for _, code in held] == [1, 0, -1]
+
+
+def test_model_takes_given_decisions(tmp_path):
+    parameters = dict(SETTLING, hold_delay=0.8e-9, freeze_gain_error=0.0)
+    held = run_model(tmp_path, parameters, [0.17, -0.17], decisions=[0, 0])
+    assert [code for _, code in held] == [0, 0]
+    assert held[0][0] == pytest.approx(0.34, abs=1e-4)
+
+
+def test_model_fails_without_a_decision(tmp_path):
+    with pytest.raises(model_bench.BenchError):
+        run_model(tmp_path, dict(SETTLING), [0.17, -0.17], decisions=[0])
+
+
+@pytest.mark.parametrize("order", [(0.1e-3, 0.4e-3), (0.4e-3, 0.1e-3)])
+def test_largest_difference_in_either_order(order):
+    transistor = {"7": (0.5e-3, 1), "8": (-0.5e-3, -1)}
+    model = {"7": (0.5e-3 - order[0], 1), "8": (-0.5e-3 + order[1], -1)}
+    assert model_agreement.largest_difference(transistor, model) == pytest.approx(0.4e-3)
+
+
+def test_largest_difference_needs_the_same_conversions():
+    with pytest.raises(MeasureError):
+        model_agreement.largest_difference({"7": (0.0, 1)}, {"8": (0.0, 1)})
+    with pytest.raises(MeasureError):
+        model_agreement.largest_difference({}, {})
+
+
+def test_stage_deck_resolves_its_includes(tmp_path):
+    text = model_agreement.stage_deck(ROOT, Path("/h.spice"), Path("/n.spice"), Path("/k.spice"), 1.62)
+    lines = text.splitlines()
+    assert lines[1:4] == [".include /h.spice", ".include /k.spice", ".include /n.spice"]
+    assert f".include {ROOT / 'spice' / 'pulsett.spice'}" in lines
+    assert lines[-2:] == [".param vdd=1.62", ".end"]
+
+
+def test_stage_deck_with_a_missing_include_fails(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "stage.sp").write_text("title\n.include ../spice/none.spice\n.end\n")
+    with pytest.raises(model_bench.BenchError):
+        model_agreement.stage_deck(tmp_path, Path("/h"), Path("/n"), Path("/k"), 1.8)
+
+
+def run_plusargs(tmp_path, *plusargs):
+    root = ROOT
+    binary = tmp_path / "model_tb.vvp"
+    sources = [str(root / "model" / name) for name in ("pulsett_stage.sv", "ideal_backend.sv", "model_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", str(binary), *sources], check=True)
+    subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=tmp_path, check=True, stdout=subprocess.DEVNULL)
+
+
+PLUSARGS_QUIET = ("+ktc_noise=0", "+amp_noise=0", "+hold_noise=0", "+doublet_share=0", "+tau=0.5e-9")
+
+
+def test_model_with_an_ideal_stage_is_an_ideal_converter(tmp_path):
+    run_plusargs(tmp_path, *PLUSARGS_QUIET, "+dc_gain_db=200", "+offset_high=0.1", "+offset_low=-0.1")
+    figures = spectrum.analyse(spectrum.read_codes(tmp_path / "codes.txt"), CYCLES, 10)
+    assert figures["sndr_db"] == pytest.approx(61.96 - 0.5, abs=0.2)
+    histogram = [int(line.split()[1]) for line in (tmp_path / "histogram.txt").read_text().splitlines()]
+    assert len(histogram) == 1024 and sum(histogram) == SAMPLES
+
+
+def test_model_static_error_is_one_over_loop_gain(tmp_path):
+    (tmp_path / "inputs.txt").write_text("0.59\n-0.17\n0.1\n")
+    run_plusargs(tmp_path, *PLUSARGS_QUIET, "+dc_gain_db=60", "+beta=0.5", "+inputs=inputs.txt")
+    rows = [line.split() for line in (tmp_path / "residues.txt").read_text().splitlines()]
+    expected = [(0.58, 1), (0.26, -1), (0.2, 0)]
+    for row, (ideal, code) in zip(rows, expected, strict=True):
+        assert float(row[2]) == pytest.approx(ideal / (1 + 1 / 500), abs=1e-9)
+        assert int(row[3]) == code
