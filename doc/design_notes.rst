@@ -35,11 +35,25 @@ Outputs railed in the non-overlap gap
    railed, so every step slewed 2.1 V. The short is now driven by p2db and stays closed
    whenever Cf is open. The step now starts within 20 mV of 0.
 
-Output common mode read before the CMFB had settled
+Benches read the stage before the CMFB had settled
    With three warm-up conversions the output common mode of the first scored conversions read
-   0.80 V against 0.90 V at typical (97 mV, stage bench, schematic). The switched-capacitor
-   CMFB starts from whatever charge the operating point leaves on its capacitors and halves its
-   error each period. The stage bench now runs six warm-up conversions, and the error is 8 mV.
+   0.80 V against 0.90 V at typical (97 mV, stage bench, schematic). With two, the swing bench
+   found the output common mode at 0.50 V at slow_cold and an NMOS cascode 172 mV into triode,
+   and the settle bench read 51.5 ns there. The switched-capacitor CMFB starts from whatever
+   charge the operating point leaves on its capacitors and halves its error each period.
+   Every stage bench now runs six warm-up conversions before it scores one. The output
+   common-mode error at typical fell to 11 mV, the slow_cold swing margin to +100 mV and the
+   slow_cold settling time to 28.5 ns.
+
+Comparator thresholds outside +/-Vref/4 in the stage
+   At typical both comparators put out D = 0 for +/-0.17 V inputs, so the effective
+   thresholds lie more than 20 mV outside +/-0.15 V (stage bench, schematic). In the
+   comparator's own testbench the offset has a sigma of 6.7 mV and a mean of -0.3 mV. In the
+   stage the ladder taps dip 35 to 41 mV when the comparators fire, and the inputs are fed
+   through 200 ohm, so the kickback moves the threshold. Redundancy corrects a threshold error
+   up to Vref/4, and the band bench passes with inputs 30 mV inside moved thresholds. The
+   shift is not yet reduced. The agreement bench gives the model the stage's own decisions for
+   this reason, so it compares held residues of the same code.
 
 Amplifier
 ---------
@@ -129,6 +143,13 @@ $isunknown misread a known value in Icarus
 Conversion period of 101 ns
    A 1 ns read delay after each conversion stretched the period. The convert task starts
    1 ns after phi1 rises and keeps 100 ns.
+
+Settling fit failed on an unsettled step
+   The model's block simulation first ran two warm-up conversions, so the fitted step still
+   carried the CMFB's start-up ringing and the fit missed the held error (0.141 mV simulated,
+   -0.003 mV fitted at typical). The block simulation now runs six warm-up conversions into a
+   next stage that holds the opposite residue, as the stage bench does, and the model settles
+   with a slew segment, a damped ring and a doublet.
 
 Settling fit with near-equal time constants
    When the two fitted time constants were close, least squares returned large opposite

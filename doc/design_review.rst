@@ -40,15 +40,17 @@ bench, test or recorded run that would fail if the fault came back.
      - The next stage's top plates open on phi2, and this stage's Cf and reference switches
        on phi2d, at least 0.3 ns later at every corner. The held residue is read across the
        next stage's capacitors after they open.
-     - ``function`` rows, whose benches read the held residue from the next stage's
-       capacitors; clock_gen delay runs in the design notes
+     - ``function`` rows, whose benches read the held residue across the next stage's
+       capacitors once its top plates are open. The stage showed a related fault, in the
+       design notes: p2d must also outlast the next stage's bottom-plate edges, so p2d runs
+       four delay stages longer than p1d.
    * - 4
      - Agreement at typical. The transient is noiseless but the model adds about 340 uV rms
        to the held residue, so the worst of six conversions exceeds 0.3 mV with p = 0.94.
      - medium
      - The agreement run sets the model's noise, comparator offset and capacitor mismatch to
-       zero.
-     - not built yet (listed in ``signoff/pending``)
+       zero, and gives the model the stage's own decisions.
+     - ``model_agreement`` row (``agreement`` bench)
    * - 5
      - Typical, phi1. The shorted outputs carry about 0.2 pF against 0.9 pF in phi2, so the
        CM loop's unity gain rises three to four times and 65 degrees in phi2 can fall near
@@ -97,13 +99,15 @@ bench, test or recorded run that would fail if the fault came back.
      - high
      - Every transmission gate is nfet_01v8_lvt and pfet_01v8_lvt, sized at vcm at
        slow_cold.
-     - ``switch_ron`` rows (``switches`` bench, 0.51 to 1.11 V at every corner)
+     - ``switch_ron_in``, ``switch_ron_ref`` and ``switch_ron_fb`` rows (``switches`` bench,
+       0.51 V to vdd/2 + 0.3 V at every corner)
    * - 11
      - ss, 1.62 V, -40 C. The lvt pair's |Vgs| is 0.8 to 1.0 V, so with vicm at 0.45 V the
        tail keeps only 0.17 to 0.37 V, at or under its Vdsat plus margin.
      - high
-     - vicm near 0.3 V, from a replica of the pair and tail in bias. The pair's n-well is tied
-       to its common source.
+     - vicm comes from a replica of the input device in bias, set so the tail keeps about
+       0.75 V, which puts vicm at 0.32 V at slow_cold. The pair's n-well is tied to its common
+       source.
      - ``saturation`` row (``swing`` bench, which includes the tail, at every corner)
    * - 12
      - ss, 1.62 V, -40 C. A pfet_01v8 cascode with its source at 1.37 V needs its gate near
