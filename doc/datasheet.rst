@@ -1,0 +1,289 @@
+Pulsett datasheet
+=================
+
+Pulsett is the first stage of a 10-bit, 10 MS/s pipelined ADC in SKY130. A flip-around
+multiplying DAC with bottom-plate sampling on MIM capacitors (Cs = Cf = 400 fF per side,
+four 100 fF units each) resolves the input into a 1.5-bit decision and drives the residue
+2 Vin - D Vref into the next stage's sampling capacitors. The amplifier is a fully
+differential folded-cascode OTA with a pfet_01v8_lvt input pair, gain-boosted by a
+PMOS-input booster on the NMOS cascodes and an NMOS-input booster on the PMOS cascodes, each
+with its own continuous-time CMFB. A switched-capacitor CMFB holds the output common mode at
+vdd/2. Two StrongARM comparators with differential-difference inputs form the sub-ADC, and the
+decision register and reference-select encoder are sky130_fd_sc_hd cells.
+
+Every figure below is from the schematic, simulated with junction areas and estimated wire
+loads. The layout is not drawn yet, so no figure is from an extracted netlist.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Full scale
+     - 1.2 V peak-to-peak differential, around vdd/2
+   * - Reference
+     - vrefp - vrefn = 0.6 V around vcm = vdd/2
+   * - Bias
+     - 10 uA into ibias
+   * - Clocks
+     - phi1 and phi2, non-overlapping, 100 ns period, 1 ns edges
+   * - Source
+     - 200 ohm per side
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - inp, inn
+     - input
+     - differential input around vdd/2
+   * - vrefp, vrefn
+     - input
+     - vcm + 0.3 V and vcm - 0.3 V
+   * - vcm
+     - input
+     - vdd/2, the output common-mode target and the D = 0 reference
+   * - ibias
+     - input
+     - 10 uA into the pin
+   * - phi1, phi2
+     - input
+     - sampling and amplification phases
+   * - rst_n
+     - input
+     - logic reset, active low; while it is low the select is D = 0
+   * - outp, outn
+     - output
+     - residue into the next stage's sampling capacitors
+   * - d1, d0
+     - output
+     - decision code, 10 for D = +1, 01 for D = 0, 00 for D = -1, valid from one phi2 rise to the next
+
+Timing
+------
+
+In phi1 the bottom plates of Cs and Cf track the input and the top plates sit at the
+amplifier's input common mode. The top plates open on phi1, the bottom plates on phi1d about
+0.6 ns later, and both comparators fire on the fall of phi1d. The encoder sets the reference
+select in the non-overlap gap, and each reference switch is driven by phi2d AND its select.
+In phi2 Cf closes the loop and Cs takes the selected reference. The outputs are shorted
+whenever phi2d is low. Cf and the reference switches open on phi2d, which runs four delay
+stages longer than phi1d, so the next stage, clocked by the same cell on swapped phases, has
+frozen its charge and opened its bottom plates before this stage releases its output.
+
+Results
+-------
+
+From ``signoff run signoff/pulsett.toml`` on commit 932fedf, 24 December 2026, which ended ``SIGNOFF OPEN`` with noise as its only open row. Every transistor figure is from the schematic netlists with junction areas and estimated wire loads; no layout is drawn yet, so no figure is from an extracted netlist. Noise is an estimate from .noise. The model rows take their parameters from block simulations of the schematic at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Netlist
+     - Status
+   * - function_typical
+     - at most 0.1 %FS
+     - 0.00367 %FS
+     - typical
+     - schematic
+     - met
+   * - function
+     - at most 0.1 %FS
+     - 0.00772 %FS
+     - fast_cold
+     - schematic
+     - met
+   * - output_cm
+     - at most 50 mV
+     - 23.037 mV
+     - fast_cold
+     - schematic
+     - met
+   * - power
+     - at most 3 mW
+     - 1.1758 mW
+     - typical
+     - schematic
+     - met
+   * - settling
+     - at most 40 ns
+     - 28.469 ns
+     - slow_cold
+     - schematic
+     - met
+   * - settling_30ns
+     - at most 30 ns
+     - 28.469 ns
+     - slow_cold
+     - schematic
+     - met (stretch)
+   * - dc_gain
+     - at least 80 dB
+     - 91.466 dB
+     - slow_hot
+     - schematic
+     - met
+   * - mismatch
+     - at least 0.95
+     - 0.95
+     - slow_hot, mean of 20 samples
+     - schematic
+     - met
+   * - pm_main
+     - at least 60 deg
+     - 85.295 deg
+     - slow_hot
+     - schematic
+     - met
+   * - pm_cm
+     - at least 55 deg
+     - 71.276 deg
+     - slow_hot
+     - schematic
+     - met
+   * - pm_booster_n
+     - at least 45 deg
+     - 64.205 deg
+     - fast_cold
+     - schematic
+     - met
+   * - pm_booster_p
+     - at least 45 deg
+     - 65.218 deg
+     - fast_cold
+     - schematic
+     - met
+   * - pm_booster_n_cm
+     - at least 45 deg
+     - 90.442 deg
+     - typical
+     - schematic
+     - met
+   * - pm_booster_p_cm
+     - at least 45 deg
+     - 83.606 deg
+     - fast_cold
+     - schematic
+     - met
+   * - noise
+     - at most 250 uV
+     - 352.64 uV
+     - fast_cold temp=85
+     - schematic
+     - missed, pending
+   * - model_sndr
+     - at least 57 dB
+     - 60.272 dB
+     - slow_hot
+     - model
+     - met
+   * - model_sfdr
+     - at least 70 dB
+     - 83.672 dB
+     - slow_hot
+     - model
+     - met (stretch)
+   * - model_agreement
+     - at most 0.3 mV
+     - 0.0303 mV
+     - typical
+     - model and schematic
+     - met
+   * - redundancy
+     - at most 0.1 %FS
+     - 0.01456 %FS
+     - slow_hot
+     - schematic
+     - met
+   * - saturation
+     - at least 0 mV
+     - 59.169 mV
+     - fast_cold
+     - schematic
+     - met
+   * - startup
+     - at most 0.1 %FS
+     - 0.00815 %FS
+     - fast_cold
+     - schematic
+     - met
+   * - logic_bench
+     - at most 0
+     - 0
+     - typical
+     - RTL and gates
+     - met
+   * - logic_reset
+     - at most 0
+     - 0
+     - typical
+     - RTL and gates
+     - met
+   * - logic_routed
+     - at most 0
+     - 0
+     - typical
+     - routed logic
+     - met
+   * - logic_slack_slow
+     - at least 0 ns
+     - 0.265 ns
+     - typical
+     - routed logic
+     - met
+   * - logic_slack_fast
+     - at least 0 ns
+     - 0.42 ns
+     - typical
+     - routed logic
+     - met
+   * - switch_ron_in
+     - at most 250 ohm
+     - 240.72 ohm
+     - slow_cold
+     - schematic
+     - met
+   * - switch_ron_ref
+     - at most 300 ohm
+     - 289.21 ohm
+     - slow_cold
+     - schematic
+     - met
+   * - switch_ron_fb
+     - at most 300 ohm
+     - 289.21 ohm
+     - slow_cold
+     - schematic
+     - met
+
+Settling
+--------
+
+.. image:: settle_typical.png
+
+The settle bench's two full-scale steps at typical, from the same run (schematic). The
+dashed lines are the 0.05% band of 0.6 mV. The steps settle in 17.3 ns at typical, 21.8 ns at
+slow_hot, 28.5 ns at slow_cold and 19.9 ns at fast_cold.
+
+.. image:: settle_slow_cold.png
+
+The same steps at slow_cold, the slowest corner.

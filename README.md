@@ -32,7 +32,50 @@ inp, inn   +----v-------------------------+    |
 
 ## Results
 
-RESULTS_TABLE
+From `signoff run signoff/pulsett.toml` on commit 932fedf, 24 December 2026, which ended `SIGNOFF OPEN` with noise as its only open row. Every transistor figure is from the schematic netlists with junction areas and estimated wire loads; no layout is drawn yet, so no figure is from an extracted netlist. Noise is an estimate from .noise. The model rows take their parameters from block simulations of the schematic at the same corner.
+
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| function_typical | at most 0.1 %FS | 0.00367 %FS | typical | schematic | met |
+| function | at most 0.1 %FS | 0.00772 %FS | fast_cold | schematic | met |
+| output_cm | at most 50 mV | 23.037 mV | fast_cold | schematic | met |
+| power | at most 3 mW | 1.1758 mW | typical | schematic | met |
+| settling | at most 40 ns | 28.469 ns | slow_cold | schematic | met |
+| settling_30ns | at most 30 ns | 28.469 ns | slow_cold | schematic | met (stretch) |
+| dc_gain | at least 80 dB | 91.466 dB | slow_hot | schematic | met |
+| mismatch | at least 0.95 | 0.95 | slow_hot, mean of 20 samples | schematic | met |
+| pm_main | at least 60 deg | 85.295 deg | slow_hot | schematic | met |
+| pm_cm | at least 55 deg | 71.276 deg | slow_hot | schematic | met |
+| pm_booster_n | at least 45 deg | 64.205 deg | fast_cold | schematic | met |
+| pm_booster_p | at least 45 deg | 65.218 deg | fast_cold | schematic | met |
+| pm_booster_n_cm | at least 45 deg | 90.442 deg | typical | schematic | met |
+| pm_booster_p_cm | at least 45 deg | 83.606 deg | fast_cold | schematic | met |
+| noise | at most 250 uV | 352.64 uV | fast_cold temp=85 | schematic | missed, pending |
+| model_sndr | at least 57 dB | 60.272 dB | slow_hot | model | met |
+| model_sfdr | at least 70 dB | 83.672 dB | slow_hot | model | met (stretch) |
+| model_agreement | at most 0.3 mV | 0.0303 mV | typical | model and schematic | met |
+| redundancy | at most 0.1 %FS | 0.01456 %FS | slow_hot | schematic | met |
+| saturation | at least 0 mV | 59.169 mV | fast_cold | schematic | met |
+| startup | at most 0.1 %FS | 0.00815 %FS | fast_cold | schematic | met |
+| logic_bench | at most 0 | 0 | typical | RTL and gates | met |
+| logic_reset | at most 0 | 0 | typical | RTL and gates | met |
+| logic_routed | at most 0 | 0 | typical | routed logic | met |
+| logic_slack_slow | at least 0 ns | 0.265 ns | typical | routed logic | met |
+| logic_slack_fast | at least 0 ns | 0.42 ns | typical | routed logic | met |
+| switch_ron_in | at most 250 ohm | 240.72 ohm | slow_cold | schematic | met |
+| switch_ron_ref | at most 300 ohm | 289.21 ohm | slow_cold | schematic | met |
+| switch_ron_fb | at most 300 ohm | 289.21 ohm | slow_cold | schematic | met |
+
+The logic bench checks the RTL and the synthesised netlist against the bench's own reference of
+the encoder and the register. It does not yet run inside the stage's real-number model, which
+stands on the pending list.
+
+## Verification cost
+
+The run above took 4,119 CPU-seconds (69 CPU-minutes) and 10.3 minutes on 8 cores. One
+conversion sequence of the stage bench (1.3 us, 13 conversions) took 119 to 125 seconds of
+ngspice analysis time at each corner in that run, with eight runs sharing the machine. The 20 mismatch samples take 1,900 of the
+4,119 seconds. `make test` prints each bench's ngspice analysis time after each signoff run.
 
 ## Set-up
 
