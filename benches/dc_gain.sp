@@ -17,12 +17,12 @@ xdut vdd 0 ibias vcm inp inn outp outn vicm p1 p1b p2 p2b amplifier
 * flip-around network and next-stage load, differential drive on the Cs bottom plates
 vdp bp vcm dc 0 ac 0.5
 vdn bn vcm dc 0 ac -0.5
-xcfp outp inn sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1 m=1
-xcfn outn inp sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1 m=1
-xcsp inp bp sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1 m=1
-xcsn inn bn sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1 m=1
-xclp outp vcm sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1 m=1
-xcln outn vcm sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1 m=1
+xcfp outp inn sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
+xcfn outn inp sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
+xcsp inp bp sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
+xcsn inn bn sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
+xclp outp vcm sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
+xcln outn vcm sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
 cwp outp 0 50f
 cwn outn 0 50f
 

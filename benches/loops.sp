@@ -19,12 +19,12 @@ vm2p o2p l2p dc 0 ac 0
 vm2n o2n l2n dc 0 ac 0
 im2p 0 o2p dc 0 ac 0
 im2n 0 o2n dc 0 ac 0
-xcf2p l2p i2n sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1 m=1
-xcf2n l2n i2p sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1 m=1
-xcs2p i2p vcm sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1 m=1
-xcs2n i2n vcm sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1 m=1
-xcl2p l2p vcm sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1 m=1
-xcl2n l2n vcm sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1 m=1
+xcf2p l2p i2n sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
+xcf2n l2n i2p sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
+xcs2p i2p vcm sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
+xcs2n i2n vcm sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
+xcl2p l2p vcm sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
+xcl2n l2n vcm sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
 cw2p l2p 0 50f
 cw2n l2n 0 50f
 * top plates follow vicm through 1 kohm in the transient, float on 1 Tohm for ac
