@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, its
-limits and the plan. They worked concrete cases through it by hand, and one switch case was
-checked with a device-level ngspice run of the kit's models. Every fix below is in the design,
-and no limit was eased. A second reading of the plan added case 13. The last column names the
+Before design work, concrete cases were worked through the plan by hand, from the
+specification, its limits and the plan alone, and one switch case was checked with a
+device-level ngspice run of the kit's models. Every fix below is in the design, and no limit
+was eased. A second reading of the plan added case 13. The last column names the
 bench, test or recorded run that would fail if the fault came back.
 
 .. list-table::
