@@ -27,7 +27,9 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@
 
-test: unit logic-test signoff
+# unit runs every Python test, the writer's and the model's too; the Icarus benches of the
+# logic run inside signoff as its logic and reset benches
+test: unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests

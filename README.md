@@ -32,7 +32,7 @@ inp, inn   +----v-------------------------+    |
 
 ## Results
 
-From `signoff run signoff/pulsett.toml` on commit 932fedf, 24 December 2026, which ended `SIGNOFF OPEN` with noise as its only open row. Every transistor figure is from the schematic netlists with junction areas and estimated wire loads; no layout is drawn yet, so no figure is from an extracted netlist. Noise is an estimate from .noise. The model rows take their parameters from block simulations of the schematic at the same corner.
+From `signoff run signoff/pulsett.toml` on commit 932fedf, 24 December 2026, which ended `SIGNOFF OPEN` with noise as its only open row. Every transistor figure is from the schematic netlists with junction areas and estimated wire loads; no layout is drawn yet, so no figure is from an extracted netlist. Noise is an estimate from .noise. The model rows take gain, settling, slew and the held-residue timing from block simulations of the schematic at the same corner; the amplifier noise in the model is still the plan's fixed 149 uV input-referred, not the noise bench's figure, which stands on the pending list.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
