@@ -1,10 +1,21 @@
-Pulsett amplifier open-loop differential DC gain in the flip-around loop
+Pulsett amplifier open-loop differential DC gain in the flip-around loop, through the MDAC's switches
 .include ../spice/amplifier.spice
+.include ../spice/mdac.spice
+.include load.spice
 .param vdd=1.8
+.param vref=0.6
 
 vsup vdd 0 {vdd}
 vcmref vcm 0 {vdd/2}
 ib vdd ibias 10u
+vsrc src 0 {vdd/2}
+vvicmnext vicmnext 0 0.3
+vprep prep 0 {vdd/2}
+vpren pren 0 {vdd/2}
+
+* the reference pair carries the differential drive, so D = +1 selects it
+vvrefp vrefp 0 dc {vdd/2+vref/2} ac 0.5
+vvrefn vrefn 0 dc {vdd/2-vref/2} ac -0.5
 
 * held in the amplification phase, cmfb clocks running
 vp1 p1 0 pulse(0 {vdd} 50n 0.2n 0.2n 46.8n 100n)
@@ -13,22 +24,16 @@ vp2 p2 0 pulse({vdd} 0 47n 0.2n 0.2n 52.6n 100n)
 vp2b p2b 0 pulse(0 {vdd} 47n 0.2n 0.2n 52.6n 100n)
 
 xdut vdd 0 ibias vcm inp inn outp outn vicm p1 p1b p2 p2b amplifier
+rsp src sp 200
+rsn src sn 200
+xnet vdd 0 vcm vrefp vrefn vicm sp sn inn inp outp outn 0 vdd 0 vdd vdd 0 vdd 0
++ vdd 0 0 vdd 0 vdd mdac_network
+xload vdd 0 outp outn vdd 0 vicmnext prep pren next_stage
 
-* flip-around network and next-stage load, differential drive on the Cs bottom plates
-vdp bp vcm dc 0 ac 0.5
-vdn bn vcm dc 0 ac -0.5
-xcfp outp inn sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
-xcfn outn inp sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
-xcsp inp bp sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
-xcsn inn bn sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
-xclp outp vcm sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
-xcln outn vcm sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
-cwp outp 0 50f
-cwn outn 0 50f
-
-* top plates follow vicm through 1 kohm in the transient, float on 1 Tohm for ac
-rip inp vicm 1k
-rin inn vicm 1k
+* The frozen phase leaves the top plates with no DC path. 1 Gohm to vicm holds them within a
+* millivolt against junction leakage at 85 C, where 1 Tohm let them drift by half a volt.
+rip inp vicm 1e9
+rin inn vicm 1e9
 
 * The cmfb control node is held through 1 Gohm at the value the transient settles at,
 * trimmed by the output common mode, because its gain to the outputs is near 60 dB and
@@ -41,17 +46,25 @@ vks ks 0 dc 0
 
 .control
 set num_threads=1
-save v(xdut.vctrl) v(outp) v(outn) v(inp) v(inn)
+save v(vdd) v(xdut.vctrl) v(outp) v(outn) v(inp) v(inn) v(vicm)
 tran 0.1n 2u
 meas tran hold find v(xdut.vctrl) at=1945n
-meas tran ocm find v(outp) at=1945n
+let ocmt = (v(outp)+v(outn))/2
+meas tran ocm find ocmt at=1945n
 alter vhb dc = $&hold
 alter vht dc = $&ocm
 alter vks dc = 1
-alter rip = 1e12
-alter rin = 1e12
 op
-echo ocm_v = $&v(outp)
+
+* levels that the gain rests on: output common mode at half the supply, top plates at vicm
+let ocm_mv = 1e3*((v(outp)+v(outn))/2 - v(vdd)/2)
+let top_mv = 1e3*((v(inp)+v(inn))/2 - v(vicm))
+echo levels: vicm $&v(vicm) V / output cm $&ocm_mv mV / top plates $&top_mv mV
+let off = (abs(ocm_mv) gt 50) + (abs(top_mv) gt 5)
+if off gt 0
+  echo error: the operating point is off its levels, so no gain is printed
+  quit 1
+end
 
 ac dec 10 10 1k
 let gain = (v(outp) - v(outn))/(v(inp) - v(inn))

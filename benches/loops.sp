@@ -1,39 +1,54 @@
-Pulsett amplifier loop gains by Tian injection in both phases
+Pulsett amplifier loop gains by Tian injection in both phases, through the MDAC's switches
 .include ../spice/amplifier.spice
+.include ../spice/mdac.spice
+.include load.spice
 .param vdd=1.8
+.param vref=0.6
 
 vsup vdd 0 {vdd}
 vcmref vcm 0 {vdd/2}
+vvrefp vrefp 0 {vdd/2+vref/2}
+vvrefn vrefn 0 {vdd/2-vref/2}
 ib2 vdd ib2 10u
 ib1 vdd ib1 10u
+vsrc src 0 {vdd/2}
+vvicmnext vicmnext 0 0.3
+vprep prep 0 {vdd/2}
+vpren pren 0 {vdd/2}
 
-* clocks: x2 starts in phi2, x1 in phi1
+* cmfb clocks: x2 starts in phi2, x1 in phi1
 vca ca 0 pulse({vdd} 0 47n 0.2n 0.2n 52.6n 100n)
 vcab cab 0 pulse(0 {vdd} 47n 0.2n 0.2n 52.6n 100n)
 vcb cb 0 pulse(0 {vdd} 50n 0.2n 0.2n 46.8n 100n)
 vcbb cbb 0 pulse({vdd} 0 50n 0.2n 0.2n 46.8n 100n)
 
-* amplification phase
+* amplification phase at D = 0: Cf closed, Cs on vcm, into the next stage in its sampling
+* phase; the loop breaks at the amplifier outputs
 x2 vdd 0 ib2 vcm i2p i2n o2p o2n vicm2 cb cbb ca cab g2np g2nn g2pp g2pn b2np b2nn b2pp b2pn c2 c2f amplifier_open
 vm2p o2p l2p dc 0 ac 0
 vm2n o2n l2n dc 0 ac 0
 im2p 0 o2p dc 0 ac 0
 im2n 0 o2n dc 0 ac 0
-xcf2p l2p i2n sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
-xcf2n l2n i2p sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
-xcs2p i2p vcm sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
-xcs2n i2n vcm sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
-xcl2p l2p vcm sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
-xcl2n l2n vcm sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1
-cw2p l2p 0 50f
-cw2n l2n 0 50f
-* top plates follow vicm through 1 kohm in the transient, float on 1 Tohm for ac
-ri2p i2p vicm2 1k
-ri2n i2n vicm2 1k
+rs2p src s2p 200
+rs2n src s2n 200
+xn2 vdd 0 vcm vrefp vrefn vicm2 s2p s2n i2n i2p l2p l2n 0 vdd 0 vdd vdd 0 vdd 0
++ 0 vdd vdd 0 0 vdd mdac_network
+xload2 vdd 0 l2p l2n vdd 0 vicmnext prep pren next_stage
 
-* sampling phase: outputs shorted, top plates at vicm
-x1 vdd 0 ib1 vcm vicm1 vicm1 o1 o1 vicm1 ca cab cb cbb g1np g1nn g1pp g1pn b1np b1nn b1pp b1pn c1 c1f amplifier_open
-cw1 o1 0 100f
+* The frozen phase leaves the top plates with no DC path. 1 Gohm to vicm holds them within a
+* millivolt against junction leakage at 85 C, where 1 Tohm let them drift by half a volt, and
+* is open above a few hundred hertz.
+ri2p i2p vicm2 1e9
+ri2n i2n vicm2 1e9
+
+* sampling phase: Cs and Cf on the input, top plates on vicm, outputs shorted, the next
+* stage holding its charge
+x1 vdd 0 ib1 vcm i1p i1n o1p o1n vicm1 ca cab cb cbb g1np g1nn g1pp g1pn b1np b1nn b1pp b1pn c1 c1f amplifier_open
+rs1p src s1p 200
+rs1n src s1n 200
+xn1 vdd 0 vcm vrefp vrefn vicm1 s1p s1n i1n i1p o1p o1n vdd 0 vdd 0 0 vdd 0 vdd
++ 0 vdd 0 vdd 0 vdd mdac_network
+xload1 vdd 0 o1p o1n 0 vdd vicmnext prep pren next_stage
 
 * loop breaks: driver side first, injection and sensing there
 vbn2p b2np g2np dc 0 ac 0
@@ -65,14 +80,16 @@ bh2 h2 0 v = v(hb2) + v(ks)*((v(o2p)+v(o2n))/2 - v(ht2))
 vhb2 hb2 0 dc 0.7
 vht2 ht2 0 dc {vdd/2}
 rh1 c1f h1 1e9
-bh1 h1 0 v = v(hb1) + v(ks)*(v(o1) - v(ht1))
+bh1 h1 0 v = v(hb1) + v(ks)*((v(o1p)+v(o1n))/2 - v(ht1))
 vhb1 hb1 0 dc 0.7
 vht1 ht1 0 dc {vdd/2}
 vks ks 0 dc 0
 
 .control
 set num_threads=1
-save v(c2f) v(c1f) v(o2p) v(o2n) v(o1) v(x2.sn_p) v(x2.sn_n) v(x2.sp_p) v(x2.sp_n)
+save v(vdd) v(c2f) v(c1f) v(o2p) v(o2n) v(o1p) v(o1n) v(i2p) v(i2n) v(vicm2) v(i1p) v(i1n) v(vicm1)
++ v(x2.sn_p) v(x2.sn_n) v(x2.sp_p) v(x2.sp_n) v(x1.sn_p) v(x1.sn_n) v(x1.sp_p) v(x1.sp_n)
++ v(x2.vrefn) v(x2.vrefp)
 + v(b2np) v(g2np) vbn2p#branch v(b2nn) v(g2nn) vbn2n#branch v(b2pp) v(g2pp) vbp2p#branch
 + v(b2pn) v(g2pn) vbp2n#branch vcm2#branch v(b1np) v(g1np) vbn1p#branch v(b1nn) v(g1nn)
 + vbn1n#branch v(b1pp) v(g1pp) vbp1p#branch v(b1pn) v(g1pn) vbp1n#branch vcm1#branch vm2p#branch
@@ -80,18 +97,35 @@ save v(c2f) v(c1f) v(o2p) v(o2n) v(o1) v(x2.sn_p) v(x2.sn_n) v(x2.sp_p) v(x2.sp_
 tran 0.1n 3u
 meas tran hold2 find v(c2f) at=2945n
 meas tran hold1 find v(c1f) at=2945n
-meas tran ocm2 find v(o2p) at=2945n
-meas tran ocm1 find v(o1) at=2945n
+let ocm2t = (v(o2p)+v(o2n))/2
+let ocm1t = (v(o1p)+v(o1n))/2
+meas tran ocm2 find ocm2t at=2945n
+meas tran ocm1 find ocm1t at=2945n
 alter vhb2 dc = $&hold2
 alter vhb1 dc = $&hold1
 alter vht2 dc = $&ocm2
 alter vht1 dc = $&ocm1
 alter vks dc = 1
-alter ri2p = 1e12
-alter ri2n = 1e12
 op
-echo ocm_phi2_v = $&v(o2p)
-echo ocm_phi1_v = $&v(o1)
+
+* levels that the margins rest on: output common mode at half the supply, top plates at
+* vicm, the cascode sources at the booster references
+let ocm_phi2_mv = 1e3*((v(o2p)+v(o2n))/2 - v(vdd)/2)
+let ocm_phi1_mv = 1e3*((v(o1p)+v(o1n))/2 - v(vdd)/2)
+let top_phi2_mv = 1e3*((v(i2p)+v(i2n))/2 - v(vicm2))
+let top_phi1_mv = 1e3*((v(i1p)+v(i1n))/2 - v(vicm1))
+let sn_phi2_mv = 1e3*((v(x2.sn_p)+v(x2.sn_n))/2 - v(x2.vrefn))
+let sp_phi2_mv = 1e3*((v(x2.sp_p)+v(x2.sp_n))/2 - v(x2.vrefp))
+let sn_phi1_mv = 1e3*((v(x1.sn_p)+v(x1.sn_n))/2 - v(x2.vrefn))
+let sp_phi1_mv = 1e3*((v(x1.sp_p)+v(x1.sp_n))/2 - v(x2.vrefp))
+echo levels: vicm $&v(vicm2) V / output cm $&ocm_phi2_mv and $&ocm_phi1_mv mV / top plates $&top_phi2_mv and $&top_phi1_mv mV
+echo levels: cascode sources from their references / nmos $&sn_phi2_mv and $&sn_phi1_mv mV / pmos $&sp_phi2_mv and $&sp_phi1_mv mV
+let off = (abs(ocm_phi2_mv) gt 50) + (abs(ocm_phi1_mv) gt 50) + (abs(top_phi2_mv) gt 5) + (abs(top_phi1_mv) gt 5)
+let off = off + (abs(sn_phi2_mv) gt 100) + (abs(sp_phi2_mv) gt 100) + (abs(sn_phi1_mv) gt 100) + (abs(sp_phi1_mv) gt 100)
+if off gt 0
+  echo error: the operating point is off its levels, so no margin is printed
+  quit 1
+end
 
 * main differential loop, amplification phase only
 alter @vm2p[acmag] = 1

@@ -125,3 +125,21 @@ bench, test or recorded run that would fail if the fault came back.
      - The swing bench converts +/-0.6 V inputs, full-swing residues, and reads every
        ota_core device just before phi2 falls, with the loop closed.
      - ``saturation`` row (``swing`` bench)
+   * - 23
+     - The loops and dc_gain benches closed the amplifier's loops through bare MIM capacitors
+       and held the top plates through 1 Tohm. Without the switch cells' junctions and the next
+       stage's input network the main loop read a unity-gain frequency of 124 MHz at typical,
+       against 50 MHz through the switches, and at 85 C the top plates drifted by tenths of a
+       volt.
+     - medium
+     - Both benches close the loops through ``mdac_network``, the same capacitors and switch
+       cells that the stage uses, into the next stage's sampling network. The top plates are
+       held at vicm through 1 Gohm, and each bench prints the output common mode, the top-plate
+       level and (loops) the cascode-source levels, and stops without a figure when one is off.
+     - ``dc_gain`` and every ``pm_*`` row
+   * - 24
+     - .ci/run did not install NumPy, which the measurements import, so CI on a machine without
+       it failed at the first post-processing step.
+     - low
+     - .ci/run installs NumPy with the test runner.
+     - CI itself

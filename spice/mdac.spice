@@ -5,6 +5,14 @@
 
 * the summing node of the positive half drives the inverting input, so the loop is negative
 xamp vdd vss ibias vcm sumn sump outp outn vicm p1 p1b p2 p2b amplifier
+xnet vdd vss vcm vrefp vrefn vicm inp inn sump sumn outp outn
++ p1 p1b p1d p1db p2 p2b p2d p2db refp refpb ref0 ref0b refm refmb mdac_network
+.ends mdac
+
+* capacitors and switches around the amplifier, apart so that the loop benches can close
+* the amplifier's loops through them
+.subckt mdac_network vdd vss vcm vrefp vrefn vicm inp inn sump sumn outp outn
++ p1 p1b p1d p1db p2 p2b p2d p2db refp refpb ref0 ref0b refm refmb
 
 * positive half: Cs and Cf as four 100 fF units each
 xcsp1 sump bsp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
@@ -56,4 +64,4 @@ cwbfn bfn 0 6f
 cwoutp outp 0 15f
 cwoutn outn 0 15f
 cwvicm vicm 0 10f
-.ends mdac
+.ends mdac_network
