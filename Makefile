@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics test unit signoff clean
+.PHONY: all netlists schematics test unit signoff crossings clean
 
 all: netlists schematics logic
 
@@ -41,6 +41,17 @@ signoff: all
 	  $(PYTHON) scripts/cpu_report.py build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI;
+# misses are recorded in the table, so the run goes on past them
+CROSSING_BENCHES ?= switches dc_gain loops swing stage startup noise
+CROSSING_JOBS ?= 6
+crossings: all
+	@mkdir -p build/crossings
+	$(PYTHON) scripts/crossings.py config build/crossings > build/crossings/corners.txt
+	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$(cat build/crossings/corners.txt) \
+	  -j $(CROSSING_JOBS) --out build/crossings/run | tee build/crossings/summary.txt; true
+	$(PYTHON) scripts/crossings.py table build/crossings/run/spec/table.md doc/crossings.rst
 
 include logic.mk
 include model.mk
