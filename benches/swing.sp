@@ -24,19 +24,8 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 pulsett
 
 .control
 set num_threads=1
-set devices = ( xdut.xstage.xmdac.xamp.xopen.xcore.xm1.msky130_fd_pr__pfet_01v8
-+ xdut.xstage.xmdac.xamp.xopen.xcore.xm2.msky130_fd_pr__pfet_01v8_lvt
-+ xdut.xstage.xmdac.xamp.xopen.xcore.xm3.msky130_fd_pr__pfet_01v8_lvt
-+ xdut.xstage.xmdac.xamp.xopen.xcore.xm4.msky130_fd_pr__nfet_01v8
-+ xdut.xstage.xmdac.xamp.xopen.xcore.xm5.msky130_fd_pr__nfet_01v8
-+ xdut.xstage.xmdac.xamp.xopen.xcore.xm6.msky130_fd_pr__nfet_01v8_lvt
-+ xdut.xstage.xmdac.xamp.xopen.xcore.xm7.msky130_fd_pr__nfet_01v8_lvt
-+ xdut.xstage.xmdac.xamp.xopen.xcore.xm8.msky130_fd_pr__pfet_01v8_lvt
-+ xdut.xstage.xmdac.xamp.xopen.xcore.xm9.msky130_fd_pr__pfet_01v8_lvt
-+ xdut.xstage.xmdac.xamp.xopen.xcore.xm10.msky130_fd_pr__pfet_01v8
-+ xdut.xstage.xmdac.xamp.xopen.xcore.xm11.msky130_fd_pr__pfet_01v8
-+ xdut.xstage.xmdac.xamp.xopen.xcore.xm12.msky130_fd_pr__pfet_01v8
-+ xdut.xstage.xmdac.xamp.xopen.xcore.xm13.msky130_fd_pr__pfet_01v8 )
+* scripts/swing_bench.py types in every ota_core transistor of the netlist that it is given
+set devices = ( DEVICES )
 * device parameters by name; ngspice reads $device[...] as a list index
 set vds = "[vds]"
 set vdsat = "[vdsat]"

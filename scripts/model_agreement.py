@@ -19,22 +19,22 @@ START_UP = ("set ngbehavior=hsa", "set num_threads=1")
 QUIET = {"ktc_noise": 0, "amp_noise": 0, "hold_noise": 0, "cap_sigma": 0, "offset_high": 0, "offset_low": 0}
 
 
-def stage_deck(root, header, netlist, kit_cells, supply):
-    """The stage bench's deck behind the corner's header and netlist, with absolute include paths.
+def stage_deck(root, header, netlist, kit_cells, supply, source=STAGE_DECK):
+    """A stage bench's deck behind the corner's header and netlist, with absolute include paths.
 
     The deck sets vdd to 1.8 V itself, so the corner's supply is set again after it.
     """
-    deck = root / STAGE_DECK
+    deck = root / source
     lines = deck.read_text().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
-        raise bench.BenchError(f"{STAGE_DECK} does not end with .end")
+        raise bench.BenchError(f"{source} does not end with .end")
     body = []
     for line in lines[1:-1]:
         match = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
         if match:
             target = (deck.parent / match[1].strip("\"'")).resolve()
             if not target.is_file():
-                raise bench.BenchError(f"{STAGE_DECK} includes {match[1]}, which is missing")
+                raise bench.BenchError(f"{source} includes {match[1]}, which is missing")
             line = f".include {target}"
         body.append(line)
     return "\n".join([f"Pulsett agreement: {lines[0].lstrip('* ')}",

@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+"""Vds - Vdsat of every ota_core device at full-swing residues, on the netlist of the corner.
+
+The drawn ota_core is extracted finger by finger under new names, so the device list is read
+from the netlist that the run is given and typed into the swing deck.
+"""
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_agreement as agreement  # noqa: E402
+import model_bench as bench  # noqa: E402
+from measure.waveform import MeasureError, read_figures  # noqa: E402
+
+SWING_DECK = "benches/swing.sp"
+CELL = "ota_core"
+PATH = "xdut.xstage.xmdac.xamp.xopen.xcore"
+PLACE = "set devices = ( DEVICES )"
+
+
+def cell_devices(netlist, cell=CELL):
+    """MOSFET instances of a subcircuit as (name, model); shorted dummies carry no Vds and are left out."""
+    lines, inside, found = [], False, False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = found = True
+            continue
+        if inside and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].startswith("+") and lines:
+            lines[-1] += " " + line.lstrip("+ ")
+        elif inside:
+            lines.append(line)
+    if not found:
+        raise bench.BenchError(f"{netlist} holds no subcircuit {cell}")
+    devices = []
+    for line in lines:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        models = [word for word in words[1:] if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", word)]
+        if len(models) != 1 or words.index(models[0]) != 5:
+            continue
+        drain, _, source, _ = words[1:5]
+        if drain != source:
+            devices.append((words[0].lower(), models[0]))
+    if not devices:
+        raise bench.BenchError(f"{cell} in {netlist} holds no transistor")
+    return devices
+
+
+def swing_deck(root, header, netlist, kit_cells, supply):
+    text = agreement.stage_deck(root, header, netlist, kit_cells, supply, source=SWING_DECK)
+    if text.count(PLACE) != 1:
+        raise bench.BenchError(f"{SWING_DECK} has no single line '{PLACE}'")
+    names = [f"{PATH}.{name}.m{model}" for name, model in cell_devices(netlist)]
+    listing = "set devices = ( " + "\n+ ".join(names) + " )"
+    return text.replace(PLACE, listing), len(names)
+
+
+def main(argv=None):
+    argparse.ArgumentParser(description=__doc__).parse_args(argv)
+    root = Path.cwd()
+    try:
+        found = {}
+        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
+            if not os.environ.get(name):
+                raise bench.BenchError(f"{name} is not set")
+            found[name] = os.environ[name]
+        kit_cells = Path(found["PDK_ROOT"]) / agreement.KIT_CELLS
+        for path in (Path(found["SIGNOFF_HEADER"]), Path(found["SIGNOFF_NETLIST"]), kit_cells,
+                     root / agreement.LOGIC):
+            if not path.is_file():
+                raise bench.BenchError(f"{path} is missing")
+        workdir = Path(found["SIGNOFF_DIR"]).resolve()
+        workdir.mkdir(parents=True, exist_ok=True)
+        text, count = swing_deck(root, Path(found["SIGNOFF_HEADER"]).resolve(),
+                                 Path(found["SIGNOFF_NETLIST"]).resolve(), kit_cells, found["SIGNOFF_VDD"])
+        deck = workdir / "swing.sp"
+        deck.write_text(text)
+        log = workdir / "swing.log"
+        bench.run_ngspice(deck, log, dict(os.environ, SPICE_USERINIT_DIR=str(agreement.start_up(workdir))))
+        figures = read_figures(log)
+        if "margin_mv" not in figures:
+            raise MeasureError(f"{log} holds no margin_mv")
+    except (bench.BenchError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"devices = {count}")
+    for name in ("outd_6", "outd_7"):
+        if name in figures:
+            print(f"{name} = {figures[name]:.6g}")
+    print(f"margin_mv = {figures['margin_mv']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
