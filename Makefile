@@ -36,10 +36,12 @@ unit:
 
 # every configuration, whole, with the CPU time of each bench; then the pending list
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	  /usr/bin/time -f "signoff run $$config: %U s user, %S s system, %e s wall" signoff run $$config || status=1; \
+	@status=0; rm -f build/signoff_cpu.txt; for config in $(CONFIGS); do \
+	  /usr/bin/time -a -o build/signoff_cpu.txt -f "%U %S %e $$config" signoff run $$config || status=1; \
+	  tail -n 1 build/signoff_cpu.txt | awk '{printf "signoff run %s: %s s user, %s s system, %s s wall\n", $$4, $$1, $$2, $$3}'; \
 	  $(PYTHON) scripts/cpu_report.py build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
+	awk '/^[0-9]/ {cpu += $$1 + $$2; runs++} END {printf "signoff CPU total over %d configurations: %.0f s, %.1f CPU-minutes\n", runs, cpu, cpu / 60}' build/signoff_cpu.txt; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI;
