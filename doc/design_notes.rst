@@ -55,6 +55,27 @@ Comparator thresholds outside +/-Vref/4 in the stage
    shift is not yet reduced. The agreement bench gives the model the stage's own decisions for
    this reason, so it compares held residues of the same code.
 
+Settling started 2.5 ns after phi2 rose
+   At slow_cold the full-scale step settled in 28.5 ns (settle bench, schematic). Cf closes and
+   the output short opens on p2d, which ran the whole six-stage delay line on its rising edge
+   too and reached mid-supply 2.5 ns after phi2. Only its falling edge has to be late, to keep
+   the output held until the next stage's bottom plates are open. The first gate of the p2d
+   output chain is now a nor of the delayed and the undelayed phase, so p2d rises about 0.6 ns
+   after phi2 and still falls at the end of the line. The comparators decide before phi2 rises,
+   so the select is settled when the reference switches close. Settling at slow_cold fell to
+   23.1 ns (settle bench, schematic), and the stage bench still met the function rows at
+   slow_cold and fast_cold.
+
+   The rest of the step is a tail of about 1 mV that decays over 10 to 15 ns. When the input
+   switches open on p1d, their turn-off charge moves the floating bottom plates by 0.29 V
+   differentially (it depends on the signal level), and the floating top plates follow by
+   0.27 V. The amplifier is open loop with shorted outputs until p2d, so the pair switches over,
+   the NMOS cascode sources part by up to 0.7 V, and booster_n's outputs swing by 0.8 V. The
+   common mode of the cascode sources then dips to 0.13 V against 0.22 V and returns with the
+   booster's common-mode loop, and the differential output follows it at full swing. This
+   charge does not reach the sampled charge, which bottom-plate sampling protects, so it only
+   costs time (slow_cold waveforms of the settle bench, schematic).
+
 Amplifier
 ---------
 

@@ -233,7 +233,12 @@ def clock_gen():
             line = f"{delayed}_s{stage}"
 
         # delayed outputs
-        cell.inverter(f"{delayed}a", line, f"{delayed}_o1", 1, 2, "restores edge rate")
+        # p2d only has to fall late, so it rises with phi2 through the nor and the loop closes
+        # about 3 ns earlier at slow_cold
+        if phase == "2":
+            cell.nor(f"{delayed}a", line, f"{plain}_n1", f"{delayed}_o1", 1, 4, "rises with phi2, falls late")
+        else:
+            cell.inverter(f"{delayed}a", line, f"{delayed}_o1", 1, 2, "restores edge rate")
         cell.inverter(f"{delayed}b", f"{delayed}_o1", f"{delayed}_o2", taper, 2 * taper, "fanout 4 taper")
         cell.inverter(f"{delayed}c", f"{delayed}_o2", f"{delayed}b", heavy, 2 * heavy, "switch p gates, 0.1-0.2 ns edge")
         cell.inverter(f"{delayed}e", f"{delayed}b", delayed, light, 2 * light, "switch n gates, lags the p gates")
