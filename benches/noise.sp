@@ -33,48 +33,102 @@ xb vdd 0 ibiasb vcm vrefp vrefn inbp inbn outbp outbn 0 vdd 0 vdd vdd 0 vdd 0
 + 0 vdd vdd 0 0 vdd mdac
 xloadb vdd 0 outbp outbn vdd 0 vicmnext prep pren next_stage
 
-* the frozen phi2 leaves the top plates with no DC path
-rtopp xb.sump xb.vicm 1e12
-rtopn xb.sumn xb.vicm 1e12
+* frozen nodes are held at their DC level through 1 GH, which is noiseless and open above
+* 100 Hz; 1 Tohm alone let about 0.5 pA of leakage pull the top plates to 0.17 V at 85 C
+ltopp xb.sump xb.vicm 1e9
+ltopn xb.sumn xb.vicm 1e9
 
-* a frozen switched-capacitor CMFB holds no DC level, so each control node is set through
-* 1 Gohm by a slow loop on the output common mode, which is out of the way above 10 kHz
-rha xa.xamp.vctrl ha 1e9
-bha ha 0 v = v(hba) + v(ks)*((v(outap)+v(outan))/2 - v(hta))
-vhba hba 0 dc 0.7
-vhta hta 0 dc {vdd/2}
-rhb xb.xamp.vctrl hb 1e9
-bhb hb 0 v = v(hbb) + v(ks)*((v(outbp)+v(outbn))/2 - v(htb))
-vhbb hbb 0 dc 0.7
-vhtb htb 0 dc {vdd/2}
-vks ks 0 dc 1
+* the switched-capacitor cmfb settles where vctrl - vbp equals the output common mode less vcm
+lctrla xa.xamp.vctrl hca 1e9
+bctrla hca 0 v = v(xa.xamp.xopen.vbp) + (v(outap)+v(outan))/2 - v(vcm)
+lctrlb xb.xamp.vctrl hcb 1e9
+bctrlb hcb 0 v = v(xb.xamp.xopen.vbp) + (v(outbp)+v(outbn))/2 - v(vcm)
 
-* differential probes across the sampled capacitors
-eap ap 0 xa.bsp xa.sump 1
-ean an 0 xa.bsn xa.sumn 1
-ebp bp 0 xloadb.bp xloadb.tp 1
-ebn bn 0 xloadb.bn xloadb.tn 1
+* charge probes: the charge on each top-plate node over its own stage's Cs + Cf, which is the
+* input-referred voltage that the next phase transfers; gains are set from the ac runs below
+eqa1 qa1 0 xa.sump xa.sumn 1
+eqa qa qa1 xa.bsp xa.bsn -0.5
+eqa2 qa qa2 xa.bfp xa.bfn -0.5
+eqb1 qb1 0 xloadb.tp xloadb.tn 1
+eqb qb qb1 xloadb.bp xloadb.bn -1
+
+* differential test currents into the top plates, for their total capacitance
+itesta xa.sumn xa.sump dc 0 ac 0
+itestb xloadb.tn xloadb.tp dc 0 ac 0
 
 .control
 set num_threads=1
 op
-print v(outap) v(outan) v(outbp) v(outbn)
 
-* sampled kT/C at the input
-noise v(ap,an) vinp dec 20 1k 100g
+* levels that the estimate relies on
+let vicm = v(xb.vicm)
+let sum_mv = 1e3*max(abs(v(xb.sump)-vicm), abs(v(xb.sumn)-vicm))
+let pair_vds = min(v(xb.xamp.xopen.xcore.tail)-v(xb.xamp.xopen.sn_n), v(xb.xamp.xopen.xcore.tail)-v(xb.xamp.xopen.sn_p))
+let vocm_a_mv = 1e3*((v(outap)+v(outan))/2 - v(vcm))
+let vocm_b_mv = 1e3*((v(outbp)+v(outbn))/2 - v(vcm))
+print vicm v(xb.sump) v(xb.sumn) sum_mv pair_vds vocm_a_mv vocm_b_mv
+set level_faults = 0
+if sum_mv gt 20
+  set level_faults = 1
+end
+if pair_vds lt 0.35
+  set level_faults = 1
+end
+if abs(vocm_a_mv) gt 50
+  set level_faults = 1
+end
+if abs(vocm_b_mv) gt 50
+  set level_faults = 1
+end
+
+* probe gains from the capacitors and the total top-plate capacitance at 1 MHz
+alter @vinp[acmag] = 0
+alter @itesta[acmag] = 1
+alter @itestb[acmag] = 1
+ac lin 1 1meg 1meg
+let cs = @c.xa.xcsp1.c1[capacitance] + @c.xa.xcsp2.c1[capacitance] + @c.xa.xcsp3.c1[capacitance] + @c.xa.xcsp4.c1[capacitance]
+let cf = @c.xa.xcfp1.c1[capacitance] + @c.xa.xcfp2.c1[capacitance] + @c.xa.xcfp3.c1[capacitance] + @c.xa.xcfp4.c1[capacitance]
+let cnext = @c.xloadb.xcp1.c1[capacitance] + @c.xloadb.xcp2.c1[capacitance] + @c.xloadb.xcp3.c1[capacitance] + @c.xloadb.xcp4.c1[capacitance]
+let ctop_a = imag(2/v(xa.sump,xa.sumn))/(2*pi*1e6)
+let ctop_b = imag(2/v(xloadb.tp,xloadb.tn))/(2*pi*1e6)
+let ctop_a_ff = ctop_a*1e15
+let ctop_b_ff = ctop_b*1e15
+let cs_cf_ff = (cs+cf)*1e15
+let cnext_ff = cnext*1e15
+print ctop_a_ff cs_cf_ff ctop_b_ff cnext_ff
+let gain_a = ctop_a/(cs+cf)
+let gain_as = -cs/(cs+cf)
+let gain_af = -cf/(cs+cf)
+let gain_b = ctop_b/cnext
+alter @eqa1[gain] = $&gain_a
+alter @eqa2[gain] = $&gain_as
+alter @eqa[gain] = $&gain_af
+alter @eqb1[gain] = $&gain_b
+alter @itesta[acmag] = 0
+alter @itestb[acmag] = 0
+alter @vinp[acmag] = 1
+
+* sampled charge at the input
+noise v(qa) vinp dec 20 1k 100g
 setplot noise2
 let sampled = onoise_total
 
-* amplification and the next stage's sampling, referred to the input by the stage gain of 2
-noise v(bp,bn) vinp dec 20 1k 100g
+* amplification and the next stage's own sampling, by the charge on the next stage's top
+* plates, referred to the input by the stage gain of 2
+noise v(qb) vinp dec 20 1k 100g
 setplot noise4
 let amplified = onoise_total/2
 let sampled = noise2.sampled
 
-let input_uv = sqrt(sampled^2 + amplified^2)*1e6
 let sampled_uv = sampled*1e6
 let amplified_uv = amplified*1e6
-print sampled_uv amplified_uv input_uv
+print sampled_uv amplified_uv
+if $level_faults eq 0
+  let input_uv = sqrt(sampled^2 + amplified^2)*1e6
+  print input_uv
+else
+  echo "operating point off: no estimate"
+end
 rusage time
 .endc
 .end

@@ -76,9 +76,10 @@ Bias cascode in triode at slow_cold
 
 CMFB control node read from a transient railed the operating point
    The gain from the CMFB control node to the output common mode is near 60 dB, so holding
-   the node at the value a transient settled at put the .op output at 0.28 V. The AC and
-   noise benches hold the node through 1 Gohm with a source trimmed by the output common
-   mode, which is out of the way above 10 kHz.
+   the node at the value a transient settled at put the .op output at 0.28 V. The AC
+   benches hold the node through 1 Gohm with a source trimmed by the output common mode,
+   which is out of the way above 10 kHz. The noise bench uses an inductor instead (see
+   Noise).
 
 Floating top plates shifted the input common mode in the gain bench
    In the frozen phi2 transient, the output common mode moved while the CMFB settled and
@@ -106,6 +107,27 @@ Input common mode is not 0.3 V at every corner
    typical, 0.89 V at fast_cold. The tail keeps 554 mV or more above its Vdsat at every
    corner, which is what the plan's 0.3 V served. The top-plate switches are lvt NMOS with
    their gate at the supply, and still conduct at 0.9 V.
+
+Noise
+-----
+
+Noise bench at a false operating point
+   The frozen phi2 left the top plates on 1 Tohm, and at 85 C junction leakage pulled the
+   summing node to 0.17 V against a vicm of 0.70 V. The input pair's Vds fell to 0.20 V and
+   booster_n's noise reached the output through the pair's raised gds. The CMFB control node,
+   held at a fixed 0.7 V, left the output common mode 64 to 71 mV high. Each frozen node now
+   goes through a 1 GH inductor to its DC level (the top plates to vicm, the control node to
+   vbp plus the output common-mode error, where the switched-capacitor CMFB settles). The
+   inductor is noiseless and open above 100 Hz. At typical and 85 C the pair's Vds is now
+   0.69 V, the output common mode 7 mV high, and the estimate fell from 268.8 to 226.0 uV
+   (noise bench, schematic).
+
+Sampled noise read across Cs
+   The probe across Cs alone counted the Cs-Cf difference mode, which no phase transfers, and
+   missed the charge on the top-plate parasitic (the input pair's gates, the switch and the
+   wiring, 151 fF per side at typical against 795 fF of Cs + Cf). Each phase is now read by
+   the charge on its top-plate node over that stage's Cs + Cf. The sampled part rose from
+   113.5 to 136.9 uV at typical, against 121.6 uV for kT/C on the whole top-plate node.
 
 Comparator, switches and clock generator
 ----------------------------------------

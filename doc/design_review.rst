@@ -4,8 +4,9 @@ Design review
 Before design work, concrete cases were worked through the plan by hand, from the
 specification, its limits and the plan alone, and one switch case was checked with a
 device-level ngspice run of the kit's models. Every fix below is in the design, and no limit
-was eased. A second reading of the plan added case 13. The last column names the
-bench, test or recorded run that would fail if the fault came back.
+was eased. A second reading of the plan added case 13, and cases from 14 on come from a
+review of the first stage that converted at every corner. The last column names the bench,
+test or recorded run that would fail if the fault came back.
 
 .. list-table::
    :header-rows: 1
@@ -125,3 +126,27 @@ bench, test or recorded run that would fail if the fault came back.
      - The swing bench converts +/-0.6 V inputs, full-swing residues, and reads every
        ota_core device just before phi2 falls, with the loop closed.
      - ``saturation`` row (``swing`` bench)
+   * - 14
+     - Noise bench at 85 C, frozen phi2. The top plates were held through 1 Tohm only, and
+       about 0.5 pA of junction leakage pulled the summing node to 0.17 V against a vicm of
+       0.7 V. The input pair's Vds fell from 0.69 to 0.20 V and its gds tripled, so booster_n's
+       noise reached the output through the fold node. The CMFB control node was held at a
+       fixed 0.7 V, which left the output common mode 64 to 71 mV high.
+     - high
+     - Each frozen node is held at its DC level through a 1 GH inductor, which adds no noise.
+       The top plates go to vicm, and the CMFB control node to vbp plus the output common-mode
+       error, where the switched-capacitor CMFB settles. The bench prints the summing-node
+       level, the pair's Vds and the output common mode of both phases, and prints no
+       estimate when the summing node is more than 20 mV from vicm, the pair's Vds is under
+       0.35 V or the output common mode is more than 50 mV from vcm.
+     - ``noise`` row (``noise`` bench prints no ``input_uv``, so the row fails)
+   * - 15
+     - Noise bench. The sampled noise was read across Cs alone, which counts the Cs-Cf
+       difference mode that is never transferred and leaves out the charge on the top-plate
+       parasitic.
+     - medium
+     - Each phase is read by the charge on its top-plate node divided by that stage's Cs + Cf.
+       The bench measures the total top-plate capacitance at 1 MHz and reads Cs, Cf and the
+       next stage's capacitors from the kit's models. The next stage's own kT/C is counted
+       once, in the amplification phase.
+     - ``noise`` row (``noise`` bench prints the capacitances it uses)
