@@ -126,8 +126,9 @@ Sampled noise read across Cs
    The probe across Cs alone counted the Cs-Cf difference mode, which no phase transfers, and
    missed the charge on the top-plate parasitic (the input pair's gates, the switch and the
    wiring, 151 fF per side at typical against 795 fF of Cs + Cf). Each phase is now read by
-   the charge on its top-plate node over that stage's Cs + Cf. The sampled part rose from
-   113.5 to 136.9 uV at typical, against 121.6 uV for kT/C on the whole top-plate node.
+   the charge on its top-plate node over that stage's Cs + Cf. The sampled part is 136.9 uV
+   at typical and 85 C where the probe across Cs read 126.3 uV, and kT/C on the whole
+   top-plate node gives 121.6 uV. The rest comes from the input pair's gate coupling.
 
 Comparator, switches and clock generator
 ----------------------------------------
