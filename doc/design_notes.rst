@@ -128,7 +128,8 @@ Sampled noise read across Cs
    wiring, 151 fF per side at typical against 795 fF of Cs + Cf). Each phase is now read by
    the charge on its top-plate node over that stage's Cs + Cf. The sampled part is 136.9 uV
    at typical and 85 C where the probe across Cs read 126.3 uV, and kT/C on the whole
-   top-plate node gives 121.6 uV. The rest comes from the input pair's gate coupling.
+   top-plate node gives 121.6 uV. The top-plate switches give 80.7 uV a side and the input
+   pair 19.9 uV a side through its gates.
 
 Comparator, switches and clock generator
 ----------------------------------------
