@@ -3,15 +3,15 @@ CELLS = {}
 
 CELLS["ota_core"] = (
     [("io", "vdd"), ("io", "vss"), ("in", "inp"), ("in", "inn"), ("out", "outp"), ("out", "outn"),
-     ("in", "vbp"), ("in", "vbn"), ("in", "vctrl"), ("in", "gn_p"), ("in", "gn_n"), ("in", "gp_p"), ("in", "gp_n"),
+     ("in", "vbp"), ("in", "vbnc"), ("in", "vctrl"), ("in", "gn_p"), ("in", "gn_n"), ("in", "gp_p"), ("in", "gp_n"),
      ("io", "sn_p"), ("io", "sn_n"), ("io", "sp_p"), ("io", "sp_n")],
     [p("M1", P8, "tail", "vbp", "vdd", "vdd", 140, 0.6, 40, "tail 200 uA, 40 bias fingers"),
      p("M2", P8L, "sn_n", "inp", "tail", "tail", 120, 0.35, 24, "gm 1.3 mS at 100 uA, well on tail"),
      p("M3", P8L, "sn_p", "inn", "tail", "tail", 120, 0.35, 24, "gm 1.3 mS at 100 uA, well on tail"),
-     n("M4", N8, "sn_p", "vbn", "vss", "vss", 40, 0.6, 20, "sink 200 uA, vdsat 0.15 V"),
-     n("M5", N8, "sn_n", "vbn", "vss", "vss", 40, 0.6, 20, "sink 200 uA, vdsat 0.15 V"),
-     n("M6", N8L, "outp", "gn_p", "sn_p", "vss", 16, 0.25, 4, "vdsat 0.1 V for the low swing end"),
-     n("M7", N8L, "outn", "gn_n", "sn_n", "vss", 16, 0.25, 4, "vdsat 0.1 V for the low swing end"),
+     n("M4", N8, "sn_p", "vbnc", "vss", "vss", 40, 1.2, 20, "sink 200 uA, L 1.2 lowers gm and flicker"),
+     n("M5", N8, "sn_n", "vbnc", "vss", "vss", 40, 1.2, 20, "sink 200 uA, L 1.2 lowers gm and flicker"),
+     n("M6", N8L, "outp", "gn_p", "sn_p", "vss", 24, 0.25, 6, "vdsat 0.09 V for the low swing end"),
+     n("M7", N8L, "outn", "gn_n", "sn_n", "vss", 24, 0.25, 6, "vdsat 0.09 V for the low swing end"),
      p("M8", P8L, "outp", "gp_p", "sp_p", "vdd", 80, 0.35, 16, "vdsat 0.12 V for the high swing end"),
      p("M9", P8L, "outn", "gp_n", "sp_n", "vdd", 80, 0.35, 16, "vdsat 0.12 V for the high swing end"),
      p("M10", P8, "sp_p", "vbp", "vdd", "vdd", 24.5, 0.6, 7, "fixed share, 7 bias fingers"),
@@ -71,15 +71,21 @@ CELLS["booster_p"] = (
      cap("C4", "fn", "vss", "2f", "fold wiring")])
 
 CELLS["bias"] = (
-    [("io", "vdd"), ("io", "vss"), ("in", "ibias"), ("out", "vbp"), ("out", "vbn"), ("out", "vcp"), ("out", "vcn"),
+    [("io", "vdd"), ("io", "vss"), ("in", "ibias"), ("out", "vbp"), ("out", "vbn"), ("out", "vbnc"), ("out", "vcp"), ("out", "vcn"),
      ("out", "vrefn"), ("out", "vrefp"), ("out", "vicm")],
     [n("M1", N8, "ibias", "ibias", "vss", "vss", 2, 0.6, 1, "takes the 10 uA input"),
      n("M2", N8, "bp0", "ibias", "vss", "vss", 2, 0.6, 1, "10 uA into the pmos diode"),
      p("M3", P8, "bp0", "bp0", "vdd", "vdd", 7, 0.6, 2, "plain pmos diode"),
      p("M4", P8, "vcn", "bp0", "vdd", "vdd", 7, 0.6, 2, "10 uA for the vcn stack"),
      n("M5", N8L, "vcn", "vcn", "vrefn", "vss", 1, 0.25, 1, "replica of every nmos cascode"),
-     res("R1", "vrefn", "vss", "vss", 0.35, 22, "10 uA x 22 kohm sets sink vds"),
-     res("R2", "vdd", "vrefp", "vss", 0.35, 24, "10 uA x 24 kohm sets source vds"),
+     n("M16", N8, "vrefn", "ibias", "vss", "vss", 4, 0.6, 2, "20 uA, takes the follower and M5"),
+     n("M17", N8, "vdd", "dn", "vrefn", "vss", 2, 1.2, 1, "follower at core sink density, 10 uA"),
+     n("M18", N8, "dn", "dn", "vss", "vss", 1, 4.2, 1, "core sink W/L over 7: vrefn 1.4 sink vdsat"),
+     p("M19", P8, "dn", "bp0", "vdd", "vdd", 7, 0.6, 2, "10 uA into the diode"),
+     p("M20", P8, "vrefp", "bp0", "vdd", "vdd", 14, 0.6, 4, "20 uA, feeds the follower and M6"),
+     p("M21", P8, "vss", "dp", "vrefp", "vrefp", 7, 0.6, 2, "follower at unit density, well on source"),
+     p("M22", P8, "dp", "dp", "vdd", "vdd", 0.9, 0.6, 1, "unit W/L over 7.8: vrefp 1.6 unit vdsat down"),
+     n("M23", N8, "dp", "ibias", "vss", "vss", 2, 0.6, 1, "10 uA out of the diode"),
      p("M6", P8L, "vcp", "vcp", "vrefp", "vdd", 6.6, 0.35, 1, "replica of every pmos cascode"),
      n("M7", N8, "vcp", "ibias", "vss", "vss", 2, 0.6, 1, "10 uA for the vcp stack"),
      p("M8", P8, "vbn", "bp0", "vdd", "vdd", 7, 0.6, 2, "10 uA into the vbn mirror"),
@@ -91,6 +97,9 @@ CELLS["bias"] = (
      res("R3", "vdd", "sv", "vss", 0.35, 68, "tail vds 0.75 V at slow corners"),
      p("M14", P8L, "vicm", "vicm", "sv", "sv", 12, 0.35, 2, "pair density, well on source"),
      n("M15", N8, "vicm", "vbn", "vss", "vss", 2, 0.6, 1, "10 uA replica current"),
+     p("M24", P8, "vbnc", "bp0", "vdd", "vdd", 14, 0.6, 4, "20 uA into the core sink leg"),
+     n("M25", N8L, "vbnc", "vcn", "xnc", "vss", 2, 0.25, 1, "holds M26 at the sink vds"),
+     n("M26", N8, "xnc", "vbnc", "vss", "vss", 4, 1.2, 2, "two fingers of the core sinks"),
      mim("C1", "vicm", "vss", 22, 22, "1 pF holds vicm for the top plates")])
 
 def tg(k, a, b, on, onb):

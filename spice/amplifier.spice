@@ -4,10 +4,10 @@
 * drive, so the loops testbench can break each loop. amplifier joins them.
 .subckt amplifier_open vdd vss ibias vcm inp inn outp outn vicm p1 p1b p2 p2b
 + gn_p gn_n gp_p gp_n bn_p bn_n bp_p bp_n vctrl vctrl_f
-xcore vdd vss inp inn outp outn vbp vbn vctrl gn_p gn_n gp_p gp_n sn_p sn_n sp_p sp_n ota_core
+xcore vdd vss inp inn outp outn vbp vbnc vctrl gn_p gn_n gp_p gp_n sn_p sn_n sp_p sp_n ota_core
 xboostn vdd vss sn_p sn_n bn_n bn_p vrefn vbp vbn vcp vcn booster_n
 xboostp vdd vss sp_p sp_n bp_n bp_p vrefp vbp vbn vcp vcn booster_p
-xbias vdd vss ibias vbp vbn vcp vcn vrefn vrefp vicm bias
+xbias vdd vss ibias vbp vbn vbnc vcp vcn vrefn vrefp vicm bias
 xcmfb vdd vss outp outn vcm vbp vctrl_f p1 p1b p2 p2b cmfb
 
 * wire loads between leaves
@@ -24,6 +24,7 @@ cwoutn outn vss 5f
 cwctrl vctrl vss 3f
 cwvbp vbp vss 5f
 cwvbn vbn vss 5f
+cwvbnc vbnc vss 5f
 cwvcp vcp vss 3f
 cwvcn vcn vss 3f
 cwrefn vrefn vss 3f
