@@ -131,6 +131,124 @@ Sampled noise read across Cs
    top-plate node gives 121.6 uV. The top-plate switches give 80.7 uV a side and the input
    pair 19.9 uV a side through its gates.
 
+Noise led by the folding sinks
+   With the operating point corrected, the amplification phase gave 369 uV at the next
+   stage's capacitors at fast_cold and 85 C (184 uV referred to the input), led by
+   ota_core's sinks M4 and M5 at 193 uV each, 121 uV of it flicker (noise bench,
+   schematic). Their gm was 2.05 mS against the pair's 1.28 mS. The sinks are now
+   40/1.2 um, which lowers gm to about 1.5 mS and the flicker part to 74 uV. The table
+   below lists each contributor at fast_cold, the worst corner, before and after.
+
+Longer sinks on the shared bias line slowed settling
+   With every device on vbn moved to L 1.2 um, the slow_cold settling time rose from 28.5
+   to 33.1 ns (settle bench, schematic). The sinks enter triode while the stage slews, and
+   their larger gates kicked vbn by 10 mV. Through M11 and vbp the kick also moved the PMOS
+   sources, and the common mode of the folding nodes recovered with a time constant near
+   7 ns. The boosters and the bias mirrors are back on the 2/0.6 um unit, and the ota_core
+   sinks take their own line vbnc from a 20 uA leg in bias (M24 to M26).
+
+Wider booster_n pair lowered the sensed pole
+   Doubling booster_n's input pair to 20 um lowered the pole of the node it senses from
+   2.63 to 2.08 GHz and its loop margin at slow_cold from 67.6 to 59.0 degrees, for less
+   than 1 uV of input noise (loops and noise benches, schematic). The pair is 10 um again.
+
+Reference sink tied to vbn
+   A first vrefn generator sank its 20 uA through a vbn device, so every kick on vbn
+   reached vrefn about twice as large through the follower. The sink M16 and the PMOS
+   source M20 now mirror the input current (gates on ibias and bp0).
+
+Sink headroom against the low output swing
+   A higher vrefn settles faster at slow_cold (30.2 ns at 1.3 times the sink's Vdsat, 28.6 ns
+   at 1.4 times) but takes headroom from the NMOS cascodes, which kept 26 mV at slow_hot
+   at full swing (swing bench, schematic). vrefn sits at about 1.4 times the core sink's
+   Vdsat, and the NMOS cascodes are 24 um wide, so they keep 43 mV at slow_hot, and the
+   settling time at slow_cold is 29.9 ns.
+
+Bias references set by resistors
+   vrefn and vrefp were 10 uA times kit res_high_po resistors, so they moved with the
+   resistor corner while the devices they protect did not. The review of the first whole
+   stage found that at ss, 1.8 V, 27 C with low passives the CMFB sources M12 and M13 kept
+   12 mV at full swing, and that at ff, 1.62 V, 85 C with low passives the DC gain fell to
+   80.9 dB. Each reference now comes from a diode at
+   a fraction of the protected device's W/L driving a follower of the same type:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Reference
+        - Diode
+        - Follower
+        - Protected device
+        - Level
+      * - vrefn
+        - M18, 1/4.2 um, core sink W/L over 7
+        - M17, 2/1.2 um at 10 uA
+        - ota_core M4, M5 (40/1.2 um at 200 uA)
+        - (sqrt 7 - 1) times the sink's Vov, less the follower's body effect
+      * - vrefp
+        - M22, 0.9/0.6 um, source W/L over 7.8
+        - M21, 7/0.6 um at 10 uA, well on its source
+        - ota_core M10 to M13 (3.5/0.6 um a finger at 5 uA)
+        - vdd less (sqrt 7.8 - 1) times the source's Vov
+
+   The follower's source is held by a 20 uA mirror of the input current, and the replica
+   cascode (M5 or M6) takes the other 10 uA. At the same two crossings the least margin at
+   full swing is now 96.6 mV and 46.1 mV, and the DC gain at the second is 86.3 dB (swing
+   and dc_gain benches on a scratch copy of the limits with those corners added,
+   schematic). vicm keeps its resistor R3. The tail's Vds is 10 uA times R3, and even at
+   ss, 1.62 V, -40 C with low passives the tail keeps 410 mV above its Vdsat at full swing
+   (swing bench on the same scratch corners), so the resistor corner cannot take it out of
+   saturation.
+
+Noise contributors at fast_cold
+   Output noise at the next stage's capacitors in the amplification phase, per device in
+   uV rms, with the flicker part in parentheses (noise bench at ff, 1.98 V, 85 C, low
+   passives, schematic, 1 kHz to 100 GHz). Before is the corrected bench on the earlier
+   sizes. Referred to the input the amplification phase is half the total.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device, each of the pair
+        - Before
+        - After
+      * - ota_core M4, M5 sinks
+        - 193.4 (121.3)
+        - 154.6 (74.1)
+      * - next stage's top-plate switches
+        - 91.7
+        - 91.7
+      * - booster_n M4, M5 sinks
+        - 88.7 (50.3)
+        - 89.9 (55.1)
+      * - ota_core M2, M3 input pair
+        - 72.0 (18.1)
+        - 71.7 (17.9)
+      * - ota_core M12, M13 CMFB sources
+        - 47.6 (6.4)
+        - 51.4 (7.6)
+      * - ota_core M10, M11 fixed sources
+        - 42.4 (5.8)
+        - 43.7 (6.5)
+      * - booster_n M10, M11 sources
+        - 41.6 (5.9)
+        - 36.7 (5.4)
+      * - booster_n M2, M3 input pair
+        - 28.1 (5.0)
+        - 25.1 (4.2)
+      * - amplification phase, total
+        - 368.8
+        - 329.5
+      * - input-referred estimate (sampled, amplified)
+        - 235.3 (146.2, 184.4)
+        - 220.3 (146.2, 164.8)
+
+   The estimate at 85 C is 210.3 uV at typical, 204.3 uV at the slow corners and 220.3 uV
+   at fast_cold. The next stage's switches, the input pair and the sampled kT/C together
+   set a floor near 168 uV at fast_cold. Putting booster_n's sinks on the longer unit would
+   save about 4 uV more but adds to the kicks that set the slow_cold settling time, which
+   is 0.1 ns inside the 30 ns stretch row.
+
 Comparator, switches and clock generator
 ----------------------------------------
 

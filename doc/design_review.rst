@@ -150,3 +150,31 @@ test or recorded run that would fail if the fault came back.
        next stage's capacitors from the kit's models. The next stage's own kT/C is counted
        once, in the amplification phase.
      - ``noise`` row (``noise`` bench prints the capacitances it uses)
+   * - 16
+     - Noise bench at typical and 85 C with the operating point corrected. The amplified
+       output noise was about 357 uV, led by ota_core's sinks M4 and M5 (about 184 uV each,
+       115 uV of it flicker, gm 2.05 mS against the pair's 1.28 mS), then booster_n and the
+       next stage's switches.
+     - high
+     - The sinks are 40/1.2 um on their own bias line vbnc, which lowers their gm to about
+       1.5 mS and halves the flicker part. The NMOS cascodes are 24 um wide to keep the
+       low swing end. The estimate at 85 C is 204 to 220 uV at every corner, against 250 uV.
+       The 200 uV aim is not reached at fast_cold (220.3 uV), where the next stage's
+       switches, the input pair and the sampled kT/C alone set about 168 uV. The
+       capacitors are unchanged.
+     - ``noise`` row (``noise`` bench at every corner); per-device table at fast_cold in
+       the design notes
+   * - 19
+     - The references vrefn and vrefp, which set the Vds of ota_core's sinks and PMOS
+       sources, were 10 uA times res_high_po resistors. At ss, 1.8 V, 27 C with low
+       passives the CMFB sources kept 12 mV at full swing, and at ff, 1.62 V, 85 C with low
+       passives the DC gain fell to 80.9 dB.
+     - high
+     - Each reference is a diode at a fraction of the protected device's W/L driving a
+       follower of the same type, so it sits a tracked multiple of that device's Vov from
+       its rail. At the two crossings the least swing margin is now 96.6 and 46.1 mV and
+       the DC gain 86.3 dB. vicm keeps its resistor, with 410 mV of tail headroom at ss,
+       1.62 V, -40 C with low passives.
+     - ``saturation`` and ``dc_gain`` rows at every corner; the crossing runs in the
+       design notes
+
