@@ -347,10 +347,10 @@ ngspice control-language traps in the transistor check
 Operating points at typical
 ---------------------------
 
-Read from an operating-point run of the amplifier alone, its outputs held at vcm by an
-ideal-feedback testbench that is not kept in the repository (tt, 1.8 V, 27 C, schematic).
-Currents in uA, voltages in V. Every device is saturated. The booster outputs sit at 0.96 V
-(gn, NMOS cascode gates) and 1.12 V (gp, PMOS cascode gates).
+Read from the operating point of the noise bench's frozen amplification phase with the
+temperature set to 27 C, outputs at vcm (tt, 1.8 V, schematic). Currents in uA, voltages in
+V, magnitudes for PMOS devices. Every device is saturated. vrefn sits at 0.334 V, the
+folding nodes at 0.343 V, vrefp at 1.532 V and the PMOS cascode sources at 1.542 V.
 
 .. list-table:: ota_core
    :header-rows: 1
@@ -361,40 +361,40 @@ Currents in uA, voltages in V. Every device is saturated. The booster outputs si
      - Vds
      - Vdsat
    * - M1 tail
-     - 228
-     - 1.129
-     - 0.766
-     - 0.167
+     - 218
+     - 1.125
+     - 0.737
+     - 0.164
    * - M2, M3 input pair
-     - 114
-     - 0.375
-     - 0.757
-     - 0.099
+     - 109
+     - 0.374
+     - 0.717
+     - 0.098
    * - M4, M5 sinks
-     - 202
-     - 0.770
-     - 0.274
-     - 0.146
+     - 197
+     - 0.801
+     - 0.342
+     - 0.199
    * - M6, M7 NMOS cascodes
      - 88
-     - 0.689
-     - 0.623
-     - 0.096
+     - 0.676
+     - 0.555
+     - 0.085
    * - M8, M9 PMOS cascodes
      - 88
-     - 0.438
-     - 0.661
-     - 0.107
+     - 0.442
+     - 0.642
+     - 0.108
    * - M10, M11 fixed sources
-     - 37
-     - 1.129
-     - 0.236
-     - 0.166
-   * - M12, M13 CMFB sources
-     - 51
-     - 1.124
-     - 0.236
+     - 36.1
+     - 1.125
+     - 0.256
      - 0.163
+   * - M12, M13 CMFB sources
+     - 52
+     - 1.125
+     - 0.256
+     - 0.164
 
 .. list-table:: booster_n
    :header-rows: 1
@@ -405,50 +405,50 @@ Currents in uA, voltages in V. Every device is saturated. The booster outputs si
      - Vds
      - Vdsat
    * - M1 tail
-     - 11.7
-     - 1.129
-     - 1.160
-     - 0.167
+     - 11.2
+     - 1.125
+     - 1.091
+     - 0.164
    * - M2, M3 input pair
-     - 5.9
-     - 0.363
-     - 0.417
+     - 5.6
+     - 0.364
+     - 0.373
      - 0.093
    * - M4, M5 sinks
      - 19.8
-     - 0.770
-     - 0.220
-     - 0.146
+     - 0.766
+     - 0.332
+     - 0.144
    * - M6, M7 NMOS cascodes
-     - 9.9
-     - 0.739
-     - 0.740
-     - 0.121
+     - 9.6
+     - 0.753
+     - 0.683
+     - 0.120
    * - M8, M9 PMOS cascodes
-     - 9.9
-     - 0.478
-     - 0.571
-     - 0.122
+     - 9.6
+     - 0.482
+     - 0.505
+     - 0.124
    * - M10, M11 sources
-     - 9.9
-     - 1.129
-     - 0.262
-     - 0.168
+     - 9.6
+     - 1.125
+     - 0.273
+     - 0.165
    * - M12, M13 CMFB tails
-     - 11.7
-     - 1.129
-     - 1.117
-     - 0.167
+     - 11.1
+     - 1.125
+     - 1.032
+     - 0.164
    * - M14, M16 CMFB sense
-     - 4.0
-     - 0.405
-     - 0.458
-     - 0.133
+     - 4.6
+     - 0.423
+     - 0.432
+     - 0.144
    * - M15, M17 CMFB reference
-     - 7.7
-     - 0.457
-     - 0.679
-     - 0.166
+     - 6.5
+     - 0.432
+     - 0.765
+     - 0.149
 
 .. list-table:: booster_p
    :header-rows: 1
@@ -459,100 +459,179 @@ Currents in uA, voltages in V. Every device is saturated. The booster outputs si
      - Vds
      - Vdsat
    * - M1 tail
-     - 11.0
-     - 0.770
-     - 0.895
-     - 0.147
+     - 10.6
+     - 0.766
+     - 0.879
+     - 0.144
    * - M2, M3 input pair
-     - 5.5
-     - 0.666
-     - 0.651
+     - 5.3
+     - 0.662
+     - 0.654
      - 0.059
    * - M4, M5 sources
-     - 21.5
-     - 1.129
-     - 0.251
-     - 0.166
+     - 20.7
+     - 1.125
+     - 0.265
+     - 0.163
    * - M6, M7 PMOS cascodes
      - 9.9
-     - 0.490
-     - 0.422
-     - 0.131
+     - 0.491
+     - 0.433
+     - 0.130
    * - M8, M9 NMOS cascodes
      - 9.9
-     - 0.736
-     - 0.897
-     - 0.119
+     - 0.754
+     - 0.764
+     - 0.121
    * - M10, M11 sinks
      - 9.9
-     - 0.770
-     - 0.223
-     - 0.146
+     - 0.766
+     - 0.332
+     - 0.144
    * - M12, M13 CMFB tails
-     - 11.0
-     - 0.770
-     - 0.815
-     - 0.147
+     - 10.5
+     - 0.766
+     - 0.802
+     - 0.144
    * - M14, M16 CMFB sense
-     - 6.1
-     - 0.745
-     - 0.730
-     - 0.089
+     - 5.5
+     - 0.738
+     - 0.729
+     - 0.086
    * - M15, M17 CMFB reference
-     - 4.9
+     - 5.0
      - 0.728
-     - 0.982
-     - 0.081
+     - 0.995
+     - 0.082
+
+.. list-table:: bias, reference and core-sink legs
+   :header-rows: 1
+
+   * - Device
+     - Id
+     - Vgs
+     - Vds
+     - Vdsat
+   * - M16 vrefn sink
+     - 18.9
+     - 0.762
+     - 0.333
+     - 0.141
+   * - M17 vrefn follower
+     - 9.2
+     - 0.854
+     - 1.464
+     - 0.189
+   * - M18 vrefn diode
+     - 9.6
+     - 1.187
+     - 1.186
+     - 0.524
+   * - M19 diode source
+     - 9.6
+     - 1.114
+     - 0.610
+     - 0.156
+   * - M20 vrefp source
+     - 18.4
+     - 1.114
+     - 0.267
+     - 0.155
+   * - M21 vrefp follower
+     - 8.1
+     - 1.094
+     - 1.531
+     - 0.143
+   * - M22 vrefp diode
+     - 9.6
+     - 1.357
+     - 1.351
+     - 0.397
+   * - M23 diode sink
+     - 9.6
+     - 0.762
+     - 0.436
+     - 0.141
+   * - M24 vbnc source
+     - 19.7
+     - 1.114
+     - 0.997
+     - 0.156
+   * - M25 vbnc cascode
+     - 19.7
+     - 0.749
+     - 0.462
+     - 0.123
+   * - M26 vbnc diode
+     - 19.7
+     - 0.801
+     - 0.336
+     - 0.199
 
 Booster levels and headroom at every corner
 -------------------------------------------
 
-Read from operating-point runs of the amplifier alone with its outputs held at vcm +/- 0.3 V
-per side by the same testbench, not kept in the repository (schematic). Margins are the least Vds - Vdsat in mV. Levels are in V.
+Read inside the converting stage by the swing bench's deck, run outside CI with a print of
+each device and of the booster levels, at the held +/-0.6 V residues just before phi2 falls
+(schematic). Margins are the least Vds - Vdsat over both residues in mV. Levels are in V.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Tail
+     - Input pair
      - Sinks
      - NMOS cascodes
      - PMOS cascodes
      - PMOS sources
-     - booster_n input, output, output range
-     - booster_p input, output, output range
+     - booster_n input
+     - booster_n output
+     - booster_p input
+     - booster_p output
    * - typical
-     - 599
-     - 127
-     - 223
-     - 239
-     - 70
-     - 0.275, 0.96, 0.34 to 1.41
-     - 1.563, 1.10, 0.34 to 1.42
+     - 582
+     - 602
+     - 143
+     - 160
+     - 219
+     - 92
+     - 0.343
+     - 1.01 to 1.03
+     - 1.542
+     - 1.07 to 1.12
    * - slow_hot
-     - 625
-     - 89
-     - 118
-     - 94
+     - 589
+     - 380
+     - 113
+     - 43
      - 78
-     - 0.265, 0.96, 0.39 to 1.19
-     - 1.355, 0.87, 0.39 to 1.19
+     - 101
+     - 0.347
+     - 1.02 to 1.04
+     - 1.334
+     - 0.84 to 0.90
    * - slow_cold
-     - 563
-     - 99
-     - 211
-     - 155
-     - 104
-     - 0.218, 0.95, 0.32 to 1.28
-     - 1.365, 0.67, 0.32 to 1.27
+     - 561
+     - 584
+     - 90
+     - 174
+     - 185
+     - 87
+     - 0.252
+     - 0.97 to 0.98
+     - 1.387
+     - 0.70 to 0.74
    * - fast_cold
-     - 554
-     - 166
-     - 335
-     - 390
-     - 59
-     - 0.281, 0.96, 0.29 to 1.65
-     - 1.773, 1.32, 0.29 to 1.65
+     - 538
+     - 883
+     - 170
+     - 292
+     - 367
+     - 75
+     - 0.331
+     - 1.00 to 1.02
+     - 1.760
+     - 1.30 to 1.33
 
-The swing bench reads the same margins inside the converting stage, at full-swing residues
-just before phi2 falls, and its least figure is the saturation row.
+The least figure of the swing bench over all devices is the saturation row.
