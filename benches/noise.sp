@@ -47,8 +47,8 @@ bctrlb hcb 0 v = v(xb.xamp.xopen.vbp) + (v(outbp)+v(outbn))/2 - v(vcm)
 * charge probes: the charge on each top-plate node over its own stage's Cs + Cf, which is the
 * input-referred voltage that the next phase transfers; gains are set from the ac runs below
 eqa1 qa1 0 xa.sump xa.sumn 1
-eqa qa qa1 xa.bsp xa.bsn -0.5
-eqa2 qa qa2 xa.bfp xa.bfn -0.5
+eqa2 qa2 qa1 xa.bsp xa.bsn -0.5
+eqa qa qa2 xa.bfp xa.bfn -0.5
 eqb1 qb1 0 xloadb.tp xloadb.tn 1
 eqb qb qb1 xloadb.bp xloadb.bn -1
 

@@ -119,17 +119,20 @@ Noise bench at a false operating point
    goes through a 1 GH inductor to its DC level (the top plates to vicm, the control node to
    vbp plus the output common-mode error, where the switched-capacitor CMFB settles). The
    inductor is noiseless and open above 100 Hz. At typical and 85 C the pair's Vds is now
-   0.69 V, the output common mode 7 mV high, and the estimate fell from 268.8 to 226.0 uV
-   (noise bench, schematic).
+   0.69 V and the output common mode 7 mV high. With this and the charge probes below, the
+   estimate on the earlier sizes fell from 268.8 to 213.9 uV (noise bench, schematic).
 
 Sampled noise read across Cs
    The probe across Cs alone counted the Cs-Cf difference mode, which no phase transfers, and
    missed the charge on the top-plate parasitic (the input pair's gates, the switch and the
    wiring, 151 fF per side at typical against 795 fF of Cs + Cf). Each phase is now read by
-   the charge on its top-plate node over that stage's Cs + Cf. The sampled part is 136.9 uV
-   at typical and 85 C where the probe across Cs read 126.3 uV, and kT/C on the whole
-   top-plate node gives 121.6 uV. The top-plate switches give 80.7 uV a side and the input
-   pair 19.9 uV a side through its gates.
+   the charge on its top-plate node over that stage's Cs + Cf. The sampled part is 116.0 uV
+   at typical and 85 C where the probe across Cs read 126.3 uV. The top-plate switches give
+   73.2 uV a side, the input pair 14.4 uV a side through its gates and the input switches
+   under 6 uV each. kT/C on the whole top-plate node would give 121.6 uV. The estimate is
+   lower because the kit's channel-noise model gives an on switch less than a resistor of
+   the same conductance: one sw_top on 1 pF gives 65.3 uV against 70.3 uV for a resistor
+   (scratch deck at tt and 85 C).
 
 Noise led by the folding sinks
    With the operating point corrected, the amplification phase gave 369 uV at the next
@@ -240,12 +243,12 @@ Noise contributors at fast_cold
         - 368.8
         - 329.5
       * - input-referred estimate (sampled, amplified)
-        - 235.3 (146.2, 184.4)
-        - 220.3 (146.2, 164.8)
+        - 223.6 (126.5, 184.4)
+        - 207.6 (126.4, 164.8)
 
-   The estimate at 85 C is 210.3 uV at typical, 204.3 uV at the slow corners and 220.3 uV
+   The estimate at 85 C is 197.3 uV at typical, 191.1 uV at the slow corners and 207.6 uV
    at fast_cold. The next stage's switches, the input pair and the sampled kT/C together
-   set a floor near 168 uV at fast_cold. Putting booster_n's sinks on the longer unit would
+   set a floor near 151 uV at fast_cold. Putting booster_n's sinks on the longer unit would
    save about 4 uV more but adds to the kicks that set the slow_cold settling time, which
    is 0.1 ns inside the 30 ns stretch row.
 

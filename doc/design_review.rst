@@ -158,9 +158,10 @@ test or recorded run that would fail if the fault came back.
      - high
      - The sinks are 40/1.2 um on their own bias line vbnc, which lowers their gm to about
        1.5 mS and halves the flicker part. The NMOS cascodes are 24 um wide to keep the
-       low swing end. The estimate at 85 C is 204 to 220 uV at every corner, against 250 uV.
-       The 200 uV aim is not reached at fast_cold (220.3 uV), where the next stage's
-       switches, the input pair and the sampled kT/C alone set about 168 uV. The
+       low swing end. The estimate at 85 C is 191 to 208 uV at every corner, against 250 uV.
+       It is under 200 uV at typical and the slow corners but 207.6 uV at fast_cold, where
+       the next stage's switches, the input pair and the sampled kT/C alone set about
+       151 uV. The
        capacitors are unchanged.
      - ``noise`` row (``noise`` bench at every corner); per-device table at fast_cold in
        the design notes
