@@ -97,9 +97,10 @@ Bias cascode in triode at slow_cold
 
 CMFB control node read from a transient railed the operating point
    The gain from the CMFB control node to the output common mode is near 60 dB, so holding
-   the node at the value a transient settled at put the .op output at 0.28 V. The AC and
-   noise benches hold the node through 1 Gohm with a source trimmed by the output common
-   mode, which is out of the way above 10 kHz.
+   the node at the value a transient settled at put the .op output at 0.28 V. The AC
+   benches hold the node through 1 Gohm with a source trimmed by the output common mode,
+   which is out of the way above 10 kHz. The noise bench uses an inductor instead (see
+   Noise).
 
 Floating top plates shifted the input common mode in the gain bench
    In the frozen phi2 transient, the output common mode moved while the CMFB settled and
@@ -127,6 +128,150 @@ Input common mode is not 0.3 V at every corner
    typical, 0.89 V at fast_cold. The tail keeps 554 mV or more above its Vdsat at every
    corner, which is what the plan's 0.3 V served. The top-plate switches are lvt NMOS with
    their gate at the supply, and still conduct at 0.9 V.
+
+Noise
+-----
+
+Noise bench at a false operating point
+   The frozen phi2 left the top plates on 1 Tohm, and at 85 C junction leakage pulled the
+   summing node to 0.17 V against a vicm of 0.70 V. The input pair's Vds fell to 0.20 V and
+   booster_n's noise reached the output through the pair's raised gds. The CMFB control node,
+   held at a fixed 0.7 V, left the output common mode 64 to 71 mV high. Each frozen node now
+   goes through a 1 GH inductor to its DC level (the top plates to vicm, the control node to
+   vbp plus the output common-mode error, where the switched-capacitor CMFB settles). The
+   inductor is noiseless and open above 100 Hz. At typical and 85 C the pair's Vds is now
+   0.69 V and the output common mode 7 mV high. With this and the charge probes below, the
+   estimate on the earlier sizes fell from 268.8 to 213.9 uV (noise bench, schematic).
+
+Sampled noise read across Cs
+   The probe across Cs alone counted the Cs-Cf difference mode, which no phase transfers, and
+   missed the charge on the top-plate parasitic (the input pair's gates, the switch and the
+   wiring, 151 fF per side at typical against 795 fF of Cs + Cf). Each phase is now read by
+   the charge on its top-plate node over that stage's Cs + Cf. The sampled part is 116.0 uV
+   at typical and 85 C where the probe across Cs read 126.3 uV. The top-plate switches give
+   73.2 uV a side, the input pair 14.4 uV a side through its gates and the input switches
+   under 6 uV each. kT/C on the whole top-plate node would give 121.6 uV. The estimate is
+   lower because the kit's channel-noise model gives an on switch less than a resistor of
+   the same conductance: one sw_top on 1 pF gives 65.3 uV against 70.3 uV for a resistor
+   (scratch deck at tt and 85 C).
+
+Noise led by the folding sinks
+   With the operating point corrected, the amplification phase gave 369 uV at the next
+   stage's capacitors at fast_cold and 85 C (184 uV referred to the input), led by
+   ota_core's sinks M4 and M5 at 193 uV each, 121 uV of it flicker (noise bench,
+   schematic). Their gm was 2.05 mS against the pair's 1.28 mS. The sinks are now
+   40/1.2 um, which lowers gm to about 1.5 mS and the flicker part to 74 uV. The table
+   below lists each contributor at fast_cold, the worst corner, before and after.
+
+Longer sinks on the shared bias line slowed settling
+   With every device on vbn moved to L 1.2 um, the slow_cold settling time rose from 28.5
+   to 33.1 ns (settle bench, schematic). The sinks enter triode while the stage slews, and
+   their larger gates kicked vbn by 10 mV. Through M11 and vbp the kick also moved the PMOS
+   sources, and the common mode of the folding nodes recovered with a time constant near
+   7 ns. The boosters and the bias mirrors are back on the 2/0.6 um unit, and the ota_core
+   sinks take their own line vbnc from a 20 uA leg in bias (M24 to M26).
+
+Wider booster_n pair lowered the sensed pole
+   Doubling booster_n's input pair to 20 um lowered the pole of the node it senses from
+   2.63 to 2.08 GHz and its loop margin at slow_cold from 67.6 to 59.0 degrees, for less
+   than 1 uV of input noise (loops and noise benches, schematic). The pair is 10 um again.
+
+Reference sink tied to vbn
+   A first vrefn generator sank its 20 uA through a vbn device, so every kick on vbn
+   reached vrefn about twice as large through the follower. The sink M16 and the PMOS
+   source M20 now mirror the input current (gates on ibias and bp0).
+
+Sink headroom against the low output swing
+   A higher vrefn settles faster at slow_cold (30.2 ns at 1.3 times the sink's Vdsat, 28.6 ns
+   at 1.4 times) but takes headroom from the NMOS cascodes, which kept 26 mV at slow_hot
+   at full swing (swing bench, schematic). vrefn sits at about 1.4 times the core sink's
+   Vdsat, and the NMOS cascodes are 24 um wide, so they keep 43 mV at slow_hot, and the
+   settling time at slow_cold is 29.9 ns.
+
+Bias references set by resistors
+   vrefn and vrefp were 10 uA times kit res_high_po resistors, so they moved with the
+   resistor corner while the devices they protect did not. The review of the first whole
+   stage found that at ss, 1.8 V, 27 C with low passives the CMFB sources M12 and M13 kept
+   12 mV at full swing, and that at ff, 1.62 V, 85 C with low passives the DC gain fell to
+   80.9 dB. Each reference now comes from a diode at
+   a fraction of the protected device's W/L driving a follower of the same type:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Reference
+        - Diode
+        - Follower
+        - Protected device
+        - Level
+      * - vrefn
+        - M18, 1/4.2 um, core sink W/L over 7
+        - M17, 2/1.2 um at 10 uA
+        - ota_core M4, M5 (40/1.2 um at 200 uA)
+        - (sqrt 7 - 1) times the sink's Vov, less the follower's body effect
+      * - vrefp
+        - M22, 0.9/0.6 um, source W/L over 7.8
+        - M21, 7/0.6 um at 10 uA, well on its source
+        - ota_core M10 to M13 (3.5/0.6 um a finger at 5 uA)
+        - vdd less (sqrt 7.8 - 1) times the source's Vov
+
+   The follower's source is held by a 20 uA mirror of the input current, and the replica
+   cascode (M5 or M6) takes the other 10 uA. At the same two crossings the least margin at
+   full swing is now 96.6 mV and 46.1 mV, and the DC gain at the second is 86.3 dB (swing
+   and dc_gain benches on a scratch copy of the limits with those corners added,
+   schematic). vicm keeps its resistor R3. The tail's Vds is 10 uA times R3, and even at
+   ss, 1.62 V, -40 C with low passives the tail keeps 410 mV above its Vdsat at full swing
+   (swing bench on the same scratch corners), so the resistor corner cannot take it out of
+   saturation.
+
+Noise contributors at fast_cold
+   Output noise at the next stage's capacitors in the amplification phase, per device in
+   uV rms, with the flicker part in parentheses (noise bench at ff, 1.98 V, 85 C, low
+   passives, schematic, 1 kHz to 100 GHz). Before is the corrected bench on the earlier
+   sizes. Referred to the input the amplification phase is half the total.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device, each of the pair
+        - Before
+        - After
+      * - ota_core M4, M5 sinks
+        - 193.4 (121.3)
+        - 154.6 (74.1)
+      * - next stage's top-plate switches
+        - 91.7
+        - 91.7
+      * - booster_n M4, M5 sinks
+        - 88.7 (50.3)
+        - 89.9 (55.1)
+      * - ota_core M2, M3 input pair
+        - 72.0 (18.1)
+        - 71.7 (17.9)
+      * - ota_core M12, M13 CMFB sources
+        - 47.6 (6.4)
+        - 51.4 (7.6)
+      * - ota_core M10, M11 fixed sources
+        - 42.4 (5.8)
+        - 43.7 (6.5)
+      * - booster_n M10, M11 sources
+        - 41.6 (5.9)
+        - 36.7 (5.4)
+      * - booster_n M2, M3 input pair
+        - 28.1 (5.0)
+        - 25.1 (4.2)
+      * - amplification phase, total
+        - 368.8
+        - 329.5
+      * - input-referred estimate (sampled, amplified)
+        - 223.6 (126.5, 184.4)
+        - 207.6 (126.4, 164.8)
+
+   The estimate at 85 C is 197.3 uV at typical, 191.1 uV at the slow corners and 207.6 uV
+   at fast_cold. The next stage's switches, the input pair and the sampled kT/C together
+   set a floor near 151 uV at fast_cold. Putting booster_n's sinks on the longer unit would
+   save about 4 uV more but adds to the kicks that set the slow_cold settling time, which
+   is 0.1 ns inside the 30 ns stretch row.
 
 Comparator, switches and clock generator
 ----------------------------------------
@@ -226,10 +371,10 @@ ngspice control-language traps in the transistor check
 Operating points at typical
 ---------------------------
 
-Read from an operating-point run of the amplifier alone, its outputs held at vcm by an
-ideal-feedback testbench that is not kept in the repository (tt, 1.8 V, 27 C, schematic).
-Currents in uA, voltages in V. Every device is saturated. The booster outputs sit at 0.96 V
-(gn, NMOS cascode gates) and 1.12 V (gp, PMOS cascode gates).
+Read from the operating point of the noise bench's frozen amplification phase with the
+temperature set to 27 C, outputs at vcm (tt, 1.8 V, schematic). Currents in uA, voltages in
+V, magnitudes for PMOS devices. Every device is saturated. vrefn sits at 0.334 V, the
+folding nodes at 0.343 V, vrefp at 1.532 V and the PMOS cascode sources at 1.542 V.
 
 .. list-table:: ota_core
    :header-rows: 1
@@ -240,40 +385,40 @@ Currents in uA, voltages in V. Every device is saturated. The booster outputs si
      - Vds
      - Vdsat
    * - M1 tail
-     - 228
-     - 1.129
-     - 0.766
-     - 0.167
+     - 218
+     - 1.125
+     - 0.737
+     - 0.164
    * - M2, M3 input pair
-     - 114
-     - 0.375
-     - 0.757
-     - 0.099
+     - 109
+     - 0.374
+     - 0.717
+     - 0.098
    * - M4, M5 sinks
-     - 202
-     - 0.770
-     - 0.274
-     - 0.146
+     - 197
+     - 0.801
+     - 0.342
+     - 0.199
    * - M6, M7 NMOS cascodes
      - 88
-     - 0.689
-     - 0.623
-     - 0.096
+     - 0.676
+     - 0.555
+     - 0.085
    * - M8, M9 PMOS cascodes
      - 88
-     - 0.438
-     - 0.661
-     - 0.107
+     - 0.442
+     - 0.642
+     - 0.108
    * - M10, M11 fixed sources
-     - 37
-     - 1.129
-     - 0.236
-     - 0.166
-   * - M12, M13 CMFB sources
-     - 51
-     - 1.124
-     - 0.236
+     - 36.1
+     - 1.125
+     - 0.256
      - 0.163
+   * - M12, M13 CMFB sources
+     - 52
+     - 1.125
+     - 0.256
+     - 0.164
 
 .. list-table:: booster_n
    :header-rows: 1
@@ -284,50 +429,50 @@ Currents in uA, voltages in V. Every device is saturated. The booster outputs si
      - Vds
      - Vdsat
    * - M1 tail
-     - 11.7
-     - 1.129
-     - 1.160
-     - 0.167
+     - 11.2
+     - 1.125
+     - 1.091
+     - 0.164
    * - M2, M3 input pair
-     - 5.9
-     - 0.363
-     - 0.417
+     - 5.6
+     - 0.364
+     - 0.373
      - 0.093
    * - M4, M5 sinks
      - 19.8
-     - 0.770
-     - 0.220
-     - 0.146
+     - 0.766
+     - 0.332
+     - 0.144
    * - M6, M7 NMOS cascodes
-     - 9.9
-     - 0.739
-     - 0.740
-     - 0.121
+     - 9.6
+     - 0.753
+     - 0.683
+     - 0.120
    * - M8, M9 PMOS cascodes
-     - 9.9
-     - 0.478
-     - 0.571
-     - 0.122
+     - 9.6
+     - 0.482
+     - 0.505
+     - 0.124
    * - M10, M11 sources
-     - 9.9
-     - 1.129
-     - 0.262
-     - 0.168
+     - 9.6
+     - 1.125
+     - 0.273
+     - 0.165
    * - M12, M13 CMFB tails
-     - 11.7
-     - 1.129
-     - 1.117
-     - 0.167
+     - 11.1
+     - 1.125
+     - 1.032
+     - 0.164
    * - M14, M16 CMFB sense
-     - 4.0
-     - 0.405
-     - 0.458
-     - 0.133
+     - 4.6
+     - 0.423
+     - 0.432
+     - 0.144
    * - M15, M17 CMFB reference
-     - 7.7
-     - 0.457
-     - 0.679
-     - 0.166
+     - 6.5
+     - 0.432
+     - 0.765
+     - 0.149
 
 .. list-table:: booster_p
    :header-rows: 1
@@ -338,100 +483,179 @@ Currents in uA, voltages in V. Every device is saturated. The booster outputs si
      - Vds
      - Vdsat
    * - M1 tail
-     - 11.0
-     - 0.770
-     - 0.895
-     - 0.147
+     - 10.6
+     - 0.766
+     - 0.879
+     - 0.144
    * - M2, M3 input pair
-     - 5.5
-     - 0.666
-     - 0.651
+     - 5.3
+     - 0.662
+     - 0.654
      - 0.059
    * - M4, M5 sources
-     - 21.5
-     - 1.129
-     - 0.251
-     - 0.166
+     - 20.7
+     - 1.125
+     - 0.265
+     - 0.163
    * - M6, M7 PMOS cascodes
      - 9.9
-     - 0.490
-     - 0.422
-     - 0.131
+     - 0.491
+     - 0.433
+     - 0.130
    * - M8, M9 NMOS cascodes
      - 9.9
-     - 0.736
-     - 0.897
-     - 0.119
+     - 0.754
+     - 0.764
+     - 0.121
    * - M10, M11 sinks
      - 9.9
-     - 0.770
-     - 0.223
-     - 0.146
+     - 0.766
+     - 0.332
+     - 0.144
    * - M12, M13 CMFB tails
-     - 11.0
-     - 0.770
-     - 0.815
-     - 0.147
+     - 10.5
+     - 0.766
+     - 0.802
+     - 0.144
    * - M14, M16 CMFB sense
-     - 6.1
-     - 0.745
-     - 0.730
-     - 0.089
+     - 5.5
+     - 0.738
+     - 0.729
+     - 0.086
    * - M15, M17 CMFB reference
-     - 4.9
+     - 5.0
      - 0.728
-     - 0.982
-     - 0.081
+     - 0.995
+     - 0.082
+
+.. list-table:: bias, reference and core-sink legs
+   :header-rows: 1
+
+   * - Device
+     - Id
+     - Vgs
+     - Vds
+     - Vdsat
+   * - M16 vrefn sink
+     - 18.9
+     - 0.762
+     - 0.333
+     - 0.141
+   * - M17 vrefn follower
+     - 9.2
+     - 0.854
+     - 1.464
+     - 0.189
+   * - M18 vrefn diode
+     - 9.6
+     - 1.187
+     - 1.186
+     - 0.524
+   * - M19 diode source
+     - 9.6
+     - 1.114
+     - 0.610
+     - 0.156
+   * - M20 vrefp source
+     - 18.4
+     - 1.114
+     - 0.267
+     - 0.155
+   * - M21 vrefp follower
+     - 8.1
+     - 1.094
+     - 1.531
+     - 0.143
+   * - M22 vrefp diode
+     - 9.6
+     - 1.357
+     - 1.351
+     - 0.397
+   * - M23 diode sink
+     - 9.6
+     - 0.762
+     - 0.436
+     - 0.141
+   * - M24 vbnc source
+     - 19.7
+     - 1.114
+     - 0.997
+     - 0.156
+   * - M25 vbnc cascode
+     - 19.7
+     - 0.749
+     - 0.462
+     - 0.123
+   * - M26 vbnc diode
+     - 19.7
+     - 0.801
+     - 0.336
+     - 0.199
 
 Booster levels and headroom at every corner
 -------------------------------------------
 
-Read from operating-point runs of the amplifier alone with its outputs held at vcm +/- 0.3 V
-per side by the same testbench, not kept in the repository (schematic). Margins are the least Vds - Vdsat in mV. Levels are in V.
+Read inside the converting stage by the swing bench's deck, run outside CI with a print of
+each device and of the booster levels, at the held +/-0.6 V residues just before phi2 falls
+(schematic). Margins are the least Vds - Vdsat over both residues in mV. Levels are in V.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Tail
+     - Input pair
      - Sinks
      - NMOS cascodes
      - PMOS cascodes
      - PMOS sources
-     - booster_n input, output, output range
-     - booster_p input, output, output range
+     - booster_n input
+     - booster_n output
+     - booster_p input
+     - booster_p output
    * - typical
-     - 599
-     - 127
-     - 223
-     - 239
-     - 70
-     - 0.275, 0.96, 0.34 to 1.41
-     - 1.563, 1.10, 0.34 to 1.42
+     - 582
+     - 602
+     - 143
+     - 160
+     - 219
+     - 92
+     - 0.343
+     - 1.01 to 1.03
+     - 1.542
+     - 1.07 to 1.12
    * - slow_hot
-     - 625
-     - 89
-     - 118
-     - 94
+     - 589
+     - 380
+     - 113
+     - 43
      - 78
-     - 0.265, 0.96, 0.39 to 1.19
-     - 1.355, 0.87, 0.39 to 1.19
+     - 101
+     - 0.347
+     - 1.02 to 1.04
+     - 1.334
+     - 0.84 to 0.90
    * - slow_cold
-     - 563
-     - 99
-     - 211
-     - 155
-     - 104
-     - 0.218, 0.95, 0.32 to 1.28
-     - 1.365, 0.67, 0.32 to 1.27
+     - 561
+     - 584
+     - 90
+     - 174
+     - 185
+     - 87
+     - 0.252
+     - 0.97 to 0.98
+     - 1.387
+     - 0.70 to 0.74
    * - fast_cold
-     - 554
-     - 166
-     - 335
-     - 390
-     - 59
-     - 0.281, 0.96, 0.29 to 1.65
-     - 1.773, 1.32, 0.29 to 1.65
+     - 538
+     - 883
+     - 170
+     - 292
+     - 367
+     - 75
+     - 0.331
+     - 1.00 to 1.02
+     - 1.760
+     - 1.30 to 1.33
 
-The swing bench reads the same margins inside the converting stage, at full-swing residues
-just before phi2 falls, and its least figure is the saturation row.
+The least figure of the swing bench over all devices is the saturation row.
