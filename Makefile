@@ -7,9 +7,12 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics test unit signoff clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/rows.tcl,$(wildcard layout/*.tcl)))
 
-all: netlists schematics logic
+.PHONY: all netlists schematics layout test unit signoff clean
+
+all: netlists schematics layout logic
 
 netlists: $(NETLISTS)
 
@@ -20,6 +23,15 @@ build/sch/clock_gen.sch: scripts/leaf_schematics.py
 	$(PYTHON) scripts/leaf_schematics.py build/sch
 build/sch/ota_core.sch: scripts/amplifier_schematics.py scripts/amplifier_cells.py
 	$(PYTHON) scripts/amplifier_schematics.py scripts/amplifier_cells.py build/sch
+
+# drawn amplifier cells, one Magic script each
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/rows.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || (tail -20 build/layout/$*.log; exit 1)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch

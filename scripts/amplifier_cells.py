@@ -17,8 +17,7 @@ CELLS["ota_core"] = (
      p("M10", P8, "sp_p", "vbp", "vdd", "vdd", 24.5, 0.6, 7, "fixed share, 7 bias fingers"),
      p("M11", P8, "sp_n", "vbp", "vdd", "vdd", 24.5, 0.6, 7, "fixed share, 7 bias fingers"),
      p("M12", P8, "sp_p", "vctrl", "vdd", "vdd", 35, 0.6, 10, "cmfb share, 10 fingers"),
-     p("M13", P8, "sp_n", "vctrl", "vdd", "vdd", 35, 0.6, 10, "cmfb share, 10 fingers"),
-     cap("C1", "tail", "vss", "5f", "tail and well wiring")])
+     p("M13", P8, "sp_n", "vctrl", "vdd", "vdd", 35, 0.6, 10, "cmfb share, 10 fingers")])
 
 CELLS["booster_n"] = (
     [("io", "vdd"), ("io", "vss"), ("in", "inp"), ("in", "inn"), ("out", "outp"), ("out", "outn"),
@@ -41,9 +40,7 @@ CELLS["booster_n"] = (
      p("M16", P8L, "fp", "inn", "ct2", "ct2", 3, 0.35, 1, "senses inn, gm 50 uS"),
      p("M17", P8L, "vss", "vref", "ct2", "ct2", 3, 0.35, 1, "reference side, current dumped"),
      mim("C1", "outp", "vss", 2, 2, "cc 11 fF, ugf 400 MHz"),
-     mim("C2", "outn", "vss", 2, 2, "cc 11 fF, ugf 400 MHz"),
-     cap("C3", "fp", "vss", "2f", "fold wiring"),
-     cap("C4", "fn", "vss", "2f", "fold wiring")])
+     mim("C2", "outn", "vss", 2, 2, "cc 11 fF, ugf 400 MHz")])
 
 CELLS["booster_p"] = (
     [("io", "vdd"), ("io", "vss"), ("in", "inp"), ("in", "inn"), ("out", "outp"), ("out", "outn"),
@@ -66,9 +63,7 @@ CELLS["booster_p"] = (
      n("M16", N8L, "fp", "inn", "ct2", "vss", 1.5, 0.25, 1, "senses inn, gm 100 uS"),
      n("M17", N8L, "vdd", "vref", "ct2", "vss", 1.5, 0.25, 1, "reference side, current dumped"),
      mim("C1", "outp", "vss", 2, 2, "cc 11 fF, ugf 300 MHz"),
-     mim("C2", "outn", "vss", 2, 2, "cc 11 fF, ugf 300 MHz"),
-     cap("C3", "fp", "vss", "2f", "fold wiring"),
-     cap("C4", "fn", "vss", "2f", "fold wiring")])
+     mim("C2", "outn", "vss", 2, 2, "cc 11 fF, ugf 300 MHz")])
 
 CELLS["bias"] = (
     [("io", "vdd"), ("io", "vss"), ("in", "ibias"), ("out", "vbp"), ("out", "vbn"), ("out", "vcp"), ("out", "vcn"),
