@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/rows.tcl,$(wildcard layout/*.tcl)))
 
-.PHONY: all netlists schematics layout test unit signoff clean
+.PHONY: all netlists schematics layout layout-png test unit signoff clean
 
 all: netlists schematics layout logic
 
@@ -32,6 +32,12 @@ build/layout/%.gds: layout/%.tcl layout/rows.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || (tail -20 build/layout/$*.log; exit 1)
+
+# pictures of the drawn cells in doc/, remade by hand after a layout change
+layout-png: $(LAYOUTS)
+	for cell in $(basename $(notdir $(LAYOUTS))); do \
+	  $(PYTHON_EXE) scripts/plot_layout.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; \
+	done
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch

@@ -202,6 +202,80 @@ ngspice control-language traps in the transistor check
    ``lt``. Vectors made before ``linearize`` are not visible in the new plot. An undefined
    vector in ``if`` reads as false, so the deck also checks the exact count of checks (109).
 
+Layout
+------
+
+ota_core, booster_n and booster_p are drawn by one Magic Tcl script each in ``layout/``. Each
+script places the PDK's own device generators (the sky130 procedures behind Magic's parameter
+dialog) and draws every wire itself. The placement and wiring procedures that the three scripts
+share are in ``layout/rows.tcl``, and ``make layout`` writes ``build/layout/CELL.gds``. The sizes
+are variables at the top of each script, and LVS holds them to ``scripts/amplifier_cells.py``.
+
+Every device is split into units of two fingers, or of one finger where it has fewer than four
+or where L is under 0.26 um, at which the generator would alternate its gate contacts. The units
+of each matched pair (sinks, cascodes, sources, CMFB devices) alternate in ABBA order in one row.
+The input pair of ota_core is a two-row common centroid, ABBA in one row and BAAB in the other,
+with a dummy at both ends of each row. The booster pairs are ABBA rows with dummies. A dummy has
+its gate, source and drain on the pair's common source, so it draws no current and LVS drops it.
+
+Gate tracks run in metal2 below each row and source and drain tracks above it. Metal1 runs only
+vertically, and every net ends on one vertical metal3 line at the right of the cell, which
+carries its port label. NMOS rows sit inside a p-tap guard ring on vss. PMOS rows sit in n-wells
+with an n-tap guard ring, one well for each body net: vdd, the pair's common source (tail) and,
+in booster_n, the common sources of the two CMFB sense pairs (ct1, ct2). The boosters'
+compensation capacitors lie above the rows and reach the channel on metal4. The pictures are
+``doc/layout_ota_core.png``, ``doc/layout_booster_n.png`` and ``doc/layout_booster_p.png``
+(``make layout-png``).
+
+Each drawn cell has a configuration of kind analog with one row, from a testbench that holds
+that cell alone. The bias network is repeated there as top-level kit devices
+(``benches/cell_bias.spice``) because a row of such a configuration needs every cell of its
+testbench drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Row
+     - Testbench
+     - Limit
+   * - ota_core
+     - ota_core_gain
+     - ota_core alone, cascode gates on the bias references (unboosted), gain at 1 Hz
+     - at least 40 dB
+   * - booster_n
+     - booster_n_gain
+     - booster_n around replicas of the ota_core sinks and NMOS cascodes, gain at 1 Hz
+     - at least 40 dB
+   * - booster_p
+     - booster_p_gain
+     - booster_p around replicas of the ota_core PMOS sources and cascodes, gain at 1 Hz
+     - at least 40 dB
+
+The limits follow the plan's split of the DC gain into about 45 dB from the folded cascode and
+40 dB from boosting. Each testbench prints the levels that its gain relies on and prints the gain
+as zero when one of them is off.
+
+Dummy with its gate on vss counted as a device
+   The first booster_p dummies had source and drain on tail and the gate on vss. LVS found
+   9 nfet_01v8_lvt against 8, because only a device with every end on one net is dropped as a
+   shorted dummy. The dummy gates are now on the pair's common source too.
+
+Metal3 below its minimum area
+   A channel line that carried a single track was 0.38 by 0.6 um, 0.228 um\ :sup:`2` against
+   0.24 (met3.6, Magic and KLayout). Every line now extends 0.4 um past its outer vias.
+
+Magic commands called by their full name failed
+   Inside the ``rows`` namespace, ``::box`` returned an empty error, because Magic dispatches a
+   command by the name it is called with. The shared procedures call ``magic::box`` and
+   ``magic::label``.
+
+Cell row on the whole amplifier could not pass
+   The first cell testbench measured each booster's gain inside the amplifier. The analog
+   configuration failed the row with "bias, cmfb has no layout yet" and judged it only on the
+   schematic. The cell testbenches now hold the drawn cell alone, with the bias network as kit
+   devices and replica cascodes as the load.
+
 Operating points at typical
 ---------------------------
 

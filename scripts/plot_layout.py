@@ -1,0 +1,13 @@
+# renders a drawn cell's GDS to a PNG for the design notes
+import sys
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(gds, True)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 800, 800)
