@@ -24,8 +24,13 @@ build/sch/clock_gen.sch: scripts/leaf_schematics.py
 build/sch/ota_core.sch: scripts/amplifier_schematics.py scripts/amplifier_cells.py
 	$(PYTHON) scripts/amplifier_schematics.py scripts/amplifier_cells.py build/sch
 
-# drawn amplifier cells, one Magic script each
-layout: $(LAYOUTS)
+# drawn amplifier cells, one Magic script each; their testbenches take the bias cell's devices
+# as top-level lines, so a cell testbench holds no other cell
+layout: $(LAYOUTS) build/bench/cell_bias.spice
+
+build/bench/cell_bias.spice: build/xschem/bias.spice
+	@mkdir -p $(@D)
+	sed -e '/^\*/d' -e '/^\.end/d' -e 's/\bvss\b/0/g' $< > $@
 
 build/layout/%.gds: layout/%.tcl layout/rows.tcl
 	@mkdir -p $(@D)

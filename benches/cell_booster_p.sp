@@ -1,5 +1,5 @@
 Pulsett booster_p alone: low-frequency gain around replicas of the ota_core PMOS cascodes
-.include cell_bias.spice
+.include ../build/bench/cell_bias.spice
 .param vdd=1.8
 
 vsup vdd 0 {vdd}

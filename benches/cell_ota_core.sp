@@ -1,5 +1,5 @@
 Pulsett ota_core alone: low-frequency open-loop gain with its cascode gates on the bias references
-.include cell_bias.spice
+.include ../build/bench/cell_bias.spice
 .param vdd=1.8
 
 vsup vdd 0 {vdd}

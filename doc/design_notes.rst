@@ -229,7 +229,7 @@ compensation capacitors lie above the rows and reach the channel on metal4. The 
 
 Each drawn cell has a configuration of kind analog with one row, from a testbench that holds
 that cell alone. The bias network is repeated there as top-level kit devices
-(``benches/cell_bias.spice``) because a row of such a configuration needs every cell of its
+(``build/bench/cell_bias.spice``, made from the bias cell's netlist) because a row of such a configuration needs every cell of its
 testbench drawn.
 
 .. list-table::
@@ -269,6 +269,15 @@ Magic commands called by their full name failed
    Inside the ``rows`` namespace, ``::box`` returned an empty error, because Magic dispatches a
    command by the name it is called with. The shared procedures call ``magic::box`` and
    ``magic::label``.
+
+Gain error from an input line beside an output line
+   With the first channel order, the metal3 line of inn ran beside that of outp for about
+   25 um, and extraction gave 0.93 fF from inn to outp against 0.002 fF from inp to outn.
+   That adds to one 400 fF feedback capacitor only, and the stage bench at typical read
+   residues 0.12% low, an error of 0.058 %FS against 0.0037 %FS on the schematic (extracted
+   ota_core, boosters and amplifier levels). The channel of ota_core now starts with inp and
+   inn, beside the rows, and ends with outp and outn, with the supplies and bias lines
+   between. Extraction then finds no coupling from either input to either output.
 
 Cell row on the whole amplifier could not pass
    The first cell testbench measured each booster's gain inside the amplifier. The analog

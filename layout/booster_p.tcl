@@ -6,13 +6,14 @@ set source_w 14
 set cascode_p_w 6.6
 set cascode_n_w 1
 set sink_w 2
+set sink_l 0.6
 set sense_w 1.5
 set cc_side 2
 
 cellname create booster_p
 load booster_p
 
-rows::device M1 nfet_01v8 $sink_w 0.6 1 tail vbn vss
+rows::device M1 nfet_01v8 $sink_w $sink_l 1 tail vbn vss
 rows::device M2 nfet_01v8_lvt $pair_w $pair_l 2 fn inp tail
 rows::device M3 nfet_01v8_lvt $pair_w $pair_l 2 fp inn tail
 rows::device M4 pfet_01v8 $source_w 0.6 4 fp vbp vdd
@@ -21,10 +22,10 @@ rows::device M6 pfet_01v8_lvt $cascode_p_w 0.35 1 outp vcp fp
 rows::device M7 pfet_01v8_lvt $cascode_p_w 0.35 1 outn vcp fn
 rows::device M8 nfet_01v8_lvt $cascode_n_w 0.25 1 outp vcn ap
 rows::device M9 nfet_01v8_lvt $cascode_n_w 0.25 1 outn vcn an
-rows::device M10 nfet_01v8 $sink_w 0.6 1 ap vbn vss
-rows::device M11 nfet_01v8 $sink_w 0.6 1 an vbn vss
-rows::device M12 nfet_01v8 $sink_w 0.6 1 ct1 vbn vss
-rows::device M13 nfet_01v8 $sink_w 0.6 1 ct2 vbn vss
+rows::device M10 nfet_01v8 $sink_w $sink_l 1 ap vbn vss
+rows::device M11 nfet_01v8 $sink_w $sink_l 1 an vbn vss
+rows::device M12 nfet_01v8 $sink_w $sink_l 1 ct1 vbn vss
+rows::device M13 nfet_01v8 $sink_w $sink_l 1 ct2 vbn vss
 rows::device M14 nfet_01v8_lvt $sense_w 0.25 1 fn inp ct1
 rows::device M15 nfet_01v8_lvt $sense_w 0.25 1 vdd vref ct1
 rows::device M16 nfet_01v8_lvt $sense_w 0.25 1 fp inn ct2

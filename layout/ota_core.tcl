@@ -49,8 +49,10 @@ lassign [rows::group p vdd [list \
     [list {*}[rows::interleave M10 M11] {*}[rows::interleave M12 M13]] \
     [rows::repeat M1]] 0 [expr {$top + 1.5}]] top right_p
 
+# inputs nearest the rows and outputs last, with the supplies between: a channel line of inn
+# beside outp added 0.9 fF to one feedback capacitor and a 0.12% gain error
 set lines [rows::channel [expr {max($right_n, $right_pair, $right_p) + 1.5}] \
-    {vss vdd inp inn outp outn vbp vbn vctrl gn_p gn_n gp_p gp_n sn_p sn_n sp_p sp_n tail}]
+    {inp inn vss vdd vbp vbn vctrl tail sn_p sn_n gn_p gn_n gp_p gp_n sp_p sp_n outp outn}]
 foreach net {vdd vss inp inn outp outn vbp vbn vctrl gn_p gn_n gp_p gp_n sn_p sn_n sp_p sp_n} {
     rows::label $net
 }
