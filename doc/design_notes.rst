@@ -223,9 +223,10 @@ vertically, and every net ends on one vertical metal3 line at the right of the c
 carries its port label. NMOS rows sit inside a p-tap guard ring on vss. PMOS rows sit in n-wells
 with an n-tap guard ring, one well for each body net: vdd, the pair's common source (tail) and,
 in booster_n, the common sources of the two CMFB sense pairs (ct1, ct2). The boosters'
-compensation capacitors lie above the rows and reach the channel on metal4. The pictures are
+compensation capacitors lie above the rows and reach the channel on metal4. The pictures
 ``doc/layout_ota_core.png``, ``doc/layout_booster_n.png`` and ``doc/layout_booster_p.png``
-(``make layout-png``).
+(``make layout-png``) shade the units of even-numbered devices red, of odd-numbered devices
+blue and the dummies grey, so the ABBA and BAAB rows of each pair can be read off.
 
 Each drawn cell has a configuration of kind analog with one row, from a testbench that holds
 that cell alone. The bias network is repeated there as top-level kit devices

@@ -10,6 +10,7 @@ namespace eval rows {
     variable cells [dict create]
     variable tracks [dict create]
     variable ports {}
+    variable placed {}
     variable pitch 0.7
     variable line_pitch 0.8
     variable unit_gap 0.42
@@ -158,6 +159,7 @@ proc rows::row {order x y} {
         set offset [expr {(0.165 + $gtp - 0.13) / 2.0}]
         magic::box values 0 0 0 0
         getcell [generator $model $w $l $f] child 0 0 parent [snap $xc]um [snap [expr {$yd - $offset}]]um
+        lappend rows::placed [list $name [snap $xc] [snap $yd] [snap $width] [snap $w]]
 
         set bottom [expr {$yd - $w / 2.0}]
         set top [expr {$yd + $w / 2.0}]
@@ -289,8 +291,13 @@ proc rows::label {net} {
     port make [llength $ports]
 }
 
+# the GDS, and the unit centres that the layout pictures name
 proc rows::finish {cell} {
+    variable placed
     select top cell
     file mkdir build/layout
     gds write build/layout/$cell.gds
+    set out [open build/layout/$cell.units w]
+    foreach unit $placed {puts $out $unit}
+    close $out
 }
