@@ -1,9 +1,4 @@
 # row placement and track wiring shared by the amplifier cells
-#
-# Every device is split into units of one or two fingers, drawn by the kit's own generator.
-# A row carries its gate tracks (metal2) below the devices and its source and drain tracks
-# above. Metal1 runs only vertically, metal2 only horizontally, and every net ends on one
-# vertical metal3 line in the channel at the right, which carries the port label.
 
 namespace eval rows {
     variable devices [dict create]
@@ -291,7 +286,7 @@ proc rows::label {net} {
     port make [llength $ports]
 }
 
-# the GDS, and the unit centres that the layout pictures name
+# GDS, and the unit boxes that the layout pictures shade
 proc rows::finish {cell} {
     variable placed
     select top cell
