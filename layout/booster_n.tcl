@@ -39,18 +39,19 @@ rows::dummy DP M2 tail tail
 set pair [list DP {*}[rows::interleave M2 M3] DP]
 
 lassign [rows::group n vss [list \
-    [rows::interleave M4 M5] \
-    [list M6 M7]] 0 0] top right_n
-lassign [rows::group p tail [list $pair] 0 [expr {$top + 1.5}]] top right_pair
+    [list units [rows::interleave M4 M5] ends {fp vss fn} gates {vbn}] \
+    [list units {M6 M7} ends {outp fp vss fn outn} gates {vcn}]] 0 0] top right_n
+lassign [rows::group p tail [list [list units $pair ends {fn tail fp} gates {inp tail inn}]] \
+    0 [expr {$top + 1.5}]] top right_pair
 lassign [rows::group p ct1 [list [list M14 M15]] 0 [expr {$top + 1.5}]] top right_ct1
 lassign [rows::group p ct2 [list [list M17 M16]] 0 [expr {$top + 1.5}]] top right_ct2
 lassign [rows::group p vdd [list \
-    [list M8 M9] \
-    [rows::interleave M10 M11] \
+    [list units {M8 M9} ends {outp ap vdd an outn} gates {vcp}] \
+    [list units [rows::interleave M10 M11] ends {ap vdd an} gates {vbp}] \
     [list {*}[rows::interleave M12 M13] {*}[rows::repeat M1]]] 0 [expr {$top + 1.5}]] top right_p
 
 set lines [rows::channel [expr {max($right_n, $right_pair, $right_ct1, $right_ct2, $right_p) + 1.5}] \
-    {vss vdd inp inn outp outn vref vbp vbn vcp vcn tail fn fp ap an ct1 ct2}]
+    {inp vss inn vdd vref vbp vbn vcp vcn tail ct1 ct2 fn ap outp fp an outn}]
 foreach net {vdd vss inp inn outp outn vref vbp vbn vcp vcn} {rows::label $net}
 
 # compensation capacitors above, plates to the outputs on metal4

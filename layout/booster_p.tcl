@@ -36,16 +36,16 @@ rows::dummy DP M2 tail tail
 set pair [list DP {*}[rows::interleave M2 M3] DP]
 
 lassign [rows::group n vss [list \
-    [list M12 M10 M1 M11 M13] \
-    [list M8 M9] \
-    $pair \
+    [list units {M12 M10 M1 M11 M13} ends {ct1 ap vss an ct2 tail} gates {vbn}] \
+    [list units {M8 M9} ends {outp ap vss an outn} gates {vcn}] \
+    [list units $pair ends {fn tail fp} gates {inp tail inn}] \
     [list M14 M15 M17 M16]] 0 0] top right
 lassign [rows::group p vdd [list \
-    [rows::interleave M4 M5] \
-    [list M6 M7]] 0 [expr {$top + 1.5}]] top right_p
+    [list units [rows::interleave M4 M5] ends {fp vdd fn} gates {vbp}] \
+    [list units {M6 M7} ends {outp fp vdd fn outn} gates {vcp}]] 0 [expr {$top + 1.5}]] top right_p
 
 set lines [rows::channel [expr {max($right, $right_p) + 1.5}] \
-    {vss vdd inp inn outp outn vref vbp vbn vcp vcn tail fn fp ap an ct1 ct2}]
+    {inp vss inn vdd vref vbp vbn vcp vcn tail ct1 ct2 fn ap outp fp an outn}]
 foreach net {vdd vss inp inn outp outn vref vbp vbn vcp vcn} {rows::label $net}
 
 # compensation capacitors above, plates to the outputs on metal4

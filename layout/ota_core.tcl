@@ -40,19 +40,26 @@ set half [expr {[llength [dict get $rows::devices M2 units]] / 4}]
 set pair_a [list DP {*}[lrepeat $half M2 M3 M3 M2] DP]
 set pair_b [list DP {*}[lrepeat $half M3 M2 M2 M3] DP]
 
+# the halves' tracks lie apart, with the common net or a supply shield between them
 lassign [rows::group n vss [list \
-    [rows::interleave M4 M5] \
-    [rows::interleave M6 M7]] 0 0] top right_n
-lassign [rows::group p tail [list $pair_a $pair_b] 0 [expr {$top + 1.5}]] top right_pair
+    [list units [rows::interleave M4 M5] ends {sn_p vss sn_n} gates {vbn}] \
+    [list units [rows::interleave M6 M7] ends {outp sn_p vss sn_n outn} gates {gn_p vss gn_n}]] \
+    0 0] top right_n
+lassign [rows::group p tail [list \
+    [list units $pair_a ends {sn_n tail sn_p} gates {inp tail inn}] \
+    [list units $pair_b ends {sn_n tail sn_p} gates {inp tail inn}]] \
+    0 [expr {$top + 1.5}]] top right_pair
 lassign [rows::group p vdd [list \
-    [rows::interleave M8 M9] \
-    [list {*}[rows::interleave M10 M11] {*}[rows::interleave M12 M13]] \
+    [list units [rows::interleave M8 M9] ends {outp sp_p vdd sp_n outn} gates {gp_p vdd gp_n}] \
+    [list units [list {*}[rows::interleave M10 M11] {*}[rows::interleave M12 M13]] \
+        ends {sp_p vdd sp_n} gates {vbp vctrl}] \
     [rows::repeat M1]] 0 [expr {$top + 1.5}]] top right_p
 
 # inputs nearest the rows and outputs last, with the supplies between: a channel line of inn
-# beside outp added 0.9 fF to one feedback capacitor and a 0.12% gain error
+# beside outp added 0.9 fF to one feedback capacitor and a 0.12% gain error. The two halves'
+# lines are apart, so their coupling does not load the differential mode.
 set lines [rows::channel [expr {max($right_n, $right_pair, $right_p) + 1.5}] \
-    {inp inn vss vdd vbp vbn vctrl tail sn_p sn_n gn_p gn_n gp_p gp_n sp_p sp_n outp outn}]
+    {inp vss inn vdd vbp vbn vctrl tail sn_p gn_p gp_p sp_p outp sn_n gn_n gp_n sp_n outn}]
 foreach net {vdd vss inp inn outp outn vbp vbn vctrl gn_p gn_n gp_p gp_n sn_p sn_n sp_p sp_n} {
     rows::label $net
 }

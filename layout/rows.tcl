@@ -6,8 +6,8 @@ namespace eval rows {
     variable tracks [dict create]
     variable ports {}
     variable placed {}
-    variable pitch 0.7
-    variable line_pitch 0.8
+    variable pitch 1.0
+    variable line_pitch 1.2
     variable unit_gap 0.42
     variable right 0
 }
@@ -105,12 +105,23 @@ proc rows::add_track {net y x1 x2} {
 }
 
 # places one row with the bottom of its lowest gate track at y; returns its top
-proc rows::row {order x y} {
+# a row is a list of units, or "units LIST ends LIST gates LIST" with the track order given;
+# a listed net that no unit of the row uses becomes a shield track between its neighbours
+proc rows::row {spec x y} {
     variable devices
     variable pitch
     variable unit_gap
     variable right
 
+    if {[lindex $spec 0] eq "units"} {
+        set order [dict get $spec units]
+        set gates [dict get $spec gates]
+        set ends [dict get $spec ends]
+    } else {
+        set order $spec
+        set gates {}
+        set ends {}
+    }
     set taken [dict create]
     set units {}
     foreach name $order {
@@ -120,8 +131,6 @@ proc rows::row {order x y} {
         lappend units [list $name $f]
     }
 
-    set gates {}
-    set ends {}
     foreach unit $units {
         set dev [dict get $devices [lindex $unit 0]]
         if {[dict get $dev g] ni $gates} {lappend gates [dict get $dev g]}
@@ -135,7 +144,16 @@ proc rows::row {order x y} {
         lappend gate_y [expr {$y + 0.19 + $k * $pitch}]
     }
     set contact_y [expr {[lindex $gate_y end] + 0.5}]
+    set row_top $contact_y
+    foreach unit $units {
+        set dev [dict get $devices [lindex $unit 0]]
+        set gtp [expr {[pmos [dict get $dev model]] ? 0.32 : 0.275}]
+        set row_top [expr {max($row_top, $contact_y + $gtp + [dict get $dev finger])}]
+    }
     set end_y {}
+    for {set k 0} {$k < [llength $ends]} {incr k} {
+        lappend end_y [expr {$row_top + 0.45 + $k * $pitch}]
+    }
 
     set xl $x
     foreach unit $units {
@@ -157,7 +175,6 @@ proc rows::row {order x y} {
         lappend rows::placed [list $name [snap $xc] [snap $yd] [snap $width] [snap $w]]
 
         set bottom [expr {$yd - $w / 2.0}]
-        set top [expr {$yd + $w / 2.0}]
 
         # gate contacts bridged, one stub down to the gate track
         set gy [lindex $gate_y [lsearch $gates [dict get $dev g]]]
@@ -176,9 +193,7 @@ proc rows::row {order x y} {
             } else {
                 set net [dict get $dev [expr {$j == 0 ? "d" : "s"}]]
             }
-            set k [lsearch $ends $net]
-            set ty [expr {$top + 0.45 + $k * $pitch}]
-            lappend end_y $ty
+            set ty [lindex $end_y [lsearch $ends $net]]
             rect m1 [expr {$cx - 0.115}] $bottom [expr {$cx + 0.115}] [expr {$ty + 0.13}]
             via1 $cx $ty
             add_track $net $ty [expr {$cx - 0.2}] [expr {$cx + 0.2}]
@@ -186,7 +201,20 @@ proc rows::row {order x y} {
         set xl [expr {$xl + $width + $unit_gap}]
     }
     set right [expr {max($right, $xl)}]
-    return [list [expr {max($top, [tcl::mathfunc::max {*}$end_y]) + 0.19}] $x [expr {$xl - $unit_gap}]]
+
+    # shields: listed nets that no unit uses
+    set used [dict create]
+    foreach unit $units {
+        set dev [dict get $devices [lindex $unit 0]]
+        foreach key {d g s} {dict set used [dict get $dev $key] 1}
+    }
+    foreach net $gates ty $gate_y {
+        if {![dict exists $used $net]} {add_track $net $ty $x [expr {$x + 0.4}]}
+    }
+    foreach net $ends ty $end_y {
+        if {![dict exists $used $net]} {add_track $net $ty $x [expr {$x + 0.4}]}
+    }
+    return [list [expr {[lindex $end_y end] + 0.19}] $x [expr {$xl - $unit_gap}]]
 }
 
 # rows inside one guard ring; kind n (p-tap ring, substrate) or p (n-well with n-tap ring)
