@@ -257,6 +257,64 @@ The limits follow the plan's split of the DC gain into about 45 dB from the fold
 40 dB from boosting. Each testbench prints the levels that its gain relies on and prints the gain
 as zero when one of them is off.
 
+Figures on the extracted cells
+   Single runs of ``signoff sim signoff/pulsett.toml BENCH --corner CORNER`` with ota_core,
+   booster_n and booster_p extracted (bias, cmfb and the other cells schematic), against the
+   same runs with ``--schematic``. The schematic cells have no wire-load capacitors inside
+   them in either run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Extracted
+        - Schematic
+      * - dc_gain
+        - slow_hot
+        - 92.09 dB
+        - 92.10 dB
+      * - pm_main, pm_cm
+        - slow_hot
+        - 83.0, 69.9 deg
+        - 85.3, 71.3 deg
+      * - pm_booster_n, pm_booster_p
+        - slow_hot
+        - 66.5, 63.9 deg
+        - 67.7, 68.0 deg
+      * - pm_main, pm_cm
+        - fast_cold
+        - 83.1, 76.9 deg
+        - 85.7, 77.6 deg
+      * - pm_booster_n, pm_booster_p
+        - fast_cold
+        - 65.7, 62.4 deg
+        - 65.9, 66.4 deg
+      * - settling
+        - slow_cold
+        - 31.1 ns
+        - 28.5 ns
+      * - stage error
+        - typical
+        - 0.0061 %FS
+        - 0.0037 %FS
+
+   The schematic settling figure is that of the README's whole run. Extraction adds about
+   70 fF of wiring to each folding node (sn_p, sn_n) of ota_core, about the node's own device
+   capacitance, and about 30 fF to each booster output. The sensed-node poles fall by 40 to
+   45% (pole_nsense 1.92 to 1.11 GHz at slow_hot, 3.13 to 1.74 GHz at fast_cold), and each
+   booster's unity-gain frequency by about half (booster_n 526 to 245 MHz, booster_p 354 to
+   221 MHz at fast_cold). Every booster now sits below the plan's window of twice the main
+   loop's unity gain (booster_n 0.88 and booster_p 0.81 of it at slow_hot, 0.77 and 0.69 at
+   fast_cold), which slows the doublet. The margins and the 40 ns settling row hold, while
+   the 30 ns stretch row is missed by 1.1 ns. The window is not restored yet.
+
+Extracted stage transient costs more than twice the schematic one
+   The extracted cells carry one transistor for every finger (about 200 in ota_core against
+   13 in the schematic) and their wiring capacitors. One stage transient at typical took
+   238 s of ngspice analysis time extracted against 105 s on the schematic (stage bench,
+   run alone with other work on the machine).
+
 Dummy with its gate on vss counted as a device
    The first booster_p dummies had source and drain on tail and the gate on vss. LVS found
    9 nfet_01v8_lvt against 8, because only a device with every end on one net is dropped as a
