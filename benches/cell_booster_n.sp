@@ -1,7 +1,7 @@
 Pulsett booster_n alone: low-frequency gain around replicas of the ota_core NMOS cascodes
 .include ../build/bench/cell_bias.spice
 .param vdd=1.8
-.param sink_l=0.6
+.param sink_l=1.2
 
 vsup vdd 0 {vdd}
 vcmref vcm 0 {vdd/2}
@@ -10,10 +10,10 @@ ib vdd ibias 10u
 xdut vdd 0 sn_p sn_n gnn gnp vrefn vbp vbn vcp vcn booster_n
 
 * ota_core's sinks (M4, M5) and NMOS cascodes (M6, M7), the drains on kit resistors
-xsp sn_p vbn 0 0 sky130_fd_pr__nfet_01v8 L={sink_l} W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 nrd=0.00725 nrs=0.00725
-xsn sn_n vbn 0 0 sky130_fd_pr__nfet_01v8 L={sink_l} W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 nrd=0.00725 nrs=0.00725
-xcp dp gnp sn_p 0 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0181 nrs=0.0181
-xcn dn gnn sn_n 0 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0181 nrs=0.0181
+xsp sn_p vbnc 0 0 sky130_fd_pr__nfet_01v8 L={sink_l} W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 nrd=0.00725 nrs=0.00725
+xsn sn_n vbnc 0 0 sky130_fd_pr__nfet_01v8 L={sink_l} W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 nrd=0.00725 nrs=0.00725
+xcp dp gnp sn_p 0 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.0121 nrs=0.0121
+xcn dn gnn sn_n 0 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.0121 nrs=0.0121
 xrp dp dq 0 sky130_fd_pr__res_high_po W=0.69 L=1
 xrn dn dr 0 sky130_fd_pr__res_high_po W=0.69 L=1
 

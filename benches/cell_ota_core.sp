@@ -7,7 +7,7 @@ vcmref vcm 0 {vdd/2}
 ib vdd ibias 10u
 
 * no booster: the cascode gates sit at the references that bias gives the boosters' own cascodes
-xdut vdd 0 inp inn outp outn vbp vbn vctrl vcn vcn vcp vcp sn_p sn_n sp_p sp_n ota_core
+xdut vdd 0 inp inn outp outn vbp vbnc vctrl vcn vcn vcp vcp sn_p sn_n sp_p sp_n ota_core
 
 vip inp vicm dc 0 ac 0.5
 vin inn vicm dc 0 ac -0.5
