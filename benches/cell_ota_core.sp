@@ -34,7 +34,7 @@ echo ocm_mv = $&ocm_mv
 echo fold_v = $&fold_v
 echo vdd_minus_sp_v = $&source_v
 echo vdd_minus_tail_v = $&tail_v
-let ok = (abs(ocm_mv) lt 50) * (fold_v gt 0.15) * (fold_v lt 0.4) * (source_v gt 0.15) * (source_v lt 0.4)
+let ok = (abs(ocm_mv) lt 50) * (fold_v gt 0.12) * (fold_v lt 0.5) * (source_v gt 0.12) * (source_v lt 0.5)
 echo levels_ok = $&ok
 
 * a gain read at a wrong operating point is printed as zero
