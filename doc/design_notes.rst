@@ -260,8 +260,9 @@ as zero when one of them is off.
 Figures on the extracted cells
    Single runs of ``signoff sim signoff/pulsett.toml BENCH --corner CORNER`` with ota_core,
    booster_n and booster_p extracted (bias, cmfb and the other cells schematic), against the
-   same runs with ``--schematic``. The schematic cells have no wire-load capacitors inside
-   them in either run.
+   same runs with ``--schematic``, both with the ota_core sinks at 40/1.2 um on vbnc, the
+   24/0.25 um NMOS cascodes and the tracking bias. The schematic cells have no wire-load
+   capacitors inside them in either run.
 
    .. list-table::
       :header-rows: 1
@@ -272,48 +273,56 @@ Figures on the extracted cells
         - Schematic
       * - dc_gain
         - slow_hot
-        - 92.09 dB
-        - 92.10 dB
+        - 94.12 dB
+        - 93.86 dB
       * - pm_main, pm_cm
         - slow_hot
-        - 83.0, 69.9 deg
-        - 85.3, 71.3 deg
+        - 83.3, 70.8 deg
+        - 85.3, 72.3 deg
       * - pm_booster_n, pm_booster_p
         - slow_hot
-        - 66.5, 63.9 deg
-        - 67.7, 68.0 deg
+        - 68.9, 64.5 deg
+        - 70.1, 68.3 deg
+      * - pm_booster_n_cm, pm_booster_p_cm
+        - slow_hot
+        - 89.8, 88.3 deg
+        - 83.2, 86.6 deg
       * - pm_main, pm_cm
         - fast_cold
-        - 83.1, 76.9 deg
-        - 85.7, 77.6 deg
+        - 83.1, 78.5 deg
+        - 85.6, 79.3 deg
       * - pm_booster_n, pm_booster_p
         - fast_cold
-        - 65.7, 62.4 deg
-        - 65.9, 66.4 deg
+        - 68.2, 62.9 deg
+        - 69.4, 67.0 deg
+      * - pm_booster_n_cm, pm_booster_p_cm
+        - fast_cold
+        - 89.7, 86.7 deg
+        - 83.2, 85.6 deg
       * - settling
         - slow_cold
-        - 31.1 ns
-        - 28.5 ns
-      * - stage error
+        - 30.14 ns
+        - 29.91 ns
+      * - stage error, output_cm, power
         - typical
-        - 0.0061 %FS
-        - 0.0037 %FS
+        - 0.0139 %FS, 7.6 mV, 1.254 mW
+        - 0.0063 %FS, 7.3 mV, 1.250 mW
 
-   The schematic settling figure is that of the README's whole run. Extraction adds about
-   70 fF of wiring to each folding node (sn_p, sn_n) of ota_core, about the node's own device
-   capacitance, and about 30 fF to each booster output. The sensed-node poles fall by 40 to
-   45% (pole_nsense 1.92 to 1.11 GHz at slow_hot, 3.13 to 1.74 GHz at fast_cold), and each
-   booster's unity-gain frequency by about half (booster_n 526 to 245 MHz, booster_p 354 to
-   221 MHz at fast_cold). Every booster now sits below the plan's window of twice the main
-   loop's unity gain (booster_n 0.88 and booster_p 0.81 of it at slow_hot, 0.77 and 0.69 at
-   fast_cold), which slows the doublet. The margins and the 40 ns settling row hold, while
-   the 30 ns stretch row is missed by 1.1 ns. The window is not restored yet.
+   Extraction adds about 70 fF of wiring to each folding node (sn_p, sn_n) of ota_core and
+   about 30 fF to each booster output. The sensed-node poles fall by 40 to 50%
+   (pole_nsense 1.97 to 1.10 GHz at slow_hot, 3.26 to 1.69 GHz at fast_cold), and each
+   booster's unity-gain frequency by about half (booster_n 451 to 217 MHz, booster_p 351 to
+   213 MHz at fast_cold). Both boosters now sit below the plan's window of twice the main
+   loop's unity gain: booster_n at 0.83 and booster_p at 0.81 of it at slow_hot, and 0.72 and
+   0.71 at fast_cold, against 1.49, 1.21, 1.39 and 1.08 on the schematic. The margins and the
+   40 ns settling row hold, while the 30 ns stretch row is missed by 0.14 ns. The window is
+   not restored yet.
 
-Extracted stage transient costs more than twice the schematic one
+Extracted stage transient costs 2.5 times the schematic one
    The extracted cells carry one transistor for every finger (about 200 in ota_core against
    13 in the schematic) and their wiring capacitors. One stage transient at typical took
-   238 s of ngspice analysis time extracted against 105 s on the schematic (stage bench,
-   run alone with other work on the machine).
+   237 s of ngspice analysis time extracted against 96 s on the schematic (stage bench, the
+   two runs one after the other on a shared machine).
 
 Dummy with its gate on vss counted as a device
    The first booster_p dummies had source and drain on tail and the gate on vss. LVS found
