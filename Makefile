@@ -41,7 +41,7 @@ build/layout/%.gds: layout/%.tcl layout/rows.tcl
 # pictures of the drawn cells in doc/, remade by hand after a layout change
 layout-png: $(LAYOUTS)
 	for cell in $(basename $(notdir $(LAYOUTS))); do \
-	  $(PYTHON_EXE) scripts/plot_layout.py build/layout/$$cell.gds build/layout/$$cell.units doc/layout_$$cell.png || exit 1; \
+	  $(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds build/layout/$$cell.units doc/layout_$$cell.png || exit 1; \
 	done
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
