@@ -229,9 +229,10 @@ compensation capacitors lie above the rows and reach the channel on metal4. The 
 blue and the dummies grey, so the ABBA and BAAB rows of each pair can be read off.
 
 Each drawn cell has a configuration of kind analog with one row, from a testbench that holds
-that cell alone. The bias network is repeated there as top-level kit devices
-(``build/bench/cell_bias.spice``, made from the bias cell's netlist) because a row of such a configuration needs every cell of its
-testbench drawn.
+that cell alone, because a row of such a configuration needs every cell of its testbench drawn.
+The bias network enters as top-level kit devices (``build/bench/cell_bias.spice``, made from
+the bias cell's netlist). The replica sinks, sources and cascodes in the booster testbenches
+are hand-written lines with the sizes of ota_core, and must follow them when ota_core changes.
 
 .. list-table::
    :header-rows: 1
