@@ -7,9 +7,12 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics test unit signoff crossings clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/rows.tcl,$(wildcard layout/*.tcl)))
 
-all: netlists schematics logic
+.PHONY: all netlists schematics layout layout-png test unit signoff crossings clean
+
+all: netlists schematics layout logic
 
 netlists: $(NETLISTS)
 
@@ -20,6 +23,26 @@ build/sch/clock_gen.sch: scripts/leaf_schematics.py
 	$(PYTHON) scripts/leaf_schematics.py build/sch
 build/sch/ota_core.sch: scripts/amplifier_schematics.py scripts/amplifier_cells.py
 	$(PYTHON) scripts/amplifier_schematics.py scripts/amplifier_cells.py build/sch
+
+# drawn amplifier cells, one Magic script each; their testbenches take the bias cell's devices
+# as top-level lines, so a cell testbench holds no other cell
+layout: $(LAYOUTS) build/bench/cell_bias.spice
+
+build/bench/cell_bias.spice: build/xschem/bias.spice
+	@mkdir -p $(@D)
+	sed -e '/^\*/d' -e '/^\.end/d' -e 's/\bvss\b/0/g' $< > $@
+
+build/layout/%.gds: layout/%.tcl layout/rows.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || (tail -20 build/layout/$*.log; exit 1)
+
+# pictures of the drawn cells in doc/, remade by hand after a layout change
+layout-png: $(LAYOUTS)
+	for cell in $(basename $(notdir $(LAYOUTS))); do \
+	  $(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds build/layout/$$cell.units doc/layout_$$cell.png || exit 1; \
+	done
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch

@@ -368,6 +368,158 @@ ngspice control-language traps in the transistor check
    ``lt``. Vectors made before ``linearize`` are not visible in the new plot. An undefined
    vector in ``if`` reads as false, so the deck also checks the exact count of checks (109).
 
+Layout
+------
+
+ota_core, booster_n and booster_p are drawn by one Magic Tcl script each in ``layout/``. Each
+script places the PDK's own device generators (the sky130 procedures behind Magic's parameter
+dialog) and draws every wire itself. The placement and wiring procedures that the three scripts
+share are in ``layout/rows.tcl``, and ``make layout`` writes ``build/layout/CELL.gds``. The sizes
+are variables at the top of each script, and LVS holds them to ``scripts/amplifier_cells.py``.
+
+Every device is split into units of two fingers, or of one finger where it has fewer than four
+or where L is under 0.26 um, at which the generator would alternate its gate contacts. The units
+of each matched pair (sinks, cascodes, sources, CMFB devices) alternate in ABBA order in one row.
+The input pair of ota_core is a two-row common centroid, ABBA in one row and BAAB in the other,
+with a dummy at both ends of each row. The booster pairs are ABBA rows with dummies. A dummy has
+its gate, source and drain on the pair's common source, so it draws no current and LVS drops it.
+
+Gate tracks run in metal2 below each row and source and drain tracks above it. Metal1 runs only
+vertically, and every net ends on one vertical metal3 line at the right of the cell, which
+carries its port label. NMOS rows sit inside a p-tap guard ring on vss. PMOS rows sit in n-wells
+with an n-tap guard ring, one well for each body net: vdd, the pair's common source (tail) and,
+in booster_n, the common sources of the two CMFB sense pairs (ct1, ct2). The boosters'
+compensation capacitors lie above the rows and reach the channel on metal4. The pictures
+``doc/layout_ota_core.png``, ``doc/layout_booster_n.png`` and ``doc/layout_booster_p.png``
+(``make layout-png``) shade the units of even-numbered devices red, of odd-numbered devices
+blue and the dummies grey, so the ABBA and BAAB rows of each pair can be read off.
+
+Each drawn cell has a configuration of kind analog with one row, from a testbench that holds
+that cell alone, because a row of such a configuration needs every cell of its testbench drawn.
+The bias network enters as top-level kit devices (``build/bench/cell_bias.spice``, made from
+the bias cell's netlist). The replica sinks, sources and cascodes in the booster testbenches
+are hand-written lines with the sizes of ota_core, and must follow them when ota_core changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Row
+     - Testbench
+     - Limit
+   * - ota_core
+     - ota_core_gain
+     - ota_core alone, cascode gates on the bias references (unboosted), gain at 1 Hz
+     - at least 40 dB
+   * - booster_n
+     - booster_n_gain
+     - booster_n around replicas of the ota_core sinks and NMOS cascodes, gain at 1 Hz
+     - at least 40 dB
+   * - booster_p
+     - booster_p_gain
+     - booster_p around replicas of the ota_core PMOS sources and cascodes, gain at 1 Hz
+     - at least 40 dB
+
+The limits follow the plan's split of the DC gain into about 45 dB from the folded cascode and
+40 dB from boosting. Each testbench prints the levels that its gain relies on and prints the gain
+as zero when one of them is off.
+
+Figures on the extracted cells
+   Single runs of ``signoff sim signoff/pulsett.toml BENCH --corner CORNER`` with ota_core,
+   booster_n and booster_p extracted (bias, cmfb and the other cells schematic), against the
+   same runs with ``--schematic``, both with the ota_core sinks at 40/1.2 um on vbnc, the
+   24/0.25 um NMOS cascodes and the tracking bias. The schematic cells have no wire-load
+   capacitors inside them in either run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Extracted
+        - Schematic
+      * - dc_gain
+        - slow_hot
+        - 94.12 dB
+        - 93.86 dB
+      * - pm_main, pm_cm
+        - slow_hot
+        - 83.3, 70.8 deg
+        - 85.3, 72.3 deg
+      * - pm_booster_n, pm_booster_p
+        - slow_hot
+        - 68.9, 64.5 deg
+        - 70.1, 68.3 deg
+      * - pm_booster_n_cm, pm_booster_p_cm
+        - slow_hot
+        - 89.8, 88.3 deg
+        - 83.2, 86.6 deg
+      * - pm_main, pm_cm
+        - fast_cold
+        - 83.1, 78.5 deg
+        - 85.6, 79.3 deg
+      * - pm_booster_n, pm_booster_p
+        - fast_cold
+        - 68.2, 62.9 deg
+        - 69.4, 67.0 deg
+      * - pm_booster_n_cm, pm_booster_p_cm
+        - fast_cold
+        - 89.7, 86.7 deg
+        - 83.2, 85.6 deg
+      * - settling
+        - slow_cold
+        - 30.14 ns
+        - 29.91 ns
+      * - stage error, output_cm, power
+        - typical
+        - 0.0139 %FS, 7.6 mV, 1.254 mW
+        - 0.0063 %FS, 7.3 mV, 1.250 mW
+
+   Extraction adds about 70 fF of wiring to each folding node (sn_p, sn_n) of ota_core and
+   about 30 fF to each booster output. The sensed-node poles fall by 40 to 50%
+   (pole_nsense 1.97 to 1.10 GHz at slow_hot, 3.26 to 1.69 GHz at fast_cold), and each
+   booster's unity-gain frequency by about half (booster_n 451 to 217 MHz, booster_p 351 to
+   213 MHz at fast_cold). Both boosters now sit below the plan's window of twice the main
+   loop's unity gain: booster_n at 0.83 and booster_p at 0.81 of it at slow_hot, and 0.72 and
+   0.71 at fast_cold, against 1.49, 1.21, 1.39 and 1.08 on the schematic. The margins and the
+   40 ns settling row hold, while the 30 ns stretch row is missed by 0.14 ns. The window is
+   not restored yet.
+
+Extracted stage transient costs 2.5 times the schematic one
+   The extracted cells carry one transistor for every finger (about 200 in ota_core against
+   13 in the schematic) and their wiring capacitors. One stage transient at typical took
+   237 s of ngspice analysis time extracted against 96 s on the schematic (stage bench, the
+   two runs one after the other on a shared machine).
+
+Dummy with its gate on vss counted as a device
+   The first booster_p dummies had source and drain on tail and the gate on vss. LVS found
+   9 nfet_01v8_lvt against 8, because only a device with every end on one net is dropped as a
+   shorted dummy. The dummy gates are now on the pair's common source too.
+
+Metal3 below its minimum area
+   A channel line that carried a single track was 0.38 by 0.6 um, 0.228 um\ :sup:`2` against
+   0.24 (met3.6, Magic and KLayout). Every line now extends 0.4 um past its outer vias.
+
+Magic commands called by their full name failed
+   Inside the ``rows`` namespace, ``::box`` returned an empty error, because Magic dispatches a
+   command by the name it is called with. The shared procedures call ``magic::box`` and
+   ``magic::label``.
+
+Gain error from an input line beside an output line
+   With the first channel order, the metal3 line of inn ran beside that of outp for about
+   25 um, and extraction gave 0.93 fF from inn to outp against 0.002 fF from inp to outn.
+   That adds to one 400 fF feedback capacitor only, and the stage bench at typical read
+   residues 0.12% low, an error of 0.058 %FS against 0.0037 %FS on the schematic (extracted
+   ota_core, boosters and amplifier levels). The channel of ota_core now starts with inp and
+   inn, beside the rows, and ends with outp and outn, with the supplies and bias lines
+   between. Extraction then finds no coupling from either input to either output.
+
+Cell row on the whole amplifier could not pass
+   The first cell testbench measured each booster's gain inside the amplifier. The analog
+   configuration failed the row with "bias, cmfb has no layout yet" and judged it only on the
+   schematic. The cell testbenches now hold the drawn cell alone, with the bias network as kit
+   devices and replica cascodes as the load.
+
 Operating points at typical
 ---------------------------
 
