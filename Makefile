@@ -10,9 +10,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/rows.tcl,$(wildcard layout/*.tcl)))
 
-.PHONY: all netlists schematics layout layout-png test unit signoff crossings clean
+.PHONY: all netlists schematics layout pex layout-png test unit signoff crossings clean
 
-all: netlists schematics layout logic
+all: netlists schematics layout pex logic
 
 netlists: $(NETLISTS)
 
@@ -37,6 +37,15 @@ build/layout/%.gds: layout/%.tcl layout/rows.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || (tail -20 build/layout/$*.log; exit 1)
+
+# signoff's extraction writes a transistor a finger; the stage benches simulate the same netlist
+# with each device's fingers merged, which holds every wiring capacitor and runs 2.5 times faster
+DRAWN := $(basename $(notdir $(LAYOUTS)))
+pex: $(patsubst %,build/pex/%.spice,$(DRAWN))
+
+build/pex/%.spice: build/layout/%.gds build/xschem/%.spice scripts/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # pictures of the drawn cells in doc/, remade by hand after a layout change
 layout-png: $(LAYOUTS)

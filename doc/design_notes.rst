@@ -491,6 +491,12 @@ Extracted stage transient costs 2.5 times the schematic one
    237 s of ngspice analysis time extracted against 96 s on the schematic (stage bench, the
    two runs one after the other on a shared machine).
 
+   The stage benches now simulate the same extraction with each device's parallel fingers
+   merged into one multi-finger device (``scripts/merge_fingers.py``, ``make pex``): widths,
+   junction areas and perimeters add, and every wiring capacitor stays. The stage transient at
+   typical took 106 s, and its worst held-residue error was 0.0163 %FS against 0.0139 %FS
+   finger by finger and 0.0063 %FS on the schematic (stage bench, typical).
+
 Dummy with its gate on vss counted as a device
    The first booster_p dummies had source and drain on tail and the gate on vss. LVS found
    9 nfet_01v8_lvt against 8, because only a device with every end on one net is dropped as a
