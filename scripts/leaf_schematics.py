@@ -168,12 +168,20 @@ def comparator():
                       ("opin", "qb")):
         cell.port(kind, net)
 
+    # input isolation
+    # every gate of the quad sits behind its own 2 kohm and 0.5 pF, so the kickback of either
+    # comparator and the input switches' turn-off charge never reach a gate through the shared
+    # pins, and all four gates take the same kick when the tail switch closes
+    for index, net in enumerate(("inp", "inn", "thp", "thn")):
+        cell.resistor(f"R{index + 1}", net, f"g{net}", "vss", 1, 5.5, "2 kohm, 1 ns with the gate capacitor")
+        cell.capacitor(f"C{index + 1}", f"g{net}", "vss", 16, 16, "0.5 pF, equal on all four gates")
+
     # input quad
     note = "lvt, area for 7 mV offset sigma"
-    cell.fet("nfet_01v8_lvt", "M1", "dp", "inp", "tail", "vss", 16, 0.5, 4, note)
-    cell.fet("nfet_01v8_lvt", "M2", "dp", "thn", "tail", "vss", 16, 0.5, 4, note)
-    cell.fet("nfet_01v8_lvt", "M3", "dn", "inn", "tail", "vss", 16, 0.5, 4, note)
-    cell.fet("nfet_01v8_lvt", "M4", "dn", "thp", "tail", "vss", 16, 0.5, 4, note)
+    cell.fet("nfet_01v8_lvt", "M1", "dp", "ginp", "tail", "vss", 16, 0.5, 4, note)
+    cell.fet("nfet_01v8_lvt", "M2", "dp", "gthn", "tail", "vss", 16, 0.5, 4, note)
+    cell.fet("nfet_01v8_lvt", "M3", "dn", "ginn", "tail", "vss", 16, 0.5, 4, note)
+    cell.fet("nfet_01v8_lvt", "M4", "dn", "gthp", "tail", "vss", 16, 0.5, 4, note)
     cell.fet("nfet_01v8", "M5", "tail", "clk", "vss", "vss", 8, 0.15, 2,
              "tail switch, wide for fast start")
 
@@ -239,7 +247,9 @@ def clock_gen():
         cell.inverter(f"{delayed}e", f"{delayed}b", delayed, light, 2 * light, "switch n gates, lags the p gates")
 
     # comparator clock
-    cell.inverter("cka", "p1db", "cmpclk_n", 1, 2, "fires after p1d falls")
+    # the comparators fire as the top plates open, before the input switches start to open on
+    # p1d, while the input pins are quiet
+    cell.inverter("cka", "p1b", "cmpclk_n", 1, 2, "fires on the fall of p1")
     cell.inverter("ckb", "cmpclk_n", "cmpclk", 3, 6, "two comparator clocks")
 
     # reference drives
