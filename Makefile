@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics test unit signoff clean
+.PHONY: all netlists schematics test unit signoff thresholds mismatch40 clean
 
 all: netlists schematics logic
 
@@ -41,6 +41,13 @@ signoff: all
 	  $(PYTHON) scripts/cpu_report.py build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# runs kept out of CI, each recorded in doc/design_notes.rst
+thresholds: all
+	signoff sim -j 2 signoff/pulsett.toml thresholds --corner typical,slow_hot,slow_cold,fast_cold
+
+mismatch40: all
+	signoff sim -j 2 signoff/pulsett.toml mismatch --samples 40
 
 include logic.mk
 include model.mk

@@ -46,17 +46,59 @@ Benches read the stage before the CMFB had settled
    slow_cold settling time to 28.5 ns.
 
 Comparator thresholds outside +/-Vref/4 in the stage
-   At typical both comparators put out D = 0 for +/-0.17 V inputs, so the effective
-   thresholds lie more than 20 mV outside +/-0.15 V (stage bench, schematic). In the
-   comparator's own testbench the offset has a sigma of 6.7 mV and a mean of -0.3 mV. In the
-   stage the ladder taps dip 35 to 41 mV when the comparators fire, and the inputs are fed
-   through 200 ohm, so the kickback moves the threshold. Redundancy corrects a threshold error
-   up to Vref/4, and the band bench passes with inputs 30 mV inside moved thresholds. The
-   shift is not yet reduced. The agreement bench gives the model the stage's own decisions for
-   this reason, so it compares held residues of the same code.
+   At typical the stage put out D = 0 for inputs of +/-0.21 V and D = +/-1 only at
+   +/-0.23 V, so both thresholds lay 60 to 80 mV outside +/-0.15 V (a ramp of conversions
+   20 mV apart, scratch deck on the schematic). The ladder was not the cause: its taps stayed
+   within 8 mV of 150 mV while the comparators decided. The comparators fired 0.13 ns after
+   the p gates of the input switches started to open, with their gates hung directly on the
+   stage's input pins, which the source feeds through 200 ohm. In the first 0.2 ns of the
+   decision the pins carried the switches' turn-off charge (+118 mV common mode) and then the
+   comparators' own kickback (-55 mV common mode), while the ladder taps, held by 1.6 pF, moved
+   far less, so the input pair ran at a lower common mode than the threshold pair. The
+   comparator far from its threshold also decides first, and its kickback shrank the
+   differential input that the other one saw (by 22 mV at 0.2 V). Both effects move a
+   threshold outward. Firing 0.85 ns later brought the thresholds in by only 20 mV.
+
+   Each gate of each comparator's input quad now sits behind its own 2 kohm (res_high_po) and
+   0.5 pF (cap_mim_m3_1). Neither the other comparator's kickback nor the switch charge reaches
+   a gate through the shared pins, and all four gates take the same kick when the tail switch
+   closes. The comparators fire on the fall of p1, once the top plates have frozen the charge
+   and before the input switches start to open on p1d. Both parts are needed. With filters on
+   the input gates alone the thresholds lay 2.5 to 7.5 mV inside 150 mV at typical, and with
+   filters on all four gates but the old clock more than 7.5 mV inside, because the switch
+   charge still reached the input gates and not the threshold gates (scratch decks on the
+   schematic).
+
+Threshold common mode left over from the last decision
+   With the filters in place the band bench, now with inputs 5 mV either side of each moved
+   threshold, failed at slow_hot: +/-0.305 V gave D = 0 against thresholds moved to
+   +/-0.3 V (schematic). The ladder taps' common mode was still 3.7 mV above vcm at the
+   decision. Each decision and each reset kicks both taps the same way, and the common mode
+   settles through three string units into the taps' 2.6 pF, about 20 ns at the high resistor
+   corner, so a few millivolts were left 47 ns later. A threshold pair 3.7 mV above the input
+   pair in common mode moves the threshold by about 1.9% of itself, 5.5 mV at 0.3 V. The
+   ladder's units are now 650 ohm (2 um by 3.5 um, the same area as before) and the string
+   draws 115 uA, which brings that time constant to about 5 ns.
 
 Amplifier
 ---------
+
+Full-scale errors in two mismatch samples
+   In a 40-sample mismatch run at slow_hot, samples 16 and 38 erred by 0.07 to 0.17 %FS at
+   +/-0.59 V, with opposite signs for D = +1 and D = -1, and within 0.01 %FS at +/-0.17 V
+   (schematic, before the comparator change). The select was on time in both: the code was
+   set 1 ns before phi2 rose and the reference switches closed once, on p2d. The error came
+   from the amplifier's folding nodes. In a sample that passes (seed 1) booster_n holds the NMOS
+   cascode sources of ota_core at 0.263 V. In sample 38 they sit at 0.150 and 0.175 V, with the
+   booster's reference (bias vrefn) at 0.214 V and its CMFB leaving another 50 mV, and sample 16
+   is alike (0.179 and 0.191 V). The sinks are then at the edge of saturation. At the start of a
+   full-scale amplification phase the slewing pair pulls one folding node to 13 mV, and the
+   booster loops recover with a tail of about 10 ns that still moves the output by 1 to 2 mV at
+   the hold. An output offset of 22 mV, which takes one output to 0.604 V, is not the cause:
+   sample 1 holds 7.5 mV of offset and sample 2 -14.9 mV, and both stay within 0.006 %FS. The
+   fix belongs to the bias and to booster_n (the folding-node level and the booster CMFB's
+   range under mismatch) and is not made in this stage's own cells. It stands on the pending
+   list.
 
 Booster CMFB with a diode load had no headroom
    booster_n summed the reference side of its CMFB pairs into an NMOS diode at about 0.77 V,

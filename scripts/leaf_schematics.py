@@ -151,13 +151,15 @@ def ladder():
                       ("opin", "thn"), ("iopin", "vss")):
         cell.port(kind, net)
     nodes = ["vrefp", "tap1", "tap2", "thp", "tap4", "thn", "tap6", "tap7", "vrefn"]
+    # the comparators' kickback settles on the taps through three units, so the string runs at
+    # 115 uA to bring that back within a few tenths of a millivolt before the next decision
     for index in range(8):
-        cell.resistor(f"R{index + 1}", nodes[index], nodes[index + 1], "vss", 1, 7,
-                      "unit of 8, 2.6 kohm, 28 uA string")
+        cell.resistor(f"R{index + 1}", nodes[index], nodes[index + 1], "vss", 2, 3.5,
+                      "unit of 8, 650 ohm, 115 uA string")
     for index in range(2):
-        cell.capacitor(f"C{index + 1}", "thp", "vss", 20, 20, "1.6 pF with 5 kohm, tau 8 ns")
+        cell.capacitor(f"C{index + 1}", "thp", "vss", 20, 20, "two make 1.6 pF a tap, take the kickback")
     for index in range(2):
-        cell.capacitor(f"C{index + 3}", "thn", "vss", 20, 20, "1.6 pF with 5 kohm, tau 8 ns")
+        cell.capacitor(f"C{index + 3}", "thn", "vss", 20, 20, "two make 1.6 pF a tap, take the kickback")
     return cell
 
 
