@@ -27,13 +27,19 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 pulsett
 
 .control
 set num_threads=1
-save v(srcp) v(srcn) v(d1) v(d0) v(vdd) v(xdut.thp) v(xdut.thn)
+save v(srcp) v(srcn) v(d1) v(d0) v(vdd) v(phi2) v(xdut.thp) v(xdut.thn)
++ v(xdut.xstage.xcmphigh.set) v(xdut.xstage.xcmphigh.clear) v(xdut.xstage.xcmplow.set) v(xdut.xstage.xcmplow.clear)
 tran 0.05n 1400n
 
 let vind = v(srcp)-v(srcn)
 let thd = v(xdut.thp)-v(xdut.thn)
 meas tran supply find v(vdd) at=1399e-9
 let half = 0.5*supply
+
+* a decision is complete when one output of the latch's input pair has risen
+let decided_high = v(xdut.xstage.xcmphigh.set)+v(xdut.xstage.xcmphigh.clear)
+let decided_low = v(xdut.xstage.xcmplow.set)+v(xdut.xstage.xcmplow.clear)
+let margin = 1
 
 * each bracket closes on the largest input that kept D = 0 and the smallest that did not
 let high_below = 0
@@ -46,6 +52,16 @@ foreach k 2 3 4 5 6 7 8 9 10 11 12 13
   meas tran vin_$k find vind at=$&tin
   meas tran d1_$k find v(d1) at=$&tcode
   meas tran d0_$k find v(d0) at=$&tcode
+  let tgap = $k*100e-9+47e-9
+  meas tran tphi2 when v(phi2)=$&half rise=1 td=$&tgap
+  meas tran thigh when decided_high=$&half rise=1 td=$&tgap
+  meas tran tlow when decided_low=$&half rise=1 td=$&tgap
+  if tphi2-thigh lt margin
+    let margin = tphi2-thigh
+  end
+  if tphi2-tlow lt margin
+    let margin = tphi2-tlow
+  end
   if vin_$k gt 0
     if d1_$k gt half
       if vin_$k lt high_above
@@ -74,7 +90,9 @@ let threshold_high_mv = (high_below+high_above)*500
 let threshold_low_mv = (low_below+low_above)*500
 let bracket_high_mv = (high_above-high_below)*1e3
 let bracket_low_mv = (low_above-low_below)*1e3
+let decision_margin_ns = margin*1e9
 print ladder_mv threshold_high_mv bracket_high_mv threshold_low_mv bracket_low_mv
+print decision_margin_ns
 rusage time
 .endc
 .end

@@ -8,7 +8,8 @@ four 100 fF units each) resolves the input into a 1.5-bit decision and drives th
 differential folded-cascode OTA with a pfet_01v8_lvt input pair, gain-boosted by a
 PMOS-input booster on the NMOS cascodes and an NMOS-input booster on the PMOS cascodes, each
 with its own continuous-time CMFB. A switched-capacitor CMFB holds the output common mode at
-vdd/2. Two StrongARM comparators with differential-difference inputs form the sub-ADC, and the
+vdd/2. Two StrongARM comparators with differential-difference inputs, each gate behind its own
+RC filter, form the sub-ADC, and the
 decision register and reference-select encoder are sky130_fd_sc_hd cells.
 
 Every figure below is from the schematic, simulated with junction areas and estimated wire
@@ -79,12 +80,14 @@ Timing
 
 In phi1 the bottom plates of Cs and Cf track the input and the top plates sit at the
 amplifier's input common mode. The top plates open on phi1, the bottom plates on phi1d about
-0.6 ns later, and both comparators fire on the fall of phi1d. The encoder sets the reference
-select in the non-overlap gap, and each reference switch is driven by phi2d AND its select.
-In phi2 Cf closes the loop and Cs takes the selected reference. The outputs are shorted
-whenever phi2d is low. Cf and the reference switches open on phi2d, which runs four delay
-stages longer than phi1d, so the next stage, clocked by the same cell on swapped phases, has
-frozen its charge and opened its bottom plates before this stage releases its output.
+0.6 ns later. Both comparators fire on the fall of p1, once the top plates have frozen the
+charge and before the input switches open, so the switches' turn-off charge does not reach a
+decision. The encoder sets the reference select in the non-overlap gap, and each reference
+switch is driven by phi2d AND its select. In phi2 Cf closes the loop and Cs takes the
+selected reference. The outputs are shorted whenever phi2d is low. Cf and the reference
+switches open on phi2d, which runs four delay stages longer than phi1d, so the next stage,
+clocked by the same cell on swapped phases, has frozen its charge and opened its bottom
+plates before this stage releases its output.
 
 Results
 -------

@@ -125,3 +125,32 @@ bench, test or recorded run that would fail if the fault came back.
      - The swing bench converts +/-0.6 V inputs, full-swing residues, and reads every
        ota_core device just before phi2 falls, with the loop closed.
      - ``saturation`` row (``swing`` bench)
+   * - 17
+     - Mismatch run at slow_hot, 40 samples. Samples 16 and 38 erred by 0.07 to 0.17 %FS at
+       +/-0.59 V (D = +/-1) while every other sample stayed within 0.04 %FS, far beyond what
+       a capacitor-ratio sigma near 0.05% allows. The bench had no conversion where D =
+       +/-1 and the capacitor ratio shows.
+     - medium
+     - The waveforms of both samples place the cause in the amplifier, not in the offset or the
+       select. booster_n holds the NMOS folding nodes of ota_core at 0.15 to 0.19 V against
+       0.263 V in a passing sample, so the sinks sit at the edge of saturation, full-scale
+       slewing pulls a folding node to 13 mV and the booster loops' recovery still moves the
+       output by 1 to 2 mV at the hold. The fix belongs to the bias and booster_n and stands on
+       the pending list. The mismatch bench now also converts +/-0.16 V (D = +/-1, residue
+       -/+0.28 V).
+     - ``mismatch`` row with the +/-0.16 V conversions; the 40-sample run (``make
+       mismatch40``) recorded in the design notes
+   * - 18
+     - Typical and fast_cold. Inputs of +/-0.2 V gave D = 0 and +/-0.24 V gave D = +/-1, so
+       the thresholds lay 50 to 90 mV outside +/-0.15 V. The comparators fired 0.2 ns after
+       the input switches started to open, with their gates on the stage's input pins, which
+       carried the switches' turn-off charge and both comparators' kickback through the
+       200 ohm source. The band bench set its inputs 30 mV inside each moved threshold and
+       could not see it.
+     - high
+     - Each gate of each comparator sits behind its own 2 kohm and 0.5 pF, and the comparators
+       fire on the fall of p1, after the top plates open and before the input switches do.
+       The ladder runs at 650 ohm units, so its taps' common mode settles between decisions.
+       The band bench sets its inputs 5 mV either side of each moved threshold.
+     - ``redundancy`` row (``band`` bench, which failed at slow_hot with the old ladder);
+       threshold ramp (``make thresholds``) recorded in the design notes
