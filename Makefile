@@ -42,7 +42,7 @@ signoff: all
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-# runs kept out of CI, each recorded in doc/design_notes.rst
+# runs kept out of CI, recorded in the design notes
 thresholds: all
 	signoff sim -j 2 signoff/pulsett.toml thresholds --corner typical,slow_hot,slow_cold,fast_cold
 

@@ -86,19 +86,21 @@ Amplifier
 Full-scale errors in two mismatch samples
    In a 40-sample mismatch run at slow_hot, samples 16 and 38 erred by 0.07 to 0.17 %FS at
    +/-0.59 V, with opposite signs for D = +1 and D = -1, and within 0.01 %FS at +/-0.17 V
-   (schematic, before the comparator change). The select was on time in both: the code was
-   set 1 ns before phi2 rose and the reference switches closed once, on p2d. The error came
-   from the amplifier's folding nodes. In a sample that passes (seed 1) booster_n holds the NMOS
-   cascode sources of ota_core at 0.263 V. In sample 38 they sit at 0.150 and 0.175 V, with the
-   booster's reference (bias vrefn) at 0.214 V and its CMFB leaving another 50 mV, and sample 16
-   is alike (0.179 and 0.191 V). The sinks are then at the edge of saturation. At the start of a
-   full-scale amplification phase the slewing pair pulls one folding node to 13 mV, and the
-   booster loops recover with a tail of about 10 ns that still moves the output by 1 to 2 mV at
-   the hold. An output offset of 22 mV, which takes one output to 0.604 V, is not the cause:
-   sample 1 holds 7.5 mV of offset and sample 2 -14.9 mV, and both stay within 0.006 %FS. The
-   fix belongs to the bias and to booster_n (the folding-node level and the booster CMFB's
-   range under mismatch) and is not made in this stage's own cells. It stands on the pending
-   list.
+   (schematic). The select was on time in both: the code was set 1 ns before phi2 rose and the
+   reference switches closed once, on p2d. An output offset that takes one output past full
+   swing is not the cause either: sample 38 holds 21.8 mV of offset and 0.604 V at +0.59 V, but
+   sample 20 holds 21.4 mV and sample 21 -24.2 mV, and both stay within 0.04 %FS. The error
+   comes from the amplifier's folding nodes. In a sample that passes (seed 1) booster_n holds
+   the NMOS cascode sources of ota_core at 0.263 V. In sample 16 they sit at 0.180 and 0.192 V,
+   63 to 75 mV below the booster's reference (bias vrefn, 0.255 V), so booster_n's CMFB has run
+   out of range. In sample 38 the reference itself is low (0.214 V) and the nodes sit at 0.150
+   and 0.175 V. The sinks are then at the edge of saturation. At the start of a full-scale
+   amplification phase the slewing pair pulls one folding node to 13 mV, and the booster loops
+   recover with a tail of about 10 ns that still moves the output by 1 to 2 mV at the hold.
+   With the reference raised to 0.309 V in a scratch copy of sample 16 (bias R1 27 um long
+   instead of 22 um), the nodes rose to 0.210 and 0.222 V and the worst error fell from 0.110
+   to 0.049 %FS. The fix belongs to booster_n's CMFB range and the bias reference under
+   mismatch, and is not made in this stage's own cells. It stands on the pending list.
 
 Booster CMFB with a diode load had no headroom
    booster_n summed the reference side of its CMFB pairs into an NMOS diode at about 0.77 V,
@@ -456,3 +458,41 @@ per side by the same testbench, not kept in the repository (schematic). Margins 
 
 The swing bench reads the same margins inside the converting stage, at full-swing residues
 just before phi2 falls, and its least figure is the saturation row.
+
+Mismatch run of 40 samples
+--------------------------
+
+From ``make mismatch40`` (``signoff sim -j 2 signoff/pulsett.toml mismatch --samples 40``)
+on commit 4115f08, at slow_hot, on the schematic. Each sample converts 0 V for the offset and
+then +/-0.59, +/-0.17 and +/-0.16 V. Of the 40 samples 38 hold every error within 0.1 %FS,
+a share of 0.95. Samples 16 and 38 miss at full scale, for the reason given in the note on
+full-scale errors in two mismatch samples, under Amplifier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Worst error (%FS)
+     - Sample
+     - Next worst (%FS, sample)
+   * - +0.59 V
+     - 0.169 (missed)
+     - 38
+     - 0.067 (16), 0.037 (9)
+   * - -0.59 V
+     - 0.120 (missed)
+     - 38
+     - 0.110 (16, missed), 0.041 (34)
+   * - +/-0.17 V
+     - 0.027
+     - 12
+     - 0.026 (32)
+   * - +/-0.16 V
+     - 0.028
+     - 12
+     - 0.027 (32)
+
+The held residue of the 0 V conversion spans -24.2 to +21.8 mV over the samples. In samples
+25, 26, 32 and 34 one of the +/-0.16 or +/-0.17 V conversions gave D = 0, which redundancy
+corrects. One sample took 44 to 76 s of ngspice analysis time (median 60 s), with other runs
+sharing the machine.

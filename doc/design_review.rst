@@ -132,12 +132,12 @@ bench, test or recorded run that would fail if the fault came back.
        +/-1 and the capacitor ratio shows.
      - medium
      - The waveforms of both samples place the cause in the amplifier, not in the offset or the
-       select. booster_n holds the NMOS folding nodes of ota_core at 0.15 to 0.19 V against
-       0.263 V in a passing sample, so the sinks sit at the edge of saturation, full-scale
-       slewing pulls a folding node to 13 mV and the booster loops' recovery still moves the
-       output by 1 to 2 mV at the hold. The fix belongs to the bias and booster_n and stands on
-       the pending list. The mismatch bench now also converts +/-0.16 V (D = +/-1, residue
-       -/+0.28 V).
+       select. booster_n's CMFB runs out of range and holds the NMOS folding nodes of ota_core
+       at 0.15 to 0.19 V against 0.263 V in a passing sample, so the sinks sit at the edge of
+       saturation, full-scale slewing pulls a folding node to 13 mV and the booster loops'
+       recovery still moves the output by 1 to 2 mV at the hold. The fix belongs to booster_n
+       and the bias and stands on the pending list. The mismatch bench now also converts
+       +/-0.16 V (D = +/-1, residue -/+0.28 V).
      - ``mismatch`` row with the +/-0.16 V conversions; the 40-sample run (``make
        mismatch40``) recorded in the design notes
    * - 18

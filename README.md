@@ -77,6 +77,12 @@ conversion sequence of the stage bench (1.3 us, 13 conversions) took 119 to 125 
 ngspice analysis time at each corner in that run, with eight runs sharing the machine. The 20 mismatch samples take 1,900 of the
 4,119 seconds. `make test` prints each bench's ngspice analysis time after each signoff run.
 
+Since that run the mismatch bench limits its time step to 0.2 ns, where the other stage benches
+use 0.05 ns. On one sample at slow_hot this moved no held residue by more than 0.3 uV and cut
+the analysis time from 93 s to 51 s. With the +/-0.16 V conversions added, one sample of 13
+conversions took 44 to 76 s (median 60 s) in a 40-sample run on a shared machine, against
+93 s for 11 conversions before (mismatch bench, slow_hot, schematic).
+
 ## Set-up
 
 On a machine with the PDK under `$PDK_ROOT` and the tools below on the path:
@@ -85,6 +91,10 @@ On a machine with the PDK under `$PDK_ROOT` and the tools below on the path:
 make         # netlists from the schematics, logic synthesis and its SPICE netlist
 make test    # unit tests, logic tests, then signoff run on each configuration in signoff/
 ```
+
+Two runs are kept out of CI and recorded in the design notes: `make thresholds`
+brackets both sub-ADC thresholds at every corner, and `make mismatch40` runs the mismatch
+bench on 40 samples at slow_hot.
 
 `make test` ends with `signoff run`, whole, on each configuration in `signoff/`, and then
 prints `signoff/pending`, the list of rows, cells and faults that are not met or not built
