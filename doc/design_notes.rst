@@ -78,7 +78,8 @@ Threshold common mode left over from the last decision
    corner, so a few millivolts were left 47 ns later. A threshold pair 3.7 mV above the input
    pair in common mode moves the threshold by about 1.9% of itself, 5.5 mV at 0.3 V. The
    ladder's units are now 650 ohm (2 um by 3.5 um, the same area as before) and the string
-   draws 115 uA, which brings that time constant to about 5 ns.
+   draws 115 uA, which brings that time constant to about 5 ns. The stage's power at typical
+   rose from 1.176 to 1.219 mW (stage bench, schematic).
 
 Amplifier
 ---------
@@ -458,6 +459,48 @@ per side by the same testbench, not kept in the repository (schematic). Margins 
 
 The swing bench reads the same margins inside the converting stage, at full-swing residues
 just before phi2 falls, and its least figure is the saturation row.
+
+Sub-ADC thresholds
+------------------
+
+From ``make thresholds`` (the thresholds bench at each corner) on commit 11e99b0, on the
+schematic. The stage converts inputs 5 mV apart from 137.5 to 162.5 mV of either sign, and each
+threshold lies between the largest input that kept D = 0 and the smallest that did not. The
+decision margin is the least time from a comparator's decision to the rise of phi2 over those
+conversions, which lie close to a threshold and decide slowest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ladder tap difference (mV)
+     - High threshold (mV)
+     - Low threshold (mV)
+     - Decision margin (ns)
+   * - typical
+     - 150.01
+     - 147.5 to 152.5
+     - -152.5 to -147.5
+     - 2.41
+   * - slow_hot
+     - 150.01
+     - 147.5 to 152.5
+     - -152.5 to -147.5
+     - 2.17
+   * - slow_cold
+     - 150.01
+     - 147.5 to 152.5
+     - -152.5 to -147.5
+     - 2.06
+   * - fast_cold
+     - 150.01
+     - 147.5 to 152.5
+     - -152.5 to -147.5
+     - 2.56
+
+Before the comparators were isolated and fired on p1, the same stage put out D = 0 at +/-0.21 V
+and D = +/-1 at +/-0.23 V at typical. With the isolation but the 2.6 kohm ladder, both
+thresholds lay between 152.5 and 157.5 mV at slow_hot and slow_cold.
 
 Mismatch run of 40 samples
 --------------------------
