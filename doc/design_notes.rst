@@ -498,6 +498,8 @@ conversions, which lie close to a threshold and decide slowest.
      - -152.5 to -147.5
      - 2.56
 
+At slow_cold the comparator clock rises 2.43 ns before phi2, and in a copy of that run that
+also saved the encoder's outputs the last select edge came at least 1.37 ns before phi2 rose.
 Before the comparators were isolated and fired on p1, the same stage put out D = 0 at +/-0.21 V
 and D = +/-1 at +/-0.23 V at typical. With the isolation but the 2.6 kohm ladder, both
 thresholds lay between 152.5 and 157.5 mV at slow_hot and slow_cold.

@@ -152,7 +152,8 @@ bench, test or recorded run that would fail if the fault came back.
        fire on the fall of p1, after the top plates open and before the input switches do.
        The ladder runs at 650 ohm units, so its taps' common mode settles between decisions.
        Both thresholds now lie between 147.5 and 152.5 mV at every corner, and the decisions
-       end at least 2.06 ns before phi2 rises (slow_cold). The band bench sets its inputs
-       5 mV either side of each moved threshold.
-     - ``redundancy`` row (``band`` bench, which failed at slow_hot with the old ladder);
+       end at least 2.06 ns and the select 1.37 ns before phi2 rises (slow_cold). The band
+       bench sets its inputs 5 mV either side of each moved threshold.
+     - ``redundancy`` row (``band`` bench, which gives 100 %FS at typical with the old
+       comparators, clock and ladder, and failed at slow_hot with the old ladder alone);
        threshold ramp (``make thresholds``) recorded in the design notes
