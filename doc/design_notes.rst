@@ -59,7 +59,7 @@ Comparator thresholds outside +/-Vref/4 in the stage
    differential input that the other one saw (by 22 mV at 0.2 V). Both effects move a
    threshold outward. Firing 0.85 ns later brought the thresholds in by only 20 mV.
 
-   Each gate of each comparator's input quad now sits behind its own 2 kohm (res_high_po) and
+   Each gate of each comparator's input quad now sits behind its own 2.2 kohm (res_high_po) and
    0.5 pF (cap_mim_m3_1). Neither the other comparator's kickback nor the switch charge reaches
    a gate through the shared pins, and all four gates take the same kick when the tail switch
    closes. The comparators fire on the fall of p1, once the top plates have frozen the charge
@@ -67,7 +67,7 @@ Comparator thresholds outside +/-Vref/4 in the stage
    the input gates alone the thresholds lay 2.5 to 7.5 mV inside 150 mV at typical, and with
    filters on all four gates but the old clock more than 7.5 mV inside, because the switch
    charge still reached the input gates and not the threshold gates (scratch decks on the
-   schematic).
+   schematic, with an ideal 2 kohm and 0.5 pF in each filter).
 
 Threshold common mode left over from the last decision
    With the filters in place the band bench, now with inputs 5 mV either side of each moved
@@ -77,8 +77,8 @@ Threshold common mode left over from the last decision
    settles through three string units into the taps' 2.6 pF, about 20 ns at the high resistor
    corner, so a few millivolts were left 47 ns later. A threshold pair 3.7 mV above the input
    pair in common mode moves the threshold by about 1.9% of itself, 5.5 mV at 0.3 V. The
-   ladder's units are now 650 ohm (2 um by 3.5 um, the same area as before) and the string
-   draws 115 uA, which brings that time constant to about 5 ns. The stage's power at typical
+   ladder's units are now 770 ohm (2 um by 3.5 um, the same area as before) and the string
+   draws 98 uA at typical, which brings that time constant to about 6 ns. The stage's power at typical
    rose from 1.176 to 1.219 mW (stage bench, schematic).
 
 Amplifier

@@ -148,9 +148,9 @@ bench, test or recorded run that would fail if the fault came back.
        200 ohm source. The band bench set its inputs 30 mV inside each moved threshold and
        could not see it.
      - high
-     - Each gate of each comparator sits behind its own 2 kohm and 0.5 pF, and the comparators
+     - Each gate of each comparator sits behind its own 2.2 kohm and 0.5 pF, and the comparators
        fire on the fall of p1, after the top plates open and before the input switches do.
-       The ladder runs at 650 ohm units, so its taps' common mode settles between decisions.
+       The ladder runs at 770 ohm units, so its taps' common mode settles between decisions.
        Both thresholds now lie between 147.5 and 152.5 mV at every corner, and the decisions
        end at least 2.06 ns and the select 1.37 ns before phi2 rises (slow_cold). The band
        bench sets its inputs 5 mV either side of each moved threshold.

@@ -152,10 +152,10 @@ def ladder():
         cell.port(kind, net)
     nodes = ["vrefp", "tap1", "tap2", "thp", "tap4", "thn", "tap6", "tap7", "vrefn"]
     # the comparators' kickback settles on the taps through three units, so the string runs at
-    # 115 uA to bring that back within a few tenths of a millivolt before the next decision
+    # about 100 uA to bring it back within a few tenths of a millivolt before the next decision
     for index in range(8):
         cell.resistor(f"R{index + 1}", nodes[index], nodes[index + 1], "vss", 2, 3.5,
-                      "unit of 8, 650 ohm, 115 uA string")
+                      "unit of 8, 770 ohm, 98 uA string")
     for index in range(2):
         cell.capacitor(f"C{index + 1}", "thp", "vss", 20, 20, "two make 1.6 pF a tap, take the kickback")
     for index in range(2):
@@ -171,11 +171,11 @@ def comparator():
         cell.port(kind, net)
 
     # input isolation
-    # every gate of the quad sits behind its own 2 kohm and 0.5 pF, so the kickback of either
+    # every gate of the quad sits behind its own 2.2 kohm and 0.5 pF, so the kickback of either
     # comparator and the input switches' turn-off charge never reach a gate through the shared
     # pins, and all four gates take the same kick when the tail switch closes
     for index, net in enumerate(("inp", "inn", "thp", "thn")):
-        cell.resistor(f"R{index + 1}", net, f"g{net}", "vss", 1, 5.5, "2 kohm, 1 ns with the gate capacitor")
+        cell.resistor(f"R{index + 1}", net, f"g{net}", "vss", 1, 5.5, "2.2 kohm, 1.1 ns with the gate capacitor")
         cell.capacitor(f"C{index + 1}", f"g{net}", "vss", 16, 16, "0.5 pF, equal on all four gates")
 
     # input quad
