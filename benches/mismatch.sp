@@ -31,8 +31,8 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 pulsett
 set num_threads=1
 save v(srcp) v(srcn) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(xload.p1) v(xload.p1db)
 + v(xload.bp) v(xload.tp) v(xload.bn) v(xload.tn)
-* a 0.2 ns step limit in place of the other benches' 0.05 ns: it halves the run time and moved
-* no held residue by more than 0.3 uV at slow_hot
+* a 0.2 ns step limit in place of the other benches' 0.05 ns cuts the run time by a third and
+* moved no held residue by more than 3.2 uV in two samples at slow_hot
 tran 0.2n 1300n
 
 let vind = v(srcp)-v(srcn)

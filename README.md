@@ -78,10 +78,11 @@ ngspice analysis time at each corner in that run, with eight runs sharing the ma
 4,119 seconds. `make test` prints each bench's ngspice analysis time after each signoff run.
 
 Since that run the mismatch bench limits its time step to 0.2 ns, where the other stage benches
-use 0.05 ns. On one sample at slow_hot this moved no held residue by more than 0.3 uV and cut
-the analysis time from 93 s to 51 s. With the +/-0.16 V conversions added, one sample of 13
-conversions took 44 to 76 s (median 60 s) in a 40-sample run on a shared machine, against
-93 s for 11 conversions before (mismatch bench, slow_hot, schematic).
+use 0.05 ns, and converts +/-0.16 V as well. One sample at slow_hot took 93 s of analysis time
+with the former 11 conversions at 0.05 ns, 90 s with the present 13 conversions at 0.05 ns and
+58 s with them at 0.2 ns (samples 1 and 16, schematic), and the step moved no held residue by
+more than 3.2 uV. In a 40-sample run on a shared machine one sample took 44 to 76 s, median
+60 s.
 
 ## Set-up
 
