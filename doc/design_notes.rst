@@ -71,15 +71,15 @@ Comparator thresholds outside +/-Vref/4 in the stage
 
 Threshold common mode left over from the last decision
    With the filters in place the band bench, now with inputs 5 mV either side of each moved
-   threshold, failed at slow_hot: +/-0.305 V gave D = 0 against thresholds moved to
-   +/-0.3 V (schematic). The ladder taps' common mode was still 3.7 mV above vcm at the
-   decision. Each decision and each reset kicks both taps the same way, and the common mode
-   settles through three string units into the taps' 2.6 pF, about 20 ns at the high resistor
-   corner, so a few millivolts were left 47 ns later. A threshold pair 3.7 mV above the input
-   pair in common mode moves the threshold by about 1.9% of itself, 5.5 mV at 0.3 V. The
-   ladder's units are now 770 ohm (2 um by 3.5 um, the same area as before) and the string
-   draws 98 uA at typical, which brings that time constant to about 6 ns. The stage's power at typical
-   rose from 1.176 to 1.219 mW (stage bench, schematic).
+   threshold, failed at slow_hot: +/-0.305 V gave D = 0 against thresholds moved to +/-0.3 V
+   (schematic). At the decision the threshold gates sat 3.7 mV above the input gates in common
+   mode. Each decision kicks both ladder taps down and each reset kicks them back up, and their
+   common mode settles through three string units into the taps' 2.6 pF, about 20 ns at the
+   high resistor corner, so a few millivolts were left 47 ns later. A threshold pair 3.7 mV
+   above the input pair in common mode moves the threshold by about 1.9% of itself, 5.5 mV at
+   0.3 V. The ladder's units are now 770 ohm (2 um by 3.5 um, the same area as before) and the
+   string draws 98 uA at typical, which brings that time constant to about 6 ns. The stage's
+   power at typical rose from 1.176 to 1.219 mW (stage bench, schematic).
 
 Amplifier
 ---------
