@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/rows.tcl,$(wildcard layout/*.tcl)))
 
-.PHONY: all netlists schematics layout pex layout-png test unit signoff crossings clean
+.PHONY: all netlists schematics layout pex layout-png test unit signoff crossings thresholds mismatch40 clean
 
 all: netlists schematics layout pex logic
 
@@ -86,6 +86,13 @@ crossings: all
 	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$(cat build/crossings/corners.txt) \
 	  -j $(CROSSING_JOBS) --out build/crossings/run | tee build/crossings/summary.txt; true
 	$(PYTHON) scripts/crossings.py table build/crossings/run/spec/table.md doc/crossings.rst
+
+# runs kept out of CI, recorded in the design notes
+thresholds: all
+	signoff sim -j 2 signoff/pulsett.toml thresholds --corner typical,slow_hot,slow_cold,fast_cold
+
+mismatch40: all
+	signoff sim -j 2 signoff/pulsett.toml mismatch --samples 40
 
 include logic.mk
 include model.mk

@@ -46,14 +46,40 @@ Benches read the stage before the CMFB had settled
    slow_cold settling time to 28.5 ns.
 
 Comparator thresholds outside +/-Vref/4 in the stage
-   At typical both comparators put out D = 0 for +/-0.17 V inputs, so the effective
-   thresholds lie more than 20 mV outside +/-0.15 V (stage bench, schematic). In the
-   comparator's own testbench the offset has a sigma of 6.7 mV and a mean of -0.3 mV. In the
-   stage the ladder taps dip 35 to 41 mV when the comparators fire, and the inputs are fed
-   through 200 ohm, so the kickback moves the threshold. Redundancy corrects a threshold error
-   up to Vref/4, and the band bench passes with inputs 30 mV inside moved thresholds. The
-   shift is not yet reduced. The agreement bench gives the model the stage's own decisions for
-   this reason, so it compares held residues of the same code.
+   At typical the stage put out D = 0 for inputs of +/-0.21 V and D = +/-1 only at
+   +/-0.23 V, so both thresholds lay 60 to 80 mV outside +/-0.15 V (a ramp of conversions
+   20 mV apart, scratch deck on the schematic). The ladder was not the cause: its taps stayed
+   within 8 mV of 150 mV while the comparators decided. The comparators fired 0.13 ns after
+   the p gates of the input switches started to open, with their gates hung directly on the
+   stage's input pins, which the source feeds through 200 ohm. In the first 0.2 ns of the
+   decision the pins carried the switches' turn-off charge (+118 mV common mode) and then the
+   comparators' own kickback (-55 mV common mode), while the ladder taps, held by 1.6 pF, moved
+   far less, so the input pair ran at a lower common mode than the threshold pair. The
+   comparator far from its threshold also decides first, and its kickback shrank the
+   differential input that the other one saw (by 22 mV at 0.2 V). Both effects move a
+   threshold outward. Firing 0.85 ns later brought the thresholds in by only 20 mV.
+
+   Each gate of each comparator's input quad now sits behind its own 2.2 kohm (res_high_po) and
+   0.5 pF (cap_mim_m3_1). Neither the other comparator's kickback nor the switch charge reaches
+   a gate through the shared pins, and all four gates take the same kick when the tail switch
+   closes. The comparators fire on the fall of p1, once the top plates have frozen the charge
+   and before the input switches start to open on p1d. Both parts are needed. With filters on
+   the input gates alone the thresholds lay 2.5 to 7.5 mV inside 150 mV at typical, and with
+   filters on all four gates but the old clock more than 7.5 mV inside, because the switch
+   charge still reached the input gates and not the threshold gates (scratch decks on the
+   schematic, with an ideal 2 kohm and 0.5 pF in each filter).
+
+Threshold common mode left over from the last decision
+   With the filters in place the band bench, now with inputs 5 mV either side of each moved
+   threshold, failed at slow_hot: +/-0.305 V gave D = 0 against thresholds moved to +/-0.3 V
+   (schematic). At the decision the threshold gates sat 3.7 mV above the input gates in common
+   mode. Each decision kicks both ladder taps down and each reset kicks them back up, and their
+   common mode settles through three string units into the taps' 2.6 pF, about 20 ns at the
+   high resistor corner, so a few millivolts were left 47 ns later. A threshold pair 3.7 mV
+   above the input pair in common mode moves the threshold by about 1.9% of itself, 5.5 mV at
+   0.3 V. The ladder's units are now 770 ohm (2 um by 3.5 um, the same area as before) and the
+   string draws 98 uA at typical, which brings that time constant to about 6 ns. The stage's
+   power at typical rose from 1.176 to 1.219 mW (stage bench, schematic).
 
 Settling started 2.5 ns after phi2 rose
    At slow_cold the full-scale step settled in 28.5 ns (settle bench, schematic). Cf closes and
@@ -78,6 +104,25 @@ Settling started 2.5 ns after phi2 rose
 
 Amplifier
 ---------
+
+Full-scale errors in two mismatch samples
+   In a 40-sample mismatch run at slow_hot, samples 16 and 38 erred by 0.07 to 0.17 %FS at
+   +/-0.59 V, with opposite signs for D = +1 and D = -1, and within 0.01 %FS at +/-0.17 V
+   (schematic). The select was on time in both: the code was set 1 ns before phi2 rose and the
+   reference switches closed once, on p2d. An output offset that takes one output past full
+   swing is not the cause either: sample 38 holds 21.8 mV of offset and 0.604 V at +0.59 V, but
+   sample 20 holds 21.4 mV and sample 21 -24.2 mV, and both stay within 0.04 %FS. The error
+   comes from the amplifier's folding nodes. In a sample that passes (seed 1) booster_n holds
+   the NMOS cascode sources of ota_core at 0.263 V. In sample 16 they sit at 0.180 and 0.192 V,
+   63 to 75 mV below the booster's reference (bias vrefn, 0.255 V), so booster_n's CMFB has run
+   out of range. In sample 38 the reference itself is low (0.214 V) and the nodes sit at 0.150
+   and 0.175 V. The sinks are then at the edge of saturation. At the start of a full-scale
+   amplification phase the slewing pair pulls one folding node to 13 mV, and the booster loops
+   recover with a tail of about 10 ns that still moves the output by 1 to 2 mV at the hold.
+   With the reference raised to 0.309 V in a scratch copy of sample 16 (bias R1 27 um long
+   instead of 22 um), the nodes rose to 0.210 and 0.222 V and the worst error fell from 0.110
+   to 0.049 %FS. The fix belongs to booster_n's CMFB range and the bias reference under
+   mismatch, and is not made in this stage's own cells. It stands on the pending list.
 
 Booster CMFB with a diode load had no headroom
    booster_n summed the reference side of its CMFB pairs into an NMOS diode at about 0.77 V,
@@ -817,3 +862,87 @@ each device and of the booster levels, at the held +/-0.6 V residues just before
      - 1.30 to 1.33
 
 The least figure of the swing bench over all devices is the saturation row.
+The swing bench reads the same margins inside the converting stage, at full-swing residues
+just before phi2 falls, and its least figure is the saturation row.
+
+Sub-ADC thresholds
+------------------
+
+From ``make thresholds`` (the thresholds bench at each corner) on commit 11e99b0, on the
+schematic. The stage converts inputs 5 mV apart from 137.5 to 162.5 mV of either sign, and each
+threshold lies between the largest input that kept D = 0 and the smallest that did not. The
+decision margin is the least time from a comparator's decision to the rise of phi2 over those
+conversions, which lie close to a threshold and decide slowest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ladder tap difference (mV)
+     - High threshold (mV)
+     - Low threshold (mV)
+     - Decision margin (ns)
+   * - typical
+     - 150.01
+     - 147.5 to 152.5
+     - -152.5 to -147.5
+     - 2.41
+   * - slow_hot
+     - 150.01
+     - 147.5 to 152.5
+     - -152.5 to -147.5
+     - 2.17
+   * - slow_cold
+     - 150.01
+     - 147.5 to 152.5
+     - -152.5 to -147.5
+     - 2.06
+   * - fast_cold
+     - 150.01
+     - 147.5 to 152.5
+     - -152.5 to -147.5
+     - 2.56
+
+At slow_cold the comparator clock rises 2.43 ns before phi2, and in a copy of that run that
+also saved the encoder's outputs the last select edge came at least 1.37 ns before phi2 rose.
+Before the comparators were isolated and fired on p1, the same stage put out D = 0 at +/-0.21 V
+and D = +/-1 at +/-0.23 V at typical. With the isolation but the 2.6 kohm ladder, both
+thresholds lay between 152.5 and 157.5 mV at slow_hot and slow_cold.
+
+Mismatch run of 40 samples
+--------------------------
+
+From ``make mismatch40`` (``signoff sim -j 2 signoff/pulsett.toml mismatch --samples 40``)
+on commit 4115f08, at slow_hot, on the schematic. Each sample converts 0 V for the offset and
+then +/-0.59, +/-0.17 and +/-0.16 V. Of the 40 samples 38 hold every error within 0.1 %FS,
+a share of 0.95. Samples 16 and 38 miss at full scale, for the reason given in the note on
+full-scale errors in two mismatch samples, under Amplifier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Worst error (%FS)
+     - Sample
+     - Next worst (%FS, sample)
+   * - +0.59 V
+     - 0.169 (missed)
+     - 38
+     - 0.067 (16), 0.037 (9)
+   * - -0.59 V
+     - 0.120 (missed)
+     - 38
+     - 0.110 (16, missed), 0.041 (34)
+   * - +/-0.17 V
+     - 0.027
+     - 12
+     - 0.026 (32)
+   * - +/-0.16 V
+     - 0.028
+     - 12
+     - 0.027 (32)
+
+The held residue of the 0 V conversion spans -24.2 to +21.8 mV over the samples. In samples
+25, 26, 32 and 34 one of the +/-0.16 or +/-0.17 V conversions gave D = 0, which redundancy
+corrects. One sample took 44 to 76 s of ngspice analysis time (median 60 s), with other runs
+sharing the machine.
