@@ -89,13 +89,14 @@ more than 3.2 uV. In a 40-sample run on a shared machine one sample took 44 to 7
 On a machine with the PDK under `$PDK_ROOT` and the tools below on the path:
 
 ```
-make         # netlists from the schematics, logic synthesis and its SPICE netlist
-make test    # unit tests, logic tests, then signoff run on each configuration in signoff/
+make         # netlists, layouts and their merged extraction, logic synthesis and its SPICE netlist
+make test    # unit tests, then signoff run on each configuration in signoff/
 ```
 
-Two runs are kept out of CI and recorded in the design notes: `make thresholds`
-brackets both sub-ADC thresholds at every corner, and `make mismatch40` runs the mismatch
-bench on 40 samples at slow_hot.
+Three runs are kept out of CI and recorded in `doc/`: `make crossings` runs each block's
+shortest bench at the crossings of the specification's ranges (`doc/crossings.rst`),
+`make thresholds` brackets both sub-ADC thresholds at every corner, and `make mismatch40`
+runs the mismatch bench on 40 samples at slow_hot (both in the design notes).
 
 `make test` ends with `signoff run`, whole, on each configuration in `signoff/`, and then
 prints `signoff/pending`, the list of rows, cells and faults that are not met or not built
@@ -104,9 +105,10 @@ means that everything that failed stands on the pending list.
 
 The project needs these tools: `signoff` (the sign-off command, which runs the benches at
 every corner and holds each figure to the specification), ngspice, xschem, Yosys with
-read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), and Python 3
-with NumPy and pytest. `.ci/run` installs the Debian packages and the Python test runner that
-it uses and checks that the other tools are present.
+read_slang, Icarus Verilog, Magic and Netgen with the kit's set-up, OpenROAD with
+OpenROAD-flow-scripts (`$FLOW_HOME`), and Python 3 with NumPy and pytest. `.ci/run` installs the
+Debian packages, NumPy and the Python test runner that it uses, and checks that the other tools
+are present.
 
 ## Layout of the repository
 
@@ -114,6 +116,7 @@ it uses and checks that the other tools are present.
 |---|---|
 | `xschem/` | leaf cells, one schematic a cell, typed out by `scripts/leaf_schematics.py` and `scripts/amplifier_schematics.py` |
 | `spice/` | hand-written levels above the leaves: `amplifier`, `mdac`, `stage`, `pulsett` |
+| `layout/` | Magic scripts of the drawn cells, ota_core, booster_n and booster_p |
 | `rtl/` | the decision logic |
 | `benches/` | ngspice testbenches, one for each figure of the specification |
 | `measure/` | the settling, held-residue and spectrum measurements, with tests in `tests/` |
