@@ -1,5 +1,3 @@
-source [file join [file dirname [info script]] rows.tcl]
-
 set pair_w 10
 set pair_l 0.35
 set pair_nf 2
@@ -16,60 +14,423 @@ set cc_side 2
 cellname create booster_n
 load booster_n
 
-rows::device M1 pfet_01v8 $tail_w 0.6 2 tail vbp vdd
-rows::device M2 pfet_01v8_lvt $pair_w $pair_l $pair_nf fn inp tail
-rows::device M3 pfet_01v8_lvt $pair_w $pair_l $pair_nf fp inn tail
-rows::device M4 nfet_01v8 $sink_w $sink_l $sink_nf fp vbn vss
-rows::device M5 nfet_01v8 $sink_w $sink_l $sink_nf fn vbn vss
-rows::device M6 nfet_01v8_lvt $cascode_n_w 0.25 1 outp vcn fp
-rows::device M7 nfet_01v8_lvt $cascode_n_w 0.25 1 outn vcn fn
-rows::device M8 pfet_01v8_lvt $cascode_p_w 0.35 1 outp vcp ap
-rows::device M9 pfet_01v8_lvt $cascode_p_w 0.35 1 outn vcp an
-rows::device M10 pfet_01v8 $source_w 0.6 2 ap vbp vdd
-rows::device M11 pfet_01v8 $source_w 0.6 2 an vbp vdd
-rows::device M12 pfet_01v8 $tail_w 0.6 2 ct1 vbp vdd
-rows::device M13 pfet_01v8 $tail_w 0.6 2 ct2 vbp vdd
-rows::device M14 pfet_01v8_lvt $sense_w 0.35 1 fn inp ct1
-rows::device M15 pfet_01v8_lvt $sense_w 0.35 1 vss vref ct1
-rows::device M16 pfet_01v8_lvt $sense_w 0.35 1 fp inn ct2
-rows::device M17 pfet_01v8_lvt $sense_w 0.35 1 vss vref ct2
-rows::dummy DP M2 tail tail
-
-# pair fingers in ABBA, dummies at the ends; each cmfb pair has its own well
-set pair [list DP {*}[rows::interleave M2 M3] DP]
-
-lassign [rows::group n vss [list \
-    [list units [rows::interleave M4 M5] ends {fp vss fn} gates {vbn}] \
-    [list units {M6 M7} ends {outp fp vss fn outn} gates {vcn}]] 0 0] top right_n
-lassign [rows::group p tail [list [list units $pair ends {fn tail fp} gates {inp tail inn}]] \
-    0 [expr {$top + 1.5}]] top right_pair
-lassign [rows::group p ct1 [list [list M14 M15]] 0 [expr {$top + 1.5}]] top right_ct1
-lassign [rows::group p ct2 [list [list M17 M16]] 0 [expr {$top + 1.5}]] top right_ct2
-lassign [rows::group p vdd [list \
-    [list units {M8 M9} ends {outp ap vdd an outn} gates {vcp}] \
-    [list units [rows::interleave M10 M11] ends {ap vdd an} gates {vbp}] \
-    [list {*}[rows::interleave M12 M13] {*}[rows::repeat M1]]] 0 [expr {$top + 1.5}]] top right_p
-
-set lines [rows::channel [expr {max($right_n, $right_pair, $right_ct1, $right_ct2, $right_p) + 1.5}] \
-    {inp vss inn vdd vref vbp vbn vcp vcn tail ct1 ct2 fn ap outp fp an outn}]
-foreach net {vdd vss inp inn outp outn vref vbp vbn vcp vcn} {rows::label $net}
-
-# compensation capacitors above, plates to the outputs on metal4
-set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cc_side l $cc_side]
-set cap_y [expr {$top + 3}]
-set plate_y [list [expr {$cap_y + 3.4}] [expr {$cap_y + 2.4}]]
-set bottom_y [expr {$cap_y - 2.2}]
-foreach k {0 1} net {outp outn} {
-    set cx [expr {2 + $k * 6}]
-    box values 0 0 0 0
-    getcell $cap child 0 0 parent ${cx}um [rows::snap $cap_y]um
-    set py [lindex $plate_y $k]
-    set lx [rows::riser $net $py]
-    rows::rect m4 [expr {$cx - 0.9}] [expr {$cap_y + 0.5}] [expr {$cx - 0.55}] [expr {$py + 0.16}]
-    rows::rect m4 [expr {$cx - 0.9}] [expr {$py - 0.16}] [expr {$lx + 0.16}] [expr {$py + 0.16}]
-    rows::rect m4 [expr {$cx + 1.43}] $bottom_y [expr {$cx + 1.91}] [expr {$cap_y}]
+proc on_grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
-set lx [rows::riser vss $bottom_y]
-rows::rect m4 3.43 [expr {$bottom_y - 0.16}] [expr {$lx + 0.16}] [expr {$bottom_y + 0.16}]
 
-rows::finish booster_n
+proc rect {layer x1 y1 x2 y2} {
+    magic::box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    paint $layer
+}
+
+proc via {level x y} {
+    set half [lindex {0 0.13 0.14 0.16} $level]
+    magic::box values [on_grid [expr {$x - $half}]]um [on_grid [expr {$y - $half}]]um [on_grid [expr {$x + $half}]]um [on_grid [expr {$y + $half}]]um
+    sky130::via${level}_draw
+}
+
+# metal1 from a contact column up or down to a metal2 track
+proc stub {x y track} {
+    rect m1 [expr {$x - 0.115}] [expr {min($y, $track - 0.13)}] [expr {$x + 0.115}] [expr {max($y, $track + 0.13)}]
+    via 1 $x $track
+}
+
+proc track {y x1 x2} {
+    rect m2 $x1 [expr {$y - 0.19}] $x2 [expr {$y + 0.19}]
+}
+
+proc line {x y1 y2} {
+    rect m3 [expr {$x - 0.19}] [expr {$y1 - 0.4}] [expr {$x + 0.19}] [expr {$y2 + 0.4}]
+}
+
+# one generator cell, its diffusion centred at x y; the gate contacts lie below
+proc fet {name model w l f x y} {
+    global generated placed
+    set key "$model $w $l $f"
+    if {![info exists generated($key)]} {
+        set generated($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $f m 1 \
+                                 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 100]
+    }
+    set gate_gap [expr {[string match pfet* $model] ? 0.32 : 0.275}]
+    magic::box values 0 0 0 0
+    getcell $generated($key) child 0 0 parent [on_grid $x]um [on_grid [expr {$y - (0.035 + $gate_gap) / 2.0}]]um
+    lappend placed [list $name [on_grid $x] [on_grid $y] [on_grid [expr {$f * ($l + 0.29) + 0.29}]] [on_grid $w]]
+}
+
+# gate contacts of a unit bridged and taken down to its gate track
+proc gate {x f step contact track} {
+    if {$f == 2} {
+        rect m1 [expr {$x - $step / 2.0}] [expr {$contact - 0.115}] [expr {$x + $step / 2.0}] [expr {$contact + 0.115}]
+    }
+    stub $x [expr {$contact + 0.115}] $track
+}
+
+# p-tap ring, or n-well with n-tap ring, strapped to metal2 along its lower side
+proc ring {kind x1 y1 x2 y2} {
+    magic::box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    if {$kind eq "n"} {sky130::subconn_guard_draw} else {sky130::nwell_draw}
+    magic::box values [on_grid [expr {$x1 + 0.4}]]um [on_grid [expr {$y1 - 0.085}]]um [on_grid [expr {$x2 - 0.4}]]um [on_grid [expr {$y1 + 0.085}]]um
+    sky130::mcon_draw horz
+    for {set x [expr {$x1 + 0.6}]} {$x < $x2 - 0.6} {set x [expr {$x + 2.0}]} {via 1 $x $y1}
+}
+
+proc port_label {net layer x y} {
+    global ports
+    magic::box values [on_grid [expr {$x - 0.1}]]um [on_grid $y]um [on_grid [expr {$x + 0.1}]]um [on_grid $y]um
+    magic::label $net c $layer
+    port make [incr ports]
+}
+set ports 0
+set placed {}
+
+# one single-finger unit from x, its diffusion from bottom up; side d puts the drain on the left
+proc finger {name model w l x bottom side} {
+    global drain source gate
+    set step [expr {$l + 0.29}]
+    set xc [expr {$x + ($step + 0.29) / 2.0}]
+    fet $name $model $w $l 1 $xc [expr {$bottom + $w / 2.0}]
+    lappend gate($name) $xc
+    set left [expr {$xc - $step / 2.0}]
+    set right [expr {$xc + $step / 2.0}]
+    if {$side eq "d"} {
+        lappend drain($name) $left
+        lappend source($name) $right
+    } else {
+        lappend drain($name) $right
+        lappend source($name) $left
+    }
+    return [expr {$x + $step + 0.29 + 0.42}]
+}
+
+proc span {xs} {
+    return [list [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
+}
+
+# vertical metal3 lines: inputs and vref at the left, outputs nearest the rows at the right and apart
+set inp_x -1.0
+set vref_x -2.2
+set inn_x -3.4
+set outp_x 12.2
+set ap_x 13.4
+set outn_x 14.6
+set an_x 15.8
+set vbp_x 17.0
+set vdd_x 18.2
+set fn_x 19.4
+set tail_x 20.6
+set fp_x 21.8
+set ct1_x 23.0
+set ct2_x 24.2
+set vss_x 25.4
+
+# input pair, ABBA with dummies, sources facing
+set ring_y 0.0
+set inp_y 1.19
+set pair_tail_gate [expr {$inp_y + 1.0}]
+set inn_y [expr {$inp_y + 2.0}]
+set contact [expr {$inn_y + 0.5}]
+set bottom [expr {$contact + 0.32}]
+set top [expr {$bottom + $pair_w / $pair_nf}]
+set pair_fn [expr {$top + 0.45}]
+set pair_tail [expr {$top + 1.45}]
+set pair_fp [expr {$top + 2.45}]
+set x 1.0
+foreach {name side} {DP d M2 d M3 s M3 d M2 s DP d} {
+    set x [finger $name pfet_01v8_lvt [expr {$pair_w / $pair_nf}] $pair_l $x $bottom $side]
+}
+set pair_right [expr {$x - 0.42}]
+
+# pair gates to inp and inn, dummy gates on tail
+foreach xc $gate(M2) {gate $xc 1 0 $contact $inp_y}
+foreach xc $gate(M3) {gate $xc 1 0 $contact $inn_y}
+foreach xc $gate(DP) {gate $xc 1 0 $contact $pair_tail_gate}
+track $inp_y [expr {$inp_x - 0.19}] [lindex [span $gate(M2)] 1]
+track $inn_y [expr {$inn_x - 0.19}] [lindex [span $gate(M3)] 1]
+track $pair_tail_gate 1.0 [expr {$tail_x + 0.19}]
+
+# pair drains to fn and fp
+foreach xd $drain(M2) {stub $xd $bottom $pair_fn}
+foreach xd $drain(M3) {stub $xd $bottom $pair_fp}
+track $pair_fn [lindex [span $drain(M2)] 0] [expr {$fn_x + 0.19}]
+track $pair_fp [lindex [span $drain(M3)] 0] [expr {$fp_x + 0.19}]
+
+# pair common source and dummies to tail
+foreach xs [concat $source(M2) $source(M3) $drain(DP) $source(DP)] {stub $xs $bottom $pair_tail}
+track $pair_tail 1.0 [expr {$tail_x + 0.19}]
+
+set pair_ring_top [expr {$pair_fp + 0.99}]
+ring p 0.2 0.2 [expr {$pair_right + 0.8}] $pair_ring_top
+track 0.2 0.6 [expr {$tail_x + 0.19}]
+
+# cmfb sense pairs, each in its own well on its common source
+set ct1_ring [expr {$pair_ring_top + 1.8}]
+set ct2_ring [expr {$ct1_ring + 11.25}]
+foreach well {ct1 ct2} ring_y [list $ct1_ring $ct2_ring] sense {M14 M16} reference {M15 M17} \
+        input {inp inn} drain_net {fn fp} {
+    set base [expr {$ring_y + 1.0}]
+    set sense_y($well) [expr {$base + 0.19}]
+    set vref_y($well) [expr {$base + 1.19}]
+    set contact [expr {$base + 1.69}]
+    set bottom [expr {$contact + 0.32}]
+    set top [expr {$bottom + $sense_w}]
+    set sense_drain($well) [expr {$top + 0.45}]
+    set sense_source($well) [expr {$top + 1.45}]
+    set sense_vss($well) [expr {$top + 2.45}]
+    set x [finger $sense pfet_01v8_lvt $sense_w 0.35 1.0 $bottom d]
+    set x [finger $reference pfet_01v8_lvt $sense_w 0.35 $x $bottom s]
+    set sense_right [expr {$x - 0.42}]
+
+    # sense gate to the input, reference gate to vref
+    gate $gate($sense) 1 0 $contact $sense_y($well)
+    gate $gate($reference) 1 0 $contact $vref_y($well)
+    track $sense_y($well) [expr {[set ${input}_x] - 0.19}] [expr {$gate($sense) + 0.2}]
+    track $vref_y($well) [expr {$vref_x - 0.19}] [expr {$gate($reference) + 0.2}]
+
+    # sense drain to the pair drain of its side, sources to the well, reference drain to vss
+    stub $drain($sense) $bottom $sense_drain($well)
+    stub $source($sense) $bottom $sense_source($well)
+    stub $source($reference) $bottom $sense_source($well)
+    stub $drain($reference) $bottom $sense_vss($well)
+    track $sense_drain($well) [expr {$drain($sense) - 0.2}] [expr {[set ${drain_net}_x] + 0.19}]
+    track $sense_source($well) [expr {$source($sense) - 0.2}] [expr {[set ${well}_x] + 0.19}]
+    track $sense_vss($well) [expr {$drain($reference) - 0.2}] [expr {$vss_x + 0.19}]
+
+    set well_top($well) [expr {$sense_vss($well) + 0.99}]
+    ring p 0.2 [expr {$ring_y + 0.2}] [expr {$sense_right + 0.8}] $well_top($well)
+    track [expr {$ring_y + 0.2}] 0.6 [expr {[set ${well}_x] + 0.19}]
+}
+
+# sinks, ABBA, sources facing
+set nmos_ring [expr {$well_top(ct2) + 1.8}]
+set sink_finger [expr {$sink_w / $sink_nf}]
+set vbn_y [expr {$nmos_ring + 1.19}]
+set contact [expr {$vbn_y + 0.5}]
+set bottom [expr {$contact + 0.275}]
+set top [expr {$bottom + $sink_finger}]
+set sink_fp [expr {$top + 0.45}]
+set sink_vss [expr {$top + 1.45}]
+set sink_fn [expr {$top + 2.45}]
+set x 1.0
+foreach {name side} {M4 d M5 s M5 d M4 s} {
+    set x [finger $name nfet_01v8 $sink_finger $sink_l $x $bottom $side]
+}
+set sink_right [expr {$x - 0.42}]
+
+# sink gates on vbn
+foreach xc [concat $gate(M4) $gate(M5)] {gate $xc 1 0 $contact $vbn_y}
+track $vbn_y 1.0 $sink_right
+
+# sink drains to fp and fn, sources to vss
+foreach xd $drain(M4) {stub $xd $bottom $sink_fp}
+foreach xd $drain(M5) {stub $xd $bottom $sink_fn}
+foreach xs [concat $source(M4) $source(M5)] {stub $xs $bottom $sink_vss}
+track $sink_fp [lindex [span $drain(M4)] 0] [expr {$fp_x + 0.19}]
+track $sink_fn [lindex [span $drain(M5)] 0] [expr {$fn_x + 0.19}]
+track $sink_vss [lindex [span [concat $source(M4) $source(M5)]] 0] [expr {$vss_x + 0.19}]
+
+# nmos cascodes, drains facing
+set vcn_y [expr {$sink_fn + 1.08}]
+set contact [expr {$vcn_y + 0.5}]
+set bottom [expr {$contact + 0.275}]
+set top [expr {$bottom + $cascode_n_w}]
+set cascode_fp [expr {$top + 0.45}]
+set cascode_fn [expr {$top + 1.45}]
+set cascode_outp [expr {$top + 2.45}]
+set cascode_outn [expr {$top + 4.45}]
+set x [finger M6 nfet_01v8_lvt $cascode_n_w 0.25 1.0 $bottom s]
+set x [finger M7 nfet_01v8_lvt $cascode_n_w 0.25 $x $bottom d]
+
+# cascode gates on vcn
+foreach xc [concat $gate(M6) $gate(M7)] {gate $xc 1 0 $contact $vcn_y}
+track $vcn_y 1.0 [expr {$x - 0.42}]
+
+# cascode sources to fp and fn, drains to outp and outn
+stub $source(M6) $bottom $cascode_fp
+stub $source(M7) $bottom $cascode_fn
+stub $drain(M6) $bottom $cascode_outp
+stub $drain(M7) $bottom $cascode_outn
+track $cascode_fp [expr {$source(M6) - 0.2}] [expr {$fp_x + 0.19}]
+track $cascode_fn [expr {$source(M7) - 0.2}] [expr {$fn_x + 0.19}]
+track $cascode_outp [expr {$drain(M6) - 0.2}] [expr {$outp_x + 0.19}]
+track $cascode_outn [expr {$drain(M7) - 0.2}] [expr {$outn_x + 0.19}]
+
+set nmos_top [expr {$cascode_outn + 0.99}]
+ring n 0.2 [expr {$nmos_ring + 0.2}] [expr {$sink_right + 0.8}] $nmos_top
+track [expr {$nmos_ring + 0.2}] 0.6 [expr {$vss_x + 0.19}]
+
+# pmos cascodes just above, drains facing
+set vdd_ring [expr {$nmos_top + 1.8}]
+set vcp_y [expr {$vdd_ring + 1.19}]
+set contact [expr {$vcp_y + 0.5}]
+set bottom [expr {$contact + 0.32}]
+set top [expr {$bottom + $cascode_p_w}]
+set pcascode_outp [expr {$top + 0.45}]
+set pcascode_outn [expr {$top + 2.45}]
+set pcascode_ap [expr {$top + 3.45}]
+set pcascode_an [expr {$top + 4.45}]
+set x [finger M8 pfet_01v8_lvt $cascode_p_w 0.35 1.0 $bottom s]
+set x [finger M9 pfet_01v8_lvt $cascode_p_w 0.35 $x $bottom d]
+
+# pmos cascode gates on vcp
+foreach xc [concat $gate(M8) $gate(M9)] {gate $xc 1 0 $contact $vcp_y}
+track $vcp_y 1.0 [expr {$x - 0.42}]
+
+# pmos cascode drains to outp and outn, sources to ap and an
+stub $drain(M8) $bottom $pcascode_outp
+stub $drain(M9) $bottom $pcascode_outn
+stub $source(M8) $bottom $pcascode_ap
+stub $source(M9) $bottom $pcascode_an
+track $pcascode_outp [expr {$drain(M8) - 0.2}] [expr {$outp_x + 0.19}]
+track $pcascode_outn [expr {$drain(M9) - 0.2}] [expr {$outn_x + 0.19}]
+track $pcascode_ap [expr {$source(M8) - 0.2}] [expr {$ap_x + 0.19}]
+track $pcascode_an [expr {$source(M9) - 0.2}] [expr {$an_x + 0.19}]
+
+# cascode sources M10 and M11, ABBA, sources facing
+set source_vbp [expr {$pcascode_an + 1.08}]
+set contact [expr {$source_vbp + 0.5}]
+set bottom [expr {$contact + 0.32}]
+set top [expr {$bottom + $source_w / 2.0}]
+set source_ap [expr {$top + 0.45}]
+set source_vdd [expr {$top + 1.45}]
+set source_an [expr {$top + 2.45}]
+set x 1.0
+foreach {name side} {M10 d M11 s M11 d M10 s} {
+    set x [finger $name pfet_01v8 [expr {$source_w / 2.0}] 0.6 $x $bottom $side]
+}
+
+# their gates on vbp, drains to ap and an, sources to vdd
+foreach xc [concat $gate(M10) $gate(M11)] {gate $xc 1 0 $contact $source_vbp}
+foreach xd $drain(M10) {stub $xd $bottom $source_ap}
+foreach xd $drain(M11) {stub $xd $bottom $source_an}
+foreach xs [concat $source(M10) $source(M11)] {stub $xs $bottom $source_vdd}
+track $source_vbp 1.0 [expr {$vbp_x + 0.19}]
+track $source_ap [lindex [span $drain(M10)] 0] [expr {$ap_x + 0.19}]
+track $source_an [lindex [span $drain(M11)] 0] [expr {$an_x + 0.19}]
+track $source_vdd [lindex [span [concat $source(M10) $source(M11)]] 0] [expr {$vdd_x + 0.19}]
+
+# cmfb tails M12, M13 and the pair tail M1
+set tail_vbp [expr {$source_an + 1.08}]
+set contact [expr {$tail_vbp + 0.5}]
+set bottom [expr {$contact + 0.32}]
+set top [expr {$bottom + $tail_w / 2.0}]
+set tail_ct1 [expr {$top + 0.45}]
+set tail_ct2 [expr {$top + 1.45}]
+set tail_tail [expr {$top + 2.45}]
+set tail_vdd [expr {$top + 3.45}]
+set x 1.0
+foreach {name side} {M12 d M13 s M13 d M12 s M1 d M1 s} {
+    set x [finger $name pfet_01v8 [expr {$tail_w / 2.0}] 0.6 $x $bottom $side]
+}
+set tail_right [expr {$x - 0.42}]
+
+# their gates on vbp, drains to ct1, ct2 and tail, sources to vdd
+foreach xc [concat $gate(M12) $gate(M13) $gate(M1)] {gate $xc 1 0 $contact $tail_vbp}
+foreach xd $drain(M12) {stub $xd $bottom $tail_ct1}
+foreach xd $drain(M13) {stub $xd $bottom $tail_ct2}
+foreach xd $drain(M1) {stub $xd $bottom $tail_tail}
+foreach xs [concat $source(M12) $source(M13) $source(M1)] {stub $xs $bottom $tail_vdd}
+track $tail_vbp 1.0 [expr {$vbp_x + 0.19}]
+track $tail_ct1 [lindex [span $drain(M12)] 0] [expr {$ct1_x + 0.19}]
+track $tail_ct2 [lindex [span $drain(M13)] 0] [expr {$ct2_x + 0.19}]
+track $tail_tail [lindex [span $drain(M1)] 0] [expr {$tail_x + 0.19}]
+track $tail_vdd [lindex [span [concat $source(M12) $source(M13) $source(M1)]] 0] [expr {$vdd_x + 0.19}]
+
+set vdd_top [expr {$tail_vdd + 0.99}]
+ring p 0.2 [expr {$vdd_ring + 0.2}] [expr {$tail_right + 0.8}] $vdd_top
+track [expr {$vdd_ring + 0.2}] 0.6 [expr {$vdd_x + 0.19}]
+
+# compensation capacitors right of the lines, top plates to the outputs on metal4
+set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cc_side l $cc_side]
+set plate_outp [expr {$pcascode_outp + 0.6}]
+set plate_outn [expr {$plate_outp + 1.0}]
+set cap_y [expr {$plate_outp - 2.4}]
+set plate_vss [expr {$cap_y - 2.2}]
+set cap_x [list [expr {$vss_x + 4.0}] [expr {$vss_x + 10.0}]]
+foreach cx $cap_x net {outp outn} plate [list $plate_outp $plate_outn] {
+    magic::box values 0 0 0 0
+    getcell $cap child 0 0 parent [on_grid $cx]um [on_grid $cap_y]um
+    rect m4 [expr {$cx - 0.9}] [expr {$cap_y + 0.5}] [expr {$cx - 0.55}] [expr {$plate + 0.16}]
+    rect m4 [expr {[set ${net}_x] - 0.16}] [expr {$plate - 0.16}] [expr {$cx - 0.55}] [expr {$plate + 0.16}]
+    via 3 [set ${net}_x] $plate
+    rect m4 [expr {$cx + 1.43}] $plate_vss [expr {$cx + 1.91}] $cap_y
+}
+rect m4 [expr {$vss_x - 0.16}] [expr {$plate_vss - 0.16}] [expr {[lindex $cap_x 1] + 1.91}] [expr {$plate_vss + 0.16}]
+via 3 $vss_x $plate_vss
+
+# inputs and vref
+line $inp_x $inp_y $sense_y(ct1)
+via 2 $inp_x $inp_y
+via 2 $inp_x $sense_y(ct1)
+line $inn_x $inn_y $sense_y(ct2)
+via 2 $inn_x $inn_y
+via 2 $inn_x $sense_y(ct2)
+line $vref_x $vref_y(ct1) $vref_y(ct2)
+via 2 $vref_x $vref_y(ct1)
+via 2 $vref_x $vref_y(ct2)
+
+# outputs: nmos and pmos cascode drains, capacitor plates
+line $outp_x $cascode_outp $plate_outp
+via 2 $outp_x $cascode_outp
+via 2 $outp_x $pcascode_outp
+line $outn_x $cascode_outn $plate_outn
+via 2 $outn_x $cascode_outn
+via 2 $outn_x $pcascode_outn
+
+# ap and an
+line $ap_x $pcascode_ap $source_ap
+via 2 $ap_x $pcascode_ap
+via 2 $ap_x $source_ap
+line $an_x $pcascode_an $source_an
+via 2 $an_x $pcascode_an
+via 2 $an_x $source_an
+
+# vbp
+line $vbp_x $source_vbp $tail_vbp
+via 2 $vbp_x $source_vbp
+via 2 $vbp_x $tail_vbp
+
+# vdd
+line $vdd_x [expr {$vdd_ring + 0.2}] $tail_vdd
+foreach y [list [expr {$vdd_ring + 0.2}] $source_vdd $tail_vdd] {via 2 $vdd_x $y}
+
+# fn: pair, sense pair, sink and cascode
+line $fn_x $pair_fn $cascode_fn
+foreach y [list $pair_fn $sense_drain(ct1) $sink_fn $cascode_fn] {via 2 $fn_x $y}
+
+# fp
+line $fp_x $pair_fp $cascode_fp
+foreach y [list $pair_fp $sense_drain(ct2) $sink_fp $cascode_fp] {via 2 $fp_x $y}
+
+# tail: pair well and M1
+line $tail_x 0.2 $tail_tail
+foreach y [list 0.2 $pair_tail_gate $pair_tail $tail_tail] {via 2 $tail_x $y}
+
+# ct1 and ct2: sense wells and their tails
+line $ct1_x [expr {$ct1_ring + 0.2}] $tail_ct1
+foreach y [list [expr {$ct1_ring + 0.2}] $sense_source(ct1) $tail_ct1] {via 2 $ct1_x $y}
+line $ct2_x [expr {$ct2_ring + 0.2}] $tail_ct2
+foreach y [list [expr {$ct2_ring + 0.2}] $sense_source(ct2) $tail_ct2] {via 2 $ct2_x $y}
+
+# vss: reference drains, nmos ring, sinks, capacitor bottom plates
+line $vss_x $sense_vss(ct1) $plate_vss
+foreach y [list $sense_vss(ct1) $sense_vss(ct2) [expr {$nmos_ring + 0.2}] $sink_vss] {via 2 $vss_x $y}
+
+# ports
+port_label vdd metal3 $vdd_x $source_vdd
+port_label vss metal3 $vss_x $sink_vss
+port_label inp metal3 $inp_x $inp_y
+port_label inn metal3 $inn_x $inn_y
+port_label outp metal3 $outp_x $pcascode_outp
+port_label outn metal3 $outn_x $pcascode_outn
+port_label vref metal3 $vref_x $vref_y(ct1)
+port_label vbp metal3 $vbp_x $source_vbp
+port_label vbn metal2 2.0 $vbn_y
+port_label vcp metal2 2.0 $vcp_y
+port_label vcn metal2 2.0 $vcn_y
+
+select top cell
+file mkdir build/layout
+gds write build/layout/booster_n.gds
+set out [open build/layout/booster_n.units w]
+foreach unit $placed {puts $out $unit}
+close $out
