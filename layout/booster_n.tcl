@@ -43,7 +43,7 @@ proc line {x y1 y2} {
     rect m3 [expr {$x - 0.19}] [expr {$y1 - 0.4}] [expr {$x + 0.19}] [expr {$y2 + 0.4}]
 }
 
-# one generator cell, its diffusion centred at x y; the gate contacts lie below
+# one generator cell with its diffusion centred at x y, gate contacts below
 proc fet {name model w l f x y} {
     global generated placed
     set key "$model $w $l $f"
@@ -83,7 +83,7 @@ proc port_label {net layer x y} {
 set ports 0
 set placed {}
 
-# one single-finger unit from x, its diffusion from bottom up; side d puts the drain on the left
+# single-finger unit from x with its diffusion from bottom up, drain on the left for side d
 proc finger {name model w l x bottom side} {
     global drain source gate
     set step [expr {$l + 0.29}]

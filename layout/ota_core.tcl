@@ -47,7 +47,7 @@ proc line {x y1 y2} {
     rect m3 [expr {$x - 0.19}] [expr {$y1 - 0.4}] [expr {$x + 0.19}] [expr {$y2 + 0.4}]
 }
 
-# one generator cell, its diffusion centred at x y; the gate contacts lie below
+# one generator cell with its diffusion centred at x y, gate contacts below
 proc fet {name model w l f x y} {
     global generated placed
     set key "$model $w $l $f"
