@@ -371,11 +371,14 @@ ngspice control-language traps in the transistor check
 Layout
 ------
 
-ota_core, booster_n and booster_p are drawn by one Magic Tcl script each in ``layout/``. Each
-script places the PDK's own device generators (the sky130 procedures behind Magic's parameter
-dialog) and draws every wire itself. The placement and wiring procedures that the three scripts
-share are in ``layout/rows.tcl``, and ``make layout`` writes ``build/layout/CELL.gds``. The sizes
-are variables at the top of each script, and LVS holds them to ``scripts/amplifier_cells.py``.
+ota_core, booster_n and booster_p are drawn by one Magic Tcl script each in ``layout/``, and
+``make layout`` writes ``build/layout/CELL.gds``. Each script is complete in itself. It places
+the PDK's own device generators (the sky130 procedures behind Magic's parameter dialog) at
+coordinates that it computes row by row, and then draws the wires of each net as metal
+rectangles and vias under a comment naming the net. The few drawing procedures at the top of a
+script (a via, a metal1 stub, a track, a line, a guard ring) take the coordinates they are given
+and choose no route. The sizes are variables at the top of each script, and LVS holds them to
+``scripts/amplifier_cells.py``.
 
 Every device is split into units of two fingers, or of one finger where it has fewer than four
 or where L is under 0.26 um, at which the generator would alternate its gate contacts. The units
@@ -383,16 +386,48 @@ of each matched pair (sinks, cascodes, sources, CMFB devices) alternate in ABBA 
 The input pair of ota_core is a two-row common centroid, ABBA in one row and BAAB in the other,
 with a dummy at both ends of each row. The booster pairs are ABBA rows with dummies. A dummy has
 its gate, source and drain on the pair's common source, so it draws no current and LVS drops it.
+A two-finger unit has its drain in the middle. Single-finger units are mirrored in turn, so that
+neighbouring units face each other with the same net (source to source, drain to drain), and
+each device of a pair has as many units of one orientation as of the other.
 
 Gate tracks run in metal2 below each row and source and drain tracks above it. Metal1 runs only
-vertically, and every net ends on one vertical metal3 line at the right of the cell, which
-carries its port label. NMOS rows sit inside a p-tap guard ring on vss. PMOS rows sit in n-wells
-with an n-tap guard ring, one well for each body net: vdd, the pair's common source (tail) and,
-in booster_n, the common sources of the two CMFB sense pairs (ct1, ct2). The boosters'
-compensation capacitors lie above the rows and reach the channel on metal4. The pictures
-``doc/layout_ota_core.png``, ``doc/layout_booster_n.png`` and ``doc/layout_booster_p.png``
-(``make layout-png``) shade the units of even-numbered devices red, of odd-numbered devices
-blue and the dummies grey, so the ABBA and BAAB rows of each pair can be read off.
+vertically. Nets that join rows do so on vertical metal3 lines at the sides of the cell, and a
+port is labelled on its metal3 line or, where it stays in one row, on its metal2 track. NMOS rows
+sit inside a p-tap guard ring on vss. PMOS rows sit in n-wells with an n-tap guard ring, one well
+for each body net: vdd, the pair's common source (tail) and, in booster_n, the common sources of
+the two CMFB sense pairs (ct1, ct2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Groups, from the bottom
+     - Lines at the left
+     - Lines at the right
+   * - ota_core
+     - p-tap ring (sinks, NMOS cascodes), tail well (two pair rows), vdd well (PMOS cascodes,
+       sources, tail device)
+     - sn_p and sp_p, vss, sn_n and sp_n
+     - tail, inp, inn beside the pair; vbp, outp, vdd, outn past the widest row
+   * - booster_n
+     - tail well (pair), ct1 well, ct2 well, p-tap ring (sinks, NMOS cascodes), vdd well (PMOS
+       cascodes, sources, CMFB tails and tail device)
+     - inp, vref, inn
+     - outp, ap, outn, an, vbp, vdd, fn, tail, fp, ct1, ct2, vss, then the capacitors
+   * - booster_p
+     - p-tap ring (sense pairs, pair), vdd well (sources, PMOS cascodes), p-tap ring (NMOS
+       cascodes, sinks)
+     - inp, inn
+     - outp, ap, outn, an, fn, tail, fp, ct1, ct2, vdd, vss, then the capacitors
+
+The inputs stay at the opposite side from the outputs in every cell. In each booster the two
+cascode rows that drive the outputs face each other across the boundary of their groups, so the
+output lines only span those two rows. The compensation capacitors sit right of the lines at the
+height of the outputs, top plates to the output lines and bottom plates to vss on metal4. The
+pictures ``doc/layout_ota_core.png``, ``doc/layout_booster_n.png`` and
+``doc/layout_booster_p.png`` (``make layout-png``) shade the units of even-numbered devices red,
+of odd-numbered devices blue and the dummies grey, so the ABBA and BAAB rows of each pair can be
+read off.
 
 Each drawn cell has a configuration of kind analog with one row, from a testbench that holds
 that cell alone, because a row of such a configuration needs every cell of its testbench drawn.
@@ -426,7 +461,9 @@ as zero when one of them is off.
 
 Figures on the extracted cells
    Single runs of ``signoff sim signoff/pulsett.toml BENCH --corner CORNER`` with ota_core,
-   booster_n and booster_p extracted (bias, cmfb and the other cells schematic), against the
+   booster_n and booster_p extracted from the earlier channel-routed layout, in which every net
+   ran out to its own metal3 line at the right of the cell (bias, cmfb and the other cells
+   schematic), against the
    same runs with ``--schematic``, both with the ota_core sinks at 40/1.2 um on vbnc, the
    24/0.25 um NMOS cascodes and the tracking bias. The schematic cells have no wire-load
    capacitors inside them in either run.
@@ -482,8 +519,104 @@ Figures on the extracted cells
    213 MHz at fast_cold). Both boosters now sit below the plan's window of twice the main
    loop's unity gain: booster_n at 0.83 and booster_p at 0.81 of it at slow_hot, and 0.72 and
    0.71 at fast_cold, against 1.49, 1.21, 1.39 and 1.08 on the schematic. The margins and the
-   40 ns settling row hold, while the 30 ns stretch row is missed by 0.14 ns. The window is
-   not restored yet.
+   40 ns settling row hold, while the 30 ns stretch row is missed by 0.14 ns. The loops bench
+   as it now stands puts that same layout at 1.75 and 1.79 at slow_hot (below), so those ratios
+   belong to an earlier state of the bench.
+
+Wiring of the self-contained layouts
+   The scripts now give each node only the wire it needs. The folding nodes of ota_core join
+   their rows on short metal3 lines at the left edge, next to the rows, and the booster outputs
+   join two facing cascode rows. The table gives the wiring capacitance of each net (the sum of
+   the capacitors that Magic extracts from it to every other net, from ``signoff extract`` of
+   each cell's configuration) for the channel-routed layout and for the present one.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cell
+        - Nets
+        - Channel-routed (fF)
+        - Present (fF)
+      * - ota_core
+        - sn_p, sn_n
+        - 82.9, 85.9
+        - 56.7, 56.1
+      * - ota_core
+        - sp_p, sp_n
+        - 55.3, 62.7
+        - 40.7, 46.1
+      * - ota_core
+        - gn_p, gn_n (booster_n outputs)
+        - 14.4, 11.9
+        - 5.0, 3.9
+      * - ota_core
+        - gp_p, gp_n (booster_p outputs)
+        - 21.5, 17.6
+        - 13.4, 11.0
+      * - ota_core
+        - outp, outn
+        - 45.8, 55.5
+        - 43.0, 46.8
+      * - booster_n
+        - outp, outn
+        - 21.5, 21.7
+        - 9.4, 10.4
+      * - booster_n
+        - fn, fp
+        - 21.9, 24.6
+        - 18.5, 19.3
+      * - booster_p
+        - outp, outn
+        - 19.1, 19.1
+        - 9.1, 10.3
+      * - booster_p
+        - fn, fp
+        - 23.7, 25.4
+        - 18.9, 19.1
+
+   Of what remains on each folding node, about 22 fF is to tail, the net of the pair's source
+   strips and of its n-well, and 14 to 16 fF is to vss, along the 74 um sink row.
+
+   The loops bench at slow_hot (``signoff sim signoff/pulsett.toml loops --corner slow_hot``,
+   ota_core and both boosters extracted, the other cells schematic) was run once on each
+   layout. The booster window asks for a booster unity gain of at least twice the main loop's
+   (ratio at least 1) and at most 0.4 times the sensed-node pole (ratio at most 1).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (slow_hot)
+        - Channel-routed
+        - Present
+      * - ugf_main, pm_main
+        - 40.30 MHz, 88.0 deg
+        - 40.34 MHz, 88.3 deg
+      * - pm_cm
+        - 77.2 deg
+        - 77.1 deg
+      * - pole_nsense, pole_psense
+        - 1.09, 1.04 GHz
+        - 1.25, 1.15 GHz
+      * - ugf_booster_n, ugf_booster_p
+        - 140.7, 144.3 MHz
+        - 184.5, 162.7 MHz
+      * - booster_n_over_2ugf_main, booster_p_over_2ugf_main
+        - 1.75, 1.79
+        - 2.29, 2.02
+      * - booster_n_over_04pole, booster_p_over_04pole
+        - 0.32, 0.35
+        - 0.37, 0.35
+      * - pm_booster_n, pm_booster_p
+        - 70.0, 64.3 deg
+        - 66.6, 63.6 deg
+      * - pm_booster_n_cm, pm_booster_p_cm
+        - 90.6, 88.4 deg
+        - 93.1, 89.5 deg
+
+   The present layout holds both boosters inside the window with a margin of 2.02 against 1 at
+   the lower edge and 0.37 against 1 at the upper edge. The bench read hold levels of 0.561 and
+   0.566 V and output common modes of 0.808 and 0.806 V for its amplifying and its sampling
+   amplifier, the same to 0.1 mV on both layouts.
 
 Extracted stage transient costs 2.5 times the schematic one
    The extracted cells carry one transistor for every finger (about 200 in ota_core against
@@ -510,15 +643,41 @@ Gain error from an input line beside an output line
    25 um, and extraction gave 0.93 fF from inn to outp against 0.002 fF from inp to outn.
    That adds to one 400 fF feedback capacitor only, and the stage bench at typical read
    residues 0.12% low, an error of 0.058 %FS against 0.0037 %FS on the schematic (extracted
-   ota_core, boosters and amplifier levels). The channel of ota_core now starts with inp and
-   inn, beside the rows, and ends with outp and outn, with the supplies and bias lines
-   between. Extraction then finds no coupling from either input to either output.
+   ota_core, boosters and amplifier levels). The input lines of ota_core now join only the two
+   pair rows, 22 um left of the output lines. Extraction of the present ota_core gives
+   0.016 fF from inp to outn, 0.011 fF from inn to outn and none to outp.
 
 Cell row on the whole amplifier could not pass
    The first cell testbench measured each booster's gain inside the amplifier. The analog
    configuration failed the row with "bias, cmfb has no layout yet" and judged it only on the
    schematic. The cell testbenches now hold the drawn cell alone, with the bias network as kit
    devices and replica cascodes as the load.
+
+Script procedure that replaced a Magic command
+   The first self-contained ota_core script defined a procedure ``snap`` for rounding to the
+   5 nm grid. Magic has a ``snap`` command of its own, which its device generators call, and
+   they stopped with "wrong # args". The rounding procedure is now ``on_grid``, and every
+   procedure name in the scripts was checked with ``info commands`` inside Magic.
+
+Sink row with eight fingers a side
+   The first sink loop repeated its ABBA group ``sink_nf / 8`` times and drew 16 um of each
+   sink against 40 um, which LVS reported. A group holds two two-finger units of each device,
+   so the count is ``sink_nf / 4``.
+
+MIM bottom plate near a metal3 line
+   The booster capacitors placed 3 um right of the vss line left 0.47 um from their metal3
+   bottom plate to the line, against 1.2 um (capm.2b_a, KLayout). They now sit 4 um right of
+   it.
+
+Port label on no drawn shape
+   vref of booster_p stays on the metal2 track of the sense row, with no metal3 line, and its
+   first label was given on metal3. signoff refused the extraction with "the port vref has no
+   label on a drawn shape of the top cell". It is labelled on its metal2 track.
+
+Planted fault that no longer applied
+   The pair_finger_crossed patch was written against the channel-routed ota_core script and
+   failed to apply to the new one, which signoff counts as an error and not as a caught fault.
+   The patch was made again against the new script and is caught as lvs:ota_core.
 
 Operating points at typical
 ---------------------------
