@@ -124,7 +124,6 @@ set ct2_x 24.2
 set vss_x 25.4
 
 # input pair, ABBA with dummies, sources facing
-set ring_y 0.0
 set inp_y 1.19
 set pair_tail_gate [expr {$inp_y + 1.0}]
 set inn_y [expr {$inp_y + 2.0}]
@@ -163,9 +162,8 @@ ring p 0.2 0.2 [expr {$pair_right + 0.8}] $pair_ring_top
 track 0.2 0.6 [expr {$tail_x + 0.19}]
 
 # cmfb sense pairs, each in its own well on its common source
-set ct1_ring [expr {$pair_ring_top + 1.8}]
-set ct2_ring [expr {$ct1_ring + 11.25}]
-foreach well {ct1 ct2} ring_y [list $ct1_ring $ct2_ring] sense {M14 M16} reference {M15 M17} \
+set ring_y [expr {$pair_ring_top + 1.8}]
+foreach well {ct1 ct2} sense {M14 M16} reference {M15 M17} \
         input {inp inn} drain_net {fn fp} {
     set base [expr {$ring_y + 1.0}]
     set sense_y($well) [expr {$base + 0.19}]
@@ -198,6 +196,8 @@ foreach well {ct1 ct2} ring_y [list $ct1_ring $ct2_ring] sense {M14 M16} referen
     set well_top($well) [expr {$sense_vss($well) + 0.99}]
     ring p 0.2 [expr {$ring_y + 0.2}] [expr {$sense_right + 0.8}] $well_top($well)
     track [expr {$ring_y + 0.2}] 0.6 [expr {[set ${well}_x] + 0.19}]
+    set well_ring($well) $ring_y
+    set ring_y [expr {$well_top($well) + 1.8}]
 }
 
 # sinks, ABBA, sources facing
@@ -406,10 +406,10 @@ line $tail_x 0.2 $tail_tail
 foreach y [list 0.2 $pair_tail_gate $pair_tail $tail_tail] {via 2 $tail_x $y}
 
 # ct1 and ct2: sense wells and their tails
-line $ct1_x [expr {$ct1_ring + 0.2}] $tail_ct1
-foreach y [list [expr {$ct1_ring + 0.2}] $sense_source(ct1) $tail_ct1] {via 2 $ct1_x $y}
-line $ct2_x [expr {$ct2_ring + 0.2}] $tail_ct2
-foreach y [list [expr {$ct2_ring + 0.2}] $sense_source(ct2) $tail_ct2] {via 2 $ct2_x $y}
+line $ct1_x [expr {$well_ring(ct1) + 0.2}] $tail_ct1
+foreach y [list [expr {$well_ring(ct1) + 0.2}] $sense_source(ct1) $tail_ct1] {via 2 $ct1_x $y}
+line $ct2_x [expr {$well_ring(ct2) + 0.2}] $tail_ct2
+foreach y [list [expr {$well_ring(ct2) + 0.2}] $sense_source(ct2) $tail_ct2] {via 2 $ct2_x $y}
 
 # vss: reference drains, nmos ring, sinks, capacitor bottom plates
 line $vss_x $sense_vss(ct1) $plate_vss
