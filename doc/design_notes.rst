@@ -105,6 +105,16 @@ Settling started 2.5 ns after phi2 rose
 Amplifier
 ---------
 
+Output common mode 0.7 V low after the supply ramp at a cold crossing
+   At ss, 1.62 V, -40 C with low passives the first full-scale conversion after the supply
+   ramp erred by 0.185 %FS (startup bench in ``make crossings``, schematic). The ramp left the
+   output common mode at 0.10 V, and the switched-capacitor CMFB, whose refresh capacitors
+   equalled its sense capacitors, took five periods to bring it back to 0.75 V, so the NMOS
+   cascodes were still squeezed at the scored conversion. The refresh capacitors are now twice
+   the sense capacitors (7.07 um square), so each period leaves a third of the error in place
+   of a half. The same conversion errs by 0.036 %FS there and 0.031 %FS at slow_cold, and the
+   common-mode loop keeps 70.9 degrees at slow_hot (startup and loops benches, extracted core).
+
 Full-scale errors in two mismatch samples
    In a 40-sample mismatch run at slow_hot, samples 16 and 38 erred by 0.07 to 0.17 %FS at
    +/-0.59 V, with opposite signs for D = +1 and D = -1, and within 0.01 %FS at +/-0.17 V

@@ -102,8 +102,8 @@ def tg(k, a, b, on, onb):
             p(f"M{2 * k}", P8L, a, onb, b, "vdd", 1, 0.35, 1, "lvt, conducts at vcm at slow_cold")]
 devs = [mim("C1", "outp", "vctrl", 5, 5, "54 fF sense, 0.9 pF load"),
         mim("C2", "outn", "vctrl", 5, 5, "54 fF sense, 0.9 pF load"),
-        mim("C3", "t1", "b1", 5, 5, "54 fF refresh, equal to sense"),
-        mim("C4", "t2", "b2", 5, 5, "54 fF refresh, equal to sense")]
+        mim("C3", "t1", "b1", 7.07, 7.07, "twice the sense, error a third a period"),
+        mim("C4", "t2", "b2", 7.07, 7.07, "twice the sense, error a third a period")]
 for k, (a, b, on, onb) in enumerate([("outp", "t1", "p1", "p1b"), ("vctrl", "b1", "p1", "p1b"), ("vcm", "t1", "p2", "p2b"),
                                        ("vref", "b1", "p2", "p2b"), ("outn", "t2", "p1", "p1b"), ("vctrl", "b2", "p1", "p1b"),
                                        ("vcm", "t2", "p2", "p2b"), ("vref", "b2", "p2", "p2b")], start=1):
