@@ -73,7 +73,10 @@ signoff: all
 	  tail -n 1 build/signoff_cpu.txt | awk '{printf "signoff run %s: %s s user, %s s system, %s s wall\n", $$4, $$1, $$2, $$3}'; \
 	  $(PYTHON) scripts/cpu_report.py build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
-	awk '/^[0-9]/ {cpu += $$1 + $$2; runs++} END {printf "signoff CPU total over %d configurations: %.0f s, %.1f CPU-minutes\n", runs, cpu, cpu / 60}' build/signoff_cpu.txt; \
+	/usr/bin/time -a -o build/signoff_cpu.txt -f "%U %S %e stage on the schematic core" \
+	  signoff sim signoff/pulsett.toml stage --corner typical --schematic --out build/stage_schematic > build/stage_schematic.log || status=1; \
+	$(PYTHON) scripts/cpu_report.py --stage build/signoff/pulsett build/stage_schematic || status=1; \
+	awk '/^[0-9]/ {cpu += $$1 + $$2; runs++} END {printf "signoff CPU total over %d runs: %.0f s, %.1f CPU-minutes\n", runs, cpu, cpu / 60}' build/signoff_cpu.txt; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI;

@@ -33,5 +33,24 @@ def main(folder):
     return 0
 
 
+def stage_cost(extracted, schematic):
+    """Analysis time of one stage transient at typical in two runs: extracted core, schematic core."""
+    found = []
+    for folder in (extracted, schematic):
+        log = Path(folder) / "spec" / "stage" / "typical" / "run.log"
+        times = TIME.findall(log.read_text(errors="replace")) if log.is_file() else []
+        if len(times) != 1:
+            print(f"error: {log} holds no single analysis time", file=sys.stderr)
+            return 1
+        found.append(float(times[0]))
+    print(f"one stage transient at typical: {found[0]:.1f} s with the extracted core, "
+          f"{found[1]:.1f} s with the schematic core, ratio {found[0] / found[1]:.2f}")
+    return 0
+
+
 if __name__ == "__main__":
+    if len(sys.argv) == 4 and sys.argv[1] == "--stage":
+        sys.exit(stage_cost(sys.argv[2], sys.argv[3]))
+    if len(sys.argv) != 2:
+        sys.exit("usage: cpu_report.py FOLDER | --stage EXTRACTED_FOLDER SCHEMATIC_FOLDER")
     sys.exit(main(sys.argv[1]))
