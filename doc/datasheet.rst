@@ -12,8 +12,9 @@ vdd/2. Two StrongARM comparators with differential-difference inputs, each gate 
 RC filter, form the sub-ADC, and the
 decision register and reference-select encoder are sky130_fd_sc_hd cells.
 
-Every figure below is from the schematic, simulated with junction areas and estimated wire
-loads. The layout is not drawn yet, so no figure is from an extracted netlist.
+ota_core, booster_n and booster_p are drawn in Magic, and every figure of the converting stage
+is simulated with those three cells extracted and the other cells as schematics with junction
+areas and estimated wire loads, unless a figure says otherwise.
 
 Operating conditions
 --------------------
@@ -84,10 +85,11 @@ amplifier's input common mode. The top plates open on phi1, the bottom plates on
 charge and before the input switches open, so the switches' turn-off charge does not reach a
 decision. The encoder sets the reference select in the non-overlap gap, and each reference
 switch is driven by phi2d AND its select. In phi2 Cf closes the loop and Cs takes the
-selected reference. The outputs are shorted whenever phi2d is low. Cf and the reference
-switches open on phi2d, which runs four delay stages longer than phi1d, so the next stage,
-clocked by the same cell on swapped phases, has frozen its charge and opened its bottom
-plates before this stage releases its output.
+selected reference. The outputs are shorted whenever phi2d is low. phi2d rises with phi2, so the
+loop closes within about 0.6 ns of the phase, and falls four delay stages later than phi1d.
+Cf and the reference switches open on that late edge, so the next stage, clocked by the same
+cell on swapped phases, has frozen its charge and opened its bottom plates before this stage
+releases its output.
 
 Results
 -------
