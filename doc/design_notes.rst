@@ -1115,3 +1115,40 @@ The held residue of the 0 V conversion spans -24.2 to +21.8 mV over the samples.
 25, 26, 32 and 34 one of the +/-0.16 or +/-0.17 V conversions gave D = 0, which redundancy
 corrects. One sample took 44 to 76 s of ngspice analysis time (median 60 s), with other runs
 sharing the machine.
+
+The same 40 samples were run again on commit be08b16, after the noise sizes, the tracking
+references, the drawn core (simulated extracted, with merged fingers) and the larger CMFB
+refresh capacitors (``signoff sim -j 4 signoff/pulsett.toml mismatch --samples 40``, slow_hot).
+The extracted netlist draws its mismatch in another order, so sample numbers do not match the
+run above. Of the 40 samples 39 hold every error within 0.1 %FS, a share of 0.975. Sample 4
+misses at full scale, for the reason given on the pending list (booster_n's CMFB at the end of
+its range), and the former misses are gone from the population: the next worst sample errs by
+0.048 %FS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Worst error (%FS)
+     - Sample
+     - Next worst (%FS, sample)
+   * - +0.59 V
+     - 0.342 (missed)
+     - 4
+     - 0.040 (16), 0.026 (27)
+   * - -0.59 V
+     - 0.323 (missed)
+     - 4
+     - 0.044 (16), 0.030 (40)
+   * - +/-0.17 V
+     - 0.048
+     - 16
+     - 0.023 (4), 0.022 (35)
+   * - +/-0.16 V
+     - 0.043
+     - 16
+     - 0.024 (35), 0.023 (13)
+
+The held residue of the 0 V conversion spans -16.0 to +13.8 mV over these samples. One sample
+took 53 to 87 s of ngspice analysis time (median 69 s), with four runs and the crossings
+sharing the machine.
