@@ -88,7 +88,8 @@ crossings: all
 	$(PYTHON) scripts/crossings.py config build/crossings > build/crossings/corners.txt
 	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$(cat build/crossings/corners.txt) \
 	  -j $(CROSSING_JOBS) --out build/crossings/run | tee build/crossings/summary.txt; true
-	$(PYTHON) scripts/crossings.py table build/crossings/run/spec/table.md doc/crossings.rst
+	$(PYTHON) scripts/crossings.py table build/crossings/run/spec/table.md doc/crossings.rst \
+	  --commit $$(git rev-parse --short HEAD)
 
 # runs kept out of CI, recorded in the design notes
 thresholds: all

@@ -4,7 +4,9 @@ Crossings
 Each block's shortest bench, run by ``make crossings`` at the crossings of the
 specification's ranges below. The second table is the sign-off command's own table of
 that run, retyped by scripts/crossings.py, with the worst value over the crossings and
-its verdict.
+its verdict. The run was made on commit e6c7b4e with ota_core, booster_n and booster_p
+extracted and the other cells as schematics; signoff calls a row whose bench holds any
+schematic cell 'met on the schematic'.
 
 .. list-table::
    :header-rows: 1
@@ -47,116 +49,116 @@ its verdict.
      - Status
    * - worst held-residue error over a conversion sequence, against the code put out, offset removed; a code that redundancy cannot correct counts as 100 %FS (transistors)
      - at most 0.1
-     - 0.02405
+     - 0.02023
      - %FS
-     - ss_rclow_lv_hot
-     - 0.00385
-     - 0.02405
+     - ff_lv_hot
+     - 0.00354
+     - 0.02023
      - met on the schematic
    * - worst held-residue error over a conversion sequence, against the code put out, offset removed; a code that redundancy cannot correct counts as 100 %FS (transistors)
      - at most 0.1
-     - 0.02405
+     - 0.02023
      - %FS
-     - ss_rclow_lv_hot
-     - 0.00385
-     - 0.02405
+     - ff_lv_hot
+     - 0.00354
+     - 0.02023
      - met on the schematic
    * - largest distance of the output common mode from half the supply (transistors)
      - at most 50
-     - 18.895
+     - 15.4
      - mV
-     - ff_rchigh_hv_hot
-     - 6.416
-     - 18.895
+     - ss_rclow_hv_cold
+     - 3.755
+     - 15.4
      - met on the schematic
    * - average power from the supply and references over whole conversions (transistors)
      - at most 3
-     - 1.524
+     - 1.5231
      - mW
      - ff_rchigh_hv_hot
      - 1.0955
-     - 1.524
+     - 1.5231
      - met on the schematic
    * - open-loop DC differential gain of the gain-boosted amplifier (extracted)
      - at least 80
-     - 85.438
+     - 85.439
      - dB
      - ff_rchigh_lv_hot
-     - 85.438
+     - 85.439
      - 103.3
      - met on the schematic
    * - phase margin of the main differential loop in the amplification phase (extracted)
      - at least 60
-     - 87.513
+     - 87.82
      - deg
-     - ff_rchigh_lv_hot
-     - 87.513
-     - 88.33
+     - ff_lv_hot
+     - 87.82
+     - 88.561
      - met on the schematic
    * - phase margin of the main amplifier's common-mode loop (extracted)
      - at least 55
-     - 77.406
+     - 69.757
      - deg
      - ss_rclow_lv_cold
-     - 77.406
-     - 82.418
+     - 69.757
+     - 77.79
      - met on the schematic
    * - phase margin of the loaded booster that serves the NMOS cascodes (extracted)
      - at least 45
-     - 66.667
+     - 62.024
      - deg
      - ss_rclow_hv_cold
-     - 66.667
-     - 73.777
+     - 62.024
+     - 71.211
      - met on the schematic
    * - phase margin of the loaded booster that serves the PMOS cascodes (extracted)
      - at least 45
-     - 62.924
+     - 62.148
      - deg
      - ss_rclow_hv_hot
-     - 62.924
-     - 65.037
+     - 62.148
+     - 64.4
      - met on the schematic
    * - phase margin of the common-mode loop of the booster that serves the NMOS cascodes (extracted)
      - at least 45
-     - 88.59
+     - 90.031
      - deg
      - ff_rchigh_lv_hot
-     - 88.59
-     - 91.007
+     - 90.031
+     - 93.66
      - met on the schematic
    * - phase margin of the common-mode loop of the booster that serves the PMOS cascodes (extracted)
      - at least 45
-     - 86.722
+     - 87.772
      - deg
      - ff_rchigh_hv_cold
-     - 86.722
-     - 88.351
+     - 87.772
+     - 89.573
      - met on the schematic
    * - input-referred rms noise with sampled kT/C, an estimate from .noise (transistors)
      - at most 250
-     - 222.29
+     - 222
      - uV
      - ff_lv_hot temp=85
-     - 186.6
-     - 222.29
+     - 186.17
+     - 222
      - met on the schematic
    * - least Vds - Vdsat of any main-amplifier device over the full output swing (transistors)
      - at least 0
-     - 43.362
+     - 41.725
      - mV
-     - ss_rclow_lv_hot
-     - 43.362
-     - 104.09
+     - ff_lv_hot
+     - 41.725
+     - 104.23
      - met on the schematic
    * - held-residue error of a conversion soon after the supply ramps up from zero (transistors)
      - at most 0.1
-     - 0.18494
+     - 0.03596
      - %FS
      - ss_rclow_lv_cold
-     - 0.00389
-     - 0.18494
-     - missed on the schematic
+     - 0.00721
+     - 0.03596
+     - met on the schematic
    * - largest on-resistance of the input sampling switch over 0.51 V to vdd/2 + 0.3 V (transistors)
      - at most 250
      - 240.72
@@ -181,3 +183,6 @@ its verdict.
      - 46.576
      - 289.21
      - met on the schematic
+
+An earlier run of the same target, before the CMFB's refresh capacitors were doubled, missed
+the start-up row at ss_rclow_lv_cold with 0.185 %FS. The design notes give its cause and fix.

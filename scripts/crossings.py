@@ -36,7 +36,7 @@ def write_config(project, out):
     print(",".join(CROSSINGS))
 
 
-def write_table(table, out):
+def write_table(table, out, commit):
     """Retype signoff's own table of the crossing run as reStructuredText."""
     rows = [line.strip().strip("|").split("|") for line in Path(table).read_text().splitlines()
             if line.startswith("|")]
@@ -47,7 +47,9 @@ def write_table(table, out):
              "Each block's shortest bench, run by ``make crossings`` at the crossings of the",
              "specification's ranges below. The second table is the sign-off command's own table of",
              "that run, retyped by scripts/crossings.py, with the worst value over the crossings and",
-             "its verdict.", "",
+             f"its verdict. The run was made on commit {commit} with ota_core, booster_n and booster_p",
+             "extracted and the other cells as schematics; signoff calls a row whose bench holds any",
+             "schematic cell 'met on the schematic'.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Crossing", "     - Process, supply, temperature, passives"]
     for where, (process, vdd, temp, passives) in CROSSINGS.items():
@@ -69,12 +71,13 @@ def main():
     table = sub.add_parser("table")
     table.add_argument("table", type=Path)
     table.add_argument("out", type=Path)
+    table.add_argument("--commit", required=True)
     args = parser.parse_args()
     project = Path(__file__).resolve().parent.parent
     if args.step == "config":
         write_config(project, args.out)
     else:
-        write_table(args.table, args.out)
+        write_table(args.table, args.out, args.commit)
 
 
 if __name__ == "__main__":
