@@ -4,7 +4,7 @@ Crossings
 Each block's shortest bench, run by ``make crossings`` at the crossings of the
 specification's ranges below. The second table is the sign-off command's own table of
 that run, retyped by scripts/crossings.py, with the worst value over the crossings and
-its verdict. The run was made on commit e6c7b4e with ota_core, booster_n and booster_p
+its verdict. The run was made on commit be08b16 with ota_core, booster_n and booster_p
 extracted and the other cells as schematics; signoff calls a row whose bench holds any
 schematic cell 'met on the schematic'.
 
