@@ -372,6 +372,18 @@ Settling fit failed on an unsettled step
    next stage that holds the opposite residue, as the stage bench does, and the model settles
    with a slew segment, a damped ring and a doublet.
 
+Rising and falling steps held different errors
+   After the loop closed earlier and the sinks moved to their own bias leg, the model bench
+   stopped at slow_hot with "the fitted settling does not follow the step: error at the hold
+   0.1470 mV, fitted 0.2042 mV", and the agreement bench at typical the same way (whole
+   signoff run, extracted core). The rising step held 0.147 mV of error and the falling one
+   0.201 mV. The bench fitted the worse step and then held the one parameter set to both, so
+   the 27 uV that the two steps share in the same direction of the output, a drift common to
+   both, failed the 20 uV check. The model's settling is odd in the step and that shared part
+   is an offset, which every comparison removes. The bench now fits half the difference of the
+   two steps on one time axis. At slow_hot that step holds 0.174 mV and the fitted form
+   0.176 mV, at typical 0.112 and 0.109 mV.
+
 Settling fit with near-equal time constants
    When the two fitted time constants were close, least squares returned large opposite
    amplitudes. The doublet is held to at least twice the main time constant, and a fit that

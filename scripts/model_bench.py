@@ -332,8 +332,20 @@ def step_parameters(step, slew_rate):
     }
 
 
-def worse_step(rise, fall):
-    return max(rise, fall, key=lambda step: abs(step["held_error"]))
+def odd_part(time, dout, dsum, rise, fall):
+    """The part of a rising and a falling step that turns with the step, on one time axis.
+
+    Half the difference of the two windows. What the two steps share in the same direction of
+    the output (a slow drift of the output common to both) is an offset, which the model does
+    not carry and which every figure that it is compared on removes.
+    """
+    duration = min(rise[1] - rise[0], fall[1] - fall[0])
+    if duration <= 0:
+        raise MeasureError("a step window ends before it starts")
+    grid = numpy.arange(0.0, duration, SLOPE_GRID / 5)
+    output = (numpy.interp(rise[0] + grid, time, dout) - numpy.interp(fall[0] + grid, time, dout)) / 2
+    summing = (numpy.interp(rise[0] + grid, time, dsum) - numpy.interp(fall[0] + grid, time, dsum)) / 2
+    return grid, output, summing, (0.0, float(grid[-1]) + SLOPE_GRID / 5)
 
 
 def check_hold(steps, parameters, hold_time):
@@ -375,17 +387,17 @@ def extract(workdir, root, header, netlist):
     hold_time = sum(freeze for freeze, _ in held) / len(held)
     rise, fall = (extract_step(time, dout, dsum, window, hold_time) for window in fitted)
 
-    # gain from the summing node, settling from the step with more error at the hold
+    # gain from the summing node, settling from the part of the two steps that turns with them
     gain = (rise["final"] - fall["final"]) / abs(rise["summing"] - fall["summing"])
     if not gain > 1:
         raise MeasureError(f"the summing node gives no gain ({gain:.3g})")
-    worse = worse_step(rise, fall)
+    step = extract_step(*odd_part(time, dout, dsum, *fitted), hold_time)
     slew_rate = min(rise["slew_rate"], fall["slew_rate"])
     parameters = {"dc_gain_db": 20 * math.log10(gain), "beta": BETA}
-    parameters.update(step_parameters(worse, slew_rate))
+    parameters.update(step_parameters(step, slew_rate))
     parameters["hold_delay"] = hold_time - PHASE
 
-    check_hold((rise, fall), parameters, hold_time)
+    check_hold((step,), parameters, hold_time)
 
     # the next stage's charge freeze scales the held residue against the model's output
     ideal = 2 * STEP_INPUT / (1 + 1 / (gain * BETA))

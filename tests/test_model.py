@@ -78,10 +78,23 @@ def test_a_step_off_the_fitted_form_fails_the_hold_check():
         model_bench.check_hold([step], parameters, 40e-9)
 
 
-@pytest.mark.parametrize("order", [(1e-4, -3e-4), (-3e-4, 1e-4)])
-def test_worse_step_in_either_order(order):
-    first, second = ({"held_error": error} for error in order)
-    assert model_bench.worse_step(first, second)["held_error"] == -3e-4
+def test_odd_part_keeps_the_step_and_drops_a_common_drift():
+    time, rise_output, summing, rise = synthetic_step(1)
+    _, fall_output, _, _ = synthetic_step(-1)
+    shift = 200e-9
+    time_both = numpy.concatenate([time, time + shift])
+    drift = 2e-4
+    output = numpy.concatenate([rise_output + drift, fall_output + drift])
+    grid, odd, _, window = model_bench.odd_part(time_both, output, numpy.zeros_like(output), rise,
+                                                (rise[0] + shift, rise[1] + shift))
+    assert window[0] == 0.0 and window[1] == pytest.approx(150e-9, abs=0.02e-9)
+    assert numpy.interp(100e-9, grid, odd) == pytest.approx(numpy.interp(rise[0] + 100e-9, time, rise_output),
+                                                           abs=1e-9)
+
+
+def test_odd_part_of_empty_windows_fails():
+    with pytest.raises(MeasureError):
+        model_bench.odd_part(numpy.arange(3.0), numpy.zeros(3), numpy.zeros(3), (1.0, 1.0), (2.0, 2.0))
 
 
 def test_held_residues_need_their_measures(tmp_path):
