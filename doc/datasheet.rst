@@ -94,7 +94,13 @@ releases its output.
 Results
 -------
 
-From ``signoff run signoff/pulsett.toml`` on commit 932fedf, 24 December 2026, which ended ``SIGNOFF OPEN`` with noise as its only open row. Every transistor figure is from the schematic netlists with junction areas and estimated wire loads; no layout is drawn yet, so no figure is from an extracted netlist. Noise is an estimate from .noise. The model rows take gain, settling, slew and the held-residue timing from block simulations of the schematic at the same corner; the amplifier noise in the model is still the plan's fixed 149 uV input-referred, not the noise bench's figure, which stands on the pending list.
+From ``.ci/run`` on a clean clone of commit e9988da, 25 December 2026, whose four ``signoff run``
+commands each ended ``SIGNOFF PASS``. "Extracted core" means that ota_core, booster_n and
+booster_p are simulated from their Magic extraction, with each device's fingers merged, and
+the other cells from their schematics with junction areas and estimated wire loads. Noise is
+an estimate from .noise. The model takes gain, settling, slew and the held-residue timing from
+block simulations on the extracted core at the same corner, and its amplifier noise is still
+a fixed 149 uV input-referred.
 
 .. list-table::
    :header-rows: 1
@@ -107,129 +113,129 @@ From ``signoff run signoff/pulsett.toml`` on commit 932fedf, 24 December 2026, w
      - Status
    * - function_typical
      - at most 0.1 %FS
-     - 0.00367 %FS
+     - 0.01352 %FS
      - typical
-     - schematic
+     - extracted core
      - met
    * - function
      - at most 0.1 %FS
-     - 0.00772 %FS
-     - fast_cold
-     - schematic
+     - 0.01761 %FS
+     - slow_hot
+     - extracted core
      - met
    * - output_cm
      - at most 50 mV
-     - 23.037 mV
+     - 12.986 mV
      - fast_cold
-     - schematic
+     - extracted core
      - met
    * - power
      - at most 3 mW
-     - 1.1758 mW
+     - 1.2986 mW
      - typical
-     - schematic
+     - extracted core
      - met
    * - settling
      - at most 40 ns
-     - 28.469 ns
+     - 25.936 ns
      - slow_cold
-     - schematic
+     - extracted core
      - met
    * - settling_30ns
      - at most 30 ns
-     - 28.469 ns
+     - 25.936 ns
      - slow_cold
-     - schematic
+     - extracted core
      - met (stretch)
    * - dc_gain
      - at least 80 dB
-     - 91.466 dB
+     - 93.847 dB
      - slow_hot
-     - schematic
+     - extracted core
      - met
    * - mismatch
      - at least 0.95
      - 0.95
      - slow_hot, mean of 20 samples
-     - schematic
+     - extracted core
      - met
    * - pm_main
      - at least 60 deg
-     - 85.295 deg
-     - slow_hot
-     - schematic
+     - 88.298 deg
+     - typical
+     - extracted core
      - met
    * - pm_cm
      - at least 55 deg
-     - 71.276 deg
-     - slow_hot
-     - schematic
+     - 70.487 deg
+     - slow_cold
+     - extracted core
      - met
    * - pm_booster_n
      - at least 45 deg
-     - 64.205 deg
+     - 64.598 deg
      - fast_cold
-     - schematic
+     - extracted core
      - met
    * - pm_booster_p
      - at least 45 deg
-     - 65.218 deg
+     - 61.954 deg
      - fast_cold
-     - schematic
+     - extracted core
      - met
    * - pm_booster_n_cm
      - at least 45 deg
-     - 90.442 deg
-     - typical
-     - schematic
+     - 92.033 deg
+     - slow_cold
+     - extracted core
      - met
    * - pm_booster_p_cm
      - at least 45 deg
-     - 83.606 deg
+     - 87.353 deg
      - fast_cold
-     - schematic
+     - extracted core
      - met
    * - noise
      - at most 250 uV
-     - 352.64 uV
+     - 212.79 uV
      - fast_cold temp=85
-     - schematic
-     - missed, pending
+     - extracted core
+     - met
    * - model_sndr
      - at least 57 dB
-     - 60.272 dB
+     - 60.191 dB
      - slow_hot
      - model
      - met
    * - model_sfdr
      - at least 70 dB
-     - 83.672 dB
+     - 84.158 dB
      - slow_hot
      - model
      - met (stretch)
    * - model_agreement
      - at most 0.3 mV
-     - 0.0303 mV
+     - 0.0394 mV
      - typical
-     - model and schematic
+     - model and extracted core
      - met
    * - redundancy
      - at most 0.1 %FS
-     - 0.01456 %FS
+     - 0.02059 %FS
      - slow_hot
-     - schematic
+     - extracted core
      - met
    * - saturation
      - at least 0 mV
-     - 59.169 mV
-     - fast_cold
-     - schematic
+     - 48.889 mV
+     - slow_hot
+     - extracted core
      - met
    * - startup
      - at most 0.1 %FS
-     - 0.00815 %FS
-     - fast_cold
-     - schematic
+     - 0.03069 %FS
+     - slow_cold
+     - extracted core
      - met
    * - logic_bench
      - at most 0
@@ -280,15 +286,31 @@ From ``signoff run signoff/pulsett.toml`` on commit 932fedf, 24 December 2026, w
      - schematic
      - met
 
+The mismatch row is met at exactly 19 of 20 samples; the sample that misses stands on the
+pending list with its cause.
+
 Settling
 --------
 
 .. image:: settle_typical.png
 
-The settle bench's two full-scale steps at typical, from the same run (schematic). The
-dashed lines are the 0.05% band of 0.6 mV. The steps settle in 17.3 ns at typical, 21.8 ns at
-slow_hot, 28.5 ns at slow_cold and 19.9 ns at fast_cold.
+The settle bench's two full-scale steps at typical, from the same run (extracted core). The
+dashed lines are the 0.05% band of 0.6 mV. The steps settle in 19.9 ns at typical, 25.9 ns at
+slow_hot, 25.9 ns at slow_cold and 17.1 ns at fast_cold.
 
 .. image:: settle_slow_cold.png
 
 The same steps at slow_cold, the slowest corner.
+
+Layout
+------
+
+.. image:: layout_ota_core.png
+
+.. image:: layout_booster_n.png
+
+.. image:: layout_booster_p.png
+
+ota_core, booster_n and booster_p as drawn by ``layout/*.tcl``, with the A and B fingers of
+each matched pair shaded red and blue and the dummies grey. ota_core's input pair is a
+two-row common centroid (ABBA over BAAB) with dummies at both ends of each row.

@@ -32,31 +32,39 @@ inp, inn   +----v-------------------------+    |
 
 ## Results
 
-From `signoff run signoff/pulsett.toml` on commit 932fedf, 24 December 2026, which ended `SIGNOFF OPEN` with noise as its only open row. Every transistor figure is from the schematic netlists with junction areas and estimated wire loads; no layout is drawn yet, so no figure is from an extracted netlist. Noise is an estimate from .noise. The model rows take gain, settling, slew and the held-residue timing from block simulations of the schematic at the same corner; the amplifier noise in the model is still the plan's fixed 149 uV input-referred, not the noise bench's figure, which stands on the pending list.
+From `.ci/run` on a clean clone of commit e9988da, 25 December 2026, whose four `signoff run`s
+each ended `SIGNOFF PASS`. ota_core, booster_n and booster_p are drawn in Magic, and every
+stage bench simulates their extraction (each device's fingers merged) with the other cells as
+schematics with junction areas and estimated wire loads; that is "extracted core" below.
+signoff itself calls such a row "met on the schematic", because its bench holds undrawn cells.
+Noise is an estimate from .noise. The model rows take gain, settling, slew and the
+held-residue timing from block simulations on the extracted core at the same corner; the
+amplifier noise in the model is still the plan's fixed 149 uV input-referred, which stands on
+the pending list.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_typical | at most 0.1 %FS | 0.00367 %FS | typical | schematic | met |
-| function | at most 0.1 %FS | 0.00772 %FS | fast_cold | schematic | met |
-| output_cm | at most 50 mV | 23.037 mV | fast_cold | schematic | met |
-| power | at most 3 mW | 1.1758 mW | typical | schematic | met |
-| settling | at most 40 ns | 28.469 ns | slow_cold | schematic | met |
-| settling_30ns | at most 30 ns | 28.469 ns | slow_cold | schematic | met (stretch) |
-| dc_gain | at least 80 dB | 91.466 dB | slow_hot | schematic | met |
-| mismatch | at least 0.95 | 0.95 | slow_hot, mean of 20 samples | schematic | met |
-| pm_main | at least 60 deg | 85.295 deg | slow_hot | schematic | met |
-| pm_cm | at least 55 deg | 71.276 deg | slow_hot | schematic | met |
-| pm_booster_n | at least 45 deg | 64.205 deg | fast_cold | schematic | met |
-| pm_booster_p | at least 45 deg | 65.218 deg | fast_cold | schematic | met |
-| pm_booster_n_cm | at least 45 deg | 90.442 deg | typical | schematic | met |
-| pm_booster_p_cm | at least 45 deg | 83.606 deg | fast_cold | schematic | met |
-| noise | at most 250 uV | 352.64 uV | fast_cold temp=85 | schematic | missed, pending |
-| model_sndr | at least 57 dB | 60.272 dB | slow_hot | model | met |
-| model_sfdr | at least 70 dB | 83.672 dB | slow_hot | model | met (stretch) |
-| model_agreement | at most 0.3 mV | 0.0303 mV | typical | model and schematic | met |
-| redundancy | at most 0.1 %FS | 0.01456 %FS | slow_hot | schematic | met |
-| saturation | at least 0 mV | 59.169 mV | fast_cold | schematic | met |
-| startup | at most 0.1 %FS | 0.00815 %FS | fast_cold | schematic | met |
+| function_typical | at most 0.1 %FS | 0.01352 %FS | typical | extracted core | met |
+| function | at most 0.1 %FS | 0.01761 %FS | slow_hot | extracted core | met |
+| output_cm | at most 50 mV | 12.986 mV | fast_cold | extracted core | met |
+| power | at most 3 mW | 1.2986 mW | typical | extracted core | met |
+| settling | at most 40 ns | 25.936 ns | slow_cold | extracted core | met |
+| settling_30ns | at most 30 ns | 25.936 ns | slow_cold | extracted core | met (stretch) |
+| dc_gain | at least 80 dB | 93.847 dB | slow_hot | extracted core | met |
+| mismatch | at least 0.95 | 0.95 | slow_hot, mean of 20 samples | extracted core | met |
+| pm_main | at least 60 deg | 88.298 deg | typical | extracted core | met |
+| pm_cm | at least 55 deg | 70.487 deg | slow_cold | extracted core | met |
+| pm_booster_n | at least 45 deg | 64.598 deg | fast_cold | extracted core | met |
+| pm_booster_p | at least 45 deg | 61.954 deg | fast_cold | extracted core | met |
+| pm_booster_n_cm | at least 45 deg | 92.033 deg | slow_cold | extracted core | met |
+| pm_booster_p_cm | at least 45 deg | 87.353 deg | fast_cold | extracted core | met |
+| noise | at most 250 uV | 212.79 uV | fast_cold temp=85 | extracted core | met |
+| model_sndr | at least 57 dB | 60.191 dB | slow_hot | model | met |
+| model_sfdr | at least 70 dB | 84.158 dB | slow_hot | model | met (stretch) |
+| model_agreement | at most 0.3 mV | 0.0394 mV | typical | model and extracted core | met |
+| redundancy | at most 0.1 %FS | 0.02059 %FS | slow_hot | extracted core | met |
+| saturation | at least 0 mV | 48.889 mV | slow_hot | extracted core | met |
+| startup | at most 0.1 %FS | 0.03069 %FS | slow_cold | extracted core | met |
 | logic_bench | at most 0 | 0 | typical | RTL and gates | met |
 | logic_reset | at most 0 | 0 | typical | RTL and gates | met |
 | logic_routed | at most 0 | 0 | typical | routed logic | met |
@@ -66,23 +74,24 @@ From `signoff run signoff/pulsett.toml` on commit 932fedf, 24 December 2026, whi
 | switch_ron_ref | at most 300 ohm | 289.21 ohm | slow_cold | schematic | met |
 | switch_ron_fb | at most 300 ohm | 289.21 ohm | slow_cold | schematic | met |
 
+The mismatch row is met at exactly 19 of 20 samples. The sample that misses, and its cause
+in booster_n's CMFB range, stand on the pending list. The three drawn cells have one row
+each in their own configurations (`signoff/ota_core.toml`, `booster_n.toml`,
+`booster_p.toml`), which also hold DRC, LVS and the planted layout fault.
+
 The logic bench checks the RTL and the synthesised netlist against the bench's own reference of
 the encoder and the register. It does not yet run inside the stage's real-number model, which
 stands on the pending list.
 
 ## Verification cost
 
-The run above took 4,119 CPU-seconds (69 CPU-minutes) and 10.3 minutes on 8 cores. One
-conversion sequence of the stage bench (1.3 us, 13 conversions) took 119 to 125 seconds of
-ngspice analysis time at each corner in that run, with eight runs sharing the machine. The 20 mismatch samples take 1,900 of the
-4,119 seconds. `make test` prints each bench's ngspice analysis time after each signoff run.
-
-Since that run the mismatch bench limits its time step to 0.2 ns, where the other stage benches
-use 0.05 ns, and converts +/-0.16 V as well. One sample at slow_hot took 93 s of analysis time
-with the former 11 conversions at 0.05 ns, 90 s with the present 13 conversions at 0.05 ns and
-58 s with them at 0.2 ns (samples 1 and 16, schematic), and the step moved no held residue by
-more than 3.2 uV. In a 40-sample run on a shared machine one sample took 44 to 76 s, median
-60 s.
+The run above took 5,362 CPU-seconds (89.4 CPU-minutes) in its four signoff runs and the
+schematic stage transient, and the pulsett run took 13.4 minutes on 8 cores. The 20 mismatch
+samples are the largest part. One stage transient at typical took 156.9 s of ngspice
+analysis time with the extracted core, while seven other runs shared the machine, and 86.2 s
+with the schematic core, run alone at the end. Run one after the other on a shared machine,
+the same two took 106 s and 96 s. `make test` prints each bench's analysis time, the total and
+this comparison.
 
 ## Set-up
 
