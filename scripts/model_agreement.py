@@ -42,6 +42,22 @@ def stage_deck(root, header, netlist, kit_cells, supply, source=STAGE_DECK):
                       *body, f".param vdd={supply}", ".end", ""])
 
 
+def stage_environment(tools):
+    """signoff's settings for a command bench of the stage, each checked, and the tools it runs."""
+    found = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
+        if not os.environ.get(name):
+            raise bench.BenchError(f"{name} is not set")
+        found[name] = os.environ[name]
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(found[name]).is_file():
+            raise bench.BenchError(f"{name} names no file: {found[name]}")
+    for tool in tools:
+        if shutil.which(tool) is None:
+            raise bench.BenchError(f"{tool} is not installed")
+    return found
+
+
 def start_up(workdir):
     """A start-up folder whose .spiceinit holds signoff's own lines, with hsa binning and one thread."""
     lines = []
@@ -111,17 +127,7 @@ def main(argv=None):
     parser.parse_args(argv)
     root = Path.cwd()
     try:
-        found = {}
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
-            if not os.environ.get(name):
-                raise bench.BenchError(f"{name} is not set")
-            found[name] = os.environ[name]
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not Path(found[name]).is_file():
-                raise bench.BenchError(f"{name} names no file: {found[name]}")
-        for tool in ("ngspice", "iverilog", "vvp"):
-            if shutil.which(tool) is None:
-                raise bench.BenchError(f"{tool} is not installed")
+        found = stage_environment(("ngspice", "iverilog", "vvp"))
         workdir = Path(found["SIGNOFF_DIR"]).resolve()
         workdir.mkdir(parents=True, exist_ok=True)
 

@@ -68,14 +68,9 @@ def main(argv=None):
     argparse.ArgumentParser(description=__doc__).parse_args(argv)
     root = Path.cwd()
     try:
-        found = {}
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
-            if not os.environ.get(name):
-                raise bench.BenchError(f"{name} is not set")
-            found[name] = os.environ[name]
+        found = agreement.stage_environment(("ngspice",))
         kit_cells = Path(found["PDK_ROOT"]) / agreement.KIT_CELLS
-        for path in (Path(found["SIGNOFF_HEADER"]), Path(found["SIGNOFF_NETLIST"]), kit_cells,
-                     root / agreement.LOGIC):
+        for path in (kit_cells, root / agreement.LOGIC):
             if not path.is_file():
                 raise bench.BenchError(f"{path} is missing")
         workdir = Path(found["SIGNOFF_DIR"]).resolve()
