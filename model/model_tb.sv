@@ -15,20 +15,27 @@ module model_tb;
   string inputs_file = "";
   string residues_file = "residues.txt";
   string decisions_file = "";
+  string phases_file = "";
+  string levels_file = "";
 
-  real inp, inn;
+  real inp, inn, next_level = 0.0;
   logic phi1 = 1'b0, phi2 = 1'b0;
   real residue;
   logic d1, d0;
   int code;
 
-  pulsett_stage stage (.inp, .inn, .phi1, .phi2, .residue, .d1, .d0);
+  pulsett_stage stage (.inp, .inn, .next_level, .phi1, .phi2, .residue, .d1, .d0);
   ideal_backend backend (.residue, .d1, .d0, .sample(phi1), .code);
 
-  // one period, called 1 ns after phi1 rises: phi1 0 to 47 ns, phi2 50 to 97 ns
-  task automatic convert(input real vin, input bit forced = 1'b0, input int decision = 0);
+  // one period, called 1 ns after phi1 rises: phi1 0 to 47 ns, phi2 from 50 ns for amplify ns
+  // (47 by default), phi1 again 3 ns after phi2 falls
+  task automatic convert(input real vin, input bit forced = 1'b0, input int decision = 0,
+                         input real amplify = 47.0, input bit given_level = 1'b0, input real level = 0.0);
     inp = vcm + vin / 2;
     inn = vcm - vin / 2;
+
+    // the next stage's bottom plates hold its own reference, chosen on the previous residue
+    next_level = given_level ? level : next_decision(residue) * stage.vref;
     #46 phi1 = 1'b0;
 
     // a given decision replaces the comparators' before the encoder is read
@@ -37,13 +44,17 @@ module model_tb;
       stage.low = decision >= 0;
     end
     #2 phi2 = 1'b1;
-    #47 phi2 = 1'b0;
+    #(amplify) phi2 = 1'b0;
     #3 phi1 = 1'b1;
     #1;
   endtask
 
-  int codes, inputs, residues, decisions, index, decision;
-  real vin;
+  function automatic real next_decision(input real held);
+    return (held > stage.vref / 4) ? 1.0 : ((held < -stage.vref / 4) ? -1.0 : 0.0);
+  endfunction
+
+  int codes, inputs, residues, decisions, phases, levels, index, decision;
+  real vin, amplify, level;
 
   initial begin
     void'($value$plusargs("vcm=%f", vcm));
@@ -55,6 +66,8 @@ module model_tb;
     void'($value$plusargs("inputs=%s", inputs_file));
     void'($value$plusargs("residues=%s", residues_file));
     void'($value$plusargs("decisions=%s", decisions_file));
+    void'($value$plusargs("phases=%s", phases_file));
+    void'($value$plusargs("levels=%s", levels_file));
 
     phi1 = 1'b1;
     #1;
@@ -68,14 +81,30 @@ module model_tb;
         decisions = $fopen(decisions_file, "r");
         if (decisions == 0) $fatal(1, "cannot read %s", decisions_file);
       end
+      if (phases_file != "") begin
+        phases = $fopen(phases_file, "r");
+        if (phases == 0) $fatal(1, "cannot read %s", phases_file);
+      end
+      if (levels_file != "") begin
+        levels = $fopen(levels_file, "r");
+        if (levels == 0) $fatal(1, "cannot read %s", levels_file);
+      end
       index = 0;
       while ($fscanf(inputs, "%f", vin) == 1) begin
+        amplify = 47.0;
+        level = 0.0;
+        if (levels_file != "")
+          if ($fscanf(levels, "%f", level) != 1)
+            $fatal(1, "%s: no level of the next stage for input %0d", levels_file, index);
+        if (phases_file != "")
+          if ($fscanf(phases, "%f", amplify) != 1 || amplify < 5.0 || amplify > 200.0)
+            $fatal(1, "%s: no phi2 width in ns for input %0d", phases_file, index);
         if (decisions_file != "") begin
           if ($fscanf(decisions, "%d", decision) != 1 || decision < -1 || decision > 1)
             $fatal(1, "%s: no decision for input %0d", decisions_file, index);
-          convert(vin, 1'b1, decision);
+          convert(vin, 1'b1, decision, amplify, levels_file != "", level);
         end else
-          convert(vin);
+          convert(vin, 1'b0, 0, amplify, levels_file != "", level);
         $fdisplay(residues, "%0d %.9e %.9e %0d", index, vin, residue, d1 ? 1 : (d0 ? 0 : -1));
         index += 1;
       end

@@ -4,10 +4,12 @@
 `define NORMAL(seed) ($dist_normal(seed, 0, 1000000) * 1e-6)
 
 // Real-number model of the Pulsett stage. Every setting is read from a plusarg of the same
-// name (+tau=1.8e-9), in volts, seconds and volts per second.
+// name (+dc_gain_db=85), in volts, seconds and volts per second; the settling rows are read from
+// the file named by +settling, one row a line in the order of the row arrays below.
 module pulsett_stage (
   input  real  inp,
   input  real  inn,
+  input  real  next_level,
   input  logic phi1,
   input  logic phi2,
   output real  residue,
@@ -24,15 +26,10 @@ module pulsett_stage (
   real cap_sigma = 0.0;
   real dc_gain_db = 85.0;
   real beta = 0.43;
-  real tau = 1.8e-9;
-  real ring_frequency = 0.0;
-  real ring_sine = 0.0;
-  real linear_error = 0.27;
-  real doublet_share = 1e-3;
-  real doublet_tau = 5e-9;
   real slew_rate = 150e6;
-  real dead_time = 1e-9;
-  real hold_delay = 0.8e-9;
+  real kick_load = 0.0;
+  real kick_ref = 0.0;
+  real hold_delay = 0.0;
   real freeze_gain_error = 0.0;
   real amp_noise = 298e-6;
   real hold_noise = 157e-6;
@@ -40,6 +37,14 @@ module pulsett_stage (
   integer cap_seed = 12;
   integer amp_seed = 13;
   integer hold_seed = 14;
+  string settling_file = "";
+
+  // settling rows, by travel
+  localparam int MAX_ROWS = 8;
+  int rows = 0;
+  int reference[MAX_ROWS];
+  real travel[MAX_ROWS], dead_time[MAX_ROWS], row_slew[MAX_ROWS], linear_error[MAX_ROWS], tau[MAX_ROWS];
+  real ring_frequency[MAX_ROWS], ring_sine[MAX_ROWS], doublet_share[MAX_ROWS], doublet_tau[MAX_ROWS];
 
   real ratio_error_p, ratio_error_n;
   real sampled, amplify_start, amplify_time;
@@ -53,14 +58,9 @@ module pulsett_stage (
     void'($value$plusargs("cap_sigma=%f", cap_sigma));
     void'($value$plusargs("dc_gain_db=%f", dc_gain_db));
     void'($value$plusargs("beta=%f", beta));
-    void'($value$plusargs("tau=%f", tau));
-    void'($value$plusargs("ring_frequency=%f", ring_frequency));
-    void'($value$plusargs("ring_sine=%f", ring_sine));
-    void'($value$plusargs("linear_error=%f", linear_error));
-    void'($value$plusargs("doublet_share=%f", doublet_share));
-    void'($value$plusargs("doublet_tau=%f", doublet_tau));
     void'($value$plusargs("slew_rate=%f", slew_rate));
-    void'($value$plusargs("dead_time=%f", dead_time));
+    void'($value$plusargs("kick_load=%f", kick_load));
+    void'($value$plusargs("kick_ref=%f", kick_ref));
     void'($value$plusargs("hold_delay=%f", hold_delay));
     void'($value$plusargs("freeze_gain_error=%f", freeze_gain_error));
     void'($value$plusargs("amp_noise=%f", amp_noise));
@@ -69,6 +69,8 @@ module pulsett_stage (
     void'($value$plusargs("cap_seed=%d", cap_seed));
     void'($value$plusargs("amp_seed=%d", amp_seed));
     void'($value$plusargs("hold_seed=%d", hold_seed));
+    void'($value$plusargs("settling=%s", settling_file));
+    read_rows();
 
     // capacitor ratio errors
     ratio_error_p = cap_sigma * `NORMAL(cap_seed);
@@ -78,6 +80,65 @@ module pulsett_stage (
 
     residue = 0.0;
   end
+
+  task automatic read_rows;
+    int file, count;
+    if (settling_file == "") $fatal(1, "no settling rows: give +settling=FILE");
+    file = $fopen(settling_file, "r");
+    if (file == 0) $fatal(1, "cannot read %s", settling_file);
+    while (rows < MAX_ROWS) begin
+      count = $fscanf(file, "%d %f %f %f %f %f %f %f %f %f", reference[rows], travel[rows], dead_time[rows],
+                      row_slew[rows], linear_error[rows], tau[rows], ring_frequency[rows], ring_sine[rows],
+                      doublet_share[rows], doublet_tau[rows]);
+      if (count <= 0) break;
+      if (count != 10) $fatal(1, "%s: row %0d has %0d of its 10 numbers", settling_file, rows, count);
+      if (rows > 0 && (reference[rows] < reference[rows - 1]
+                       || (reference[rows] == reference[rows - 1] && travel[rows] <= travel[rows - 1])))
+        $fatal(1, "%s: rows out of order", settling_file);
+      rows += 1;
+    end
+    $fclose(file);
+    if (rows == 0) $fatal(1, "%s holds no settling row", settling_file);
+  endtask
+
+  // error that row k's step leaves at time t after phi2 rises: slew, then damped ringing, and
+  // the doublet's slow part throughout
+  function automatic real row_error(int k, real t);
+    real age, slow, fast, slew_time, remaining, ring;
+    age = t - dead_time[k];
+    slow = doublet_share[k] * travel[k];
+    fast = travel[k] - slow;
+    slew_time = (fast > linear_error[k]) ? (fast - linear_error[k]) / row_slew[k] : 0.0;
+    if (age < 0.0)
+      remaining = fast;
+    else if (age < slew_time)
+      remaining = fast - row_slew[k] * age;
+    else begin
+      ring = 2.0 * PI * ring_frequency[k] * (age - slew_time);
+      remaining = ((fast < linear_error[k]) ? fast : linear_error[k]) * $exp(-(age - slew_time) / tau[k])
+                * ($cos(ring) + ring_sine[k] * $sin(ring));
+    end
+    return remaining + slow * $exp(-((age > 0.0) ? age : 0.0) / doublet_tau[k]);
+  endfunction
+
+  // between the two rows of the step's reference that bracket its travel, each slid along by the
+  // slew time of the difference in travel and weighted by distance; linear below the first row
+  function automatic real settling_error(int ref_kind, real size, real t);
+    int first, last, k;
+    real weight;
+    first = 0;
+    while (first < rows && reference[first] != ref_kind) first += 1;
+    if (first == rows) $fatal(1, "no settling row for reference %0d", ref_kind);
+    last = first;
+    while (last + 1 < rows && reference[last + 1] == ref_kind) last += 1;
+    if (size <= travel[first]) return size / travel[first] * row_error(first, t);
+    if (size >= travel[last]) return row_error(last, t - (size - travel[last]) / slew_rate);
+    k = first + 1;
+    while (travel[k] < size) k += 1;
+    weight = (size - travel[k - 1]) / (travel[k] - travel[k - 1]);
+    return (1.0 - weight) * row_error(k - 1, t - (size - travel[k - 1]) / slew_rate)
+         + weight * row_error(k, t + (travel[k] - size) / slew_rate);
+  endfunction
 
   // sampling with kT/C noise, frozen on the fall of phi1
   always @(negedge phi1) begin
@@ -101,14 +162,13 @@ module pulsett_stage (
     amplify_start = $realtime;
   end
 
-  // amplification, held as the next stage freezes its charge after phi2 falls
+  // amplification, held as the next stage freezes its charge: the switches' charge sharing with
+  // the next stage and the references starts the output away from zero, and it settles from there
   always @(negedge phi2) begin : amplify
-    real code, ratio_p, ratio_n, target, slow, fast, size, slew_time, start, ring, remaining, output_level;
+    real code, ratio_p, ratio_n, target, start_level, travel_now, error, output_level;
 
     code = selp ? 1.0 : (sel0 ? 0.0 : -1.0);
-    amplify_time = ($realtime - amplify_start) * 1e-9 + hold_delay - dead_time;
-    if (amplify_time < 0.0)
-      amplify_time = 0.0;
+    amplify_time = ($realtime - amplify_start) * 1e-9 + hold_delay;
 
     // charge transfer with capacitor mismatch
     ratio_p = 1.0 + ratio_error_p;
@@ -119,23 +179,11 @@ module pulsett_stage (
     // finite dc gain
     target = target / (1.0 + 1.0 / (10.0 ** (dc_gain_db / 20) * beta));
 
-    // pole-zero doublet
-    slow = doublet_share * target;
-    fast = target - slow;
-
-    // slew down to linear_error
-    size = (fast < 0.0) ? -fast : fast;
-    slew_time = (size > linear_error) ? (size - linear_error) / slew_rate : 0.0;
-    start = (size > linear_error) ? linear_error : size;
-
-    // damped ringing after the slew
-    if (amplify_time < slew_time)
-      remaining = size - slew_rate * amplify_time;
-    else begin
-      ring = 2.0 * PI * ring_frequency * (amplify_time - slew_time);
-      remaining = start * $exp(-(amplify_time - slew_time) / tau) * ($cos(ring) + ring_sine * $sin(ring));
-    end
-    output_level = target - (fast < 0.0 ? -remaining : remaining) - slow * $exp(-amplify_time / doublet_tau);
+    // settling from the kicked start
+    start_level = kick_load * next_level + kick_ref * code * vref;
+    travel_now = target - start_level;
+    error = settling_error(code != 0.0, (travel_now < 0.0) ? -travel_now : travel_now, amplify_time);
+    output_level = target - ((travel_now < 0.0) ? -error : error);
 
     // charge freeze in the next stage, with its own noise and the amplifier's
     residue = (1.0 + freeze_gain_error) * output_level

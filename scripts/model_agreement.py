@@ -1,157 +1,136 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
-import re
-import shutil
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path.cwd()))
 import model_bench as bench  # noqa: E402
-from measure.residue import code_of, gather, signed_errors  # noqa: E402
-from measure.waveform import MeasureError, read_columns, read_figures  # noqa: E402
+from measure.waveform import MeasureError, read_columns  # noqa: E402
 
-STAGE_DECK = "benches/stage.sp"
-LOGIC = "build/logic/decision.spice"
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-OFFSET = "6"
-START_UP = ("set ngbehavior=hsa", "set num_threads=1")
 QUIET = {"ktc_noise": 0, "amp_noise": 0, "hold_noise": 0, "cap_sigma": 0, "offset_high": 0, "offset_low": 0}
 
+# settling-limited conversions: phi2 cut short while the residue still moves, at full scale (D = +/-1,
+# residue +/-0.58 V) and mid scale (D = 0, residue +/-0.28 V), each into a next stage that holds the
+# opposite full-scale residue
+SHORT_PHASES = (12e-9, 15e-9, 17e-9, 20e-9, 23e-9)
+FULL_SCALE = 0.59
+MID_SCALE = 0.14
+OFFSET_PHASE = 47e-9
 
-def stage_deck(root, header, netlist, kit_cells, supply, source=STAGE_DECK):
-    """A stage bench's deck behind the corner's header and netlist, with absolute include paths.
+# the largest transistor error must stand well above the row's 0.3 mV, or the comparison cannot fail
+LEAST_SETTLING_ERROR = 1e-3
 
-    The deck sets vdd to 1.8 V itself, so the corner's supply is set again after it.
+
+def agreement_conversions():
+    """Warm-up, the offset conversion at 0 V, then the scored conversions, as model_bench conversions
+    (vin, phi2 width, previous residue, decision)."""
+    warm_up = bench.step_conversions()[0][:bench.WARM_UP]
+    offset = [(0.0, OFFSET_PHASE, bench.PREVIOUS_RESIDUE, 0)]
+    scored = []
+    for phase in SHORT_PHASES:
+        scored += [(FULL_SCALE, phase, -bench.PREVIOUS_RESIDUE, 1),
+                   (-FULL_SCALE, phase, bench.PREVIOUS_RESIDUE, -1),
+                   (MID_SCALE, phase, -bench.PREVIOUS_RESIDUE, 0),
+                   (-MID_SCALE, phase, bench.PREVIOUS_RESIDUE, 0)]
+    return warm_up + offset + scored, len(warm_up)
+
+
+def errors_against(conversions, residues):
+    """Signed held-residue errors, res - (2 vin - D vref), with the offset conversion's removed.
+
+    conversions and residues run from the offset conversion on; the result is keyed by position.
     """
-    deck = root / source
-    lines = deck.read_text().splitlines()
-    if not lines or lines[-1].strip().lower() != ".end":
-        raise bench.BenchError(f"{source} does not end with .end")
-    body = []
-    for line in lines[1:-1]:
-        match = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if match:
-            target = (deck.parent / match[1].strip("\"'")).resolve()
-            if not target.is_file():
-                raise bench.BenchError(f"{source} includes {match[1]}, which is missing")
-            line = f".include {target}"
-        body.append(line)
-    return "\n".join([f"Pulsett agreement: {lines[0].lstrip('* ')}",
-                      f".include {header}", f".include {kit_cells}", f".include {netlist}",
-                      *body, f".param vdd={supply}", ".end", ""])
+    offset_error = residues[0] - 2 * conversions[0][0] + conversions[0][3] * bench.VREF
+    return {str(index): residue - offset_error - (2 * vin - decision * bench.VREF)
+            for index, ((vin, _, _, decision), residue) in enumerate(zip(conversions, residues)) if index > 0}
 
 
-def stage_environment(tools):
-    """signoff's settings for a command bench of the stage, each checked, and the tools it runs."""
-    found = {}
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
-        if not os.environ.get(name):
-            raise bench.BenchError(f"{name} is not set")
-        found[name] = os.environ[name]
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(found[name]).is_file():
-            raise bench.BenchError(f"{name} names no file: {found[name]}")
-    for tool in tools:
-        if shutil.which(tool) is None:
-            raise bench.BenchError(f"{tool} is not installed")
-    return found
-
-
-def start_up(workdir):
-    """A start-up folder whose .spiceinit holds signoff's own lines, with hsa binning and one thread."""
-    lines = []
-    given = os.environ.get("SPICE_USERINIT_DIR")
-    if given and (Path(given) / ".spiceinit").is_file():
-        lines = (Path(given) / ".spiceinit").read_text().splitlines()
-    lines += [line for line in START_UP if line not in lines]
-    folder = workdir / "spiceinit"
-    folder.mkdir(exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    return folder
-
-
-def transistor_errors(workdir, root, found):
-    kit_cells = Path(found["PDK_ROOT"]) / KIT_CELLS
-    if not kit_cells.is_file():
-        raise bench.BenchError(f"{kit_cells} is missing")
-    if not (root / LOGIC).is_file():
-        raise bench.BenchError(f"{LOGIC} is missing: run make first")
-    deck = workdir / "agreement_stage.sp"
-    deck.write_text(stage_deck(root, Path(found["SIGNOFF_HEADER"]).resolve(),
-                               Path(found["SIGNOFF_NETLIST"]).resolve(), kit_cells, found["SIGNOFF_VDD"]))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(start_up(workdir)))
+def transistor_errors(workdir, root, found, conversions, first):
+    header = Path(found["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(found["SIGNOFF_NETLIST"]).resolve()
+    measured = list(range(first, len(conversions)))
+    deck, windows = bench.conversion_deck(root, header, netlist, conversions, measured,
+                                          "Pulsett agreement: conversions cut short while the residue settles",
+                                          waveform="agreement.txt")
+    path = workdir / "agreement_stage.sp"
+    path.write_text(deck)
     log = workdir / "agreement_stage.log"
-    bench.run_ngspice(deck, log, environment)
-    conversions = gather(read_figures(log))
-    if OFFSET not in conversions:
-        raise MeasureError(f"the stage run printed no offset conversion (res_{OFFSET})")
-    offset = conversions.pop(OFFSET)
-    errors = signed_errors(list(conversions.values()), offset)
-    return offset, conversions, dict(zip(conversions, errors))
+    bench.run_ngspice(path, log, dict(os.environ, SPICE_USERINIT_DIR=str(bench.start_up(workdir))))
+    held = bench.read_held(log, [(index, windows[index]) for index in measured])
+    return errors_against(conversions[first:], [residue for _, residue in held])
 
 
-def model_errors(workdir, root, parameters, offset, conversions, decisions):
-    """The model's signed errors at the stage run's inputs, converted with the stage's own decisions.
-
-    The stage's comparators sit within redundancy but not at the model's ideal thresholds, and a
-    different code moves the residue by Vref, so the model takes each decision from the stage run.
-    """
-    names = [OFFSET, *conversions]
-    inputs = [offset["vin"]] + [one["vin"] for one in conversions.values()]
-    (workdir / "agreement_inputs.txt").write_text("".join(f"{vin:.9g}\n" for vin in inputs))
-    (workdir / "agreement_decisions.txt").write_text("".join(f"{decisions[name]}\n" for name in names))
-    settings = dict(parameters, **QUIET, vref=offset["vref"], inputs="agreement_inputs.txt",
-                    residues="agreement_residues.txt", decisions="agreement_decisions.txt")
+def model_errors(workdir, root, parameters, conversions, first):
+    """The model's errors on the same conversions, with the same decisions and phi2 widths."""
+    (workdir / "agreement_inputs.txt").write_text("".join(f"{vin:.9g}\n" for vin, *_ in conversions))
+    (workdir / "agreement_phases.txt").write_text("".join(f"{phase * 1e9:.6g}\n" for _, phase, _, _ in conversions))
+    (workdir / "agreement_decisions.txt").write_text("".join(f"{decision}\n" for *_, decision in conversions))
+    (workdir / "agreement_levels.txt").write_text("".join(f"{level:.9g}\n" for _, _, level, _ in conversions))
+    settings = dict(parameters, **QUIET, vref=bench.VREF, inputs="agreement_inputs.txt",
+                    residues="agreement_residues.txt", decisions="agreement_decisions.txt",
+                    phases="agreement_phases.txt", levels="agreement_levels.txt", settling="settling.txt")
     bench.run_model(workdir, root, settings)
     rows = read_columns(workdir / "agreement_residues.txt")
-    if len(rows) != len(inputs):
-        raise bench.BenchError(f"the model held {len(rows)} residues for {len(inputs)} inputs")
-    held = {}
-    for name, (_, vin, residue, code) in zip(names, rows):
-        pins = {1: (1.0, 0.0), 0: (0.0, 1.0), -1: (0.0, 0.0)}[int(code)]
-        held[name] = {"vin": vin, "res": residue, "d1": pins[0], "d0": pins[1], "vref": offset["vref"], "supply": 1.0}
-    model_offset = held.pop(OFFSET)
-    return dict(zip(held, signed_errors(list(held.values()), model_offset)))
+    if len(rows) != len(conversions):
+        raise bench.BenchError(f"the model held {len(rows)} residues for {len(conversions)} inputs")
+    for (_, _, _, code), (*_, decision) in zip(rows, conversions):
+        if int(code) != decision:
+            raise bench.BenchError("the model put out a decision other than the one it was given")
+    return errors_against(conversions[first:], [row[2] for row in rows[first:]])
 
 
 def largest_difference(transistor, model):
     """Largest |transistor error - model error| over the conversions that both hold."""
     if not transistor or set(transistor) != set(model):
         raise MeasureError("the transistor and model runs hold different conversions")
-    return max(abs(transistor[name][0] - model[name][0]) for name in transistor)
+    return max(abs(transistor[name] - model[name]) for name in transistor)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="held-residue error of the transistor stage against the model")
+    parser = argparse.ArgumentParser(description="held-residue error of the transistor stage against the model, "
+                                                 "on conversions whose residue is still settling")
     parser.parse_args(argv)
     root = Path.cwd()
     try:
-        found = stage_environment(("ngspice", "iverilog", "vvp"))
+        found = bench.stage_environment(("ngspice", "iverilog", "vvp"))
         workdir = Path(found["SIGNOFF_DIR"]).resolve()
         workdir.mkdir(parents=True, exist_ok=True)
 
-        offset, conversions, transistor = transistor_errors(workdir, root, found)
-        parameters = bench.extract(workdir, root, Path(found["SIGNOFF_HEADER"]).resolve(),
-                                   Path(found["SIGNOFF_NETLIST"]).resolve())
+        conversions, first = agreement_conversions()
+        transistor = transistor_errors(workdir, root, found, conversions, first)
+        worst_settling = max(abs(error) for error in transistor.values())
+        print(f"largest_stage_error_mv = {worst_settling * 1e3:.4f}")
+        if worst_settling < LEAST_SETTLING_ERROR:
+            raise MeasureError(f"the shortest conversions err by only {worst_settling * 1e3:.3f} mV, "
+                               f"so the comparison cannot tell a model that settles too fast")
+
+        parameters, table = bench.extract(workdir, root, Path(found["SIGNOFF_HEADER"]).resolve(),
+                                          Path(found["SIGNOFF_NETLIST"]).resolve())
         parameters.pop("step_gain_error", None)
         for name, value in parameters.items():
             print(f"{name} = {bench.printable(value)}")
-        decisions = {name: code for name, (_, code) in transistor.items()}
-        decisions[OFFSET] = code_of(offset)
-        model = model_errors(workdir, root, parameters, offset, conversions, decisions)
+        for number, row in enumerate(table):
+            for name in bench.TABLE_COLUMNS:
+                print(f"row{number}_{name} = {bench.printable(row[name])}")
+        bench.write_table(workdir / "settling.txt", table)
+        model = model_errors(workdir, root, parameters, conversions, first)
         worst = largest_difference(transistor, model)
     except (bench.BenchError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for name in conversions:
-        (stage_error, stage_code), (model_error, model_code) = transistor[name], model[name]
-        print(f"vin_{name} = {conversions[name]['vin']:.6g}")
-        print(f"d_stage_{name} = {stage_code}")
-        print(f"d_model_{name} = {model_code}")
+    record = {"parameters": parameters, "table": table, "conversions": conversions[first:],
+              "stage_errors": transistor, "model_errors": model}
+    (workdir / "agreement.json").write_text(json.dumps(record, indent=1) + "\n")
+    scored = conversions[first + 1:]
+    for (name, stage_error), (vin, phase, _, decision) in zip(transistor.items(), scored):
+        print(f"vin_{name} = {vin:.6g}")
+        print(f"phase_{name}_ns = {phase * 1e9:.4g}")
+        print(f"d_{name} = {decision}")
         print(f"error_stage_{name}_mv = {stage_error * 1e3:.4f}")
-        print(f"error_model_{name}_mv = {model_error * 1e3:.4f}")
+        print(f"error_model_{name}_mv = {model[name] * 1e3:.4f}")
     print(f"residue_mv = {worst * 1e3:.4f}")
     return 0
 

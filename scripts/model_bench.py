@@ -3,6 +3,7 @@ import argparse
 import math
 import os
 import random
+import re
 import shutil
 import subprocess
 import sys
@@ -13,35 +14,34 @@ import numpy
 sys.path.insert(0, str(Path.cwd()))
 from measure.waveform import MeasureError, read_columns, read_figures  # noqa: E402
 
+STAGE_DECK = "benches/stage.sp"
+NOISE_DECK = "benches/noise.sp"
+LOGIC = "build/logic/decision.spice"
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+START_UP = ("set ngbehavior=hsa", "set num_threads=1")
 LEVELS = ("spice/amplifier.spice", "spice/mdac.spice", "benches/load.spice")
 MODEL = ("model/pulsett_stage.sv", "model/ideal_backend.sv", "model/model_tb.sv")
 BOLTZMANN = 1.380649e-23
 VREF = 0.6
-
-# capacitors per side
-SAMPLING_CAP = 0.8e-12
-NEXT_STAGE_CAP = 0.4e-12
-UNIT_SIDE = 6.9
-UNITS_PER_CAP = 4
-MIM_MATCHING = 4.7e-3
-
-# figures of the plan where no block simulation gives them
-BETA = 0.43
-AMP_NOISE_INPUT = 149e-6
-COMPARATOR_SIGMA = 15e-3
 
 # tone
 SAMPLES = 4096
 CYCLES = 1993
 AMPLITUDE = 0.6 * 10 ** (-0.5 / 20)
 
-# block simulation: D = 0 steps to +/- STEP_INPUT * 2 into a next stage that holds the opposite
-# full-scale residue, with phi2 held for LONG_PHASE in the fitted steps
-STEP_INPUT = 0.29
+# block simulation: long steps on a grid of inputs, each into a next stage that holds the opposite
+# full-scale residue, at D = 0 below the threshold and D = +/-1 above it, so the travel of the output
+# runs from about 0.22 V to 0.68 V with the next stage's kick; then a pair cut short while the output
+# moves, for the lag of the next stage's sampling; then a pair held at the normal phase
+STEP_INPUT = 0.6
+GRID = ((0.03, 0), (0.09, 0), (0.15, 0), (0.4, 1), (0.5, 1), (0.6, 1))
+LAG_INPUT = 0.5
+LAG_PHASE = 10e-9
 PREVIOUS_RESIDUE = 0.6
 PHASE = 47e-9
 LONG_PHASE = 100e-9
 WARM_UP = 6
+KICK_SPAN = 3e-9
 FIT_START = 0.1
 FIT_FLOOR = 1e-4
 SETTLED_SPAN = 10e-9
@@ -49,68 +49,56 @@ SLOPE_GRID = 0.05e-9
 SLOPE_SPAN = 0.3e-9
 HOLD_MISMATCH = 20e-6
 
+# comparator offsets: copies of the front end under mismatch, each servoed onto a trip point
+PERIOD = 100e-9
+COMPARATOR_COPIES = 12
+SERVO_STEPS = (32e-3, 16e-3, 8e-3, 4e-3, 2e-3, 1e-3, 0.5e-3)
+SERVO_TIME = 70e-9
+GATE_AREA = 0.9e-9
+
+# columns of the settling table that the model reads
+TABLE_COLUMNS = ("reference", "travel", "dead_time", "slew_rate", "linear_error", "tau", "ring_frequency", "ring_sine",
+                 "doublet_share", "doublet_tau")
+
 # a doublet near the ringing's own decay fits any tail with huge opposite amplitudes
 DOUBLET_SEPARATION = 1.5
-
-PLAN = {
-    "dc_gain_db": 85.0,
-    "beta": BETA,
-    "tau": 1.8e-9,
-    "ring_frequency": 0.0,
-    "ring_sine": 0.0,
-    "linear_error": 150e6 * 1.8e-9,
-    "doublet_share": 1e-3,
-    "doublet_tau": 5e-9,
-    "slew_rate": 150e6,
-    "dead_time": 1e-9,
-    "hold_delay": 0.8e-9,
-    "freeze_gain_error": 0.0,
-}
 
 
 class BenchError(Exception):
     pass
 
 
-def environment(fixed):
-    names = ["SIGNOFF_DIR", "SIGNOFF_TEMP"]
-    if not fixed:
-        names += ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
-    found = {}
-    for name in names:
-        value = os.environ.get(name)
-        if not value:
-            raise BenchError(f"{name} is not set")
-        found[name] = value
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if name in found and not Path(found[name]).is_file():
-            raise BenchError(f"{name} names no file: {found[name]}")
-    return found
-
-
 def phase_edges(conversions):
-    """PWL points of phi1, phi2 (as shares of vdd), the input and the next stage's previous residue,
-    with the phi2 window of each conversion.
+    """PWL points of phi1, phi2 and the three selects (as shares of vdd), the input and the next
+    stage's previous residue, with the phi2 window of each conversion.
 
-    phi1 is high for 47 ns and phi2 rises 3 ns after it falls. The input moves 1 ns before phi1
-    rises, and the previous residue just before that, while the next stage is in its own phase.
+    Each conversion is (vin, phi2 width, previous residue, decision). phi1 is high for 47 ns and
+    phi2 rises 3 ns after it falls. The input moves 1 ns before phi1 rises, and the previous
+    residue just before that, while the next stage is in its own phase. The selects move 20 ns
+    into phi1, where the comparators' would be settled in the stage and p2d is low.
     """
     phi1, phi2, vind, vpre, windows = [], [(0.0, 0.0)], [], [], []
+    selects = {1: [], 0: [], -1: []}
     start, previous = 0.0, None
-    for vin, phase, held in conversions:
+    for vin, phase, held, decision in conversions:
         if previous is None:
             vind.append((0.0, vin))
             vpre.append((0.0, held))
+            for code, points in selects.items():
+                points.append((0.0, float(code == decision)))
         else:
             vind += [(start - 1.5e-9, previous[0]), (start - 0.5e-9, vin)]
             vpre += [(start - 0.8e-9, previous[1]), (start - 0.3e-9, held)]
+            for code, points in selects.items():
+                points += [(start + 20e-9, float(code == previous[2])),
+                           (start + 21e-9, float(code == decision))]
         rise = start + 50e-9
         fall = rise + phase
         phi1 += [(start, 0.0), (start + 1e-9, 1.0), (start + 47e-9, 1.0), (start + 48e-9, 0.0)]
         phi2 += [(rise, 0.0), (rise + 1e-9, 1.0), (fall, 1.0), (fall + 1e-9, 0.0)]
         windows.append((rise + 0.5e-9, fall + 0.5e-9))
-        start, previous = fall + 3e-9, (vin, held)
-    return phi1, phi2, vind, vpre, windows, start
+        start, previous = fall + 3e-9, (vin, held, decision)
+    return phi1, phi2, selects, vind, vpre, windows, start
 
 
 def pwl(points, supply=False):
@@ -119,20 +107,29 @@ def pwl(points, supply=False):
 
 
 def step_conversions():
-    """Warm-up conversions, two long steps for the fit and two held at the normal phase."""
-    pair = [(STEP_INPUT, -PREVIOUS_RESIDUE), (-STEP_INPUT, PREVIOUS_RESIDUE)]
-    warm_up = [(vin, PHASE, held) for _ in range(WARM_UP // 2) for vin, held in pair]
-    return (warm_up + [(vin, LONG_PHASE, held) for vin, held in pair]
-            + [(vin, PHASE, held) for vin, held in pair])
+    """Warm-up, the grid of long steps, the short pair and the pair at the normal phase, with the
+    index of the first conversion of each group."""
+    def pair(vin, phase, decision):
+        return [(vin, phase, -PREVIOUS_RESIDUE, decision), (-vin, phase, PREVIOUS_RESIDUE, -decision)]
+
+    warm_up = [one for _ in range(WARM_UP // 2) for one in pair(STEP_INPUT, PHASE, 1)]
+    grid = [one for vin, decision in GRID for one in pair(vin, LONG_PHASE, decision)]
+    lag = pair(LAG_INPUT, LAG_PHASE, 1)
+    normal = pair(STEP_INPUT, PHASE, 1)
+    groups = {"grid": len(warm_up), "lag": len(warm_up) + len(grid), "normal": len(warm_up) + len(grid) + 2}
+    return warm_up + grid + lag + normal, groups
 
 
-def step_deck(root, header, netlist):
-    conversions = step_conversions()
-    phi1, phi2, vind, vpre, windows, stop = phase_edges(conversions)
+def conversion_deck(root, header, netlist, conversions, measured, title, waveform="steps.txt"):
+    """Amplifier, MDAC and clock generator on forced decisions, converting into the next stage's
+    sampling network, with the held residue of each measured conversion printed as held_K.
+
+    Returns the deck and the phi2 window of every conversion.
+    """
+    phi1, phi2, selects, vind, vpre, windows, stop = phase_edges(conversions)
     includes = "\n".join(f".include {root / level}" for level in LEVELS)
-    held = len(conversions) - 2
     measures = []
-    for index in (held, held + 1):
+    for index in measured:
         fall = windows[index][1] - 0.5e-9
         measures += [f"meas tran ttop_{index} when v(xload.p1)=$&half fall=1 td={fall:.4e}",
                      f"meas tran tbottom_{index} when v(xload.p1db)=$&half rise=1 td={fall:.4e}",
@@ -140,7 +137,7 @@ def step_deck(root, header, netlist):
                      f"print tfreeze_{index}",
                      f"meas tran held_{index} find held at=$&tfreeze_{index}"]
     measures = "\n".join(measures)
-    deck = f"""Pulsett model parameters: flip-around steps into the next stage's sampling network
+    deck = f"""{title}
 .include {header}
 .include {netlist}
 {includes}
@@ -154,9 +151,9 @@ vvrefn vrefn 0 {{vdd/2-vref/2}}
 iibias vdd ibias 10u
 vphi1 phi1 0 {pwl(phi1, True)}
 vphi2 phi2 0 {pwl(phi2, True)}
-vselp selp 0 0
-vsel0 sel0 0 {{vdd}}
-vselm selm 0 0
+vselp selp 0 {pwl(selects[1], True)}
+vsel0 sel0 0 {pwl(selects[0], True)}
+vselm selm 0 {pwl(selects[-1], True)}
 vind vind 0 {pwl(vind)}
 vpre vpre 0 {pwl(vpre)}
 
@@ -182,7 +179,7 @@ set num_threads=1
 save v(outp) v(outn) v(xmdac.sump) v(xmdac.sumn) v(vdd) v(xload.p1) v(xload.p1db)
 + v(xload.bp) v(xload.tp) v(xload.bn) v(xload.tn)
 tran 0.1n {stop:.4e}
-wrdata steps.txt v(outp)-v(outn) v(xmdac.sump)-v(xmdac.sumn)
+wrdata {waveform} v(outp)-v(outn) v(xmdac.sump)-v(xmdac.sumn)
 
 * held residue across the next stage's capacitors, halfway between its top-plate and bottom-plate edges
 meas tran supply find v(vdd) at=1e-9
@@ -192,9 +189,277 @@ let held = (v(xload.bp)-v(xload.tp))-(v(xload.bn)-v(xload.tn))
 .endc
 .end
 """
-    fitted = windows[len(conversions) - 4:len(conversions) - 2]
-    normal = [(index, windows[index]) for index in (held, held + 1)]
-    return deck, fitted, normal
+    return deck, windows
+
+
+def step_deck(root, header, netlist):
+    conversions, groups = step_conversions()
+    held = (groups["lag"], groups["lag"] + 1, groups["normal"], groups["normal"] + 1)
+    deck, windows = conversion_deck(root, header, netlist, conversions, held,
+                                    "Pulsett model parameters: flip-around steps into the next stage's sampling network")
+    return deck, windows, groups
+
+
+def mismatch_header(header, workdir):
+    """The corner's header with the kit's mismatch switched on, at the header's own fixed seed."""
+    text = Path(header).read_text()
+    if ".param MC_MM_SWITCH=0" not in text:
+        raise BenchError(f"{header} sets no MC_MM_SWITCH=0 line to switch mismatch on")
+    path = workdir / "mismatch_header.spice"
+    path.write_text(text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1"))
+    return path
+
+
+def servo_steps():
+    """Step of the trim after each decision: none after the first, which only warms the copy up."""
+    return (0.0,) + SERVO_STEPS
+
+
+def offset_deck(root, header, netlist, copies):
+    """Copies of the sub-ADC front end, each with its own draw of mismatch, whose input servos
+    onto one comparator's trip point by halving steps.
+
+    Each copy has its own clock generator, sampling network, ladder and both comparators, so every
+    comparator sees its own kickback and the input switches' charge as in the stage. Copies with an
+    even number servo the high comparator around +vref/4, the others the low one around -vref/4.
+    The trim moves 22 ns after each decision, by the step that the comparator's answer signs.
+    """
+    includes = "\n".join(f".include {root / level}" for level in LEVELS)
+    steps = servo_steps()
+    step_points = [(0.0, 0.0)]
+    for cycle, step in enumerate(steps):
+        step_points += [(cycle * PERIOD + 20e-9, step_points[-1][1]), (cycle * PERIOD + 21e-9, step)]
+    stop = len(steps) * PERIOD
+    lines = []
+    for copy in range(copies):
+        high = copy % 2 == 0
+        centre = VREF / 4 if high else -VREF / 4
+        decided = f"high{copy}" if high else f"low{copy}"
+        lines.append(f"""
+* copy {copy}: servo on the {"high" if high else "low"} comparator
+bsrcp{copy} srcp{copy} 0 v=v(vcm)+({centre}+v(trim{copy}))/2
+bsrcn{copy} srcn{copy} 0 v=v(vcm)-({centre}+v(trim{copy}))/2
+rsrcp{copy} srcp{copy} inp{copy} 200
+rsrcn{copy} srcn{copy} inn{copy} 200
+xclock{copy} vdd 0 phi1 phi2 0 vdd 0 p1_{copy} p1b_{copy} p1d_{copy} p1db_{copy} p2_{copy} p2b_{copy}
++ p2d_{copy} p2db_{copy} cmpclk{copy} refp_{copy} refpb_{copy} ref0_{copy} ref0b_{copy} refm_{copy} refmb_{copy} clock_gen
+xnet{copy} vdd 0 vcm vrefp vrefn vicm inp{copy} inn{copy} sump{copy} sumn{copy} outp{copy} outn{copy}
++ p1_{copy} p1b_{copy} p1d_{copy} p1db_{copy} p2_{copy} p2b_{copy} p2d_{copy} p2db_{copy}
++ refp_{copy} refpb_{copy} ref0_{copy} ref0b_{copy} refm_{copy} refmb_{copy} mdac_network
+rsump{copy} sump{copy} vicm 1e9
+rsumn{copy} sumn{copy} vicm 1e9
+routp{copy} outp{copy} vcm 10k
+routn{copy} outn{copy} vcm 10k
+xladder{copy} vrefp vrefn thp{copy} thn{copy} 0 ladder
+xcmphigh{copy} vdd 0 inp{copy} inn{copy} thp{copy} thn{copy} cmpclk{copy} high{copy} highb{copy} comparator
+xcmplow{copy} vdd 0 inp{copy} inn{copy} thn{copy} thp{copy} cmpclk{copy} low{copy} lowb{copy} comparator
+cwcmpclk{copy} cmpclk{copy} 0 10f
+cwhigh{copy} high{copy} 0 5f
+cwlow{copy} low{copy} 0 5f
+ctrim{copy} trim{copy} 0 1
+btrim{copy} 0 trim{copy} i=v(gate)*v(step)/{GATE_AREA}*((v({decided}) > 0.5*v(vdd)) ? -1 : 1)""")
+    measures = []
+    for copy in range(copies):
+        measures.append(f"meas tran trim_{copy} find v(trim{copy}) at={stop - 5e-9:.4e}")
+        for side in ("p", "n"):
+            units = [f"@c.xnet{copy}.xc{kind}{side}{unit}.c1[capacitance]" for kind in ("s", "f")
+                     for unit in range(1, UNITS_PER_CAP + 1)]
+            sampling = " + ".join(units[:UNITS_PER_CAP])
+            feedback = " + ".join(units[UNITS_PER_CAP:])
+            measures += [f"let ratio_{side}_{copy} = ({sampling})/({feedback}) - 1",
+                         f"print ratio_{side}_{copy}"]
+    lines = "\n".join(lines)
+    measures = "\n".join(measures)
+    return f"""Pulsett model parameters: comparator trip points under mismatch, in the stage's front end
+.include {header}
+.include {netlist}
+{includes}
+.param vref={VREF}
+
+vvdd vdd 0 {{vdd}}
+vvcm vcm 0 {{vdd/2}}
+vvrefp vrefp 0 {{vdd/2+vref/2}}
+vvrefn vrefn 0 {{vdd/2-vref/2}}
+vvicm vicm 0 {{vdd/4}}
+vphi1 phi1 0 pulse(0 {{vdd}} 0 1n 1n 46n {PERIOD:.4e})
+vphi2 phi2 0 pulse(0 {{vdd}} 50n 1n 1n 46n {PERIOD:.4e})
+vgate gate 0 pulse(0 1 {SERVO_TIME:.4e} 0.1n 0.1n 0.8n {PERIOD:.4e})
+vstep step 0 {pwl(step_points)}
+{lines}
+
+.ic {" ".join(f"v(trim{copy})=0" for copy in range(copies))}
+.control
+set num_threads=1
+save v(vdd) {" ".join(f"v(trim{copy})" for copy in range(copies))}
+tran 0.1n {stop:.4e} uic
+{measures}
+.endc
+.end
+""", stop
+
+
+def comparator_offsets(workdir, root, header, netlist, copies=None):
+    """Trip point of each copy's comparator from its nominal +/-vref/4, by high and low comparator,
+    and the Cs/Cf ratio error of each half of each copy's sampling network."""
+    copies = copies or COMPARATOR_COPIES
+    deck, _ = offset_deck(root, mismatch_header(header, workdir), netlist, copies)
+    path = workdir / "comparator_offsets.sp"
+    path.write_text(deck)
+    run_ngspice(path, workdir / "comparator_offsets.log")
+    figures = read_figures(workdir / "comparator_offsets.log")
+    reach = sum(SERVO_STEPS)
+    high, low, ratios = [], [], []
+    for copy in range(copies):
+        name = f"trim_{copy}"
+        if name not in figures or math.isnan(figures[name]):
+            raise MeasureError(f"the offset run printed no {name}")
+        if abs(figures[name]) > reach - SERVO_STEPS[-1]:
+            raise MeasureError(f"copy {copy} ran to the end of the servo's range ({figures[name] * 1e3:.1f} mV)")
+        (high if copy % 2 == 0 else low).append(figures[name])
+        for side in ("p", "n"):
+            name = f"ratio_{side}_{copy}"
+            if name not in figures or math.isnan(figures[name]):
+                raise MeasureError(f"the offset run printed no {name}")
+            ratios.append(figures[name])
+    return high, low, ratios
+
+
+def offset_statistics(high, low):
+    """Mean trip-point shift of each comparator and one sigma pooled about the two means."""
+    if len(high) < 2 or len(low) < 2:
+        raise MeasureError("too few comparator copies for a sigma")
+    mean_high = sum(high) / len(high)
+    mean_low = sum(low) / len(low)
+    squares = sum((value - mean_high) ** 2 for value in high) + sum((value - mean_low) ** 2 for value in low)
+    return mean_high, mean_low, math.sqrt(squares / (len(high) + len(low) - 2))
+
+
+def beta_deck(root, header, netlist):
+    """The amplification phase's feedback network at D = 0, as the loops bench closes it, with the
+    amplifier's outputs driven: the summing nodes over the outputs at 1 MHz is the feedback factor,
+    with the amplifier's own input capacitance and the switches' junctions in it."""
+    includes = "\n".join(f".include {root / level}" for level in LEVELS)
+    return f"""Pulsett model parameters: feedback factor of the amplification phase
+.include {header}
+.include {netlist}
+{includes}
+.param vref={VREF}
+
+vvdd vdd 0 {{vdd}}
+vvcm vcm 0 {{vdd/2}}
+vvrefp vrefp 0 {{vdd/2+vref/2}}
+vvrefn vrefn 0 {{vdd/2-vref/2}}
+iibias vdd ibias 10u
+vsrc src 0 {{vdd/2}}
+vvicmnext vicmnext 0 0.3
+vprep prep 0 {{vdd/2}}
+vpren pren 0 {{vdd/2}}
+
+xamp vdd 0 ibias vcm sump sumn outp outn vicm 0 vdd vdd 0 amplifier
+voutp outp 0 dc {{vdd/2}} ac 0.5
+voutn outn 0 dc {{vdd/2}} ac 0.5 180
+rsrcp src inp 200
+rsrcn src inn 200
+xnet vdd 0 vcm vrefp vrefn vicm inp inn sumn sump outp outn 0 vdd 0 vdd vdd 0 vdd 0
++ 0 vdd vdd 0 0 vdd mdac_network
+xload vdd 0 outp outn vdd 0 vicmnext prep pren next_stage
+rtopp sump vicm 1e9
+rtopn sumn vicm 1e9
+
+.control
+set num_threads=1
+op
+let top_mv = 1e3*max(abs(v(sump)-v(vicm)), abs(v(sumn)-v(vicm)))
+print v(vicm) top_mv
+if top_mv gt 5
+  echo error: the summing nodes stand off vicm, so no feedback factor is printed
+  quit 1
+end
+ac lin 1 1meg 1meg
+let beta = mag(v(sump)-v(sumn))
+print beta
+.endc
+.end
+"""
+
+
+def feedback_factor(workdir, root, header, netlist):
+    path = workdir / "beta.sp"
+    path.write_text(beta_deck(root, header, netlist))
+    run_ngspice(path, workdir / "beta.log")
+    figures = read_figures(workdir / "beta.log")
+    if "beta" not in figures or not 0.2 < figures["beta"] < 0.5:
+        raise MeasureError(f"the feedback factor run gives no plausible beta ({figures.get('beta')})")
+    return figures["beta"]
+
+
+def stage_noise(workdir, root, header, netlist, kit_cells, supply):
+    """Input-referred noise of the sampling and of the amplification phases from the noise bench,
+    run at this corner and temperature.
+
+    The amplification figure holds the next stage's own sampling noise, so the model's hold noise
+    is left at zero.
+    """
+    path = workdir / "noise.sp"
+    path.write_text(stage_deck(root, header, netlist, kit_cells, supply, source=NOISE_DECK))
+    run_ngspice(path, workdir / "noise.log")
+    figures = read_figures(workdir / "noise.log")
+    for name in ("sampled_uv", "amplified_uv", "input_uv"):
+        if name not in figures or math.isnan(figures[name]):
+            raise MeasureError(f"the noise bench printed no {name}, so its levels were off")
+    return figures["sampled_uv"] * 1e-6, figures["amplified_uv"] * 1e-6
+
+
+def stage_deck(root, header, netlist, kit_cells, supply, source=STAGE_DECK):
+    """A stage bench's deck behind the corner's header and netlist, with absolute include paths.
+
+    The deck sets vdd to 1.8 V itself, so the corner's supply is set again after it.
+    """
+    deck = root / source
+    lines = deck.read_text().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise BenchError(f"{source} does not end with .end")
+    body = []
+    for line in lines[1:-1]:
+        match = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            target = (deck.parent / match[1].strip("\"'")).resolve()
+            if not target.is_file():
+                raise BenchError(f"{source} includes {match[1]}, which is missing")
+            line = f".include {target}"
+        body.append(line)
+    return "\n".join([f"Pulsett agreement: {lines[0].lstrip('* ')}",
+                      f".include {header}", f".include {kit_cells}", f".include {netlist}",
+                      *body, f".param vdd={supply}", ".end", ""])
+
+
+def stage_environment(tools):
+    """signoff's settings for a command bench of the stage, each checked, and the tools it runs."""
+    found = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
+        if not os.environ.get(name):
+            raise BenchError(f"{name} is not set")
+        found[name] = os.environ[name]
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(found[name]).is_file():
+            raise BenchError(f"{name} names no file: {found[name]}")
+    for tool in tools:
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not installed")
+    return found
+
+
+def start_up(workdir):
+    """A start-up folder whose .spiceinit holds signoff's own lines, with hsa binning and one thread."""
+    lines = []
+    given = os.environ.get("SPICE_USERINIT_DIR")
+    if given and (Path(given) / ".spiceinit").is_file():
+        lines = (Path(given) / ".spiceinit").read_text().splitlines()
+    lines += [line for line in START_UP if line not in lines]
+    folder = workdir / "spiceinit"
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
 
 
 def run_ngspice(deck_path, log_path, environment=None):
@@ -292,35 +557,69 @@ def extract_step(time, dout, dsum, window, hold_time):
 
 
 def settling_error(size, parameters, time):
-    """Error that the model leaves after time (counted from its dead time) for a step of size."""
+    """Error that one fitted step of the given travel leaves after time (counted from its dead time)."""
     slow = parameters["doublet_share"] * size
     fast = size - slow
     linear = parameters["linear_error"]
     slew_time = max(fast - linear, 0.0) / parameters["slew_rate"]
-    if time < slew_time:
+    if time < 0:
+        remaining = fast
+    elif time < slew_time:
         remaining = fast - parameters["slew_rate"] * time
     else:
         ring = 2 * math.pi * parameters["ring_frequency"] * (time - slew_time)
         remaining = (min(fast, linear) * math.exp(-(time - slew_time) / parameters["tau"])
                      * (math.cos(ring) + parameters["ring_sine"] * math.sin(ring)))
-    return remaining + slow * math.exp(-time / parameters["doublet_tau"])
+    return remaining + slow * math.exp(-max(time, 0.0) / parameters["doublet_tau"])
 
 
-def step_parameters(step, slew_rate):
-    """Model settings that put the model's tail on the fitted one for this step's size.
+def row_error(row, time):
+    """A settling row's error at time after phi2 rises."""
+    return settling_error(row["travel"], row, time - row["dead_time"])
+
+
+def rows_of(table, reference):
+    """The settling rows of one reference: 0 where Cs returns to vcm, 1 where it goes to vrefp or vrefn."""
+    rows = [row for row in table if row["reference"] == reference]
+    if not rows:
+        raise MeasureError(f"no settling row for reference {reference}")
+    return rows
+
+
+def table_error(table, slew_rate, travel, time):
+    """Error of a step of the given travel at time after phi2 rises, between the two settling rows
+    whose travels bracket it.
+
+    Each row is slid along by the time that the slew takes over the difference in travel, so both
+    stand for this step, and the two are weighted by distance in travel. Below the shortest row the
+    response is linear and scales with the travel; above the longest it slews the extra travel first.
+    """
+    if travel <= table[0]["travel"]:
+        return travel / table[0]["travel"] * row_error(table[0], time)
+    if travel >= table[-1]["travel"]:
+        return row_error(table[-1], time - (travel - table[-1]["travel"]) / slew_rate)
+    upper = next(index for index, row in enumerate(table) if row["travel"] >= travel)
+    low, high = table[upper - 1], table[upper]
+    weight = (travel - low["travel"]) / (high["travel"] - low["travel"])
+    return ((1 - weight) * row_error(low, time - (travel - low["travel"]) / slew_rate)
+            + weight * row_error(high, time + (high["travel"] - travel) / slew_rate))
+
+
+def step_parameters(step, slew_rate, travel):
+    """Settling row that puts the model's tail on the fitted one for a step of this travel.
 
     The model counts its time from the dead time and its doublet from there too, so the dead
     time and the doublet share are solved together.
     """
-    size = abs(step["final"])
     if step["cosine"] <= 0:
         raise MeasureError(f"the fitted ringing starts on the far side of the final value "
                            f"({step['cosine'] * 1e3:.3f} mV)")
     dead = 0.0
     for _ in range(30):
-        share = step["slow"] / size * math.exp((step["fit_start"] - dead) / step["doublet_tau"])
-        dead = max(step["fit_start"] - max(size * (1 - share) - step["cosine"], 0.0) / slew_rate, 0.0)
+        share = step["slow"] / travel * math.exp((step["fit_start"] - dead) / step["doublet_tau"])
+        dead = max(step["fit_start"] - max(travel * (1 - share) - step["cosine"], 0.0) / slew_rate, 0.0)
     return {
+        "travel": travel,
         "tau": step["tau"],
         "ring_frequency": step["omega"] / (2 * math.pi),
         "ring_sine": step["sine"] / step["cosine"],
@@ -330,6 +629,17 @@ def step_parameters(step, slew_rate):
         "slew_rate": slew_rate,
         "dead_time": dead,
     }
+
+
+def kick_level(time, output):
+    """Where the output stands when the amplifier takes over from the switches' charge sharing:
+    its furthest point from the final value in the first KICK_SPAN of the phase."""
+    early = time < KICK_SPAN
+    if early.sum() < 5:
+        raise MeasureError("too few points at the start of a step")
+    direction = math.copysign(1, output[-1])
+    index = int(numpy.argmin(output[early] * direction))
+    return float(output[early][index]), float(time[early][index])
 
 
 def odd_part(time, dout, dsum, rise, fall):
@@ -348,13 +658,13 @@ def odd_part(time, dout, dsum, rise, fall):
     return grid, output, summing, (0.0, float(grid[-1]) + SLOPE_GRID / 5)
 
 
-def check_hold(steps, parameters, hold_time):
-    """The fitted form must reproduce every step where the stage holds it."""
-    for step in steps:
-        modelled = settling_error(abs(step["final"]), parameters, hold_time - parameters["dead_time"])
+def check_hold(steps, rows, hold_time):
+    """Each fitted row must reproduce its own step where the stage holds it."""
+    for step, row in zip(steps, rows):
+        modelled = row_error(row, hold_time)
         if not abs(modelled - step["held_error"]) <= HOLD_MISMATCH:
-            raise MeasureError(f"the fitted settling does not follow the step: error at the hold "
-                               f"{step['held_error'] * 1e3:.4f} mV, fitted {modelled * 1e3:.4f} mV")
+            raise MeasureError(f"the fitted settling does not follow the step of {row['travel']:.3f} V: error at "
+                               f"the hold {step['held_error'] * 1e3:.4f} mV, fitted {modelled * 1e3:.4f} mV")
 
 
 def read_held(log_path, normal):
@@ -372,52 +682,108 @@ def read_held(log_path, normal):
 
 
 def extract(workdir, root, header, netlist):
+    """Amplifier and settling parameters of the model from the step simulation at this corner."""
     for level in LEVELS:
         if not (root / level).is_file():
             raise BenchError(f"{level} is missing, so the amplifier cannot be simulated")
-    deck, fitted, normal = step_deck(root, header, netlist)
+    beta = feedback_factor(workdir, root, header, netlist)
+    deck, windows, groups = step_deck(root, header, netlist)
     deck_path = workdir / "model_steps.sp"
     deck_path.write_text(deck)
     run_ngspice(deck_path, workdir / "model_steps.log")
-    rows = numpy.array(read_columns(workdir / "steps.txt"))
-    time, dout, dsum = rows[:, 0], rows[:, 1], rows[:, 3]
-    if time[-1] < normal[-1][1][1]:
+    columns = numpy.array(read_columns(workdir / "steps.txt"))
+    time, dout, dsum = columns[:, 0], columns[:, 1], columns[:, 3]
+    if time[-1] < windows[-1][1]:
         raise MeasureError("the step simulation ended early")
-    held = read_held(workdir / "model_steps.log", normal)
+    lag_pair = [(index, windows[index]) for index in (groups["lag"], groups["lag"] + 1)]
+    normal_pair = [(index, windows[index]) for index in (groups["normal"], groups["normal"] + 1)]
+    lag_held = read_held(workdir / "model_steps.log", lag_pair)
+    held = read_held(workdir / "model_steps.log", normal_pair)
     hold_time = sum(freeze for freeze, _ in held) / len(held)
-    rise, fall = (extract_step(time, dout, dsum, window, hold_time) for window in fitted)
 
-    # gain from the summing node, settling from the part of the two steps that turns with them
+    # gain from the summing node of the largest step
+    largest = groups["grid"] + 2 * (len(GRID) - 1)
+    rise, fall = (extract_step(time, dout, dsum, windows[index], hold_time) for index in (largest, largest + 1))
     gain = (rise["final"] - fall["final"]) / abs(rise["summing"] - fall["summing"])
     if not gain > 1:
         raise MeasureError(f"the summing node gives no gain ({gain:.3g})")
-    step = extract_step(*odd_part(time, dout, dsum, *fitted), hold_time)
     slew_rate = min(rise["slew_rate"], fall["slew_rate"])
-    parameters = {"dc_gain_db": 20 * math.log10(gain), "beta": BETA}
-    parameters.update(step_parameters(step, slew_rate))
-    parameters["hold_delay"] = hold_time - PHASE
 
-    check_hold((step,), parameters, hold_time)
+    # one settling row for each step of the grid, from the part of the pair that turns with it;
+    # the travel runs from where the next stage's and the references' charge leaves the output
+    steps, table, kicks = [], [], {0: [], 1: []}
+    for number, (_, decision) in enumerate(GRID):
+        index = groups["grid"] + 2 * number
+        grid, output, summing, window = odd_part(time, dout, dsum, windows[index], windows[index + 1])
+        start, _ = kick_level(grid, output)
+        step = extract_step(grid, output, summing, window, hold_time)
+        travel = abs(step["final"] - start)
+        steps.append(step)
+        table.append(dict(step_parameters(step, min(step["slew_rate"], slew_rate), travel), reference=decision))
+        kicks[decision].append(start * math.copysign(1, step["final"]))
+    check_hold(steps, table, hold_time)
+    if not kicks[0] or not kicks[1]:
+        raise BenchError("the grid needs steps at D = 0 and at D = +/-1")
+    kick_load = -sum(kicks[0]) / len(kicks[0]) / PREVIOUS_RESIDUE
+    kick_ref = (sum(kicks[1]) / len(kicks[1]) + kick_load * PREVIOUS_RESIDUE) / VREF
+    table.sort(key=lambda row: (row["reference"], row["travel"]))
 
-    # the next stage's charge freeze scales the held residue against the model's output
-    ideal = 2 * STEP_INPUT / (1 + 1 / (gain * BETA))
-    outputs = [ideal - settling_error(ideal, parameters, freeze - parameters["dead_time"]) for freeze, _ in held]
-    parameters["freeze_gain_error"] = (held[0][1] - held[1][1]) / (outputs[0] + outputs[1]) - 1
-    parameters["step_gain_error"] = 1 - (rise["final"] - fall["final"]) / (4 * STEP_INPUT)
-    return parameters
+    # the short pair at D = +/-1: the references' kick, and the instant at which the held residue
+    # equals the output, which lags the next stage's clock edges while the output moves
+    lag_freeze = sum(freeze for freeze, _ in lag_held) / len(lag_held)
+    grid, output, _, _ = odd_part(time, dout, dsum, *((start, start + lag_freeze) for _, (start, _) in lag_pair))
+    lag_level = (lag_held[0][1] - lag_held[1][1]) / 2
+    above = numpy.nonzero((output >= lag_level) & (grid > KICK_SPAN))[0]
+    if len(above) == 0 or above[0] == 0:
+        raise MeasureError("the short pair's output never reaches its held residue before the freeze")
+    last = above[0] - 1
+    instant = grid[last] + (lag_level - output[last]) / (output[last + 1] - output[last]) * (grid[last + 1] - grid[last])
+    hold_delay = float(instant) - LAG_PHASE
+
+    parameters = {"dc_gain_db": 20 * math.log10(gain), "beta": beta, "kick_load": kick_load,
+                  "kick_ref": kick_ref, "hold_delay": hold_delay, "slew_rate": slew_rate}
+
+    # the next stage's charge freeze scales the held residue against the model's output at the
+    # normal phase
+    ideal = (2 * STEP_INPUT - VREF) / (1 + 1 / (gain * beta))
+    largest_target = 2 * GRID[-1][0] - GRID[-1][1] * VREF
+    travel = ideal + kick_load * PREVIOUS_RESIDUE - kick_ref * VREF
+    output = ideal - table_error(rows_of(table, 1), slew_rate, travel, PHASE + hold_delay)
+    parameters["freeze_gain_error"] = (held[0][1] - held[1][1]) / (2 * output) - 1
+    parameters["step_gain_error"] = 1 - (rise["final"] - fall["final"]) / (2 * largest_target)
+    return parameters, table
 
 
-def noise_and_mismatch(temp, seed):
-    kelvin = temp + 273.15
-    unit_sigma = MIM_MATCHING / math.sqrt(UNIT_SIDE * UNIT_SIDE)
+def write_table(path, table):
+    """The settling rows, one a line, in the order the model reads them."""
+    lines = [" ".join(f"{row[name]:.9g}" for name in TABLE_COLUMNS) for row in table]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def noise_and_mismatch(workdir, root, found, seed):
+    """Noise from the noise bench, comparator offsets and capacitor ratios from the mismatch run,
+    all at this corner, and the draws of one seed from them."""
+    header = Path(found["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(found["SIGNOFF_NETLIST"]).resolve()
+    kit_cells = Path(found["PDK_ROOT"]) / KIT_CELLS
+    for path in (kit_cells, root / LOGIC):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    sampled, amplified = stage_noise(workdir, root, header, netlist, kit_cells, found["SIGNOFF_VDD"])
+    high, low, ratios = comparator_offsets(workdir, root, header, netlist)
+    mean_high, mean_low, offset_sigma = offset_statistics(high, low)
+    cap_sigma = math.sqrt(sum(ratio * ratio for ratio in ratios) / len(ratios))
     draw = random.Random(seed)
     return {
-        "ktc_noise": math.sqrt(2 * BOLTZMANN * kelvin / SAMPLING_CAP),
-        "amp_noise": 2 * AMP_NOISE_INPUT,
-        "hold_noise": math.sqrt(2 * BOLTZMANN * kelvin / NEXT_STAGE_CAP),
-        "cap_sigma": math.sqrt(2) * unit_sigma / math.sqrt(UNITS_PER_CAP),
-        "offset_high": draw.gauss(0, COMPARATOR_SIGMA),
-        "offset_low": draw.gauss(0, COMPARATOR_SIGMA),
+        "ktc_noise": sampled,
+        "amp_noise": 2 * amplified,
+        "hold_noise": 0.0,
+        "cap_sigma": cap_sigma,
+        "offset_sigma": offset_sigma,
+        "offset_mean_high": mean_high,
+        "offset_mean_low": mean_low,
+        "offset_high": mean_high + draw.gauss(0, offset_sigma),
+        "offset_low": mean_low + draw.gauss(0, offset_sigma),
         "cap_seed": 1000 + seed,
         "ktc_seed": 2000 + seed,
         "amp_seed": 3000 + seed,
@@ -464,27 +830,26 @@ def tone(workdir, root, parameters):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="block simulations at the signoff corner, then the stage model")
-    parser.add_argument("--fixed", action="store_true", help="take the amplifier figures from the plan, with no simulation")
-    arguments = parser.parse_args(argv)
+    parser.parse_args(argv)
     root = Path.cwd()
     try:
-        found = environment(arguments.fixed)
+        found = stage_environment(("ngspice", "iverilog", "vvp"))
         workdir = Path(found["SIGNOFF_DIR"]).resolve()
         workdir.mkdir(parents=True, exist_ok=True)
-        for tool in ("ngspice", "iverilog", "vvp"):
-            if shutil.which(tool) is None:
-                raise BenchError(f"{tool} is not installed")
-        if arguments.fixed:
-            parameters = dict(PLAN)
-        else:
-            parameters = extract(workdir, root, Path(found["SIGNOFF_HEADER"]).resolve(),
-                                 Path(found["SIGNOFF_NETLIST"]).resolve())
+        header = Path(found["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(found["SIGNOFF_NETLIST"]).resolve()
+        parameters, table = extract(workdir, root, header, netlist)
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-        parameters.update(noise_and_mismatch(float(found["SIGNOFF_TEMP"]), seed))
+        parameters.update(noise_and_mismatch(workdir, root, found, seed))
         for name, value in parameters.items():
             print(f"{name} = {printable(value)}")
-        parameters.pop("step_gain_error", None)
-        tone(workdir, root, parameters)
+        for number, row in enumerate(table):
+            for name in TABLE_COLUMNS:
+                print(f"row{number}_{name} = {printable(row[name])}")
+        for name in ("step_gain_error", "offset_sigma", "offset_mean_high", "offset_mean_low"):
+            parameters.pop(name)
+        write_table(workdir / "settling.txt", table)
+        tone(workdir, root, dict(parameters, settling="settling.txt"))
     except (BenchError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,6 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import model_agreement as agreement  # noqa: E402
 import model_bench as bench  # noqa: E402
 from measure.waveform import MeasureError, read_figures  # noqa: E402
 
@@ -56,7 +55,7 @@ def cell_devices(netlist, cell=CELL):
 
 
 def swing_deck(root, header, netlist, kit_cells, supply):
-    text = agreement.stage_deck(root, header, netlist, kit_cells, supply, source=SWING_DECK)
+    text = bench.stage_deck(root, header, netlist, kit_cells, supply, source=SWING_DECK)
     if text.count(PLACE) != 1:
         raise bench.BenchError(f"{SWING_DECK} has no single line '{PLACE}'")
     names = [f"{PATH}.{name}.m{model}" for name, model in cell_devices(netlist)]
@@ -68,9 +67,9 @@ def main(argv=None):
     argparse.ArgumentParser(description=__doc__).parse_args(argv)
     root = Path.cwd()
     try:
-        found = agreement.stage_environment(("ngspice",))
-        kit_cells = Path(found["PDK_ROOT"]) / agreement.KIT_CELLS
-        for path in (kit_cells, root / agreement.LOGIC):
+        found = bench.stage_environment(("ngspice",))
+        kit_cells = Path(found["PDK_ROOT"]) / bench.KIT_CELLS
+        for path in (kit_cells, root / bench.LOGIC):
             if not path.is_file():
                 raise bench.BenchError(f"{path} is missing")
         workdir = Path(found["SIGNOFF_DIR"]).resolve()
@@ -80,7 +79,7 @@ def main(argv=None):
         deck = workdir / "swing.sp"
         deck.write_text(text)
         log = workdir / "swing.log"
-        bench.run_ngspice(deck, log, dict(os.environ, SPICE_USERINIT_DIR=str(agreement.start_up(workdir))))
+        bench.run_ngspice(deck, log, dict(os.environ, SPICE_USERINIT_DIR=str(bench.start_up(workdir))))
         figures = read_figures(log)
         if "margin_mv" not in figures:
             raise MeasureError(f"{log} holds no margin_mv")

@@ -16,8 +16,10 @@ from measure.waveform import MeasureError  # noqa: E402
 
 SAMPLES = 4096
 CYCLES = 1993
-SETTLING = {"tau": 2e-9, "ring_frequency": 20e6, "ring_sine": -0.5, "linear_error": 0.05,
+SETTLING = {"reference": 0, "travel": 0.6, "tau": 2e-9, "ring_frequency": 20e6, "ring_sine": -0.5, "linear_error": 0.05,
             "doublet_share": 0.01, "doublet_tau": 8e-9, "slew_rate": 100e6, "dead_time": 5e-9}
+FAST = {"reference": 0, "travel": 0.6, "tau": 0.5e-9, "ring_frequency": 0.0, "ring_sine": 0.0, "linear_error": 0.05,
+        "doublet_share": 0.0, "doublet_tau": 8e-9, "slew_rate": 1e9, "dead_time": 1e-9}
 
 
 def test_small_step_settles_with_one_time_constant():
@@ -63,19 +65,40 @@ def synthetic_step(sign, size=0.58, slew=100e6, dead=5e-9, start=10e-9):
 def test_extracted_settling_reproduces_the_step(sign):
     time, output, summing, window = synthetic_step(sign)
     step = model_bench.extract_step(time, output, summing, window, 40e-9)
-    parameters = model_bench.step_parameters(step, step["slew_rate"])
+    parameters = model_bench.step_parameters(step, step["slew_rate"], abs(step["final"]))
     assert parameters["slew_rate"] == pytest.approx(100e6, rel=0.02)
     assert parameters["dead_time"] == pytest.approx(5e-9, abs=0.3e-9)
-    model_bench.check_hold([step], parameters, 40e-9)
+    model_bench.check_hold([step], [parameters], 40e-9)
 
 
 def test_a_step_off_the_fitted_form_fails_the_hold_check():
     time, output, summing, window = synthetic_step(1)
     step = model_bench.extract_step(time, output, summing, window, 40e-9)
-    parameters = model_bench.step_parameters(step, step["slew_rate"])
+    parameters = model_bench.step_parameters(step, step["slew_rate"], abs(step["final"]))
     step["held_error"] += 3 * model_bench.HOLD_MISMATCH
     with pytest.raises(MeasureError):
-        model_bench.check_hold([step], parameters, 40e-9)
+        model_bench.check_hold([step], [parameters], 40e-9)
+
+
+def test_table_rows_stand_for_their_own_travel():
+    low = dict(SETTLING, travel=0.3, dead_time=6e-9)
+    high = dict(SETTLING, travel=0.6)
+    table = [low, high]
+    for row in table:
+        assert model_bench.table_error(table, 100e6, row["travel"], 20e-9) == pytest.approx(
+            model_bench.row_error(row, 20e-9))
+    between = model_bench.table_error(table, 100e6, 0.45, 20e-9)
+    expected = 0.5 * model_bench.row_error(low, 20e-9 - 1.5e-9) + 0.5 * model_bench.row_error(high, 20e-9 + 1.5e-9)
+    assert between == pytest.approx(expected)
+    assert model_bench.table_error(table, 100e6, 0.15, 20e-9) == pytest.approx(0.5 * model_bench.row_error(low, 20e-9))
+
+
+def test_kick_level_is_the_early_turning_point():
+    time = numpy.arange(0, 10e-9, 0.01e-9)
+    output = numpy.where(time < 1e-9, -0.15 * time / 1e-9, -0.15 + 0.1e9 * (time - 1e-9))
+    level, instant = model_bench.kick_level(time, output)
+    assert level == pytest.approx(-0.15, abs=1e-3)
+    assert instant == pytest.approx(1e-9, abs=0.02e-9)
 
 
 def test_odd_part_keeps_the_step_and_drops_a_common_drift():
@@ -110,31 +133,44 @@ def test_held_residues_need_their_measures(tmp_path):
         model_bench.read_held(log, [(8, window)])
 
 
-def run_model(tmp_path, parameters, inputs, decisions=None):
+def run_model(tmp_path, parameters, inputs, decisions=None, rows=(SETTLING, dict(SETTLING, reference=1)), levels=None):
     (tmp_path / "inputs.txt").write_text("".join(f"{vin}\n" for vin in inputs))
-    settings = dict(parameters, ktc_noise=0, amp_noise=0, hold_noise=0, cap_sigma=0,
-                    offset_high=0, offset_low=0, dc_gain_db=200, inputs="inputs.txt", residues="residues.txt")
+    model_bench.write_table(tmp_path / "settling.txt", rows)
+    settings = dict(parameters, ktc_noise=0, amp_noise=0, hold_noise=0, cap_sigma=0, offset_high=0, offset_low=0,
+                    dc_gain_db=200, inputs="inputs.txt", residues="residues.txt", settling="settling.txt")
     if decisions is not None:
         (tmp_path / "decisions.txt").write_text("".join(f"{code}\n" for code in decisions))
         settings["decisions"] = "decisions.txt"
+    if levels is not None:
+        (tmp_path / "levels.txt").write_text("".join(f"{level}\n" for level in levels))
+        settings["levels"] = "levels.txt"
     model_bench.run_model(tmp_path, ROOT, settings)
     return [(row[2], int(row[3])) for row in model_bench.read_columns(tmp_path / "residues.txt")]
 
 
 def test_model_follows_its_own_equations(tmp_path):
     assert shutil.which("iverilog"), "iverilog is needed for the model"
-    parameters = dict(SETTLING, hold_delay=0.8e-9, freeze_gain_error=2e-3)
+    parameters = {"slew_rate": 100e6, "hold_delay": 0.8e-9, "freeze_gain_error": 2e-3}
     held = run_model(tmp_path, parameters, [0.59, 0.1, -0.4])
     for (residue, code), vin in zip(held, [0.59, 0.1, -0.4]):
         ideal = 2 * vin - code * 0.6
-        size = abs(ideal)
-        error = model_bench.settling_error(size, parameters, 47e-9 + 0.8e-9 - 5e-9)
-        assert residue == pytest.approx(1.002 * math.copysign(size - error, ideal), abs=1e-9)
+        error = model_bench.table_error([SETTLING], 100e6, abs(ideal), 47e-9 + 0.8e-9)
+        assert residue == pytest.approx(1.002 * math.copysign(abs(ideal) - error, ideal), abs=1e-9)
     assert [code for _, code in held] == [1, 0, -1]
 
 
+def test_model_starts_from_the_kick(tmp_path):
+    parameters = {"slew_rate": 100e6, "hold_delay": 0.0, "kick_load": 0.25, "kick_ref": 0.1}
+    held = run_model(tmp_path, parameters, [0.59, 0.14], levels=[-0.6, 0.6])
+    for (residue, code), vin, level in zip(held, [0.59, 0.14], [-0.6, 0.6]):
+        ideal = 2 * vin - code * 0.6
+        travel = ideal - (0.25 * level + 0.1 * code * 0.6)
+        error = model_bench.table_error([SETTLING], 100e6, abs(travel), 47e-9)
+        assert residue == pytest.approx(ideal - math.copysign(error, travel), abs=1e-9)
+
+
 def test_model_takes_given_decisions(tmp_path):
-    parameters = dict(SETTLING, hold_delay=0.8e-9, freeze_gain_error=0.0)
+    parameters = {"slew_rate": 100e6, "hold_delay": 0.8e-9}
     held = run_model(tmp_path, parameters, [0.17, -0.17], decisions=[0, 0])
     assert [code for _, code in held] == [0, 0]
     assert held[0][0] == pytest.approx(0.34, abs=1e-4)
@@ -142,25 +178,25 @@ def test_model_takes_given_decisions(tmp_path):
 
 def test_model_fails_without_a_decision(tmp_path):
     with pytest.raises(model_bench.BenchError):
-        run_model(tmp_path, dict(SETTLING), [0.17, -0.17], decisions=[0])
+        run_model(tmp_path, {}, [0.17, -0.17], decisions=[0])
 
 
 @pytest.mark.parametrize("order", [(0.1e-3, 0.4e-3), (0.4e-3, 0.1e-3)])
 def test_largest_difference_in_either_order(order):
-    transistor = {"7": (0.5e-3, 1), "8": (-0.5e-3, -1)}
-    model = {"7": (0.5e-3 - order[0], 1), "8": (-0.5e-3 + order[1], -1)}
+    transistor = {"7": 0.5e-3, "8": -0.5e-3}
+    model = {"7": 0.5e-3 - order[0], "8": -0.5e-3 + order[1]}
     assert model_agreement.largest_difference(transistor, model) == pytest.approx(0.4e-3)
 
 
 def test_largest_difference_needs_the_same_conversions():
     with pytest.raises(MeasureError):
-        model_agreement.largest_difference({"7": (0.0, 1)}, {"8": (0.0, 1)})
+        model_agreement.largest_difference({"7": 0.0}, {"8": 0.0})
     with pytest.raises(MeasureError):
         model_agreement.largest_difference({}, {})
 
 
 def test_stage_deck_resolves_its_includes(tmp_path):
-    text = model_agreement.stage_deck(ROOT, Path("/h.spice"), Path("/n.spice"), Path("/k.spice"), 1.62)
+    text = model_bench.stage_deck(ROOT, Path("/h.spice"), Path("/n.spice"), Path("/k.spice"), 1.62)
     lines = text.splitlines()
     assert lines[1:4] == [".include /h.spice", ".include /k.spice", ".include /n.spice"]
     assert f".include {ROOT / 'spice' / 'pulsett.spice'}" in lines
@@ -171,18 +207,20 @@ def test_stage_deck_with_a_missing_include_fails(tmp_path):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "stage.sp").write_text("title\n.include ../spice/none.spice\n.end\n")
     with pytest.raises(model_bench.BenchError):
-        model_agreement.stage_deck(tmp_path, Path("/h"), Path("/n"), Path("/k"), 1.8)
+        model_bench.stage_deck(tmp_path, Path("/h"), Path("/n"), Path("/k"), 1.8)
 
 
 def run_plusargs(tmp_path, *plusargs):
     root = ROOT
     binary = tmp_path / "model_tb.vvp"
     sources = [str(root / "model" / name) for name in ("pulsett_stage.sv", "ideal_backend.sv", "model_tb.sv")]
+    model_bench.write_table(tmp_path / "settling.txt", [FAST, dict(FAST, reference=1)])
     subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", str(binary), *sources], check=True)
-    subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=tmp_path, check=True, stdout=subprocess.DEVNULL)
+    subprocess.run(["vvp", "-n", str(binary), "+settling=settling.txt", *plusargs], cwd=tmp_path, check=True,
+                   stdout=subprocess.DEVNULL)
 
 
-PLUSARGS_QUIET = ("+ktc_noise=0", "+amp_noise=0", "+hold_noise=0", "+doublet_share=0", "+tau=0.5e-9")
+PLUSARGS_QUIET = ("+ktc_noise=0", "+amp_noise=0", "+hold_noise=0")
 
 
 def test_model_with_an_ideal_stage_is_an_ideal_converter(tmp_path):
