@@ -16,13 +16,11 @@ all: netlists schematics layout pex logic
 
 netlists: $(NETLISTS)
 
-# every leaf schematic is typed out by a script; signoff's rebuilt check compares this copy
-# with the committed one
-schematics: build/sch/clock_gen.sch build/sch/ota_core.sch
+# the leaf schematics that a script still types out; signoff's rebuilt check compares this
+# copy with the committed one
+schematics: build/sch/clock_gen.sch
 build/sch/clock_gen.sch: scripts/leaf_schematics.py
 	$(PYTHON) scripts/leaf_schematics.py build/sch
-build/sch/ota_core.sch: scripts/amplifier_schematics.py scripts/amplifier_cells.py
-	$(PYTHON) scripts/amplifier_schematics.py scripts/amplifier_cells.py build/sch
 
 # drawn amplifier cells, one Magic script each; their testbenches take the bias cell's devices
 # as top-level lines, so a cell testbench holds no other cell

@@ -445,7 +445,7 @@ coordinates that it computes row by row, and then draws the wires of each net as
 rectangles and vias under a comment naming the net. The few drawing procedures at the top of a
 script (a via, a metal1 stub, a track, a line, a guard ring) take the coordinates they are given
 and choose no route. The sizes are variables at the top of each script, and LVS holds them to
-``scripts/amplifier_cells.py``.
+the cell's xschem schematic.
 
 Every device is split into units of two fingers, or of one finger where it has fewer than four
 or where L is under 0.26 um, at which the generator would alternate its gate contacts. The units
