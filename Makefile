@@ -51,8 +51,10 @@ layout-png: $(LAYOUTS)
 	  $(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds build/layout/$$cell.units doc/layout_$$cell.png || exit 1; \
 	done
 
-# xschem exits 1 with no netlist where HOME has no .xschem folder
-build/xschem/%.spice: xschem/%.sch
+# xschem exits 1 with no netlist where HOME has no .xschem folder. The port order of the
+# subcircuit comes from the cell's symbol where it has one, so the netlist depends on both.
+.SECONDEXPANSION:
+build/xschem/%.spice: xschem/%.sch $$(wildcard xschem/$$*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@
