@@ -752,6 +752,24 @@ Planted fault that no longer applied
    failed to apply to the new one, which signoff counts as an error and not as a caught fault.
    The patch was made again against the new script and is caught as lvs:ota_core.
 
+Amplifier schematics
+--------------------
+
+ota_core, booster_n, booster_p, bias and cmfb are drawn in xschem with wires, and each has a
+symbol, which sets the port order of its subcircuit. Each netlist of a drawn cell was compared
+with the one written from the former generated schematic, with continuation lines joined and
+lines sorted, and the two are identical. Two drawing errors were found that way.
+
+CMFB tails of booster_n over the wrong sense pairs
+   The first drawing put M12 over the sense pair of inn (M16, M17) and M13 over that of inp, so
+   M12 fed ct2 and M13 fed ct1. The two devices are the same size, so the circuit did not change,
+   but benches and the layout refer to them by name. The two names were exchanged.
+
+vrefp left unnamed in bias
+   The body of the follower M21 was labelled vrefp on a stub of its own, and the node that M20,
+   M21 and M6 share had no label, so xschem called it net1 and exited with status 10. A vrefp label
+   on that node joins the two.
+
 Operating points at typical
 ---------------------------
 
