@@ -33,7 +33,7 @@ B 5 -102.5 17.5 -97.5 22.5 {name=vbp dir=in pinnumber=8}
 B 5 -102.5 37.5 -97.5 42.5 {name=vbn dir=in pinnumber=9}
 B 5 -102.5 57.5 -97.5 62.5 {name=vcp dir=in pinnumber=10}
 B 5 -102.5 77.5 -97.5 82.5 {name=vcn dir=in pinnumber=11}
-T {@symname} -45 -90 0 0 0.3 0.3 {}
+T {@symname} -30 -25 0 0 0.3 0.3 {}
 T {@name} 85 -120 0 0 0.2 0.2 {}
 T {vdd} 5 -97 0 0 0.2 0.2 {}
 T {vss} 5 83 0 0 0.2 0.2 {}

@@ -33,7 +33,7 @@ B 5 -102.5 27.5 -97.5 32.5 {name=p1 dir=in pinnumber=8}
 B 5 -102.5 47.5 -97.5 52.5 {name=p1b dir=in pinnumber=9}
 B 5 -102.5 67.5 -97.5 72.5 {name=p2 dir=in pinnumber=10}
 B 5 -102.5 87.5 -97.5 92.5 {name=p2b dir=in pinnumber=11}
-T {@symname} 5 -90 0 0 0.3 0.3 {}
+T {@symname} -15 -60 0 0 0.3 0.3 {}
 T {@name} 85 -120 0 0 0.2 0.2 {}
 T {vdd} 5 -97 0 0 0.2 0.2 {}
 T {vss} 5 83 0 0 0.2 0.2 {}
