@@ -16,13 +16,11 @@ all: netlists schematics layout pex logic
 
 netlists: $(NETLISTS)
 
-# every leaf schematic is typed out by a script; signoff's rebuilt check compares this copy
-# with the committed one
-schematics: build/sch/clock_gen.sch build/sch/ota_core.sch
+# the leaf schematics that a script still types out; signoff's rebuilt check compares this
+# copy with the committed one
+schematics: build/sch/clock_gen.sch
 build/sch/clock_gen.sch: scripts/leaf_schematics.py
 	$(PYTHON) scripts/leaf_schematics.py build/sch
-build/sch/ota_core.sch: scripts/amplifier_schematics.py scripts/amplifier_cells.py
-	$(PYTHON) scripts/amplifier_schematics.py scripts/amplifier_cells.py build/sch
 
 # drawn amplifier cells, one Magic script each; their testbenches take the bias cell's devices
 # as top-level lines, so a cell testbench holds no other cell
@@ -53,8 +51,10 @@ layout-png: $(LAYOUTS)
 	  $(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds build/layout/$$cell.units doc/layout_$$cell.png || exit 1; \
 	done
 
-# xschem exits 1 with no netlist where HOME has no .xschem folder
-build/xschem/%.spice: xschem/%.sch
+# xschem exits 1 with no netlist where HOME has no .xschem folder. The port order of the
+# subcircuit comes from the cell's symbol where it has one, so the netlist depends on both.
+.SECONDEXPANSION:
+build/xschem/%.spice: xschem/%.sch $$(wildcard xschem/$$*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@
