@@ -26,11 +26,16 @@ logic-test: logic-writer-test logic-bench logic-bench-netlist logic-reset logic-
 logic-writer-test:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m pytest -q tests/logic/test_write_spice.py
 
+# the self-checking bench runs behind the stage model's comparators; the model's amplifier
+# settles on a fast fixed row, since only its decisions are used
+MODEL_STAGE := model/pulsett_stage.sv
+BENCH_SETTLING := +settling=tests/logic/settling.txt
+
 # benches on the RTL
-logic-bench: rtl/decision.sv tests/logic/decision_tb.sv
+logic-bench: rtl/decision.sv $(MODEL_STAGE) tests/logic/decision_tb.sv
 	@mkdir -p $(LOGIC_SIM)
 	$(IVERILOG) -s decision_tb -o $(LOGIC_SIM)/decision_tb.vvp $^
-	vvp -n $(LOGIC_SIM)/decision_tb.vvp
+	vvp -n $(LOGIC_SIM)/decision_tb.vvp $(BENCH_SETTLING)
 
 logic-reset: rtl/decision.sv tests/logic/reset_tb.sv
 	@mkdir -p $(LOGIC_SIM)
@@ -38,10 +43,10 @@ logic-reset: rtl/decision.sv tests/logic/reset_tb.sv
 	vvp -n $(LOGIC_SIM)/reset_tb.vvp
 
 # the same benches on the synthesised netlist
-logic-bench-netlist: $(LOGIC_BUILD)/decision.v tests/logic/decision_tb.sv
+logic-bench-netlist: $(LOGIC_BUILD)/decision.v $(MODEL_STAGE) tests/logic/decision_tb.sv
 	@mkdir -p $(LOGIC_SIM)
 	$(IVERILOG) $(GATE_DEFINES) -s decision_tb -o $(LOGIC_SIM)/decision_tb_netlist.vvp $(HD_VERILOG) $^
-	vvp -n $(LOGIC_SIM)/decision_tb_netlist.vvp
+	vvp -n $(LOGIC_SIM)/decision_tb_netlist.vvp $(BENCH_SETTLING)
 
 logic-reset-netlist: $(LOGIC_BUILD)/decision.v tests/logic/reset_tb.sv
 	@mkdir -p $(LOGIC_SIM)
