@@ -45,6 +45,7 @@ module pulsett_stage (
   int reference[MAX_ROWS];
   real travel[MAX_ROWS], dead_time[MAX_ROWS], row_slew[MAX_ROWS], linear_error[MAX_ROWS], tau[MAX_ROWS];
   real ring_frequency[MAX_ROWS], ring_sine[MAX_ROWS], doublet_share[MAX_ROWS], doublet_tau[MAX_ROWS];
+  real even_amplitude[MAX_ROWS], even_tau[MAX_ROWS];
 
   real ratio_error_p, ratio_error_n;
   real sampled, amplify_start, amplify_time;
@@ -87,11 +88,11 @@ module pulsett_stage (
     file = $fopen(settling_file, "r");
     if (file == 0) $fatal(1, "cannot read %s", settling_file);
     while (rows < MAX_ROWS) begin
-      count = $fscanf(file, "%d %f %f %f %f %f %f %f %f %f", reference[rows], travel[rows], dead_time[rows],
+      count = $fscanf(file, "%d %f %f %f %f %f %f %f %f %f %f %f", reference[rows], travel[rows], dead_time[rows],
                       row_slew[rows], linear_error[rows], tau[rows], ring_frequency[rows], ring_sine[rows],
-                      doublet_share[rows], doublet_tau[rows]);
+                      doublet_share[rows], doublet_tau[rows], even_amplitude[rows], even_tau[rows]);
       if (count <= 0) break;
-      if (count != 10) $fatal(1, "%s: row %0d has %0d of its 10 numbers", settling_file, rows, count);
+      if (count != 12) $fatal(1, "%s: row %0d has %0d of its 12 numbers", settling_file, rows, count);
       if (rows > 0 && (reference[rows] < reference[rows - 1]
                        || (reference[rows] == reference[rows - 1] && travel[rows] <= travel[rows - 1])))
         $fatal(1, "%s: rows out of order", settling_file);
@@ -102,8 +103,8 @@ module pulsett_stage (
   endtask
 
   // error that row k's step leaves at time t after phi2 rises: slew, then damped ringing, and
-  // the doublet's slow part throughout
-  function automatic real row_error(int k, real t);
+  // the doublet's slow part throughout; a rising step lags a falling one by the even part
+  function automatic real row_error(int k, real t, bit rising);
     real age, slow, fast, slew_time, remaining, ring;
     age = t - dead_time[k];
     slow = doublet_share[k] * travel[k];
@@ -118,12 +119,13 @@ module pulsett_stage (
       remaining = ((fast < linear_error[k]) ? fast : linear_error[k]) * $exp(-(age - slew_time) / tau[k])
                 * ($cos(ring) + ring_sine[k] * $sin(ring));
     end
-    return remaining + slow * $exp(-((age > 0.0) ? age : 0.0) / doublet_tau[k]);
+    return remaining + slow * $exp(-((age > 0.0) ? age : 0.0) / doublet_tau[k])
+         + (rising ? 1.0 : -1.0) * even_amplitude[k] * $exp(-((t > 0.0) ? t : 0.0) / even_tau[k]);
   endfunction
 
   // between the two rows of the step's reference that bracket its travel, each slid along by the
   // slew time of the difference in travel and weighted by distance; linear below the first row
-  function automatic real settling_error(int ref_kind, real size, real t);
+  function automatic real settling_error(int ref_kind, real size, real t, bit rising);
     int first, last, k;
     real weight;
     first = 0;
@@ -131,13 +133,13 @@ module pulsett_stage (
     if (first == rows) $fatal(1, "no settling row for reference %0d", ref_kind);
     last = first;
     while (last + 1 < rows && reference[last + 1] == ref_kind) last += 1;
-    if (size <= travel[first]) return size / travel[first] * row_error(first, t);
-    if (size >= travel[last]) return row_error(last, t - (size - travel[last]) / slew_rate);
+    if (size <= travel[first]) return size / travel[first] * row_error(first, t, rising);
+    if (size >= travel[last]) return row_error(last, t - (size - travel[last]) / slew_rate, rising);
     k = first + 1;
     while (travel[k] < size) k += 1;
     weight = (size - travel[k - 1]) / (travel[k] - travel[k - 1]);
-    return (1.0 - weight) * row_error(k - 1, t - (size - travel[k - 1]) / slew_rate)
-         + weight * row_error(k, t + (travel[k] - size) / slew_rate);
+    return (1.0 - weight) * row_error(k - 1, t - (size - travel[k - 1]) / slew_rate, rising)
+         + weight * row_error(k, t + (travel[k] - size) / slew_rate, rising);
   endfunction
 
   // sampling with kT/C noise, frozen on the fall of phi1
@@ -182,7 +184,8 @@ module pulsett_stage (
     // settling from the kicked start
     start_level = kick_load * next_level + kick_ref * code * vref;
     travel_now = target - start_level;
-    error = settling_error(code != 0.0, (travel_now < 0.0) ? -travel_now : travel_now, amplify_time);
+    error = settling_error(code != 0.0, (travel_now < 0.0) ? -travel_now : travel_now, amplify_time,
+                           travel_now > 0.0);
     output_level = target - ((travel_now < 0.0) ? -error : error);
 
     // charge freeze in the next stage, with its own noise and the amplifier's

@@ -14,7 +14,7 @@ QUIET = {"ktc_noise": 0, "amp_noise": 0, "hold_noise": 0, "cap_sigma": 0, "offse
 # settling-limited conversions: phi2 cut short while the residue still moves, at full scale (D = +/-1,
 # residue +/-0.58 V) and mid scale (D = 0, residue +/-0.28 V), each into a next stage that holds the
 # opposite full-scale residue
-SHORT_PHASES = (12e-9, 15e-9, 17e-9, 20e-9, 23e-9)
+SHORT_PHASES = (15e-9, 17e-9, 20e-9)
 FULL_SCALE = 0.59
 MID_SCALE = 0.14
 OFFSET_PHASE = 47e-9

@@ -42,6 +42,7 @@ PHASE = 47e-9
 LONG_PHASE = 100e-9
 WARM_UP = 6
 KICK_SPAN = 3e-9
+EVEN_SPAN = 25e-9
 FIT_START = 0.1
 FIT_FLOOR = 1e-4
 SETTLED_SPAN = 10e-9
@@ -58,7 +59,7 @@ GATE_AREA = 0.9e-9
 
 # columns of the settling table that the model reads
 TABLE_COLUMNS = ("reference", "travel", "dead_time", "slew_rate", "linear_error", "tau", "ring_frequency", "ring_sine",
-                 "doublet_share", "doublet_tau")
+                 "doublet_share", "doublet_tau", "even_amplitude", "even_tau")
 
 # a doublet near the ringing's own decay fits any tail with huge opposite amplitudes
 DOUBLET_SEPARATION = 1.5
@@ -573,9 +574,14 @@ def settling_error(size, parameters, time):
     return remaining + slow * math.exp(-max(time, 0.0) / parameters["doublet_tau"])
 
 
-def row_error(row, time):
-    """A settling row's error at time after phi2 rises."""
-    return settling_error(row["travel"], row, time - row["dead_time"])
+def row_error(row, time, rising=None):
+    """A settling row's error at time after phi2 rises: the part that turns with the step, and where
+    the direction is given, the lag of a rising step over a falling one (subtracted when falling)."""
+    error = settling_error(row["travel"], row, time - row["dead_time"])
+    if rising is None:
+        return error
+    lag = row["even_amplitude"] * math.exp(-max(time, 0.0) / row["even_tau"])
+    return error + lag if rising else error - lag
 
 
 def rows_of(table, reference):
@@ -586,7 +592,7 @@ def rows_of(table, reference):
     return rows
 
 
-def table_error(table, slew_rate, travel, time):
+def table_error(table, slew_rate, travel, time, rising=None):
     """Error of a step of the given travel at time after phi2 rises, between the two settling rows
     whose travels bracket it.
 
@@ -595,14 +601,14 @@ def table_error(table, slew_rate, travel, time):
     response is linear and scales with the travel; above the longest it slews the extra travel first.
     """
     if travel <= table[0]["travel"]:
-        return travel / table[0]["travel"] * row_error(table[0], time)
+        return travel / table[0]["travel"] * row_error(table[0], time, rising)
     if travel >= table[-1]["travel"]:
-        return row_error(table[-1], time - (travel - table[-1]["travel"]) / slew_rate)
+        return row_error(table[-1], time - (travel - table[-1]["travel"]) / slew_rate, rising)
     upper = next(index for index, row in enumerate(table) if row["travel"] >= travel)
     low, high = table[upper - 1], table[upper]
     weight = (travel - low["travel"]) / (high["travel"] - low["travel"])
-    return ((1 - weight) * row_error(low, time - (travel - low["travel"]) / slew_rate)
-            + weight * row_error(high, time + (high["travel"] - travel) / slew_rate))
+    return ((1 - weight) * row_error(low, time - (travel - low["travel"]) / slew_rate, rising)
+            + weight * row_error(high, time + (high["travel"] - travel) / slew_rate, rising))
 
 
 def step_parameters(step, slew_rate, travel):
@@ -656,6 +662,26 @@ def odd_part(time, dout, dsum, rise, fall):
     output = (numpy.interp(rise[0] + grid, time, dout) - numpy.interp(fall[0] + grid, time, dout)) / 2
     summing = (numpy.interp(rise[0] + grid, time, dsum) - numpy.interp(fall[0] + grid, time, dsum)) / 2
     return grid, output, summing, (0.0, float(grid[-1]) + SLOPE_GRID / 5)
+
+
+def even_part(time, dout, rise, fall, start):
+    """How far a rising step lags a falling one of the same size, from start on: half the sum of the
+    two windows against half the sum of their final values, fitted as one decaying exponential.
+
+    Returns the amplitude at the start of the phase and the time constant.
+    """
+    duration = min(rise[1] - rise[0], fall[1] - fall[0])
+    grid = numpy.arange(start, min(start + EVEN_SPAN, duration - 1e-9), SLOPE_GRID)
+    final = (settled_value(time, dout, rise[1]) + settled_value(time, dout, fall[1])) / 2
+    lag = final - (numpy.interp(rise[0] + grid, time, dout) + numpy.interp(fall[0] + grid, time, dout)) / 2
+    best = None
+    for tau in numpy.geomspace(0.5e-9, 50e-9, 200):
+        shape = numpy.exp(-grid / tau)
+        amplitude = float(shape @ lag / (shape @ shape))
+        misfit = float(numpy.sum((amplitude * shape - lag) ** 2))
+        if best is None or misfit < best[0]:
+            best = (misfit, amplitude, float(tau))
+    return best[1], best[2]
 
 
 def check_hold(steps, rows, hold_time):
@@ -719,7 +745,9 @@ def extract(workdir, root, header, netlist):
         step = extract_step(grid, output, summing, window, hold_time)
         travel = abs(step["final"] - start)
         steps.append(step)
-        table.append(dict(step_parameters(step, min(step["slew_rate"], slew_rate), travel), reference=decision))
+        even_amplitude, even_tau = even_part(time, dout, windows[index], windows[index + 1], step["fit_start"])
+        table.append(dict(step_parameters(step, min(step["slew_rate"], slew_rate), travel), reference=decision,
+                          even_amplitude=even_amplitude, even_tau=even_tau))
         kicks[decision].append(start * math.copysign(1, step["final"]))
     check_hold(steps, table, hold_time)
     if not kicks[0] or not kicks[1]:

@@ -17,9 +17,11 @@ from measure.waveform import MeasureError  # noqa: E402
 SAMPLES = 4096
 CYCLES = 1993
 SETTLING = {"reference": 0, "travel": 0.6, "tau": 2e-9, "ring_frequency": 20e6, "ring_sine": -0.5, "linear_error": 0.05,
-            "doublet_share": 0.01, "doublet_tau": 8e-9, "slew_rate": 100e6, "dead_time": 5e-9}
+            "doublet_share": 0.01, "doublet_tau": 8e-9, "slew_rate": 100e6, "dead_time": 5e-9,
+            "even_amplitude": 2e-3, "even_tau": 5e-9}
 FAST = {"reference": 0, "travel": 0.6, "tau": 0.5e-9, "ring_frequency": 0.0, "ring_sine": 0.0, "linear_error": 0.05,
-        "doublet_share": 0.0, "doublet_tau": 8e-9, "slew_rate": 1e9, "dead_time": 1e-9}
+        "doublet_share": 0.0, "doublet_tau": 8e-9, "slew_rate": 1e9, "dead_time": 1e-9,
+        "even_amplitude": 0.0, "even_tau": 1e-9}
 
 
 def test_small_step_settles_with_one_time_constant():
@@ -154,7 +156,7 @@ def test_model_follows_its_own_equations(tmp_path):
     held = run_model(tmp_path, parameters, [0.59, 0.1, -0.4])
     for (residue, code), vin in zip(held, [0.59, 0.1, -0.4]):
         ideal = 2 * vin - code * 0.6
-        error = model_bench.table_error([SETTLING], 100e6, abs(ideal), 47e-9 + 0.8e-9)
+        error = model_bench.table_error([SETTLING], 100e6, abs(ideal), 47e-9 + 0.8e-9, ideal > 0)
         assert residue == pytest.approx(1.002 * math.copysign(abs(ideal) - error, ideal), abs=1e-9)
     assert [code for _, code in held] == [1, 0, -1]
 
@@ -165,7 +167,7 @@ def test_model_starts_from_the_kick(tmp_path):
     for (residue, code), vin, level in zip(held, [0.59, 0.14], [-0.6, 0.6]):
         ideal = 2 * vin - code * 0.6
         travel = ideal - (0.25 * level + 0.1 * code * 0.6)
-        error = model_bench.table_error([SETTLING], 100e6, abs(travel), 47e-9)
+        error = model_bench.table_error([SETTLING], 100e6, abs(travel), 47e-9, travel > 0)
         assert residue == pytest.approx(ideal - math.copysign(error, travel), abs=1e-9)
 
 
