@@ -16,11 +16,9 @@ all: netlists schematics layout pex logic
 
 netlists: $(NETLISTS)
 
-# every leaf schematic is typed out by a script; signoff's rebuilt check compares this copy
+# the amplifier schematics are typed out by a script; signoff's rebuilt check compares this copy
 # with the committed one
-schematics: build/sch/clock_gen.sch build/sch/ota_core.sch
-build/sch/clock_gen.sch: scripts/leaf_schematics.py
-	$(PYTHON) scripts/leaf_schematics.py build/sch
+schematics: build/sch/ota_core.sch
 build/sch/ota_core.sch: scripts/amplifier_schematics.py scripts/amplifier_cells.py
 	$(PYTHON) scripts/amplifier_schematics.py scripts/amplifier_cells.py build/sch
 
@@ -53,11 +51,14 @@ layout-png: $(LAYOUTS)
 	  $(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds build/layout/$$cell.units doc/layout_$$cell.png || exit 1; \
 	done
 
-# xschem exits 1 with no netlist where HOME has no .xschem folder
-build/xschem/%.spice: xschem/%.sch
+# xschem exits 1 with no netlist where HOME has no .xschem folder; the project's own symbols
+# (a cell's port order, clock_gen's subcells) are found through the library path
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' -o $(abspath $(@D)) $<
 	@test -s $@
+
+build/xschem/clock_gen.spice: xschem/clock_delay_stage.sch xschem/clock_ref_drive.sch
 
 # unit runs every Python test, the writer's and the model's too; the Icarus benches of the
 # logic run inside signoff as its logic and reset benches

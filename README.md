@@ -123,7 +123,7 @@ are present.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells, one schematic a cell, typed out by `scripts/leaf_schematics.py` and `scripts/amplifier_schematics.py` |
+| `xschem/` | leaf cells and the two subcells of clock_gen, each drawn with wires and given a symbol; the amplifier cells are still typed out by `scripts/amplifier_schematics.py`, with no symbols |
 | `spice/` | hand-written levels above the leaves: `amplifier`, `mdac`, `stage`, `pulsett` |
 | `layout/` | Magic scripts of the drawn cells, ota_core, booster_n and booster_p |
 | `rtl/` | the decision logic |
