@@ -10,17 +10,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists schematics layout pex layout-png test unit signoff crossings thresholds mismatch40 clean
+.PHONY: all netlists layout pex layout-png test unit signoff crossings thresholds mismatch40 clean
 
-all: netlists schematics layout pex logic
+all: netlists layout pex logic
 
 netlists: $(NETLISTS)
-
-# the leaf schematics that a script still types out; signoff's rebuilt check compares this
-# copy with the committed one
-schematics: build/sch/clock_gen.sch
-build/sch/clock_gen.sch: scripts/leaf_schematics.py
-	$(PYTHON) scripts/leaf_schematics.py build/sch
 
 # drawn amplifier cells, one Magic script each; their testbenches take the bias cell's devices
 # as top-level lines, so a cell testbench holds no other cell
@@ -51,13 +45,14 @@ layout-png: $(LAYOUTS)
 	  $(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds build/layout/$$cell.units doc/layout_$$cell.png || exit 1; \
 	done
 
-# xschem exits 1 with no netlist where HOME has no .xschem folder. The port order of the
-# subcircuit comes from the cell's symbol where it has one, so the netlist depends on both.
-.SECONDEXPANSION:
-build/xschem/%.spice: xschem/%.sch $$(wildcard xschem/$$*.sym)
+# xschem exits 1 with no netlist where HOME has no .xschem folder; the project's own symbols
+# (a cell's port order, clock_gen's subcells) are found through the library path
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' -o $(abspath $(@D)) $<
 	@test -s $@
+
+build/xschem/clock_gen.spice: xschem/clock_delay_stage.sch xschem/clock_ref_drive.sch
 
 # unit runs every Python test, the writer's and the model's too; the Icarus benches of the
 # logic run inside signoff as its logic and reset benches
