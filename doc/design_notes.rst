@@ -389,6 +389,43 @@ Settling fit with near-equal time constants
    amplitudes. The doublet is held to at least twice the main time constant, and a fit that
    misses the simulated error at the hold by more than 50 uV fails the bench.
 
+Agreement row could not fail
+   The model was compared with the transistors on held residues at the normal phase, where the
+   transistor errors at typical are at most 44 uV, and its freeze gain error was fitted on the
+   same kind of held residues. The comparison now runs conversions with phi2 cut short while the
+   residue still settles, at full scale (D = +/-1) and mid scale (D = 0), which no parameter is
+   fitted on.
+
+Model missed the settling-limited conversions by 9.6 mV
+   On conversions cut to 12, 15 and 20 ns (typical, extracted core) the model's settling, fitted
+   on one full-scale step, missed by up to 9.6 mV: a mid-scale conversion at 12 ns held 17.9 mV
+   of error against the model's 8.3 mV. Two causes showed in the waveforms. At phi2's start the
+   next stage's bottom plates, still at its previous reference, and the references' own charge
+   move the output before the amplifier acts (-156 mV for a -0.6 V previous level, and 79 mV back
+   for D = +/-1), so a 0.28 V residue travels 0.43 V. And one step's form does not carry to
+   other sizes: the mid-scale tail is a clean 3.3 ns exponential, while the full-scale one
+   decays faster and undershoots. The model now starts each step from the kicked level and
+   settles on a table of rows, each fitted to a long step of the block simulation on a grid of
+   travels, separately for D = 0 and D = +/-1, because a D = 0 step of the same travel settles
+   more slowly through the reference switch at vcm. A step between two rows takes both, each slid
+   along by the slew time of the difference in travel and weighted by distance. The miss fell to
+   1.79 mV.
+
+Held residue is not the output at the freeze
+   The model read its output at the next stage's freeze instant, 0.57 ns after phi2 falls. While
+   the output moves, the next stage's sampling network lags it, and a pair cut to 10 ns shows
+   that the held residue equals the output 0.14 ns after phi2 falls. The hold delay is now that
+   instant.
+
+Rising full-scale steps lag falling ones
+   The transistor errors at 12 ns were -28.66 mV and +27.24 mV for the two signs of the
+   full-scale conversion: a rising step lags a falling one by 0.7 mV there, by 0.13 mV at 20 ns,
+   and by almost nothing at mid scale. Each row now carries that lag as one decaying exponential
+   fitted to half the sum of its two steps. With it, every conversion from 15 ns on agrees within
+   0.21 mV (agreement bench at typical, commit 07ae95e). At 12 ns the full-scale conversions,
+   still slewing with 28 mV to go, miss by 0.66 mV, so the agreement runs at 15, 17 and 20 ns,
+   where the transistor errors still reach 8.4 mV.
+
 Decision logic
 --------------
 
