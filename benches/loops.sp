@@ -146,6 +146,7 @@ let ixb = (vm2p#branch - vm2n#branch)/2
 let t = -1/(1 - 1/(2*({$pa}.ixa*vxb - {$pa}.vxa*ixb) + {$pa}.vxa + ixb))
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+wrdata loop_main.txt tdb tph
 meas ac ugf_main_hz when tdb=0 fall=last
 meas ac ph_main find tph when tdb=0 fall=last
 let pm_main_deg = 180 + ph_main
@@ -172,8 +173,10 @@ let t2 = -1/(1 - 1/(2*({$pa}.ixa2*v(c2f) - {$pa}.vxa2*vcm2#branch) + {$pa}.vxa2 
 let t1 = -1/(1 - 1/(2*({$pa}.ixa1*v(c1f) - {$pa}.vxa1*vcm1#branch) + {$pa}.vxa1 + vcm1#branch))
 let t2db = db(t2)
 let t2ph = 180/pi*cph(t2)
+wrdata loop_cm_phi2.txt t2db t2ph
 let t1db = db(t1)
 let t1ph = 180/pi*cph(t1)
+wrdata loop_cm_phi1.txt t1db t1ph
 meas ac ugf_cm_phi2_hz when t2db=0 fall=last
 meas ac ph_cm2 find t2ph when t2db=0 fall=last
 meas ac ugf_cm_phi1_hz when t1db=0 fall=last
@@ -220,6 +223,7 @@ let ixb = (vbn2p#branch - vbn2n#branch)/2
 let t2 = -1/(1 - 1/(2*({$pa}.ixa2*vxb - {$pa}.vxa2*ixb) + {$pa}.vxa2 + ixb))
 let t2db = db(t2)
 let t2ph = 180/pi*cph(t2)
+wrdata loop_booster_n_phi2.txt t2db t2ph
 meas ac ugf_booster_n_phi2_hz when t2db=0 fall=last
 meas ac ph_ndm2 find t2ph when t2db=0 fall=last
 let pm_booster_n_phi2_deg = 180 + ph_ndm2
@@ -229,6 +233,7 @@ let ixb = (vbn1p#branch - vbn1n#branch)/2
 let t1 = -1/(1 - 1/(2*({$pa}.ixa1*vxb - {$pa}.vxa1*ixb) + {$pa}.vxa1 + ixb))
 let t1db = db(t1)
 let t1ph = 180/pi*cph(t1)
+wrdata loop_booster_n_phi1.txt t1db t1ph
 meas ac ugf_booster_n_phi1_hz when t1db=0 fall=last
 meas ac ph_ndm1 find t1ph when t1db=0 fall=last
 let pm_booster_n_phi1_deg = 180 + ph_ndm1
@@ -274,6 +279,7 @@ let ixb = (vbn2p#branch + vbn2n#branch)/2
 let t2 = -1/(1 - 1/(2*({$pa}.ixa2*vxb - {$pa}.vxa2*ixb) + {$pa}.vxa2 + ixb))
 let t2db = db(t2)
 let t2ph = 180/pi*cph(t2)
+wrdata loop_booster_n_cm_phi2.txt t2db t2ph
 meas ac ugf_booster_n_cm_phi2_hz when t2db=0 fall=last
 meas ac ph_ncm2 find t2ph when t2db=0 fall=last
 let pm_booster_n_cm_phi2_deg = 180 + ph_ncm2
@@ -283,6 +289,7 @@ let ixb = (vbn1p#branch + vbn1n#branch)/2
 let t1 = -1/(1 - 1/(2*({$pa}.ixa1*vxb - {$pa}.vxa1*ixb) + {$pa}.vxa1 + ixb))
 let t1db = db(t1)
 let t1ph = 180/pi*cph(t1)
+wrdata loop_booster_n_cm_phi1.txt t1db t1ph
 meas ac ugf_booster_n_cm_phi1_hz when t1db=0 fall=last
 meas ac ph_ncm1 find t1ph when t1db=0 fall=last
 let pm_booster_n_cm_phi1_deg = 180 + ph_ncm1
@@ -327,6 +334,7 @@ let ixb = (vbp2p#branch - vbp2n#branch)/2
 let t2 = -1/(1 - 1/(2*({$pa}.ixa2*vxb - {$pa}.vxa2*ixb) + {$pa}.vxa2 + ixb))
 let t2db = db(t2)
 let t2ph = 180/pi*cph(t2)
+wrdata loop_booster_p_phi2.txt t2db t2ph
 meas ac ugf_booster_p_phi2_hz when t2db=0 fall=last
 meas ac ph_pdm2 find t2ph when t2db=0 fall=last
 let pm_booster_p_phi2_deg = 180 + ph_pdm2
@@ -336,6 +344,7 @@ let ixb = (vbp1p#branch - vbp1n#branch)/2
 let t1 = -1/(1 - 1/(2*({$pa}.ixa1*vxb - {$pa}.vxa1*ixb) + {$pa}.vxa1 + ixb))
 let t1db = db(t1)
 let t1ph = 180/pi*cph(t1)
+wrdata loop_booster_p_phi1.txt t1db t1ph
 meas ac ugf_booster_p_phi1_hz when t1db=0 fall=last
 meas ac ph_pdm1 find t1ph when t1db=0 fall=last
 let pm_booster_p_phi1_deg = 180 + ph_pdm1
@@ -381,6 +390,7 @@ let ixb = (vbp2p#branch + vbp2n#branch)/2
 let t2 = -1/(1 - 1/(2*({$pa}.ixa2*vxb - {$pa}.vxa2*ixb) + {$pa}.vxa2 + ixb))
 let t2db = db(t2)
 let t2ph = 180/pi*cph(t2)
+wrdata loop_booster_p_cm_phi2.txt t2db t2ph
 meas ac ugf_booster_p_cm_phi2_hz when t2db=0 fall=last
 meas ac ph_pcm2 find t2ph when t2db=0 fall=last
 let pm_booster_p_cm_phi2_deg = 180 + ph_pcm2
@@ -390,6 +400,7 @@ let ixb = (vbp1p#branch + vbp1n#branch)/2
 let t1 = -1/(1 - 1/(2*({$pa}.ixa1*vxb - {$pa}.vxa1*ixb) + {$pa}.vxa1 + ixb))
 let t1db = db(t1)
 let t1ph = 180/pi*cph(t1)
+wrdata loop_booster_p_cm_phi1.txt t1db t1ph
 meas ac ugf_booster_p_cm_phi1_hz when t1db=0 fall=last
 meas ac ph_pcm1 find t1ph when t1db=0 fall=last
 let pm_booster_p_cm_phi1_deg = 180 + ph_pcm1

@@ -53,7 +53,7 @@ HOLD_MISMATCH = 20e-6
 
 # comparator offsets: copies of the front end under mismatch, each servoed onto a trip point
 PERIOD = 100e-9
-COMPARATOR_COPIES = 12
+COMPARATOR_COPIES = 10
 SERVO_STEPS = (32e-3, 16e-3, 8e-3, 4e-3, 2e-3, 1e-3, 0.5e-3)
 SERVO_TIME = 70e-9
 GATE_AREA = 0.9e-9
@@ -202,13 +202,19 @@ def step_deck(root, header, netlist):
     return deck, windows, groups
 
 
-def mismatch_header(header, workdir):
-    """The corner's header with the kit's mismatch switched on, at the header's own fixed seed."""
+def mismatch_header(header, workdir, copy):
+    """The corner's header with the kit's mismatch switched on, at a fixed seed of the copy's own,
+    the header's seed times 1000 plus the copy's number."""
     text = Path(header).read_text()
     if ".param MC_MM_SWITCH=0" not in text:
         raise BenchError(f"{header} sets no MC_MM_SWITCH=0 line to switch mismatch on")
-    path = workdir / "mismatch_header.spice"
-    path.write_text(text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1"))
+    seed = re.search(r"\bseed=(\d+)", text)
+    if seed is None:
+        raise BenchError(f"{header} sets no seed")
+    text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    text = text[:seed.start()] + f"seed={int(seed[1]) * 1000 + copy}" + text[seed.end():]
+    path = workdir / f"mismatch_header_{copy}.spice"
+    path.write_text(text)
     return path
 
 
@@ -218,8 +224,8 @@ def servo_steps():
 
 
 def offset_deck(root, header, netlist, copies):
-    """Copies of the sub-ADC front end, each with its own draw of mismatch, whose input servos
-    onto one comparator's trip point by halving steps.
+    """The sub-ADC front end, one copy for each number given, with the input of each servoed onto
+    one comparator's trip point by halving steps.
 
     Each copy has its own clock generator, sampling network, ladder and both comparators, so every
     comparator sees its own kickback and the input switches' charge as in the stage. Copies with an
@@ -233,7 +239,7 @@ def offset_deck(root, header, netlist, copies):
         step_points += [(cycle * PERIOD + 20e-9, step_points[-1][1]), (cycle * PERIOD + 21e-9, step)]
     stop = len(steps) * PERIOD
     lines = []
-    for copy in range(copies):
+    for copy in copies:
         high = copy % 2 == 0
         centre = VREF / 4 if high else -VREF / 4
         decided = f"high{copy}" if high else f"low{copy}"
@@ -261,7 +267,7 @@ cwlow{copy} low{copy} 0 5f
 ctrim{copy} trim{copy} 0 1
 btrim{copy} 0 trim{copy} i=v(gate)*v(step)/{GATE_AREA}*((v({decided}) > 0.5*v(vdd)) ? -1 : 1)""")
     measures = []
-    for copy in range(copies):
+    for copy in copies:
         measures.append(f"meas tran trim_{copy} find v(trim{copy}) at={stop - 5e-9:.4e}")
         for side in ("p", "n"):
             units = [f"@c.xnet{copy}.xc{kind}{side}{unit}.c1[capacitance]" for kind in ("s", "f")
@@ -289,10 +295,10 @@ vgate gate 0 pulse(0 1 {SERVO_TIME:.4e} 0.1n 0.1n 0.8n {PERIOD:.4e})
 vstep step 0 {pwl(step_points)}
 {lines}
 
-.ic {" ".join(f"v(trim{copy})=0" for copy in range(copies))}
+.ic {" ".join(f"v(trim{copy})=0" for copy in copies)}
 .control
 set num_threads=1
-save v(vdd) {" ".join(f"v(trim{copy})" for copy in range(copies))}
+save v(vdd) {" ".join(f"v(trim{copy})" for copy in copies)}
 tran 0.1n {stop:.4e} uic
 {measures}
 .endc
@@ -302,16 +308,18 @@ tran 0.1n {stop:.4e} uic
 
 def comparator_offsets(workdir, root, header, netlist, copies=None):
     """Trip point of each copy's comparator from its nominal +/-vref/4, by high and low comparator,
-    and the Cs/Cf ratio error of each half of each copy's sampling network."""
-    copies = copies or COMPARATOR_COPIES
-    deck, _ = offset_deck(root, mismatch_header(header, workdir), netlist, copies)
-    path = workdir / "comparator_offsets.sp"
-    path.write_text(deck)
-    run_ngspice(path, workdir / "comparator_offsets.log")
-    figures = read_figures(workdir / "comparator_offsets.log")
+    and the Cs/Cf ratio error of each half of each copy's sampling network.
+
+    Each copy runs alone with its own seed: one deck of all the copies took several times as long.
+    """
     reach = sum(SERVO_STEPS)
     high, low, ratios = [], [], []
-    for copy in range(copies):
+    for copy in range(copies or COMPARATOR_COPIES):
+        deck, _ = offset_deck(root, mismatch_header(header, workdir, copy), netlist, [copy])
+        path = workdir / f"comparator_offset_{copy}.sp"
+        path.write_text(deck)
+        run_ngspice(path, workdir / f"comparator_offset_{copy}.log")
+        figures = read_figures(workdir / f"comparator_offset_{copy}.log")
         name = f"trim_{copy}"
         if name not in figures or math.isnan(figures[name]):
             raise MeasureError(f"the offset run printed no {name}")
