@@ -229,3 +229,18 @@ test or recorded run that would fail if the fault came back.
      - low
      - .ci/run installs NumPy with the test runner.
      - CI itself
+   * - 26
+     - The agreement row compared held residues at the normal phase, where the transistor
+       errors at typical are at most 44 uV, so even an ideal model met 0.3 mV, and the
+       model's freeze gain error was fitted on the same kind of held residues. Three of the
+       model's parameters (beta, the comparator offset sigma and the amplifier noise) were the
+       plan's figures.
+     - high
+     - The agreement bench converts full-scale and mid-scale inputs with phi2 cut to 15, 17 and
+       20 ns, where the transistors still err by up to 8.4 mV, on conversions that no
+       parameter is fitted on, and fails unless the largest transistor error exceeds 1 mV. The
+       model settles from the next stage's and the references' kick on a table of fitted
+       steps. beta, the noise, the comparator offsets and the capacitor ratio sigma come from
+       block simulations at the corner.
+     - ``model_agreement`` row; ``tests/test_agreement.py`` (the recorded run fails without the
+       doublet, the slew or either kick); ``model_sndr`` row
