@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists schematics layout pex layout-png test unit signoff crossings thresholds mismatch40 clean
+.PHONY: all netlists schematics layout pex layout-png test unit signoff crossings thresholds mismatch40 tone clean
 
 all: netlists schematics layout pex logic
 
@@ -97,6 +97,12 @@ thresholds: all
 
 mismatch40: all
 	signoff sim -j 2 signoff/pulsett.toml mismatch --samples 40
+
+# 64 conversions of a near-Nyquist tone on the transistors and on the model, recorded in doc/tone.rst
+TONE_CORNERS ?= slow_hot,typical
+tone: all
+	$(PYTHON) scripts/tone_bench.py --config build/tone
+	signoff sim -j 2 build/tone/tone.toml tone --corner $(TONE_CORNERS) --out build/tone/run
 
 include logic.mk
 include model.mk

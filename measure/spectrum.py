@@ -30,6 +30,24 @@ def read_codes(path):
     return codes
 
 
+def stage_codes(conversions, vref, bits):
+    """Output codes of the stage's (residue, D) pairs ahead of ideal later stages of bits bits.
+
+    The residue is quantised over +/- vref and joined to D with the 1.5-bit redundancy, as the
+    model's ideal back end does: code = (D + 1) * 2^(bits-1) + backend.
+    """
+    levels = 2 ** bits
+    codes = []
+    for residue, decision in conversions:
+        if decision not in (-1, 0, 1):
+            raise MeasureError(f"{decision!r} is not a stage decision")
+        if not math.isfinite(residue):
+            raise MeasureError("a residue is not finite")
+        backend = min(max(math.floor((residue + vref) / (2 * vref) * levels), 0), levels - 1)
+        codes.append((decision + 1) * levels // 2 + backend)
+    return codes
+
+
 def folded(bin_index, samples):
     """The bin at which a component at bin_index appears after sampling, in 0 to samples/2."""
     bin_index %= samples
@@ -77,12 +95,14 @@ def analyse(codes, cycles=None, bits=None):
     noise = rest - distortion
     spur = others.max()
 
+    third = power[folded(3 * signal_bin, samples)]
     figures = {
         "signal_bin": signal_bin,
         "sndr_db": 10 * math.log10(signal / rest),
         "sfdr_db": 10 * math.log10(signal / spur),
         "snr_db": 10 * math.log10(signal / noise) if noise > 0 else math.inf,
         "thd_db": 10 * math.log10(distortion / signal) if distortion > 0 else -math.inf,
+        "hd3_db": 10 * math.log10(third / signal) if third > 0 else -math.inf,
         "spur_bin": int(numpy.argmax(others)),
     }
     figures["enob"] = (figures["sndr_db"] - 1.76) / 6.02
@@ -106,7 +126,7 @@ def main(argv=None):
     print(f"signal_bin = {figures['signal_bin']}")
     if "signal_dbfs" in figures:
         print(f"signal_dbfs = {figures['signal_dbfs']:.3f}")
-    for name in ("sndr_db", "sfdr_db", "snr_db", "thd_db"):
+    for name in ("sndr_db", "sfdr_db", "snr_db", "thd_db", "hd3_db"):
         print(f"{name} = {figures[name]:.3f}")
     print(f"spur_bin = {figures['spur_bin']}")
     print(f"enob = {figures['enob']:.3f}")

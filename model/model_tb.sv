@@ -85,11 +85,16 @@ module model_tb;
     end else begin
       codes = $fopen(codes_file, "w");
       if (codes == 0) $fatal(1, "cannot write %s", codes_file);
+      residues = $fopen(residues_file, "w");
+      if (residues == 0) $fatal(1, "cannot write %s", residues_file);
       for (index = 0; index < samples; index += 1) begin
-        convert(amplitude * $sin(2 * PI * cycles * index / samples + phase));
+        vin = amplitude * $sin(2 * PI * cycles * index / samples + phase);
+        convert(vin);
         $fdisplay(codes, "%0d", code);
+        $fdisplay(residues, "%0d %.9e %.9e %0d", index, vin, residue, d1 ? 1 : (d0 ? 0 : -1));
       end
       $fclose(codes);
+      $fclose(residues);
     end
     $finish;
   end

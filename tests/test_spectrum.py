@@ -54,7 +54,36 @@ def test_added_harmonic_sets_sfdr():
     figures = spectrum.analyse(tone(16, -1.0, spurs=[(third, -70)]), CYCLES, 16)
     assert figures["sfdr_db"] == pytest.approx(70, abs=0.5)
     assert figures["thd_db"] == pytest.approx(-70, abs=0.5)
+    assert figures["hd3_db"] == pytest.approx(-70, abs=0.5)
     assert figures["spur_bin"] == spectrum.folded(3 * CYCLES, SAMPLES)
+
+
+@pytest.mark.parametrize("order, hd3", [(3, -66), (2, None)])
+def test_third_harmonic_of_a_near_nyquist_tone(order, hd3):
+    """31 cycles in 64 samples: the third harmonic folds to bin 29 and the second to bin 2."""
+    index = numpy.arange(64)
+    value = 0.5 * numpy.sin(2 * math.pi * 31 * index / 64 + 0.3)
+    value += 0.5 * 10 ** (-66 / 20) * numpy.sin(2 * math.pi * order * 31 * index / 64 + 1.1)
+    codes = numpy.round(value * 2**20).astype(int).tolist()
+    figures = spectrum.analyse(codes, 31)
+    assert figures["spur_bin"] == (29 if order == 3 else 2)
+    if hd3 is None:
+        assert figures["hd3_db"] < -100
+    else:
+        assert figures["hd3_db"] == pytest.approx(hd3, abs=0.1)
+
+
+def test_stage_codes_join_the_decision_and_the_backend():
+    vref = 0.6
+    conversions = [(0.0, 0), (0.0, 1), (0.0, -1), (-vref, 0), (vref, 0), (0.3, -1), (-0.7, 1)]
+    assert spectrum.stage_codes(conversions, vref, 9) == [512, 768, 256, 256, 767, 384, 512]
+    assert spectrum.stage_codes([(0.3, -1)], vref, 16) == [3 * 2**14]
+
+
+@pytest.mark.parametrize("conversion", [(0.1, 2), (0.1, None), (math.nan, 0)])
+def test_stage_codes_refuse_a_bad_conversion(conversion):
+    with pytest.raises(MeasureError):
+        spectrum.stage_codes([(0.0, 0), conversion], 0.6, 9)
 
 
 def test_harmonic_counts_as_distortion_not_noise():
