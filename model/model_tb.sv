@@ -16,7 +16,7 @@ module model_tb;
   string residues_file = "residues.txt";
   string decisions_file = "";
 
-  real inp, inn;
+  real inp, inn, vin_now;
   logic phi1 = 1'b0, phi2 = 1'b0;
   real residue;
   logic d1, d0;
@@ -44,6 +44,24 @@ module model_tb;
 
   int codes, inputs, residues, decisions, index, decision;
   real vin;
+
+  // the tone moves on in steps of tone_step ns through both phases, and conversion k samples
+  // the phase 2 pi cycles k / samples + phase where phi1 falls, 47 ns into its period; the steps
+  // fall half a step off the clock edges, so no step races an edge
+  real tone_step = 0.1;
+  bit tone_on = 1'b0;
+
+  initial begin
+    void'($value$plusargs("tone_step=%f", tone_step));
+    wait (tone_on);
+    #(tone_step / 2);
+    forever begin
+      vin_now = amplitude * $sin(2 * PI * cycles * ($realtime - 47.0) / (100.0 * samples) + phase);
+      inp = vcm + vin_now / 2;
+      inn = vcm - vin_now / 2;
+      #(tone_step);
+    end
+  end
 
   initial begin
     void'($value$plusargs("vcm=%f", vcm));
@@ -87,6 +105,7 @@ module model_tb;
       if (codes == 0) $fatal(1, "cannot write %s", codes_file);
       residues = $fopen(residues_file, "w");
       if (residues == 0) $fatal(1, "cannot write %s", residues_file);
+      tone_on = 1'b1;
       for (index = 0; index < samples; index += 1) begin
         vin = amplitude * $sin(2 * PI * cycles * index / samples + phase);
         convert(vin);

@@ -18,6 +18,10 @@ module pulsett_stage (
   localparam real PI = 3.14159265358979323846;
 
   real vref = 0.6;
+  real track_tau = 0.0;
+  real track_tau2 = 0.0;
+  real track_tau4 = 0.0;
+  real track_tau6 = 0.0;
   real ktc_noise = 111e-6;
   real offset_high = 0.0;
   real offset_low = 0.0;
@@ -42,11 +46,16 @@ module pulsett_stage (
   integer hold_seed = 14;
 
   real ratio_error_p, ratio_error_n;
+  real held_input = 0.0, tracked = 0.0, last_change = 0.0;
   real sampled, amplify_start, amplify_time;
   logic high, low, selp, sel0, selm;
 
   initial begin
     void'($value$plusargs("vref=%f", vref));
+    void'($value$plusargs("track_tau=%f", track_tau));
+    void'($value$plusargs("track_tau2=%f", track_tau2));
+    void'($value$plusargs("track_tau4=%f", track_tau4));
+    void'($value$plusargs("track_tau6=%f", track_tau6));
     void'($value$plusargs("ktc_noise=%f", ktc_noise));
     void'($value$plusargs("offset_high=%f", offset_high));
     void'($value$plusargs("offset_low=%f", offset_low));
@@ -79,9 +88,35 @@ module pulsett_stage (
     residue = 0.0;
   end
 
+  // input tracking
+  // The bottom plates follow the input through the source, the switches and their loads, with a
+  // time constant that depends on the level,
+  //   tau(v) = track_tau + track_tau2 v^2 + track_tau4 v^4 + track_tau6 v^6.
+  // The input is taken as held between its changes, so the step of a moving input adds half a
+  // step of delay at every level.
+  function automatic real track_constant(input real level);
+    real square;
+    square = level * level;
+    return track_tau + square * (track_tau2 + square * (track_tau4 + square * track_tau6));
+  endfunction
+
+  task automatic advance;
+    real span, constant;
+    span = ($realtime - last_change) * 1e-9;
+    constant = track_constant(held_input);
+    tracked = (constant > 0.0) ? held_input + (tracked - held_input) * $exp(-span / constant) : held_input;
+    last_change = $realtime;
+  endtask
+
+  always @(inp, inn) begin
+    advance();
+    held_input = inp - inn;
+  end
+
   // sampling with kT/C noise, frozen on the fall of phi1
   always @(negedge phi1) begin
-    sampled = inp - inn + ktc_noise * `NORMAL(ktc_seed);
+    advance();
+    sampled = tracked + ktc_noise * `NORMAL(ktc_seed);
 
     // comparators
     high = sampled > vref / 4 + offset_high;

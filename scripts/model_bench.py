@@ -11,6 +11,8 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path.cwd()))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sampling_path  # noqa: E402
 from measure.waveform import MeasureError, read_columns, read_figures  # noqa: E402
 
 LEVELS = ("spice/amplifier.spice", "spice/mdac.spice", "benches/load.spice")
@@ -407,6 +409,17 @@ def extract(workdir, root, header, netlist):
     return parameters
 
 
+def tracking(workdir, root, header, netlist, frequency=CYCLES / SAMPLES / 100e-9):
+    """The model's tracking term from the sampling path's delay at the corner, with the delays it rests on."""
+    parameters, delays, misfit = sampling_path.tracking_parameters(workdir, root, header, netlist, frequency,
+                                                                   run_ngspice)
+    by_level = dict(delays)
+    print(f"track_delay_mid_ps = {by_level[0.0] * 1e12:.2f}")
+    print(f"track_delay_full_ps = {by_level[max(by_level)] * 1e12:.2f}")
+    print(f"track_misfit_ps = {misfit * 1e12:.2f}")
+    return parameters
+
+
 def noise_and_mismatch(temp, seed):
     kelvin = temp + 273.15
     unit_sigma = MIM_MATCHING / math.sqrt(UNIT_SIDE * UNIT_SIDE)
@@ -477,8 +490,9 @@ def main(argv=None):
         if arguments.fixed:
             parameters = dict(PLAN)
         else:
-            parameters = extract(workdir, root, Path(found["SIGNOFF_HEADER"]).resolve(),
-                                 Path(found["SIGNOFF_NETLIST"]).resolve())
+            header, netlist = Path(found["SIGNOFF_HEADER"]).resolve(), Path(found["SIGNOFF_NETLIST"]).resolve()
+            parameters = extract(workdir, root, header, netlist)
+            parameters.update(tracking(workdir, root, header, netlist))
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
         parameters.update(noise_and_mismatch(float(found["SIGNOFF_TEMP"]), seed))
         for name, value in parameters.items():

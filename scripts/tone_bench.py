@@ -139,8 +139,9 @@ def main(argv=None):
         for name, value in levels.items():
             print(f"{name} = {bench.printable(value)}")
 
-        parameters = bench.extract(workdir, root, Path(found["SIGNOFF_HEADER"]).resolve(),
-                                   Path(found["SIGNOFF_NETLIST"]).resolve())
+        header, netlist = Path(found["SIGNOFF_HEADER"]).resolve(), Path(found["SIGNOFF_NETLIST"]).resolve()
+        parameters = bench.extract(workdir, root, header, netlist)
+        parameters.update(bench.tracking(workdir, root, header, netlist, CYCLES / SAMPLES / PERIOD))
         parameters.pop("step_gain_error", None)
         for name, value in parameters.items():
             print(f"{name} = {bench.printable(value)}")

@@ -201,3 +201,62 @@ def test_model_static_error_is_one_over_loop_gain(tmp_path):
     for row, (ideal, code) in zip(rows, expected, strict=True):
         assert float(row[2]) == pytest.approx(ideal / (1 + 1 / 500), abs=1e-9)
         assert int(row[3]) == code
+
+
+TONE_SAMPLES = 256
+TONE_CYCLES = 125
+TONE_AMPLITUDE = 0.566
+TONE_FREQUENCY = TONE_CYCLES / TONE_SAMPLES / 100e-9
+TONE_STEP = 0.1e-9
+
+
+def tone_samples(tmp_path, *plusargs):
+    """The input that the model sampled at each conversion of a continuous tone, from its residues."""
+    run_plusargs(tmp_path, *PLUSARGS_QUIET, "+dc_gain_db=200", f"+samples={TONE_SAMPLES}",
+                 f"+cycles={TONE_CYCLES}", f"+amplitude={TONE_AMPLITUDE}", "+phase=0.3", *plusargs)
+    rows = model_bench.read_columns(tmp_path / "residues.txt")
+    assert len(rows) == TONE_SAMPLES
+    return numpy.array([(row[2] + row[3] * 0.6) / 2 for row in rows])
+
+
+def harmonic(sampled, order):
+    """Amplitude and phase of a harmonic of the tone in the sampled record."""
+    spectrum_bins = numpy.fft.fft(sampled) / len(sampled) * 2
+    index = (order * TONE_CYCLES) % TONE_SAMPLES
+    value = spectrum_bins[index] if index <= TONE_SAMPLES // 2 else numpy.conj(spectrum_bins[TONE_SAMPLES - index])
+    return abs(value), numpy.angle(value)
+
+
+def test_constant_tracking_delay_is_a_delay(tmp_path):
+    """A level-independent time constant only delays the tone, by itself and half an input step."""
+    plain = tone_samples(tmp_path, "+track_tau=0")
+    delayed = tone_samples(tmp_path, "+track_tau=1e-9")
+    omega = 2 * math.pi * TONE_FREQUENCY
+    (level, phase), (delayed_level, delayed_phase) = harmonic(plain, 1), harmonic(delayed, 1)
+    assert (phase - delayed_phase) / omega == pytest.approx(1e-9, abs=5e-12)
+    assert delayed_level == pytest.approx(level / math.sqrt(1 + (omega * 1e-9) ** 2), rel=1e-4)
+    assert harmonic(delayed, 3)[0] / delayed_level < 1e-5
+
+
+@pytest.mark.parametrize("tau2", [-200e-12, 200e-12])
+def test_level_dependent_delay_sets_the_third_harmonic(tmp_path, tau2):
+    """A delay tau0 + tau2 v^2 lags the tone by tau2 v^2 dv/dt, whose third harmonic is tau2 A^2 w / 4."""
+    sampled = tone_samples(tmp_path, "+track_tau=0.7e-9", f"+track_tau2={tau2}")
+    omega = 2 * math.pi * TONE_FREQUENCY
+    fundamental, fundamental_phase = harmonic(sampled, 1)
+    third, third_phase = harmonic(sampled, 3)
+    assert third / fundamental == pytest.approx(abs(tau2) * TONE_AMPLITUDE**2 * omega / 4, rel=0.03)
+
+    # the lag -tau2 v^2 dv/dt puts +tau2 A^3 w / 4 on cos 3wt, against a fundamental on sin wt
+    turn = math.remainder(third_phase - 3 * fundamental_phase, 2 * math.pi)
+    assert turn == pytest.approx(-math.copysign(math.pi / 2, tau2), abs=0.1)
+
+
+def test_held_input_is_sampled_whole_whatever_the_tracking(tmp_path):
+    (tmp_path / "inputs.txt").write_text("0.59\n-0.4\n0.1\n")
+    run_plusargs(tmp_path, *PLUSARGS_QUIET, "+dc_gain_db=200", "+inputs=inputs.txt", "+track_tau=1e-9",
+                 "+track_tau2=-300e-12", "+track_tau4=400e-12", "+track_tau6=-100e-12")
+    rows = [line.split() for line in (tmp_path / "residues.txt").read_text().splitlines()]
+    for row, (ideal, code) in zip(rows, [(0.58, 1), (-0.2, -1), (0.2, 0)], strict=True):
+        assert float(row[2]) == pytest.approx(ideal, abs=1e-9)
+        assert int(row[3]) == code
