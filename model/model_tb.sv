@@ -18,7 +18,7 @@ module model_tb;
   string phases_file = "";
   string levels_file = "";
 
-  real inp, inn, next_level = 0.0;
+  real inp, inn, vin_now, next_level = 0.0;
   logic phi1 = 1'b0, phi2 = 1'b0;
   real residue;
   logic d1, d0;
@@ -55,6 +55,24 @@ module model_tb;
 
   int codes, inputs, residues, decisions, phases, levels, index, decision;
   real vin, amplify, level;
+
+  // the tone moves on in steps of tone_step ns through both phases, and conversion k samples
+  // the phase 2 pi cycles k / samples + phase where phi1 falls, 47 ns into its period; the steps
+  // fall half a step off the clock edges, so no step races an edge
+  real tone_step = 0.1;
+  bit tone_on = 1'b0;
+
+  initial begin
+    void'($value$plusargs("tone_step=%f", tone_step));
+    wait (tone_on);
+    #(tone_step / 2);
+    forever begin
+      vin_now = amplitude * $sin(2 * PI * cycles * ($realtime - 47.0) / (100.0 * samples) + phase);
+      inp = vcm + vin_now / 2;
+      inn = vcm - vin_now / 2;
+      #(tone_step);
+    end
+  end
 
   initial begin
     void'($value$plusargs("vcm=%f", vcm));
@@ -114,11 +132,26 @@ module model_tb;
     end else begin
       codes = $fopen(codes_file, "w");
       if (codes == 0) $fatal(1, "cannot write %s", codes_file);
+      residues = $fopen(residues_file, "w");
+      if (residues == 0) $fatal(1, "cannot write %s", residues_file);
+      if (levels_file != "") begin
+        levels = $fopen(levels_file, "r");
+        if (levels == 0) $fatal(1, "cannot read %s", levels_file);
+      end
+      tone_on = 1'b1;
       for (index = 0; index < samples; index += 1) begin
-        convert(amplitude * $sin(2 * PI * cycles * index / samples + phase));
+        vin = amplitude * $sin(2 * PI * cycles * index / samples + phase);
+        if (levels_file != "") begin
+          if ($fscanf(levels, "%f", level) != 1)
+            $fatal(1, "%s: no level of the next stage for conversion %0d", levels_file, index);
+          convert(vin, 1'b0, 0, 47.0, 1'b1, level);
+        end else
+          convert(vin);
         $fdisplay(codes, "%0d", code);
+        $fdisplay(residues, "%0d %.9e %.9e %0d", index, vin, residue, d1 ? 1 : (d0 ? 0 : -1));
       end
       $fclose(codes);
+      $fclose(residues);
     end
     $finish;
   end

@@ -12,6 +12,8 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path.cwd()))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sampling_path  # noqa: E402
 from measure.waveform import MeasureError, read_columns, read_figures  # noqa: E402
 
 STAGE_DECK = "benches/stage.sp"
@@ -791,6 +793,17 @@ def extract(workdir, root, header, netlist):
     return parameters, table
 
 
+def tracking(workdir, root, header, netlist, frequency=CYCLES / SAMPLES / 100e-9):
+    """The model's tracking term from the sampling path's delay at the corner, with the delays it rests on."""
+    parameters, delays, misfit = sampling_path.tracking_parameters(workdir, root, header, netlist, frequency,
+                                                                   run_ngspice)
+    by_level = dict(delays)
+    print(f"track_delay_mid_ps = {by_level[0.0] * 1e12:.2f}")
+    print(f"track_delay_full_ps = {by_level[max(by_level)] * 1e12:.2f}")
+    print(f"track_misfit_ps = {misfit * 1e12:.2f}")
+    return parameters
+
+
 def write_table(path, table):
     """The settling rows, one a line, in the order the model reads them."""
     lines = [" ".join(f"{row[name]:.9g}" for name in TABLE_COLUMNS) for row in table]
@@ -876,6 +889,7 @@ def main(argv=None):
         header = Path(found["SIGNOFF_HEADER"]).resolve()
         netlist = Path(found["SIGNOFF_NETLIST"]).resolve()
         parameters, table = extract(workdir, root, header, netlist)
+        parameters.update(tracking(workdir, root, header, netlist))
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
         parameters.update(noise_and_mismatch(workdir, root, found, seed))
         for name, value in parameters.items():
