@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists layout pex layout-png test unit signoff crossings thresholds mismatch40 tone clean
+.PHONY: all netlists layout pex layout-png test unit signoff crossings thresholds mismatch40 tone plots clean
 
 all: netlists layout pex logic
 
@@ -44,6 +44,17 @@ layout-png: $(LAYOUTS)
 	for cell in $(basename $(notdir $(LAYOUTS))); do \
 	  $(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds build/layout/$$cell.units doc/layout_$$cell.png || exit 1; \
 	done
+
+# datasheet plots from the last signoff run in build/signoff, remade by hand after a run that
+# moves them; they need matplotlib, which CI does not install
+RUN := build/signoff/pulsett/spec
+plots:
+	$(PYTHON) scripts/plot_datasheet.py bode $(RUN)/loops/slow_hot doc/loops_slow_hot.png \
+	  --title "loop gains at slow_hot (ss, 1.62 V, 85 C), extracted core"
+	$(PYTHON) scripts/plot_settle.py $(RUN)/settle/slow_cold doc/settle_slow_cold.png \
+	  --title "settle bench at slow_cold (ss, 1.62 V, -40 C), extracted core"
+	$(PYTHON) scripts/plot_datasheet.py model $(RUN)/model/slow_hot doc/model_slow_hot.png \
+	  --title "model at slow_hot, 4096 samples, 1993 cycles"
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder; the project's own symbols
 # (a cell's port order, clock_gen's subcells) are found through the library path
