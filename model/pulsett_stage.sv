@@ -18,10 +18,11 @@ module pulsett_stage (
   localparam real PI = 3.14159265358979323846;
 
   real vref = 0.6;
-  real track_tau = 0.0;
-  real track_tau2 = 0.0;
-  real track_tau4 = 0.0;
-  real track_tau6 = 0.0;
+  localparam int TRACK_POINTS = 32;
+  real track_step = 0.05;
+  real track_taus[TRACK_POINTS];
+  int track_points = 0;
+  real track_value;
   real ktc_noise = 111e-6;
   real offset_high = 0.0;
   real offset_low = 0.0;
@@ -52,10 +53,12 @@ module pulsett_stage (
 
   initial begin
     void'($value$plusargs("vref=%f", vref));
-    void'($value$plusargs("track_tau=%f", track_tau));
-    void'($value$plusargs("track_tau2=%f", track_tau2));
-    void'($value$plusargs("track_tau4=%f", track_tau4));
-    void'($value$plusargs("track_tau6=%f", track_tau6));
+    void'($value$plusargs("track_step=%f", track_step));
+    for (int index = 0; index < TRACK_POINTS; index += 1)
+      if (track_points == index && $value$plusargs($sformatf("track_tau_%0d=%%f", index), track_value)) begin
+        track_taus[index] = track_value;
+        track_points = index + 1;
+      end
     void'($value$plusargs("ktc_noise=%f", ktc_noise));
     void'($value$plusargs("offset_high=%f", offset_high));
     void'($value$plusargs("offset_low=%f", offset_low));
@@ -89,15 +92,21 @@ module pulsett_stage (
   end
 
   // input tracking
-  // The bottom plates follow the input through the source, the switches and their loads, with a
-  // time constant that depends on the level,
-  //   tau(v) = track_tau + track_tau2 v^2 + track_tau4 v^4 + track_tau6 v^6.
-  // The input is taken as held between its changes, so the step of a moving input adds half a
-  // step of delay at every level.
+  // The bottom plates follow the input v through the source, the switches and their loads as
+  //   d(tracked)/dt = (v - tracked) / tau(v),
+  // where tau(v) is interpolated between track_tau_K, the time constant at |v| = K track_step, and
+  // held beyond the last one. The input is taken as held between its changes, so the steps of a
+  // moving input add half a step of delay at every level.
   function automatic real track_constant(input real level);
-    real square;
-    square = level * level;
-    return track_tau + square * (track_tau2 + square * (track_tau4 + square * track_tau6));
+    real position;
+    int index;
+    if (track_points == 0)
+      return 0.0;
+    position = (level < 0.0 ? -level : level) / track_step;
+    index = $rtoi(position);
+    if (index >= track_points - 1)
+      return track_taus[track_points - 1];
+    return track_taus[index] + (position - index) * (track_taus[index + 1] - track_taus[index]);
   endfunction
 
   task automatic advance;

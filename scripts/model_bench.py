@@ -410,13 +410,11 @@ def extract(workdir, root, header, netlist):
 
 
 def tracking(workdir, root, header, netlist, frequency=CYCLES / SAMPLES / 100e-9):
-    """The model's tracking term from the sampling path's delay at the corner, with the delays it rests on."""
-    parameters, delays, misfit = sampling_path.tracking_parameters(workdir, root, header, netlist, frequency,
-                                                                   run_ngspice)
-    by_level = dict(delays)
-    print(f"track_delay_mid_ps = {by_level[0.0] * 1e12:.2f}")
-    print(f"track_delay_full_ps = {by_level[max(by_level)] * 1e12:.2f}")
-    print(f"track_misfit_ps = {misfit * 1e12:.2f}")
+    """The model's tracking term from the sampling path's delay at the corner."""
+    parameters, delays = sampling_path.tracking_parameters(workdir, root, header, netlist, frequency, run_ngspice)
+    values = [delay for _, delay in delays]
+    print(f"track_delay_mid_ps = {dict(delays)[0.0] * 1e12:.2f}")
+    print(f"track_spread_ps = {(max(values) - min(values)) * 1e12:.2f}")
     return parameters
 
 

@@ -8,13 +8,13 @@ from measure.waveform import MeasureError, read_figures
 LEVELS = ("spice/amplifier.spice", "spice/mdac.spice")
 SOURCE_RESISTANCE = 200
 
-# differential DC levels of the input, in V
-INPUT_LEVELS = (-0.6, -0.5, -0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
+# differential DC levels of the input, in V; the model interpolates its time constant between them
+TRACK_STEP = 0.05
+TRACK_POINTS = 13
+INPUT_LEVELS = tuple(round(index * TRACK_STEP, 6) for index in range(1 - TRACK_POINTS, TRACK_POINTS))
 
 # the two halves are alike, so the delay is even in the input
 SYMMETRY_LIMIT = 2e-12
-POWERS = (0, 2, 4, 6)
-FIT_LIMIT = 2e-12
 BOTTOM_LIMIT = 1e-3
 TOP_LIMIT = 20e-3
 
@@ -103,31 +103,26 @@ def read_delays(log_path):
     return delays
 
 
-def fit_delay(delays):
-    """tau(v) = tau0 + tau2 v^2 + tau4 v^4 + tau6 v^6 over the differential input v, by least squares."""
-    levels = numpy.array([level for level, _ in delays])
-    values = numpy.array([delay for _, delay in delays])
-    if len(set(numpy.abs(levels))) < 5 or not numpy.all(values > 0):
-        raise MeasureError("the sampling path needs positive delays at five or more input levels")
-    by_level = dict(delays)
-    for level, delay in delays:
-        mirror = by_level.get(-level)
-        if mirror is None:
-            raise MeasureError(f"no delay at {-level:g} V to match {level:g} V")
-        if abs(delay - mirror) > SYMMETRY_LIMIT:
+def delay_table(delays):
+    """The model's time constants track_tau_K at |v| = K track_step, each the mean of the delays at +v and -v."""
+    by_level = {round(level, 6): delay for level, delay in delays}
+    table = {"track_step": TRACK_STEP}
+    for index in range(TRACK_POINTS):
+        level = round(index * TRACK_STEP, 6)
+        if level not in by_level or -level not in by_level:
+            raise MeasureError(f"no delay at +/-{level:g} V")
+        rising, falling = by_level[level], by_level[-level]
+        if not (rising > 0 and falling > 0):
+            raise MeasureError(f"the delay at +/-{level:g} V is not positive")
+        if abs(rising - falling) > SYMMETRY_LIMIT:
             raise MeasureError(f"the delay at {level:g} V and at {-level:g} V differ by "
-                               f"{abs(delay - mirror) * 1e12:.2f} ps, so the two halves differ")
-    basis = numpy.stack([levels**power for power in POWERS], axis=1)
-    coefficients, *_ = numpy.linalg.lstsq(basis, values, rcond=None)
-    misfit = float(numpy.max(numpy.abs(basis @ coefficients - values)))
-    if misfit > FIT_LIMIT:
-        raise MeasureError(f"the delay is not even and smooth in the input: misfit {misfit * 1e12:.2f} ps")
-    names = ["track_tau"] + [f"track_tau{power}" for power in POWERS[1:]]
-    return dict(zip(names, map(float, coefficients))), misfit
+                               f"{abs(rising - falling) * 1e12:.2f} ps, so the two halves differ")
+        table[f"track_tau_{index}"] = (rising + falling) / 2
+    return table
 
 
 def tracking_parameters(workdir, root, header, netlist, frequency, run_ngspice):
-    """The model's tracking term from the path deck at the corner, and the delays it was fitted on."""
+    """The model's tracking term from the path deck at the corner, and the delays it was taken from."""
     for level in LEVELS:
         if not (root / level).is_file():
             raise MeasureError(f"{level} is missing, so the sampling path cannot be simulated")
@@ -135,5 +130,4 @@ def tracking_parameters(workdir, root, header, netlist, frequency, run_ngspice):
     deck_path.write_text(path_deck(root, header, netlist, frequency))
     run_ngspice(deck_path, workdir / "model_path.log")
     delays = read_delays(workdir / "model_path.log")
-    parameters, misfit = fit_delay(delays)
-    return parameters, delays, misfit
+    return delay_table(delays), delays

@@ -227,10 +227,16 @@ def harmonic(sampled, order):
     return abs(value), numpy.angle(value)
 
 
+def track_table(tau0, tau2=0.0, points=13, step=0.05):
+    """Plusargs of the model's tracking table for tau0 + tau2 v^2."""
+    return [f"+track_step={step}"] + [f"+track_tau_{index}={tau0 + tau2 * (index * step) ** 2}"
+                                      for index in range(points)]
+
+
 def test_constant_tracking_delay_is_a_delay(tmp_path):
     """A level-independent time constant only delays the tone, by itself and half an input step."""
-    plain = tone_samples(tmp_path, "+track_tau=0")
-    delayed = tone_samples(tmp_path, "+track_tau=1e-9")
+    plain = tone_samples(tmp_path)
+    delayed = tone_samples(tmp_path, *track_table(1e-9, points=1))
     omega = 2 * math.pi * TONE_FREQUENCY
     (level, phase), (delayed_level, delayed_phase) = harmonic(plain, 1), harmonic(delayed, 1)
     assert (phase - delayed_phase) / omega == pytest.approx(1e-9, abs=5e-12)
@@ -241,7 +247,7 @@ def test_constant_tracking_delay_is_a_delay(tmp_path):
 @pytest.mark.parametrize("tau2", [-200e-12, 200e-12])
 def test_level_dependent_delay_sets_the_third_harmonic(tmp_path, tau2):
     """A delay tau0 + tau2 v^2 lags the tone by tau2 v^2 dv/dt, whose third harmonic is tau2 A^2 w / 4."""
-    sampled = tone_samples(tmp_path, "+track_tau=0.7e-9", f"+track_tau2={tau2}")
+    sampled = tone_samples(tmp_path, *track_table(0.7e-9, tau2))
     omega = 2 * math.pi * TONE_FREQUENCY
     fundamental, fundamental_phase = harmonic(sampled, 1)
     third, third_phase = harmonic(sampled, 3)
@@ -252,10 +258,17 @@ def test_level_dependent_delay_sets_the_third_harmonic(tmp_path, tau2):
     assert turn == pytest.approx(-math.copysign(math.pi / 2, tau2), abs=0.1)
 
 
+def test_tracking_table_is_read_up_to_its_first_gap(tmp_path):
+    """A table entry after a missing one is not read, so the table cannot take a stray point."""
+    whole = tone_samples(tmp_path, *track_table(0.7e-9, -200e-12, points=2))
+    gapped = tone_samples(tmp_path, *track_table(0.7e-9, -200e-12, points=2), "+track_tau_3=5e-9")
+    assert numpy.array_equal(whole, gapped)
+
+
 def test_held_input_is_sampled_whole_whatever_the_tracking(tmp_path):
     (tmp_path / "inputs.txt").write_text("0.59\n-0.4\n0.1\n")
-    run_plusargs(tmp_path, *PLUSARGS_QUIET, "+dc_gain_db=200", "+inputs=inputs.txt", "+track_tau=1e-9",
-                 "+track_tau2=-300e-12", "+track_tau4=400e-12", "+track_tau6=-100e-12")
+    run_plusargs(tmp_path, *PLUSARGS_QUIET, "+dc_gain_db=200", "+inputs=inputs.txt",
+                 *track_table(1e-9, -300e-12))
     rows = [line.split() for line in (tmp_path / "residues.txt").read_text().splitlines()]
     for row, (ideal, code) in zip(rows, [(0.58, 1), (-0.2, -1), (0.2, 0)], strict=True):
         assert float(row[2]) == pytest.approx(ideal, abs=1e-9)

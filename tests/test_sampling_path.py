@@ -8,36 +8,42 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import sampling_path  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
-TAU = {"track_tau": 750e-12, "track_tau2": -360e-12, "track_tau4": 430e-12, "track_tau6": -120e-12}
+def delay(level):
+    return 750e-12 - 360e-12 * level**2 + 430e-12 * level**4 - 120e-12 * level**6
 
 
-def delay(level, tau=TAU):
-    square = level * level
-    return tau["track_tau"] + square * (tau["track_tau2"] + square * (tau["track_tau4"] + square * tau["track_tau6"]))
+def test_table_holds_the_delay_at_each_step():
+    table = sampling_path.delay_table([(level, delay(level)) for level in sampling_path.INPUT_LEVELS])
+    assert table["track_step"] == sampling_path.TRACK_STEP
+    assert len(table) == sampling_path.TRACK_POINTS + 1
+    for index in range(sampling_path.TRACK_POINTS):
+        assert table[f"track_tau_{index}"] == pytest.approx(delay(index * sampling_path.TRACK_STEP), rel=1e-12)
 
 
-def test_fit_recovers_a_known_delay():
-    fitted, misfit = sampling_path.fit_delay([(level, delay(level)) for level in sampling_path.INPUT_LEVELS])
-    for name, value in TAU.items():
-        assert fitted[name] == pytest.approx(value, rel=1e-6, abs=1e-18)
-    assert misfit < 1e-15
+def test_table_takes_the_mean_of_both_signs():
+    delays = [(level, delay(level) + (1e-12 if level > 0 else 0.0)) for level in sampling_path.INPUT_LEVELS]
+    table = sampling_path.delay_table(delays)
+    assert table["track_tau_4"] == pytest.approx(delay(0.2) + 0.5e-12, rel=1e-12)
+    assert table["track_tau_0"] == pytest.approx(delay(0.0), rel=1e-12)
 
 
 def test_halves_that_differ_fail():
     delays = [(level, delay(level) + (3e-12 if level == 0.4 else 0.0)) for level in sampling_path.INPUT_LEVELS]
     with pytest.raises(MeasureError, match="halves"):
-        sampling_path.fit_delay(delays)
+        sampling_path.delay_table(delays)
 
 
-def test_a_delay_off_the_polynomial_fails():
-    delays = [(level, delay(level) + (10e-12 if abs(level) == 0.3 else 0.0)) for level in sampling_path.INPUT_LEVELS]
-    with pytest.raises(MeasureError, match="misfit"):
-        sampling_path.fit_delay(delays)
-
-
-def test_too_few_levels_fail():
+@pytest.mark.parametrize("drop", [0.0, 0.35, -0.6])
+def test_a_missing_level_fails(drop):
+    delays = [(level, delay(level)) for level in sampling_path.INPUT_LEVELS if level != drop]
     with pytest.raises(MeasureError):
-        sampling_path.fit_delay([(level, delay(level)) for level in (-0.2, 0.0, 0.2)])
+        sampling_path.delay_table(delays)
+
+
+def test_a_negative_delay_fails():
+    delays = [(level, -delay(level) if abs(level) == 0.5 else delay(level)) for level in sampling_path.INPUT_LEVELS]
+    with pytest.raises(MeasureError):
+        sampling_path.delay_table(delays)
 
 
 def log_text(bottom_shift=0.0, top=1e-9, skip=None, garble=None):
@@ -58,7 +64,7 @@ def test_log_is_read_level_by_level(tmp_path):
     path.write_text(log_text())
     delays = sampling_path.read_delays(path)
     assert [level for level, _ in delays] == list(sampling_path.INPUT_LEVELS)
-    assert delays[6][1] == pytest.approx(750e-12)
+    assert dict(delays)[0.0] == pytest.approx(750e-12)
 
 
 @pytest.mark.parametrize("broken", [{"skip": "delay_3"}, {"garble": "delay_5"}, {"bottom_shift": 5e-3},
