@@ -11,7 +11,9 @@ vtin ain x 1m
 vtref aref x 1m
 vtfb afb x 1m
 vtout aout x 1m
-xin ain x en enb vdd 0 sw_in
+* the input switch's well sits at vrefp in the mdac
+vwell well 0 {vdd/2+0.3}
+xin ain x en enb well 0 sw_in
 xref aref x en enb vdd 0 sw_ref
 xfb afb x en enb vdd 0 sw_fb
 xout aout x en enb vdd 0 sw_out

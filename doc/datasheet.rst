@@ -56,7 +56,7 @@ Ports
      - differential input around vdd/2
    * - vrefp, vrefn
      - input
-     - vcm + 0.3 V and vcm - 0.3 V
+     - vcm + 0.3 V and vcm - 0.3 V. vrefp also biases the input switches' n-wells.
    * - vcm
      - input
      - vdd/2, the output common-mode target and the D = 0 reference

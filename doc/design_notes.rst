@@ -351,6 +351,144 @@ Duplicate device names in clock_gen
    The NAND and inverter helpers of the schematic script produced the same device names and
    ngspice stopped with "device already exists". The NANDs are named G*.
 
+Sampling network
+----------------
+
+Third harmonic from the input tracking
+   A near-Nyquist tone gave a third harmonic of -63.6 dBc and an SNDR of 63.4 dB at slow_hot on
+   the 16-bit back end, and 58.7 dB on the 9-bit one (``make tone`` on commit eb1bb11, extracted
+   core). The harmonic lay in quadrature with the tone, so it came from a delay that depends on
+   the level. The sampling-path simulation of the model bench gave 751 ps from the source to the
+   bottom plates at mid-scale and 676 ps at +/-0.6 V. A lag of tau(v) dv/dt whose delay falls by
+   dtau from mid-scale to the peaks puts a third harmonic of about dtau w / 4 on the tone, so the
+   75 ps gave about -64 dBc.
+
+   Two parts made the 75 ps, as split in a scratch AC deck on the same netlist at slow_hot. The
+   capacitance of each input pin rose from 2.75 pF at 0.51 V to 3.48 pF at 1.11 V. The
+   comparators' 1.21 pF of it stayed constant, while the sampling network's share rose from 1.54
+   to 2.26 pF. The p halves of sw_in (132/0.35 um, about 0.39 pF of channel each) turned on inside
+   the signal range, and the n halves (36/0.15 um) turned off near its top. Through the 200 ohm
+   source the even part of that change cost 42 ps. The other 35 ps came from the switches'
+   on-resistance against the bottom-plate capacitance, which was largest at mid-scale where both
+   halves conduct weakly.
+
+   Two changes cut it. The p wells of the four input switches sit at vrefp, the top of the signal
+   range, instead of vdd, so the p halves see less body effect and conduct from lower levels.
+   That alone brought the worst on-resistance at slow_cold from 240.7 to 163.2 ohm. The room went
+   to the n half. Per unit of conductance, an lvt NMOS at L 0.15 um holds about a twentieth of the
+   channel charge of an lvt PMOS at its minimum L of 0.35 um, so sw_in is now 96/0.15 um (n) and
+   72/0.35 um (p). The table gives the sizes that were tried, from scratch AC decks with the
+   sampling-path simulation and a DC sweep of the switch. The harmonics are those of the lag
+   tau(v) dv/dt over the tone, taken from the delays at the thirteen levels.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - n / p width (um)
+        - p well
+        - Delay at slow_hot, at mid-scale and its spread over the range (ps)
+        - HD3, HD5 at slow_hot (dBc)
+        - HD3 at typical (dBc)
+        - Worst on-resistance at slow_cold (ohm)
+      * - 36 / 132
+        - vdd
+        - 751, 75
+        - -64.2, -80.5
+        - -68.1
+        - 240.7
+      * - 36 / 132
+        - vrefp
+        - 769, 69
+        - -65.5, -87.1
+        - -72.6
+        - 163.2
+      * - 72 / 66
+        - vdd
+        - 676, 31
+        - -77.4, -79.5
+        - -129
+        - 340.5
+      * - 60 / 72
+        - vrefp
+        - 692, 38
+        - -72.4, -84.8
+        - -112.7
+        - 240.1
+      * - 84 / 72
+        - vrefp
+        - 697, 31
+        - -77.1, -80.1
+        - -88.2
+        - 228.1
+      * - 96 / 72
+        - vrefp
+        - 701, 29
+        - -79.9, -78.9
+        - -85.9
+        - 223.4
+      * - 108 / 72
+        - vrefp
+        - 706, 28
+        - -83.4, -78.0
+        - -84.6
+        - 220.0
+      * - 96 / 60
+        - vrefp
+        - 685, 25
+        - -94.1, -76.0
+        - -77.7
+        - 264.9
+
+   More n width trades the third harmonic for the fifth, and a smaller p half fails the 250 ohm
+   row at slow_cold. At slow_cold the same estimate lies between -62 and -67 dBc for every size
+   with the wells at vrefp (-65.8 dBc at 96/72 um), because the two halves cross over in weak
+   inversion there, each near 0.5 to 1.5 kohm alone at 0.81 to 0.86 V. No row covers that
+   corner's distortion.
+
+   With 96/72 um and the wells at vrefp the tone gives a third harmonic of -77.8 dBc and an SFDR
+   of 77.8 dB at slow_hot on the 16-bit back end (``make tone`` at slow_hot, extracted core, the
+   change before its commit). On the 9-bit back end the SFDR is 68.8 dB, set by a quantisation
+   spur at bin 17, while the harmonic there reads -70.7 dBc; an ideal stage gives 70.2 dB at this
+   tone's phase. The switches bench gives 223.4 ohm at slow_cold for the input switch, and the
+   stage bench at slow_hot 0.0118 %FS (0.0176 %FS before) and 1.134 mW.
+
+   Three rows moved the wrong way and still hold. The runs below are single ``signoff sim`` runs
+   on the extracted core, of the change before its commit and of the same bench on commit
+   fa278c1.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row, corner
+        - 36/132 um, wells on vdd
+        - 96/72 um, wells on vrefp
+      * - settling, slow_cold
+        - 25.94 ns
+        - 27.62 ns
+      * - function, fast_cold
+        - 0.0113 %FS
+        - 0.0260 %FS
+      * - noise, fast_cold at 85 C
+        - 212.8 uV
+        - 215.5 uV
+
+   The full-scale step now starts 18 mV further from its final value 2 ns into phi2 and keeps
+   0.47 mV of error at 28 ns against 0.13 mV (settle bench waveforms). The n halves now hold 2.7
+   times the channel charge of the old ones at the low side, and the turn-off charge of the input
+   switches reaches the floating bottom plates as they open (see Settling started 2.5 ns after
+   phi2 rose), but that charge was not measured on its own. The fast_cold error grew in
+   proportion to the residue, a gain error of about 0.03%, and it follows the next stage's copy of
+   sw_in in the benches' load. With the old sizes in the load alone the same conversions err by
+   at most 0.0132 %FS, and the voltage across the next stage's capacitors already carries the
+   larger error where its top plates open, so the read instant is not the cause. The old noise
+   figure is from the clean-clone run of commit e9988da.
+
+   The p+ junctions of the input switches are reverse biased only up to vrefp, so an input or a
+   Cf bottom plate above vrefp forward biases them, by 0.15 V at the 0.9 V overrange. The
+   signal's displacement current through those junctions now flows into vrefp instead of vdd,
+   with the two halves' currents in opposite directions. The next stage's copies of sw_in in the
+   benches' load keep their wells on that stage's supply.
+
 Stage model
 -----------
 
@@ -388,6 +526,17 @@ Settling fit with near-equal time constants
    When the two fitted time constants were close, least squares returned large opposite
    amplitudes. The doublet is held to at least twice the main time constant, and a fit that
    misses the simulated error at the hold by more than 50 uV fails the bench.
+
+Polynomial time constant missed the slow_cold crossover
+   The tracking term first held tau(v) as an even polynomial up to v^6, fitted to the sampling
+   path's delays at thirteen levels 0.1 V apart. With the resized input switches the model bench
+   stopped at slow_cold with "the delay is not even and smooth in the input: misfit 7.92 ps"
+   (``signoff sim`` of the model bench at four corners, extracted core). There the delay rises by
+   8 ps from mid-scale to 0.1 V and then falls by 51 ps to 0.6 V, a bend that the two switch
+   halves make where they cross over in weak inversion. The path is now simulated at 25 levels
+   0.05 V apart, and the model interpolates its time constant between the thirteen values at
+   |v| = 0, 0.05, ... 0.6 V. The model bench gave an SFDR of 77.0 dB at slow_hot and 65.9 dB at
+   slow_cold with this table (4096-point tone, noise and offsets on).
 
 Decision logic
 --------------

@@ -229,3 +229,20 @@ test or recorded run that would fail if the fault came back.
      - low
      - .ci/run installs NumPy with the test runner.
      - CI itself
+   * - 25
+     - slow_hot, a near-Nyquist tone (31 cycles in 64 conversions, -0.5 dBFS) through the 200 ohm
+       source. The third harmonic was -63.6 dBc and the SNDR 63.4 dB on a 16-bit back end, in
+       quadrature with the tone. The delay from the source to the bottom plates was 751 ps at
+       mid-scale and 676 ps at +/-0.6 V, because the input switches' p halves turned on inside
+       the signal range behind the source and the on-resistance peaked at mid-scale. The model,
+       with no sampling network, gave 83.9 dB of SFDR on the same tone.
+     - medium
+     - The input switches' n-wells sit at vrefp and sw_in is 96/0.15 um (n) and 72/0.35 um (p)
+       in place of 36/132 um. The third harmonic is -77.8 dBc at slow_hot and -82.3 dBc at
+       typical on the 16-bit back end. The model tracks its input through a time constant that
+       depends on the level, taken from a simulation of the sampling path at the corner, and
+       comes within 1.5 dB of the transistors' SNDR and SFDR on the same tone. At slow_cold the
+       model still gives 65.9 dB of SFDR.
+     - ``make tone``, recorded under Tone test (outside CI); the ``model_sfdr`` stretch row and
+       ``model_sndr`` row, whose bench sizes the tracking term at every corner;
+       ``switch_ron_in`` row; ``tests/test_model.py`` and ``tests/test_sampling_path.py``

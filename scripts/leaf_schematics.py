@@ -101,21 +101,24 @@ def fingers(width, finger=4.0):
     return count
 
 
-def transmission_gate(cell, wn, nf_n, wp, nf_p, text_n, text_p):
+def transmission_gate(cell, wn, nf_n, wp, nf_p, text_n, text_p, well="vdd"):
     for kind, net in (("iopin", "a"), ("iopin", "b"), ("ipin", "en"), ("ipin", "enb"),
-                      ("iopin", "vdd"), ("iopin", "vss")):
+                      ("iopin", well), ("iopin", "vss")):
         cell.port(kind, net)
     cell.fet("nfet_01v8_lvt", "MN1", "a", "en", "b", "vss", wn, 0.15, nf_n, text_n)
-    cell.fet("pfet_01v8_lvt", "MP1", "a", "enb", "b", "vdd", wp, 0.35, nf_p, text_p)
+    cell.fet("pfet_01v8_lvt", "MP1", "a", "enb", "b", well, wp, 0.35, nf_p, text_p)
 
 
 def switches():
     cells = {}
 
+    # the n half carries most of the range, because its channel charge per conductance is far
+    # below the p half's, and the p half's channel charge turning on through the 200 ohm source
+    # set the tracking distortion; the p well sits at vrefp, the top of the signal range
     cell = Schematic()
-    transmission_gate(cell, 36, 9, 132, 24,
-                      "n half, carries the low side",
-                      "p sized at vcm, 241 ohm worst at ss -40 C")
+    transmission_gate(cell, 96, 24, 72, 12,
+                      "n half, carries the low and middle range",
+                      "p well at vrefp, 223 ohm worst at ss -40 C", well="well")
     cells["sw_in"] = cell
 
     cell = Schematic()

@@ -35,10 +35,12 @@ xcfn3 sumn bfn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
 xcfn4 sumn bfn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
 
 * sampling in phi1
-xsinsp inp bsp p1d p1db vdd vss sw_in
-xsinfp inp bfp p1d p1db vdd vss sw_in
-xsinsn inn bsn p1d p1db vdd vss sw_in
-xsinfn inn bfn p1d p1db vdd vss sw_in
+* the input switches' p wells sit at vrefp, the top of the signal range, so the p halves see less
+* body effect and conduct from lower levels; no p+ junction is forward biased within the range
+xsinsp inp bsp p1d p1db vrefp vss sw_in
+xsinfp inp bfp p1d p1db vrefp vss sw_in
+xsinsn inn bsn p1d p1db vrefp vss sw_in
+xsinfn inn bfn p1d p1db vrefp vss sw_in
 xstopp sump vicm p1 vss sw_top
 xstopn sumn vicm p1 vss sw_top
 * the outputs stay shorted until Cf closes the loop, or the open-loop amplifier rails in the gap

@@ -102,10 +102,12 @@ make         # netlists, layouts and their merged extraction, logic synthesis an
 make test    # unit tests, then signoff run on each configuration in signoff/
 ```
 
-Three runs are kept out of CI and recorded in `doc/`: `make crossings` runs each block's
+Four runs are kept out of CI and recorded in `doc/`: `make crossings` runs each block's
 shortest bench at the crossings of the specification's ranges (`doc/crossings.rst`),
-`make thresholds` brackets both sub-ADC thresholds at every corner, and `make mismatch40`
-runs the mismatch bench on 40 samples at slow_hot (both in the design notes).
+`make thresholds` brackets both sub-ADC thresholds at every corner, `make mismatch40`
+runs the mismatch bench on 40 samples at slow_hot (both in the design notes), and `make tone`
+converts a near-Nyquist tone on the transistors and on the model at slow_hot and typical
+(`doc/tone.rst`).
 
 `make test` ends with `signoff run`, whole, on each configuration in `signoff/`, and then
 prints `signoff/pending`, the list of rows, cells and faults that are not met or not built
