@@ -26,13 +26,13 @@ B 5 -62.5 -2.5 -57.5 2.5 {name=a dir=inout pinnumber=1}
 B 5 57.5 -2.5 62.5 2.5 {name=b dir=inout pinnumber=2}
 B 5 -2.5 57.5 2.5 62.5 {name=en dir=in pinnumber=3}
 B 5 -2.5 -62.5 2.5 -57.5 {name=enb dir=in pinnumber=4}
-B 5 37.5 -62.5 42.5 -57.5 {name=vdd dir=inout pinnumber=5}
+B 5 37.5 -62.5 42.5 -57.5 {name=well dir=inout pinnumber=5}
 B 5 37.5 57.5 42.5 62.5 {name=vss dir=inout pinnumber=6}
 T {a} -55 -15 0 0 0.2 0.2 {}
 T {b} 55 -15 0 1 0.2 0.2 {}
 T {en} 5 35 0 0 0.2 0.2 {}
 T {enb} -5 -50 0 1 0.2 0.2 {}
-T {vdd} 45 -55 0 0 0.15 0.15 {}
+T {well} 45 -55 0 0 0.15 0.15 {}
 T {vss} 45 42.5 0 0 0.15 0.15 {}
 T {@symname} -60 65 0 0 0.2 0.2 {}
 T {@name} -60 -80 0 0 0.2 0.2 {}
