@@ -31,6 +31,7 @@ module pulsett_stage (
   real cap_sigma = 0.0;
   real dc_gain_db = 85.0;
   real beta = 0.43;
+  real cap_ratio = 1.0;
   real slew_rate = 150e6;
   real kick_load = 0.0;
   real kick_ref = 0.0;
@@ -71,6 +72,7 @@ module pulsett_stage (
     void'($value$plusargs("cap_sigma=%f", cap_sigma));
     void'($value$plusargs("dc_gain_db=%f", dc_gain_db));
     void'($value$plusargs("beta=%f", beta));
+    void'($value$plusargs("cap_ratio=%f", cap_ratio));
     void'($value$plusargs("slew_rate=%f", slew_rate));
     void'($value$plusargs("kick_load=%f", kick_load));
     void'($value$plusargs("kick_ref=%f", kick_ref));
@@ -217,8 +219,8 @@ module pulsett_stage (
     amplify_time = ($realtime - amplify_start) * 1e-9 + hold_delay;
 
     // charge transfer with capacitor mismatch
-    ratio_p = 1.0 + ratio_error_p;
-    ratio_n = 1.0 + ratio_error_n;
+    ratio_p = cap_ratio * (1.0 + ratio_error_p);
+    ratio_n = cap_ratio * (1.0 + ratio_error_n);
     target = (1.0 + ratio_p) * sampled / 2 - ratio_p * code * vref / 2
            + (1.0 + ratio_n) * sampled / 2 - ratio_n * code * vref / 2;
 

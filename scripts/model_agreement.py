@@ -109,6 +109,7 @@ def main(argv=None):
         parameters, table = bench.extract(workdir, root, Path(found["SIGNOFF_HEADER"]).resolve(),
                                           Path(found["SIGNOFF_NETLIST"]).resolve())
         parameters.pop("step_gain_error", None)
+        parameters.pop("transfer_misfit", None)
         for name, value in parameters.items():
             print(f"{name} = {bench.printable(value)}")
         for number, row in enumerate(table):

@@ -782,9 +782,18 @@ def extract(workdir, root, header, netlist):
     parameters = {"dc_gain_db": 20 * math.log10(gain), "beta": beta, "kick_load": kick_load,
                   "kick_ref": kick_ref, "hold_delay": hold_delay, "slew_rate": slew_rate}
 
+    # the capacitor ratio Cs/Cf from the settled outputs of the grid, through the finite gain:
+    # each output is ((1 + r) vin - r D vref) / (1 + 1/(A beta))
+    loss = 1 + 1 / (gain * beta)
+    slopes = [(vin - decision * VREF, step["final"] * loss - vin) for (vin, decision), step in zip(GRID, steps)]
+    ratio = sum(x * y for x, y in slopes) / sum(x * x for x, _ in slopes)
+    parameters["cap_ratio"] = ratio
+    parameters["transfer_misfit"] = max(abs(((1 + ratio) * vin - ratio * decision * VREF) / loss - step["final"])
+                                        for (vin, decision), step in zip(GRID, steps))
+
     # the next stage's charge freeze scales the held residue against the model's output at the
     # normal phase
-    ideal = (2 * STEP_INPUT - VREF) / (1 + 1 / (gain * beta))
+    ideal = ((1 + ratio) * STEP_INPUT - ratio * VREF) / loss
     largest_target = 2 * GRID[-1][0] - GRID[-1][1] * VREF
     travel = ideal + kick_load * PREVIOUS_RESIDUE - kick_ref * VREF
     output = ideal - table_error(rows_of(table, 1), slew_rate, travel, PHASE + hold_delay)
@@ -820,7 +829,8 @@ def noise_and_mismatch(workdir, root, found, seed):
     sampled, amplified = stage_noise(workdir, root, header, netlist, kit_cells, found["SIGNOFF_VDD"])
     high, low, ratios = comparator_offsets(workdir, root, header, netlist)
     mean_high, mean_low, offset_sigma = offset_statistics(high, low)
-    cap_sigma = math.sqrt(sum(ratio * ratio for ratio in ratios) / len(ratios))
+    mean_ratio = sum(ratios) / len(ratios)
+    cap_sigma = math.sqrt(sum((ratio - mean_ratio) ** 2 for ratio in ratios) / (len(ratios) - 1))
     draw = random.Random(seed)
     return {
         "ktc_noise": sampled,
@@ -895,7 +905,7 @@ def main(argv=None):
         for number, row in enumerate(table):
             for name in TABLE_COLUMNS:
                 print(f"row{number}_{name} = {printable(row[name])}")
-        for name in ("step_gain_error", "offset_sigma", "offset_mean_high", "offset_mean_low"):
+        for name in ("step_gain_error", "transfer_misfit", "offset_sigma", "offset_mean_high", "offset_mean_low"):
             parameters.pop(name)
         write_table(workdir / "settling.txt", table)
         tone(workdir, root, dict(parameters, settling="settling.txt"))

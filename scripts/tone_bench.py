@@ -147,6 +147,7 @@ def main(argv=None):
         bench.write_table(workdir / "settling.txt", table)
         parameters.update(bench.tracking(workdir, root, header, netlist, CYCLES / SAMPLES / PERIOD))
         parameters.pop("step_gain_error", None)
+        parameters.pop("transfer_misfit", None)
         for name, value in parameters.items():
             print(f"{name} = {bench.printable(value)}")
         model = model_tone(workdir, root, parameters, amplitude, phase, levels["vref"])
