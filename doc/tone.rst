@@ -40,32 +40,129 @@ lie beyond redundancy.
 Model's tracking term
 ---------------------
 
-The model's bottom plates follow the differential input through a first-order filter whose time
-constant depends on the input level v,
+The model's bottom plates follow the differential input v through a first-order filter whose
+time constant depends on the level,
 
-   tau(v) = track_tau + track_tau2 v^2 + track_tau4 v^4 + track_tau6 v^6.
+   d(tracked)/dt = (v - tracked) / tau(v),
 
-A level-independent time constant only delays the tone. A delay that is longer at mid-scale than
-at the peaks lags the tone by tau2 v^2 dv/dt, whose third harmonic is tau2 A^2 w / 4 of the tone
-and lies in quadrature with it. 80 ps of difference at 0.57 V amplitude and 4.84 MHz gives about
--64 dBc.
+with tau(v) interpolated between thirteen values at \|v\| = 0, 0.05, ... 0.6 V. A
+level-independent time constant only delays the tone. A delay that is longer at mid-scale than
+at the peaks by dtau lags the tone by about dtau (v/A)^2 dv/dt, whose third harmonic is
+dtau w / 4 of the tone and lies in quadrature with it. 80 ps at 4.84 MHz gives about -64 dBc.
 
-The coefficients come from ``scripts/sampling_path.py``, a block simulation at the corner that
+The thirteen values come from ``scripts/sampling_path.py``, a block simulation at the corner that
 both the model bench and the tone bench run. It holds phi1 and phi1d high and drives the mdac and
-both comparators through the 200 ohm source at thirteen differential DC levels from -0.6 to
-+0.6 V. At each level it finds the delay of the mean of the Cs and Cf bottom-plate voltages
-behind the source at the tone frequency, from the phase of an AC run. The fit must stay within
-2 ps of every level, and the two halves must give the same delay at +v and -v to 2 ps. The
-simulation prints the bottom-plate and top-plate levels that the delay relies on and stops when
-a bottom plate is more than 1 mV from its input or a top plate more than 20 mV from vicm.
+both comparators through the 200 ohm source at 25 differential DC levels from -0.6 to +0.6 V. At
+each level it finds the delay of the mean of the Cs and Cf bottom-plate voltages behind the
+source at the tone frequency, from the phase of an AC run. The two halves must give the same
+delay at +v and -v to 2 ps. The simulation prints the bottom-plate and top-plate levels that the
+delay relies on and stops when a bottom plate is more than 1 mV from its input or a top plate
+more than 20 mV from vicm.
 
 Results
 -------
 
-Figures in dB (SNDR, SFDR) and dBc (HD3). The transistor figures are from the extracted core.
-The model without the tracking term ran in the first run, on the working tree of commit eb1bb11
-with the model's tracking term already in place but set to zero. The model with the term ran on
-commit adce16d. Both runs gave the same transistor figures to the last printed digit.
+Figures are in dB (SNDR, SFDR) and dBc (HD3), and every transistor figure is from the extracted
+core.
+
+Present input switches
+~~~~~~~~~~~~~~~~~~~~~~
+
+sw_in is 96/0.15 um (n) and 72/0.35 um (p) with its n-wells on vrefp. Both corners ran on
+commit 5ea0cde.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors, slow_hot
+     - Model, slow_hot
+     - Transistors, typical
+     - Model, typical
+   * - SNDR, 9-bit back end
+     - 60.81
+     - 60.58
+     - 60.75
+     - 62.84
+   * - SFDR, 9-bit back end
+     - 68.81
+     - 67.17
+     - 66.88
+     - 67.77
+   * - HD3, 9-bit back end
+     - -70.70
+     - -70.09
+     - -67.02
+     - -73.53
+   * - SNDR, 16-bit back end
+     - 73.83
+     - 75.36
+     - 77.67
+     - 78.93
+   * - SFDR, 16-bit back end
+     - 77.82
+     - 78.32
+     - 81.12
+     - 82.06
+   * - HD3, 16-bit back end
+     - -77.82
+     - -79.88
+     - -82.29
+     - -82.06
+
+On the 16-bit back end the transistors' SFDR is 77.8 dB at slow_hot and 81.1 dB at typical, and
+the model comes within 0.5 and 0.9 dB of it. The third and fifth harmonics lead on both records
+(-77.8 and -79.0 dBc on the transistors at slow_hot), and every other bin of the transistor
+record stays below -84 dBc. The SNDR of the model is 1.5 dB (slow_hot) and 1.3 dB (typical)
+above the transistors'.
+
+On the 9-bit back end the transistors' SFDR is 68.8 dB at slow_hot and 66.9 dB at typical, which
+misses 70 dB. The largest spur at slow_hot is a quantisation spur at bin 17, with the third
+harmonic at -70.7 dBc, and an ideal stage gives 70.2 dB at this tone's phase. These figures
+measure the back end's quantisation as much as the stage, and the model's, with the same
+quantiser and its own residues, scatter by up to 2.1 dB (SNDR) and 1.6 dB (SFDR) around them.
+
+The sampling path's delay was 701.0 ps at mid-scale with a spread of 29.9 ps over the range at
+slow_hot, and 617.7 ps with 12.6 ps at typical. Each conversion's output common mode stayed
+within 2.2 mV (slow_hot) and 6.2 mV (typical) of vcm, and no decision lay beyond redundancy.
+
+The model bench itself, with 4096 conversions of its own near-Nyquist tone and the model's noise
+and offsets on, gives the figures below on the same commit (extracted core). The specification's
+stretch SFDR of 70 dB on the model is missed at slow_cold, where the sampling path's delay
+spreads by 58.9 ps over the range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model SNDR (dB)
+     - Model SFDR (dB)
+     - Delay at mid-scale, spread (ps)
+   * - typical
+     - 60.01
+     - 82.31
+     - 617.6, 12.6
+   * - slow_hot
+     - 59.99
+     - 76.99
+     - 701.0, 29.9
+   * - slow_cold
+     - 59.18
+     - 65.89
+     - 702.1, 58.9
+   * - fast_cold
+     - 60.31
+     - 84.74
+     - 555.7, 3.1
+
+First input switches
+~~~~~~~~~~~~~~~~~~~~
+
+The first input switches were 36/0.15 um (n) and 132/0.35 um (p) with their n-wells on vdd. The
+model without the tracking term ran in the first run, on the working tree of commit eb1bb11 with
+the model's tracking term already in place but set to zero. The model with the term ran on
+commit adce16d, which held tau(v) as an even polynomial up to v^6 fitted to thirteen levels 0.1 V
+apart. Both runs gave the same transistor figures to the last printed digit.
 
 .. list-table:: slow_hot
    :header-rows: 1
@@ -132,10 +229,10 @@ commit adce16d. Both runs gave the same transistor figures to the last printed d
      - -68.05
 
 The sampling path's delay was 751.0 ps at mid-scale and 675.9 ps at +/-0.6 V at slow_hot, and
-663.8 and 608.9 ps at typical, with fits within 0.22 ps. With the tracking term the model comes
+663.8 and 608.9 ps at typical, with fits within 0.22 ps. With the tracking term the model came
 within 0.6 dB of the transistors in SNDR and SFDR with either back end at both corners. Without
-it the model misses the transistors' SFDR by 20 dB on the 16-bit back end. In the transistor
-record on the 16-bit back end the third harmonic leads, at -63.6 dBc at slow_hot and -68.5 dBc
-at typical, then the fifth at -79.1 and -88.8 dBc, and every other bin stays below -88 dBc.
-Neither corner reaches 70 dB of SFDR on the transistors, the figure of the specification's
+it the model missed the transistors' SFDR by 20 dB on the 16-bit back end. In the transistor
+record on the 16-bit back end the third harmonic led, at -63.6 dBc at slow_hot and -68.5 dBc at
+typical, then the fifth at -79.1 and -88.8 dBc, and every other bin stayed below -88 dBc.
+Neither corner reached 70 dB of SFDR on the transistors, the figure of the specification's
 stretch row on the model.
