@@ -243,6 +243,7 @@ test or recorded run that would fail if the fault came back.
        depends on the level, taken from a simulation of the sampling path at the corner, and
        comes within 1.5 dB of the transistors' SNDR and SFDR on the same tone. At slow_cold the
        model still gives 65.9 dB of SFDR.
-     - ``make tone``, recorded under Tone test (outside CI); the ``model_sfdr`` stretch row and
-       ``model_sndr`` row, whose bench sizes the tracking term at every corner;
-       ``switch_ron_in`` row; ``tests/test_model.py`` and ``tests/test_sampling_path.py``
+     - ``make tone``, recorded under Tone test, outside CI. In CI the model bench sizes the
+       tracking term at every corner, so the ``model_sfdr`` stretch row shows the fault if it
+       returns, but no gating row fails on it. ``switch_ron_in`` row; ``tests/test_model.py``
+       and ``tests/test_sampling_path.py`` (the term and its table)

@@ -26,7 +26,8 @@ typical. It stays out of CI. The bench does three things at each corner:
    ``measure/spectrum.py``.
 
 Two back ends are used. The 9-bit one is the model's own (``model/ideal_backend.sv``), and the
-bench checks that its codes equal the model's. The 16-bit one leaves quantisation out, so it
+bench checks that its own 9-bit codes of the model's residues equal the model's codes. The
+16-bit one leaves quantisation out, so it
 shows the stage's own distortion. A 64-point record quantised to 10 bits is limited by its
 quantisation spurs, because an ideal stage gives an SFDR between 66 and 71 dB and a
 third-harmonic bin between -66 and -83 dBc, depending on the tone's phase (``measure.spectrum`` on
@@ -46,9 +47,10 @@ time constant depends on the level,
    d(tracked)/dt = (v - tracked) / tau(v),
 
 with tau(v) interpolated between thirteen values at \|v\| = 0, 0.05, ... 0.6 V. A
-level-independent time constant only delays the tone. A delay that is longer at mid-scale than
-at the peaks by dtau lags the tone by about dtau (v/A)^2 dv/dt, whose third harmonic is
-dtau w / 4 of the tone and lies in quadrature with it. 80 ps at 4.84 MHz gives about -64 dBc.
+level-independent time constant only delays the tone. A delay that is shorter at the peaks of a
+tone of amplitude A than at mid-scale, as tau0 - dtau (v/A)^2, adds dtau (v/A)^2 dv/dt to the
+sampled tone, whose third harmonic is dtau w / 4 of the tone and lies in quadrature with it.
+80 ps at 4.84 MHz gives about -64 dBc.
 
 The thirteen values come from ``scripts/sampling_path.py``, a block simulation at the corner that
 both the model bench and the tone bench run. It holds phi1 and phi1d high and drives the mdac and
