@@ -1,14 +1,14 @@
-Pulsett stage: 64 conversions of a continuous near-Nyquist tone into the next stage's sampling network
+Pulsett stage: 256 conversions of a continuous near-Nyquist tone into the next stage's sampling network
 .include ../spice/pulsett.spice
 .include load.spice
 .include harness.spice
 .param vdd=1.8
 .param vref=0.6
 
-* 31 cycles in 64 conversions at -0.5 dBFS; conversion k (from 0) samples the phase
-* 2 pi 31 k / 64 + 0.3 where phi1 falls, after six warm-up conversions
+* 127 cycles in 256 conversions at -0.5 dBFS; conversion k (from 0) samples the phase
+* 2 pi 127 k / 256 + 0.3 where phi1 falls, after six warm-up conversions
 .param tone_amplitude=0.56637
-.param tone_frequency=4.84375e6
+.param tone_frequency=4.9609375e6
 .param tone_phase=0.3
 .param tone_start=647.5e-9
 
@@ -37,18 +37,18 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 pulsett
 set num_threads=1
 save v(srcp) v(srcn) v(outp) v(outn) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(vcm) v(xload.p1) v(xload.p1db)
 + v(xload.bp) v(xload.tp) v(xload.bn) v(xload.tn)
-tran 0.05n 7000n
+tran 0.05n 26200n
 
 * held residue read as the stage bench reads it, halfway between the next stage's top plates
 * opening and its bottom-plate switches starting to open
 let vind = v(srcp)-v(srcn)
 let vrefd = v(vrefp)-v(vrefn)
-meas tran supply_start find v(vdd) at=6999e-9
+meas tran supply_start find v(vdd) at=26199e-9
 let half = 0.5*supply_start
 let held = (v(xload.bp)-v(xload.tp))-(v(xload.bn)-v(xload.tn))
 let vocm = (v(outp)+v(outn))/2
 let k = 6
-while k lt 70
+while k lt 262
   let tin = k*100e-9+47.5e-9
   let tcode = k*100e-9+90e-9
   let tcm = k*100e-9+96e-9

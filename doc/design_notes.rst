@@ -575,6 +575,23 @@ Polynomial time constant missed the slow_cold crossover
    |v| = 0, 0.05, ... 0.6 V. The model bench gave an SFDR of 77.0 dB at slow_hot and 65.9 dB at
    slow_cold with this table (4096-point tone, noise and offsets on).
 
+Model blind to the capacitor ratio
+   The model's freeze gain error was fitted on the held residues of a full-scale pair at
+   D = +/-1 and vin = +/-0.6 V, where the residue (1 + r) vin - r Vref does not depend on the
+   ratio r = Cs/Cf, and the model took r = 1. A unit of Cs drawn 7.9 um long left the model's
+   SNDR where it was. The bench now fits r to the settled outputs of the whole grid through the
+   finite gain (1.0000 at typical, 1.0174 with that unit) and the model's ratio is r with the
+   drawn mismatch on top.
+
+Model bench stops on a slower amplifier
+   Planting a circuit fault that must move a model figure, the bench stopped rather than print a
+   low SNDR when every bias current was scaled by 1/2 or 2/3 through the ibias mirror, or when
+   the input switch's n half was 1.5 um long (model bench at slow_hot, extracted core): its
+   settling fit found a ring that starts on the far side of the final value, or missed its own
+   step at the hold by more than 20 uV. A bench that stops is no catch for signoff's fault check.
+   The planted fault is the long Cs unit above, which the bench measures, and the fit's reach on
+   a much slower amplifier stays a limit of the settling table.
+
 Decision logic
 --------------
 

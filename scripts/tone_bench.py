@@ -15,13 +15,13 @@ from measure.residue import correctable, decision, gather  # noqa: E402
 from measure.waveform import MeasureError, read_columns, read_figures  # noqa: E402
 
 TONE_DECK = "benches/tone.sp"
-SAMPLES = 64
-CYCLES = 31
+SAMPLES = 256
+CYCLES = 127
 PERIOD = 100e-9
 VOCM_LIMIT = 50e-3
 
-# the model's back end, and a fine one that shows the stage's own distortion: a 64-point
-# record quantised to 10 bits leaves spurs of -66 to -71 dBc with an ideal stage
+# the model's back end, and a fine one that shows the stage's own distortion: a 256-point
+# record quantised to 10 bits leaves spurs of -70 to -74 dBc with an ideal stage
 BACKENDS = {"": 9, "fine_": 16}
 
 CELLS = ["ota_core", "booster_n", "booster_p", "bias", "cmfb", "comparator", "sw_in", "sw_ref",
