@@ -1,20 +1,19 @@
 Pulsett datasheet
 =================
 
-Pulsett is the first stage of a 10-bit, 10 MS/s pipelined ADC in SKY130. A flip-around
-multiplying DAC with bottom-plate sampling on MIM capacitors (Cs = Cf = 400 fF per side,
-four 100 fF units each) resolves the input into a 1.5-bit decision and drives the residue
-2 Vin - D Vref into the next stage's sampling capacitors. The amplifier is a fully
-differential folded-cascode OTA with a pfet_01v8_lvt input pair, gain-boosted by a
-PMOS-input booster on the NMOS cascodes and an NMOS-input booster on the PMOS cascodes, each
-with its own continuous-time CMFB. A switched-capacitor CMFB holds the output common mode at
-vdd/2. Two StrongARM comparators with differential-difference inputs, each gate behind its own
-RC filter, form the sub-ADC, and the
-decision register and reference-select encoder are sky130_fd_sc_hd cells.
+Pulsett is the first stage of a 10-bit, 10 MS/s pipelined ADC in SKY130. It samples a 1.2 V
+peak-to-peak differential input on MIM capacitors with bottom-plate sampling, resolves it into
+a 1.5-bit decision D with two dynamic comparators, and drives the residue 2 Vin - D Vref into
+the sampling capacitors of the next stage. The residue is amplified by a flip-around
+multiplying DAC (Cs = Cf = 400 fF per side, four 100 fF cap_mim_m3_1 units each) around a
+fully differential folded-cascode OTA with a pfet_01v8_lvt input pair. The NMOS cascodes are
+gain-boosted by booster_n and the PMOS cascodes by booster_p, each with its own continuous-time
+CMFB, and a switched-capacitor CMFB holds the amplifier's output common mode at vdd/2. The
+decision register and the reference-select encoder are sky130_fd_sc_hd cells.
 
-ota_core, booster_n and booster_p are drawn in Magic, and every figure of the converting stage
-is simulated with those three cells extracted and the other cells as schematics with junction
-areas and estimated wire loads, unless a figure says otherwise.
+ota_core, booster_n and booster_p are drawn in Magic. Every figure of the converting stage is
+simulated with those three cells extracted and the other cells as schematics with junction
+areas and estimated wire loads ("extracted core" below), unless the figure says otherwise.
 
 Operating conditions
 --------------------
@@ -38,6 +37,8 @@ Operating conditions
      - phi1 and phi2, non-overlapping, 100 ns period, 1 ns edges
    * - Source
      - 200 ohm per side
+   * - Load
+     - the next stage's sampling network, 400 fF per side
 
 Ports
 -----
@@ -56,7 +57,7 @@ Ports
      - differential input around vdd/2
    * - vrefp, vrefn
      - input
-     - vcm + 0.3 V and vcm - 0.3 V. vrefp also biases the input switches' n-wells.
+     - vcm + 0.3 V and vcm - 0.3 V; vrefp also biases the input switches' n-wells
    * - vcm
      - input
      - vdd/2, the output common-mode target and the D = 0 reference
@@ -79,28 +80,162 @@ Ports
 Timing
 ------
 
+clock_gen derives every switch drive from phi1 and phi2. Times are from the rise of phi1 at
+typical, at the 50% points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Rises
+     - Falls
+     - Drives
+   * - phi1 (input)
+     - 0.5 ns
+     - 47.5 ns
+     - clock_gen
+   * - p1, p1b
+     - with phi1
+     - with phi1
+     - top-plate switches (sw_top), output short (sw_out), CMFB sampling
+   * - p1d, p1db
+     - two delay stages after p1
+     - two delay stages after p1, about 0.6 ns
+     - input switches (sw_in)
+   * - cmpclk
+     - about 0.2 ns after p1 falls
+     - with phi1's rise
+     - both comparators
+   * - phi2 (input)
+     - 50.5 ns
+     - 97.5 ns
+     - clock_gen, decision register
+   * - p2, p2b
+     - with phi2
+     - with phi2
+     - CMFB, output short released
+   * - p2d, p2db
+     - with phi2
+     - six delay stages after p2
+     - feedback switches (sw_fb), reference switches (sw_ref) with the selects
+
 In phi1 the bottom plates of Cs and Cf track the input and the top plates sit at the
-amplifier's input common mode. The top plates open on phi1, the bottom plates on phi1d about
-0.6 ns later. Both comparators fire on the fall of p1, once the top plates have frozen the
-charge and before the input switches open, so the switches' turn-off charge does not reach a
-decision. The encoder sets the reference select in the non-overlap gap, and each reference
-switch is driven by phi2d AND its select. In phi2 Cf closes the loop and Cs takes the
-selected reference. The outputs are shorted whenever phi2d is low. phi2d rises with phi2, so the
-loop closes within about 0.6 ns of the phase, and falls four delay stages later than phi1d.
-Cf and the reference switches open on that late edge, so the next stage, clocked by the same
-cell on swapped phases, has frozen its charge and opened its bottom plates before this stage
-releases its output.
+amplifier's input common mode. The top plates open on p1, so the charge is frozen by a switch
+whose voltage does not depend on the signal, and the bottom plates open on p1d. Both
+comparators fire on the fall of p1, once the top plates have frozen the charge and before the
+input switches open, so the switches' turn-off charge does not reach a decision. The encoder
+sets the reference select in the non-overlap gap, and each reference switch is driven by p2d
+and its select. In phi2 Cf closes the loop around the amplifier and Cs takes the selected
+reference. The outputs are shorted whenever p2d is low. p2d rises with phi2 and falls late, so
+the next stage, clocked by the same cell on swapped phases, has frozen its charge and opened
+its bottom plates before this stage releases its output.
+
+Operation
+---------
+
+Sampling
+   The input reaches the bottom plates through transmission gates (sw_in, 96/0.15 um
+   nfet_01v8_lvt and 72/0.35 um pfet_01v8_lvt), at most 223 ohm over the signal range at every
+   corner. The p halves' n-wells sit at vrefp, the top of the signal range, so they see less
+   body effect and the n half can carry most of the range with a twentieth of the p half's
+   channel charge per unit of conductance. What remains of the level-dependent delay from the
+   source to the bottom plates (30 ps over the range at slow_hot, 59 ps at slow_cold) is the
+   stage's main source of harmonic distortion at high input frequency. An input above vrefp,
+   such as the 0.9 V overrange, forward biases those wells' junctions.
+
+Sub-ADC
+   Two StrongARM comparators with differential-difference inputs compare the input with the
+   thresholds +/-Vref/4 from a resistor ladder of eight res_high_po units. Each gate of each
+   comparator's input quad sits behind its own 2.2 kohm and 0.5 pF, so the kickback of either
+   comparator and the switches' charge reach all four gates alike. Redundancy corrects any
+   threshold error up to Vref/4.
+
+Decision logic
+   The encoder turns the two comparator outputs into one-hot selects (selp, sel0, selm) and
+   the register latches D on the rise of phi2. A pair that no monotonic threshold pair can
+   give (high without low) falls to D = 0, and rst_n forces D = 0.
+
+Amplifier
+   The folded-cascode OTA runs its input pair at 200 uA and each NMOS sink at 200 uA. The
+   boosters hold the cascode sources at vrefn and vrefp, which come from diode-follower
+   references in the bias cell, so the headroom that they protect tracks the devices. The
+   output CMFB samples the outputs on p1 and refreshes its control charge on p2.
+
+Real-number model
+-----------------
+
+``model/pulsett_stage.sv`` converts a differential input in three steps. The bottom plates
+follow the input through a first-order filter whose time constant depends on the input level,
+and are frozen on the fall of phi1 with kT/C noise. Two comparators with offsets decide D,
+through the same encoder and register as the RTL. On the fall of phi2 the residue is
+(1 + Cs/Cf) Vs - (Cs/Cf) D Vref with drawn capacitor ratio errors, divided by 1 + 1/(A beta),
+less the error that settling has left. The output starts from the level to which the next
+stage's bottom plates and the references kick it at phi2's rise, and settles on a table of
+rows, one for each step of a grid of travels, separately for D = 0 and D = +/-1. Each row has
+a dead time, a slew segment, a damped ring and a doublet, and the lag of a rising step over a
+falling one. A step between two rows takes both, each slid along by the slew time of the
+difference in travel. The next stage freezes the residue with the amplifier's noise.
+
+The model bench (``scripts/model_bench.py``) takes every parameter from block simulations at
+the corner it runs at, on the same netlists as the stage benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block simulation
+     - At slow_hot
+   * - dc_gain_db
+     - summing node against output on the largest step of the grid
+     - 92.0 dB
+   * - beta
+     - summing nodes over outputs at 1 MHz, amplification phase at D = 0, closed as the loops
+       bench closes it
+     - 0.419
+   * - cap_ratio
+     - Cs/Cf fitted to the settled outputs of the grid through the finite gain
+     - 1.00001
+   * - settling rows, slew_rate
+     - six pairs of 100 ns steps, three at D = 0 and three at D = +/-1, travels 0.23 to 0.68 V,
+       each into a next stage that holds the opposite full-scale residue
+     - 102 V/us, main time constant 3.7 to 4.3 ns
+   * - kick_load, kick_ref
+     - the output's turning point in the first 3 ns of the same steps
+     - 0.273, 0.121
+   * - hold_delay
+     - a pair cut to 10 ns, where the held residue equals the moving output
+     - 0.12 ns after phi2 falls
+   * - freeze_gain_error
+     - held residues of a full-scale pair at the normal phase
+     - -1.0e-4
+   * - ktc_noise, amp_noise
+     - the noise bench at the corner's temperature, sampled input-referred and amplified
+       output-referred
+     - 108 uV, 330 uV
+   * - offset_sigma, mean offsets
+     - ten copies of the sub-ADC front end (clock_gen, sampling network, ladder, both
+       comparators) under the kit's mismatch at fixed seeds, each input servoed onto one
+       comparator's trip point in halving steps, kickback included
+     - 5.6 mV; +5.5 mV high, -0.7 mV low
+   * - cap_sigma
+     - the Cs/Cf ratio of both halves of the same ten copies, from the kit's MIM mismatch model
+     - 0.036%
+   * - tracking time constants
+     - the sampling path with its 200 ohm source at 25 DC levels 0.05 V apart, phi1 and phi1d
+       held
+     - 701 ps at mid-scale, 30 ps less at full scale
+
+The values are from the model bench at slow_hot in the clean-clone run named under Results.
 
 Results
 -------
 
-From ``.ci/run`` on a clean clone of commit e9988da, 25 December 2026, whose four ``signoff run``
-commands each ended ``SIGNOFF PASS``. "Extracted core" means that ota_core, booster_n and
-booster_p are simulated from their Magic extraction, with each device's fingers merged, and
-the other cells from their schematics with junction areas and estimated wire loads. Noise is
-an estimate from .noise. The model takes gain, settling, slew and the held-residue timing from
-block simulations on the extracted core at the same corner, and its amplifier noise is still
-a fixed 149 uV input-referred.
+From ``.ci/run`` on a clean clone of commit 4f5f80e, 25 December 2026, whose four ``signoff
+run`` commands each ended ``SIGNOFF PASS``. "Extracted core" means that ota_core, booster_n
+and booster_p are simulated from their Magic extraction, with each device's fingers merged,
+and the other cells from their schematics with junction areas and estimated wire loads. Noise
+is an estimate from .noise. The model rows run the model on parameters from block simulations
+on the extracted core at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -113,37 +248,37 @@ a fixed 149 uV input-referred.
      - Status
    * - function_typical
      - at most 0.1 %FS
-     - 0.01352 %FS
+     - 0.01601 %FS
      - typical
      - extracted core
      - met
    * - function
      - at most 0.1 %FS
-     - 0.01761 %FS
-     - slow_hot
+     - 0.02599 %FS
+     - fast_cold
      - extracted core
      - met
    * - output_cm
      - at most 50 mV
-     - 12.986 mV
+     - 13.922 mV
      - fast_cold
      - extracted core
      - met
    * - power
      - at most 3 mW
-     - 1.2986 mW
+     - 1.2999 mW
      - typical
      - extracted core
      - met
    * - settling
      - at most 40 ns
-     - 25.936 ns
+     - 27.62 ns
      - slow_cold
      - extracted core
      - met
    * - settling_30ns
      - at most 30 ns
-     - 25.936 ns
+     - 27.62 ns
      - slow_cold
      - extracted core
      - met (stretch)
@@ -156,24 +291,24 @@ a fixed 149 uV input-referred.
    * - mismatch
      - at least 0.95
      - 0.95
-     - slow_hot, mean of 20 samples
+     - slow_hot, 20 samples
      - extracted core
      - met
    * - pm_main
      - at least 60 deg
-     - 88.298 deg
-     - typical
+     - 88.052 deg
+     - slow_hot
      - extracted core
      - met
    * - pm_cm
      - at least 55 deg
-     - 70.487 deg
+     - 70.562 deg
      - slow_cold
      - extracted core
      - met
    * - pm_booster_n
      - at least 45 deg
-     - 64.598 deg
+     - 64.537 deg
      - fast_cold
      - extracted core
      - met
@@ -185,55 +320,55 @@ a fixed 149 uV input-referred.
      - met
    * - pm_booster_n_cm
      - at least 45 deg
-     - 92.033 deg
+     - 92.167 deg
      - slow_cold
      - extracted core
      - met
    * - pm_booster_p_cm
      - at least 45 deg
-     - 87.353 deg
+     - 87.325 deg
      - fast_cold
      - extracted core
      - met
    * - noise
      - at most 250 uV
-     - 212.79 uV
-     - fast_cold temp=85
+     - 215.5 uV
+     - fast_cold, 85 C
      - extracted core
      - met
    * - model_sndr
      - at least 57 dB
-     - 60.191 dB
-     - slow_hot
+     - 59.381 dB
+     - slow_cold
      - model
      - met
    * - model_sfdr
      - at least 70 dB
-     - 84.158 dB
-     - slow_hot
+     - 65.798 dB
+     - slow_cold
      - model
-     - met (stretch)
+     - missed (stretch)
    * - model_agreement
      - at most 0.3 mV
-     - 0.0394 mV
+     - 0.0916 mV
      - typical
      - model and extracted core
      - met
    * - redundancy
      - at most 0.1 %FS
-     - 0.02059 %FS
-     - slow_hot
+     - 0.02923 %FS
+     - fast_cold
      - extracted core
      - met
    * - saturation
      - at least 0 mV
-     - 48.889 mV
+     - 49.503 mV
      - slow_hot
      - extracted core
      - met
    * - startup
      - at most 0.1 %FS
-     - 0.03069 %FS
+     - 0.03041 %FS
      - slow_cold
      - extracted core
      - met
@@ -241,7 +376,7 @@ a fixed 149 uV input-referred.
      - at most 0
      - 0
      - typical
-     - RTL and gates
+     - RTL and gates, behind the model
      - met
    * - logic_reset
      - at most 0
@@ -269,7 +404,7 @@ a fixed 149 uV input-referred.
      - met
    * - switch_ron_in
      - at most 250 ohm
-     - 240.72 ohm
+     - 223.41 ohm
      - slow_cold
      - schematic
      - met
@@ -286,21 +421,69 @@ a fixed 149 uV input-referred.
      - schematic
      - met
 
-The mismatch row is met at exactly 19 of 20 samples; the sample that misses stands on the
-pending list with its cause.
+The mismatch row is met at exactly 19 of 20 samples, and a 40-sample run gives 39 of 40; the
+sample that misses, and its cause in booster_n's CMFB range, stand on the pending list. The
+model's stretch SFDR is 77.3 dB at slow_hot and 65.8 dB at slow_cold, where the two halves of
+each input switch cross over in weak inversion near mid-scale and the delay from the source to
+the bottom plates spreads by 59 ps over the range. The model's SNDR is 60.1 dB at slow_hot.
+
+Loop gains
+----------
+
+.. image:: loops_slow_hot.png
+
+Loop gain and phase of the amplifier's loops at slow_hot, from the loops bench's Tian
+injection in the same run (extracted core). The main loop closes through the stage's own
+switches and capacitors into the next stage's sampling network. The dots mark each unity-gain
+crossing, with the phase margin in the legend. The booster loops cross at 4 to 5 times the
+main loop's unity-gain frequency, inside the window that the boosters' sensed-node poles leave.
 
 Settling
 --------
 
-.. image:: settle_typical.png
-
-The settle bench's two full-scale steps at typical, from the same run (extracted core). The
-dashed lines are the 0.05% band of 0.6 mV. The steps settle in 19.9 ns at typical, 25.9 ns at
-slow_hot, 25.9 ns at slow_cold and 17.1 ns at fast_cold.
-
 .. image:: settle_slow_cold.png
 
-The same steps at slow_cold, the slowest corner.
+The settle bench's two full-scale steps at slow_cold, the slowest corner, from the same run
+(extracted core). The dashed lines are the 0.05% band of 0.6 mV. The steps settle in 27.6 ns
+at slow_cold and 16.7 ns at fast_cold.
+
+Model
+-----
+
+.. image:: model_slow_hot.png
+
+Spectrum and code histogram of the model's 4096-point near-Nyquist tone (1993 cycles,
+-0.5 dBFS) at slow_hot, with noise, comparator offsets and capacitor mismatch drawn at the
+run's seed, from the same run. The largest spur is the fifth harmonic at -77.3 dBc, with the
+third at -79.4 dBc, both from the input tracking.
+
+The agreement bench converts full-scale (D = +/-1) and mid-scale (D = 0) inputs with phi2 cut
+to 15, 17 and 20 ns, where the transistors still err by up to 8.0 mV at typical, and the model
+follows them within 0.092 mV. A model without its doublet, its slew or either kick misses the
+recorded typical run by 1.9 mV or more (``tests/test_agreement.py``).
+
+Tone test
+---------
+
+A 256-point near-Nyquist tone (127 cycles, -0.5 dBFS) as a continuous sine through the 200 ohm
+source, converted by the transistor stage and by the model at slow_hot on the same parameters
+(``make tone`` on commit 4f5f80e, extracted core, outside CI; ``doc/tone.rst``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Back end
+     - Transistors SNDR, SFDR
+     - Model SNDR, SFDR
+   * - ideal 9-bit
+     - 61.3 dB, 73.6 dB
+     - 60.7 dB, 71.4 dB
+   * - ideal 16-bit
+     - 74.4 dB, 77.9 dB
+     - 75.3 dB, 78.2 dB
+
+The third harmonic of the transistors is -79.4 dBc on the 16-bit back end. Before the input
+switches were resized and their wells moved to vrefp it was -63.6 dBc at slow_hot.
 
 Layout
 ------
@@ -313,4 +496,5 @@ Layout
 
 ota_core, booster_n and booster_p as drawn by ``layout/*.tcl``, with the A and B fingers of
 each matched pair shaded red and blue and the dummies grey. ota_core's input pair is a
-two-row common centroid (ABBA over BAAB) with dummies at both ends of each row.
+two-row common centroid (ABBA over BAAB) with dummies at both ends of each row. Each cell is
+DRC-clean in Magic and the kit's KLayout deck and matches its drawn schematic in netgen.

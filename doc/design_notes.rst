@@ -572,7 +572,7 @@ Polynomial time constant missed the slow_cold crossover
    8 ps from mid-scale to 0.1 V and then falls by 51 ps to 0.6 V, a bend that the two switch
    halves make where they cross over in weak inversion. The path is now simulated at 25 levels
    0.05 V apart, and the model interpolates its time constant between the thirteen values at
-   |v| = 0, 0.05, ... 0.6 V. The model bench gave an SFDR of 77.0 dB at slow_hot and 65.9 dB at
+   \|v\| = 0, 0.05, ... 0.6 V. The model bench gave an SFDR of 77.0 dB at slow_hot and 65.9 dB at
    slow_cold with this table (4096-point tone, noise and offsets on).
 
 Model blind to the capacitor ratio

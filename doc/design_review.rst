@@ -103,7 +103,7 @@ test or recorded run that would fail if the fault came back.
      - ``switch_ron_in``, ``switch_ron_ref`` and ``switch_ron_fb`` rows (``switches`` bench,
        0.51 V to vdd/2 + 0.3 V at every corner)
    * - 11
-     - ss, 1.62 V, -40 C. The lvt pair's |Vgs| is 0.8 to 1.0 V, so with vicm at 0.45 V the
+     - ss, 1.62 V, -40 C. The lvt pair's \|Vgs\| is 0.8 to 1.0 V, so with vicm at 0.45 V the
        tail keeps only 0.17 to 0.37 V, at or under its Vdsat plus margin.
      - high
      - vicm comes from a replica of the input device in bias, set so the tail keeps about

@@ -1,8 +1,9 @@
 Tone test
 =========
 
-The stage converts 64 samples of a coherent near-Nyquist sine, 31 cycles in 64 conversions
-(4.84375 MHz at 10 MS/s), at 0.566 V differential amplitude (-0.5 dBFS). The sine runs
+The stage converts 256 samples of a coherent near-Nyquist sine, 127 cycles in 256 conversions
+(4.9609375 MHz at 10 MS/s), at 0.566 V differential amplitude (-0.5 dBFS). The first records,
+kept below, were 64 samples of 31 cycles (4.84375 MHz). The sine runs
 continuously through the 200 ohm source of the stage benches, so each input switch tracks a
 moving input as it does in use. The same tone then goes through the real-number model, and the
 two records are compared term for term.
@@ -28,11 +29,12 @@ typical. It stays out of CI. The bench does three things at each corner:
 Two back ends are used. The 9-bit one is the model's own (``model/ideal_backend.sv``), and the
 bench checks that its own 9-bit codes of the model's residues equal the model's codes. The
 16-bit one leaves quantisation out, so it
-shows the stage's own distortion. A 64-point record quantised to 10 bits is limited by its
-quantisation spurs, because an ideal stage gives an SFDR between 66 and 71 dB and a
-third-harmonic bin between -66 and -83 dBc, depending on the tone's phase (``measure.spectrum`` on
-ideal codes of this tone at 60 phases). The 9-bit figures of transistors and model therefore
-differ by the quantisation pattern as well as by the stage.
+shows the stage's own distortion. A short record quantised to 10 bits is limited by its
+quantisation spurs. An ideal stage gives an SFDR between 66 and 71 dB on 64 points and between
+70 and 74 dB on 256 points, depending on the tone's phase, and 70.2 and 74.4 dB at the phase
+used here (``measure.spectrum`` on ideal codes of each tone at 30 to 60 phases). The 9-bit
+figures of transistors and model therefore differ by the quantisation pattern as well as by the
+stage.
 
 The bench prints the output common mode of each conversion and fails when it is more than 50 mV
 from vcm, and it fails on a code that is not a valid decision. It also prints how many decisions
@@ -67,8 +69,44 @@ Results
 Figures are in dB (SNDR, SFDR) and dBc (HD3), and every transistor figure is from the extracted
 core.
 
-Present input switches
-~~~~~~~~~~~~~~~~~~~~~~
+256 conversions
+~~~~~~~~~~~~~~~
+
+sw_in is 96/0.15 um (n) and 72/0.35 um (p) with its n-wells on vrefp. The run is ``make tone
+TONE_CORNERS=slow_hot`` on commit 4f5f80e; its transient took 2103 s of ngspice analysis time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors, slow_hot
+     - Model, slow_hot
+   * - SNDR, 9-bit back end
+     - 61.26
+     - 60.70
+   * - SFDR, 9-bit back end
+     - 73.64
+     - 71.38
+   * - HD3, 9-bit back end
+     - -80.53
+     - -77.25
+   * - SNDR, 16-bit back end
+     - 74.42
+     - 75.28
+   * - SFDR, 16-bit back end
+     - 77.85
+     - 78.18
+   * - HD3, 16-bit back end
+     - -79.40
+     - -79.80
+
+The transistors' SFDR is 73.6 dB on the 9-bit back end and 77.9 dB on the 16-bit one at
+slow_hot, and the model comes within 0.6 dB of them in SNDR and 2.3 dB in SFDR on the 9-bit
+back end, within 0.9 and 0.4 dB on the 16-bit one. The output common mode stayed within 2.2 mV
+of vcm and no decision lay beyond redundancy. typical was not run on 256 points.
+
+64 conversions, present input switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 sw_in is 96/0.15 um (n) and 72/0.35 um (p) with its n-wells on vrefp. Both corners ran on
 commit 5ea0cde.
@@ -123,6 +161,7 @@ misses 70 dB. The largest spur at slow_hot is a quantisation spur at bin 17, wit
 harmonic at -70.7 dBc, and an ideal stage gives 70.2 dB at this tone's phase. These figures
 measure the back end's quantisation as much as the stage, and the model's, with the same
 quantiser and its own residues, scatter by up to 2.1 dB (SNDR) and 1.6 dB (SFDR) around them.
+The 256-point record above lowers the quantisation spurs by about 4 dB and gives 73.6 dB.
 
 The sampling path's delay was 701.0 ps at mid-scale with a spread of 29.9 ps over the range at
 slow_hot, and 617.7 ps with 12.6 ps at typical. Each conversion's output common mode stayed
@@ -157,8 +196,8 @@ spreads by 58.9 ps over the range.
      - 84.74
      - 555.7, 3.1
 
-First input switches
-~~~~~~~~~~~~~~~~~~~~
+64 conversions, first input switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first input switches were 36/0.15 um (n) and 132/0.35 um (p) with their n-wells on vdd. The
 model without the tracking term ran in the first run, on the working tree of commit eb1bb11 with

@@ -32,66 +32,71 @@ inp, inn   +----v-------------------------+    |
 
 ## Results
 
-From `.ci/run` on a clean clone of commit e9988da, 25 December 2026, whose four `signoff run`s
+From `.ci/run` on a clean clone of commit 4f5f80e, 25 December 2026, whose four `signoff run`s
 each ended `SIGNOFF PASS`. ota_core, booster_n and booster_p are drawn in Magic, and every
 stage bench simulates their extraction (each device's fingers merged) with the other cells as
 schematics with junction areas and estimated wire loads; that is "extracted core" below.
 signoff itself calls such a row "met on the schematic", because its bench holds undrawn cells.
-Noise is an estimate from .noise. The model rows take gain, settling, slew and the
-held-residue timing from block simulations on the extracted core at the same corner; the
-amplifier noise in the model is still the plan's fixed 149 uV input-referred, which stands on
-the pending list.
+Noise is an estimate from .noise. The model rows take every parameter from block simulations
+on the extracted core at the same corner: gain, the capacitor ratio, settling, slew, the kicks
+at phi2's start and the held-residue timing from steps of the MDAC, beta from its feedback
+network, the noise from the noise bench, comparator offsets and capacitor ratio sigma from a
+fixed-seed mismatch run of the sub-ADC front end, and the input tracking from the sampling path.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_typical | at most 0.1 %FS | 0.01352 %FS | typical | extracted core | met |
-| function | at most 0.1 %FS | 0.01761 %FS | slow_hot | extracted core | met |
-| output_cm | at most 50 mV | 12.986 mV | fast_cold | extracted core | met |
-| power | at most 3 mW | 1.2986 mW | typical | extracted core | met |
-| settling | at most 40 ns | 25.936 ns | slow_cold | extracted core | met |
-| settling_30ns | at most 30 ns | 25.936 ns | slow_cold | extracted core | met (stretch) |
+| function_typical | at most 0.1 %FS | 0.01601 %FS | typical | extracted core | met |
+| function | at most 0.1 %FS | 0.02599 %FS | fast_cold | extracted core | met |
+| output_cm | at most 50 mV | 13.922 mV | fast_cold | extracted core | met |
+| power | at most 3 mW | 1.2999 mW | typical | extracted core | met |
+| settling | at most 40 ns | 27.62 ns | slow_cold | extracted core | met |
+| settling_30ns | at most 30 ns | 27.62 ns | slow_cold | extracted core | met (stretch) |
 | dc_gain | at least 80 dB | 93.847 dB | slow_hot | extracted core | met |
-| mismatch | at least 0.95 | 0.95 | slow_hot, mean of 20 samples | extracted core | met |
-| pm_main | at least 60 deg | 88.298 deg | typical | extracted core | met |
-| pm_cm | at least 55 deg | 70.487 deg | slow_cold | extracted core | met |
-| pm_booster_n | at least 45 deg | 64.598 deg | fast_cold | extracted core | met |
+| mismatch | at least 0.95 | 0.95 | slow_hot, 20 samples | extracted core | met |
+| pm_main | at least 60 deg | 88.052 deg | slow_hot | extracted core | met |
+| pm_cm | at least 55 deg | 70.562 deg | slow_cold | extracted core | met |
+| pm_booster_n | at least 45 deg | 64.537 deg | fast_cold | extracted core | met |
 | pm_booster_p | at least 45 deg | 61.954 deg | fast_cold | extracted core | met |
-| pm_booster_n_cm | at least 45 deg | 92.033 deg | slow_cold | extracted core | met |
-| pm_booster_p_cm | at least 45 deg | 87.353 deg | fast_cold | extracted core | met |
-| noise | at most 250 uV | 212.79 uV | fast_cold temp=85 | extracted core | met |
-| model_sndr | at least 57 dB | 60.191 dB | slow_hot | model | met |
-| model_sfdr | at least 70 dB | 84.158 dB | slow_hot | model | met (stretch) |
-| model_agreement | at most 0.3 mV | 0.0394 mV | typical | model and extracted core | met |
-| redundancy | at most 0.1 %FS | 0.02059 %FS | slow_hot | extracted core | met |
-| saturation | at least 0 mV | 48.889 mV | slow_hot | extracted core | met |
-| startup | at most 0.1 %FS | 0.03069 %FS | slow_cold | extracted core | met |
-| logic_bench | at most 0 | 0 | typical | RTL and gates | met |
+| pm_booster_n_cm | at least 45 deg | 92.167 deg | slow_cold | extracted core | met |
+| pm_booster_p_cm | at least 45 deg | 87.325 deg | fast_cold | extracted core | met |
+| noise | at most 250 uV | 215.5 uV | fast_cold, 85 C | extracted core | met |
+| model_sndr | at least 57 dB | 59.381 dB | slow_cold | model | met |
+| model_sfdr | at least 70 dB | 65.798 dB | slow_cold | model | missed (stretch) |
+| model_agreement | at most 0.3 mV | 0.0916 mV | typical | model and extracted core | met |
+| redundancy | at most 0.1 %FS | 0.02923 %FS | fast_cold | extracted core | met |
+| saturation | at least 0 mV | 49.503 mV | slow_hot | extracted core | met |
+| startup | at most 0.1 %FS | 0.03041 %FS | slow_cold | extracted core | met |
+| logic_bench | at most 0 | 0 | typical | RTL and gates, behind the model | met |
 | logic_reset | at most 0 | 0 | typical | RTL and gates | met |
 | logic_routed | at most 0 | 0 | typical | routed logic | met |
 | logic_slack_slow | at least 0 ns | 0.265 ns | typical | routed logic | met |
 | logic_slack_fast | at least 0 ns | 0.42 ns | typical | routed logic | met |
-| switch_ron_in | at most 250 ohm | 240.72 ohm | slow_cold | schematic | met |
+| switch_ron_in | at most 250 ohm | 223.41 ohm | slow_cold | schematic | met |
 | switch_ron_ref | at most 300 ohm | 289.21 ohm | slow_cold | schematic | met |
 | switch_ron_fb | at most 300 ohm | 289.21 ohm | slow_cold | schematic | met |
 
 The mismatch row is met at exactly 19 of 20 samples. The sample that misses, and its cause
-in booster_n's CMFB range, stand on the pending list. The three drawn cells have one row
-each in their own configurations (`signoff/ota_core.toml`, `booster_n.toml`,
-`booster_p.toml`), which also hold DRC, LVS and the planted layout fault.
+in booster_n's CMFB range, stand on the pending list. The model's stretch SFDR is missed at
+slow_cold (65.8 dB, 77.3 dB at slow_hot), where the input switches' halves cross over in weak
+inversion; it too stands on the pending list. The three drawn cells have one row each in their
+own configurations (`signoff/ota_core.toml`, `booster_n.toml`, `booster_p.toml`), which also
+hold DRC, LVS and the planted layout fault. The datasheet (`doc/datasheet.rst`) gives the
+loops, the settling, the model's spectrum and the layouts, and `doc/tone.rst` the tone through
+the transistors and the model.
 
-The logic bench checks the RTL and the synthesised netlist against the bench's own reference of
-the encoder and the register. It does not yet run inside the stage's real-number model, which
-stands on the pending list.
+The logic bench drives the RTL and the synthesised netlist from the real-number model's
+comparators and checks the selects and the codes against the model's inputs, with rst_n
+asserted at four places in the period.
 
 ## Verification cost
 
-The run above took 5,362 CPU-seconds (89.4 CPU-minutes) in its four signoff runs and the
-schematic stage transient, and the pulsett run took 13.4 minutes on 8 cores. The 20 mismatch
-samples are the largest part. One stage transient at typical took 156.9 s of ngspice
-analysis time with the extracted core, while seven other runs shared the machine, and 86.2 s
-with the schematic core, run alone at the end. Run one after the other on a shared machine,
-the same two took 106 s and 96 s. `make test` prints each bench's analysis time, the total and
-this comparison.
+The run above took 5,841 CPU-seconds (97.4 CPU-minutes) in its four signoff runs and the
+schematic stage transient, and the pulsett run took 17.1 minutes on 8 cores. The 20 mismatch
+samples are the largest part, then the model bench's block simulations at two corners and the
+agreement bench's. One stage transient at typical took 150.1 s of ngspice analysis time with
+the extracted core, while other runs shared the machine, and 97.1 s with the schematic core,
+run alone at the end. `make test` prints each bench's analysis time, the total and this
+comparison.
 
 ## Set-up
 
