@@ -72,6 +72,21 @@ class BenchError(Exception):
     pass
 
 
+def deck_head(root, header, netlist):
+    """The corner, the cells and the project's levels, with the supply and the references."""
+    includes = "\n".join(f".include {root / level}" for level in LEVELS)
+    return f""".include {header}
+.include {netlist}
+{includes}
+.param vref={VREF}
+
+vvdd vdd 0 {{vdd}}
+vvcm vcm 0 {{vdd/2}}
+vvrefp vrefp 0 {{vdd/2+vref/2}}
+vvrefn vrefn 0 {{vdd/2-vref/2}}
+"""
+
+
 def phase_edges(conversions):
     """PWL points of phi1, phi2 and the three selects (as shares of vdd), the input and the next
     stage's previous residue, with the phi2 window of each conversion.
@@ -131,7 +146,6 @@ def conversion_deck(root, header, netlist, conversions, measured, title, wavefor
     Returns the deck and the phi2 window of every conversion.
     """
     phi1, phi2, selects, vind, vpre, windows, stop = phase_edges(conversions)
-    includes = "\n".join(f".include {root / level}" for level in LEVELS)
     measures = []
     for index in measured:
         fall = windows[index][1] - 0.5e-9
@@ -142,16 +156,7 @@ def conversion_deck(root, header, netlist, conversions, measured, title, wavefor
                      f"meas tran held_{index} find held at=$&tfreeze_{index}"]
     measures = "\n".join(measures)
     deck = f"""{title}
-.include {header}
-.include {netlist}
-{includes}
-.param vref={VREF}
-.options reltol=1e-5 vntol=1e-7
-
-vvdd vdd 0 {{vdd}}
-vvcm vcm 0 {{vdd/2}}
-vvrefp vrefp 0 {{vdd/2+vref/2}}
-vvrefn vrefn 0 {{vdd/2-vref/2}}
+{deck_head(root, header, netlist)}.options reltol=1e-5 vntol=1e-7
 iibias vdd ibias 10u
 vphi1 phi1 0 {pwl(phi1, True)}
 vphi2 phi2 0 {pwl(phi2, True)}
@@ -234,7 +239,6 @@ def offset_deck(root, header, netlist, copies):
     even number servo the high comparator around +vref/4, the others the low one around -vref/4.
     The trim moves 22 ns after each decision, by the step that the comparator's answer signs.
     """
-    includes = "\n".join(f".include {root / level}" for level in LEVELS)
     steps = servo_steps()
     step_points = [(0.0, 0.0)]
     for cycle, step in enumerate(steps):
@@ -281,16 +285,7 @@ btrim{copy} 0 trim{copy} i=v(gate)*v(step)/{GATE_AREA}*((v({decided}) > 0.5*v(vd
     lines = "\n".join(lines)
     measures = "\n".join(measures)
     return f"""Pulsett model parameters: comparator trip points under mismatch, in the stage's front end
-.include {header}
-.include {netlist}
-{includes}
-.param vref={VREF}
-
-vvdd vdd 0 {{vdd}}
-vvcm vcm 0 {{vdd/2}}
-vvrefp vrefp 0 {{vdd/2+vref/2}}
-vvrefn vrefn 0 {{vdd/2-vref/2}}
-vvicm vicm 0 {{vdd/4}}
+{deck_head(root, header, netlist)}vvicm vicm 0 {{vdd/4}}
 vphi1 phi1 0 pulse(0 {{vdd}} 0 1n 1n 46n {PERIOD:.4e})
 vphi2 phi2 0 pulse(0 {{vdd}} 50n 1n 1n 46n {PERIOD:.4e})
 vgate gate 0 pulse(0 1 {SERVO_TIME:.4e} 0.1n 0.1n 0.8n {PERIOD:.4e})
@@ -350,18 +345,8 @@ def beta_deck(root, header, netlist):
     """The amplification phase's feedback network at D = 0, as the loops bench closes it, with the
     amplifier's outputs driven: the summing nodes over the outputs at 1 MHz is the feedback factor,
     with the amplifier's own input capacitance and the switches' junctions in it."""
-    includes = "\n".join(f".include {root / level}" for level in LEVELS)
     return f"""Pulsett model parameters: feedback factor of the amplification phase
-.include {header}
-.include {netlist}
-{includes}
-.param vref={VREF}
-
-vvdd vdd 0 {{vdd}}
-vvcm vcm 0 {{vdd/2}}
-vvrefp vrefp 0 {{vdd/2+vref/2}}
-vvrefn vrefn 0 {{vdd/2-vref/2}}
-iibias vdd ibias 10u
+{deck_head(root, header, netlist)}iibias vdd ibias 10u
 vsrc src 0 {{vdd/2}}
 vvicmnext vicmnext 0 0.3
 vprep prep 0 {{vdd/2}}
