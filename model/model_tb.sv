@@ -90,6 +90,12 @@ module model_tb;
     phi1 = 1'b1;
     #1;
 
+    // the next stage's level of each conversion, where given
+    if (levels_file != "") begin
+      levels = $fopen(levels_file, "r");
+      if (levels == 0) $fatal(1, "cannot read %s", levels_file);
+    end
+
     if (inputs_file != "") begin
       inputs = $fopen(inputs_file, "r");
       if (inputs == 0) $fatal(1, "cannot read %s", inputs_file);
@@ -102,10 +108,6 @@ module model_tb;
       if (phases_file != "") begin
         phases = $fopen(phases_file, "r");
         if (phases == 0) $fatal(1, "cannot read %s", phases_file);
-      end
-      if (levels_file != "") begin
-        levels = $fopen(levels_file, "r");
-        if (levels == 0) $fatal(1, "cannot read %s", levels_file);
       end
       index = 0;
       while ($fscanf(inputs, "%f", vin) == 1) begin
@@ -134,10 +136,6 @@ module model_tb;
       if (codes == 0) $fatal(1, "cannot write %s", codes_file);
       residues = $fopen(residues_file, "w");
       if (residues == 0) $fatal(1, "cannot write %s", residues_file);
-      if (levels_file != "") begin
-        levels = $fopen(levels_file, "r");
-        if (levels == 0) $fatal(1, "cannot read %s", levels_file);
-      end
       tone_on = 1'b1;
       for (index = 0; index < samples; index += 1) begin
         vin = amplitude * $sin(2 * PI * cycles * index / samples + phase);

@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path.cwd()))
 import model_bench as bench  # noqa: E402
 from measure.waveform import MeasureError, read_columns  # noqa: E402
 
-QUIET = {"ktc_noise": 0, "amp_noise": 0, "hold_noise": 0, "cap_sigma": 0, "offset_high": 0, "offset_low": 0}
 
 # settling-limited conversions: phi2 cut short while the residue still moves, at full scale (D = +/-1,
 # residue +/-0.58 V) and mid scale (D = 0, residue +/-0.28 V), each into a next stage that holds the
@@ -68,7 +67,7 @@ def model_errors(workdir, root, parameters, conversions, first):
     (workdir / "agreement_phases.txt").write_text("".join(f"{phase * 1e9:.6g}\n" for _, phase, _, _ in conversions))
     (workdir / "agreement_decisions.txt").write_text("".join(f"{decision}\n" for *_, decision in conversions))
     (workdir / "agreement_levels.txt").write_text("".join(f"{level:.9g}\n" for _, _, level, _ in conversions))
-    settings = dict(parameters, **QUIET, vref=bench.VREF, inputs="agreement_inputs.txt",
+    settings = dict(parameters, **bench.QUIET, vref=bench.VREF, inputs="agreement_inputs.txt",
                     residues="agreement_residues.txt", decisions="agreement_decisions.txt",
                     phases="agreement_phases.txt", levels="agreement_levels.txt", settling="settling.txt")
     bench.run_model(workdir, root, settings)

@@ -21,6 +21,7 @@ NOISE_DECK = "benches/noise.sp"
 LOGIC = "build/logic/decision.spice"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 START_UP = ("set ngbehavior=hsa", "set num_threads=1")
+QUIET = {"ktc_noise": 0, "amp_noise": 0, "hold_noise": 0, "cap_sigma": 0, "offset_high": 0, "offset_low": 0}
 LEVELS = ("spice/amplifier.spice", "spice/mdac.spice", "benches/load.spice")
 MODEL = ("model/pulsett_stage.sv", "model/ideal_backend.sv", "model/model_tb.sv")
 BOLTZMANN = 1.380649e-23
@@ -789,7 +790,11 @@ def extract(workdir, root, header, netlist):
 
 def tracking(workdir, root, header, netlist, frequency=CYCLES / SAMPLES / 100e-9):
     """The model's tracking term from the sampling path's delay at the corner."""
-    parameters, delays = sampling_path.tracking_parameters(workdir, root, header, netlist, frequency, run_ngspice)
+    for level in LEVELS:
+        if not (root / level).is_file():
+            raise BenchError(f"{level} is missing, so the sampling path cannot be simulated")
+    parameters, delays = sampling_path.tracking_parameters(workdir, deck_head(root, header, netlist), frequency,
+                                                           run_ngspice)
     values = [delay for _, delay in delays]
     print(f"track_delay_mid_ps = {dict(delays)[0.0] * 1e12:.2f}")
     print(f"track_spread_ps = {(max(values) - min(values)) * 1e12:.2f}")

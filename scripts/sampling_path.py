@@ -5,7 +5,6 @@ import numpy
 
 from measure.waveform import MeasureError, read_figures
 
-LEVELS = ("spice/amplifier.spice", "spice/mdac.spice")
 SOURCE_RESISTANCE = 200
 
 # differential DC levels of the input, in V; the model interpolates its time constant between them
@@ -39,21 +38,12 @@ def level_report(index, level):
                       [f'echo "{part}_{index} = ${part}_{index}"' for part in ("bottom", "top", "delay")])
 
 
-def path_deck(root, header, netlist, frequency):
-    includes = "\n".join(f".include {root / level}" for level in LEVELS)
+def path_deck(head, frequency):
+    """The path deck behind head, the corner's models, cells and levels with the supplies and references."""
     steps = "\n".join(level_step(index, level, frequency) for index, level in enumerate(INPUT_LEVELS))
     report = "\n".join(level_report(index, level) for index, level in enumerate(INPUT_LEVELS))
     return f"""Pulsett sampling path: delay from the source to the bottom plates in phi1
-.include {header}
-.include {netlist}
-{includes}
-.param vref=0.6
-.param level=0
-
-vvdd vdd 0 {{vdd}}
-vvcm vcm 0 {{vdd/2}}
-vvrefp vrefp 0 {{vdd/2+vref/2}}
-vvrefn vrefn 0 {{vdd/2-vref/2}}
+{head}.param level=0
 iibias vdd ibias 10u
 
 * phi1 and phi1d held high, the input through the bench's source resistance
@@ -121,13 +111,10 @@ def delay_table(delays):
     return table
 
 
-def tracking_parameters(workdir, root, header, netlist, frequency, run_ngspice):
+def tracking_parameters(workdir, head, frequency, run_ngspice):
     """The model's tracking term from the path deck at the corner, and the delays it was taken from."""
-    for level in LEVELS:
-        if not (root / level).is_file():
-            raise MeasureError(f"{level} is missing, so the sampling path cannot be simulated")
     deck_path = workdir / "model_path.sp"
-    deck_path.write_text(path_deck(root, header, netlist, frequency))
+    deck_path.write_text(path_deck(head, frequency))
     run_ngspice(deck_path, workdir / "model_path.log")
     delays = read_delays(workdir / "model_path.log")
     return delay_table(delays), delays

@@ -8,7 +8,6 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import model_agreement as agreement  # noqa: E402
 import model_bench as bench  # noqa: E402
 from measure import spectrum  # noqa: E402
 from measure.residue import correctable, decision, gather  # noqa: E402
@@ -85,7 +84,7 @@ def model_tone(workdir, root, parameters, amplitude, phase, vref):
     # the transistor run's next stage holds +0.6 V and -0.6 V in turn, from +0.6 V at the first
     # scored conversion
     (workdir / "tone_levels.txt").write_text("".join(f"{0.6 * (-1) ** index}\n" for index in range(SAMPLES)))
-    settings = dict(parameters, **agreement.QUIET, samples=SAMPLES, cycles=CYCLES, amplitude=amplitude,
+    settings = dict(parameters, **bench.QUIET, samples=SAMPLES, cycles=CYCLES, amplitude=amplitude,
                     phase=phase, vref=vref, codes="tone_codes.txt", residues="tone_residues.txt",
                     histogram="tone_histogram.txt", levels="tone_levels.txt", settling="settling.txt")
     bench.run_model(workdir, root, settings)
