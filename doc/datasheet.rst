@@ -139,7 +139,9 @@ Sampling
    corner. The p halves' n-wells sit at vrefp, the top of the signal range, so they see less
    body effect and the n half can carry most of the range with a twentieth of the p half's
    channel charge per unit of conductance. What remains of the level-dependent delay from the
-   source to the bottom plates (30 ps over the range at slow_hot, 59 ps at slow_cold) is the
+   source to the bottom plates (30 ps over the range at slow_hot, 59 ps at slow_cold, from the
+   model bench's sampling-path simulation in the run under Results, schematic switches with the
+   extracted core) is the
    stage's main source of harmonic distortion at high input frequency. An input above vrefp,
    such as the 0.9 V overrange, forward biases those wells' junctions.
 
@@ -225,7 +227,8 @@ the corner it runs at, on the same netlists as the stage benches.
        held
      - 701 ps at mid-scale, 30 ps less at full scale
 
-The values are from the model bench at slow_hot in the clean-clone run named under Results.
+The values are from the model bench at slow_hot in the clean-clone run named under Results,
+on the extracted core.
 
 Results
 -------

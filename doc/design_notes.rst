@@ -580,7 +580,8 @@ Model blind to the capacitor ratio
    D = +/-1 and vin = +/-0.6 V, where the residue (1 + r) vin - r Vref does not depend on the
    ratio r = Cs/Cf, and the model took r = 1. A unit of Cs drawn 7.9 um long left the model's
    SNDR where it was. The bench now fits r to the settled outputs of the whole grid through the
-   finite gain (1.0000 at typical, 1.0174 with that unit) and the model's ratio is r with the
+   finite gain: 1.0000 (agreement bench at typical) and 1.0174 with that unit (model bench at
+   slow_hot), both on the extracted core at commit ce67ab2 and the model's ratio is r with the
    drawn mismatch on top.
 
 Model bench stops on a slower amplifier

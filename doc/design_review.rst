@@ -255,7 +255,8 @@ test or recorded run that would fail if the fault came back.
        plan's figures.
      - high
      - The agreement bench converts full-scale and mid-scale inputs with phi2 cut to 15, 17 and
-       20 ns, where the transistors still err by up to 8.4 mV, on conversions that no
+       20 ns, where the transistors still err by up to 8.4 mV (typical, extracted core, commit
+       07ae95e), on conversions that no
        parameter is fitted on, and fails unless the largest transistor error exceeds 1 mV. The
        model settles from the next stage's and the references' kick on a table of fitted
        steps. beta, the noise, the comparator offsets and the capacitor ratio sigma come from
