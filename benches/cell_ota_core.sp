@@ -12,9 +12,10 @@ xdut vdd 0 inp inn outp outn vbp vbnc vctrl vcn vcn vcp vcp sn_p sn_n sp_p sp_n 
 vip inp vicm dc 0 ac 0.5
 vin inn vicm dc 0 ac -0.5
 
-* The cmfb is not in this bench, so its control node is set through 1 Gohm by a slow loop on
-* the output common mode, which holds it within a few mV of vdd/2.
-rh vctrl h 1e9
+* The cmfb is not in this bench. Its control node is set in the operating point by a loop on
+* the output common mode through 1e15 H, which is a short at DC and open at the 1 Hz where the
+* gain is read, so no ideal amplifier holds the common mode there.
+lh vctrl h 1e15
 bh h 0 v = 0.7 + 10*((v(outp)+v(outn))/2 - {vdd/2})
 
 .control
@@ -34,6 +35,7 @@ echo ocm_mv = $&ocm_mv
 echo fold_v = $&fold_v
 echo vdd_minus_sp_v = $&source_v
 echo vdd_minus_tail_v = $&tail_v
+echo vctrl_v = $&v(vctrl)
 let ok = (abs(ocm_mv) lt 50) * (fold_v gt 0.12) * (fold_v lt 0.5) * (source_v gt 0.12) * (source_v lt 0.5)
 echo levels_ok = $&ok
 

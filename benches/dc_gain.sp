@@ -35,10 +35,12 @@ xload vdd 0 outp outn vdd 0 vicmnext prep pren next_stage
 rip inp vicm 1e9
 rin inn vicm 1e9
 
-* The cmfb control node is held through 1 Gohm at the value the transient settles at,
-* trimmed by the output common mode, because its gain to the outputs is near 60 dB and
-* the transient value alone puts the op point at a rail.
-rh xdut.vctrl h 1e9
+* The cmfb control node is held at the value the transient settles at, trimmed by the output
+* common mode, because its gain to the outputs is near 60 dB and the transient value alone
+* puts the op point at a rail. The inductor is a short at DC. It is 1 MH in the transient, where
+* it passes under a picoampere, and 1e15 H from the operating point on, which is open at the
+* 10 Hz where the gain is read, so there only the cmfb's own capacitors close the loop.
+lh xdut.vctrl h 1e6
 bh h 0 v = v(hb) + v(ks)*((v(outp)+v(outn))/2 - v(ht))
 vhb hb 0 dc 0.7
 vht ht 0 dc {vdd/2}
@@ -54,12 +56,13 @@ meas tran ocm find ocmt at=1945n
 alter vhb dc = $&hold
 alter vht dc = $&ocm
 alter vks dc = 1
+alter lh = 1e15
 op
 
 * levels that the gain rests on: output common mode at half the supply, top plates at vicm
 let ocm_mv = 1e3*((v(outp)+v(outn))/2 - v(vdd)/2)
 let top_mv = 1e3*((v(inp)+v(inn))/2 - v(vicm))
-echo levels: vicm $&v(vicm) V / output cm $&ocm_mv mV / top plates $&top_mv mV
+echo levels: vicm $&v(vicm) V / output cm $&ocm_mv mV / top plates $&top_mv mV / vctrl $&v(xdut.vctrl) V
 let off = (abs(ocm_mv) gt 50) + (abs(top_mv) gt 5)
 if off gt 0
   echo error: the operating point is off its levels, so no gain is printed

@@ -72,14 +72,16 @@ ibp1n 0 b1pn dc 0 ac 0
 vcm1 c1f c1 dc 0 ac 0
 icm1 0 c1f dc 0 ac 0
 
-* The cmfb control node is held through 1 Gohm at the value the transient settles at,
-* trimmed by the output common mode, because its gain to the outputs is near 60 dB and
-* the transient value alone puts the op point at a rail.
-rh2 c2f h2 1e9
+* The cmfb control node is held at the value the transient settles at, trimmed by the output
+* common mode, because its gain to the outputs is near 60 dB and the transient value alone
+* puts the op point at a rail. The inductors are a short at DC. They are 1 MH in the transient,
+* where they pass under a picoampere, and 1e15 H from the operating point on, which is open from
+* 10 Hz up, so the loops are measured through the cmfb's own capacitors.
+lh2 c2f h2 1e6
 bh2 h2 0 v = v(hb2) + v(ks)*((v(o2p)+v(o2n))/2 - v(ht2))
 vhb2 hb2 0 dc 0.7
 vht2 ht2 0 dc {vdd/2}
-rh1 c1f h1 1e9
+lh1 c1f h1 1e6
 bh1 h1 0 v = v(hb1) + v(ks)*((v(o1p)+v(o1n))/2 - v(ht1))
 vhb1 hb1 0 dc 0.7
 vht1 ht1 0 dc {vdd/2}
@@ -106,6 +108,8 @@ alter vhb1 dc = $&hold1
 alter vht2 dc = $&ocm2
 alter vht1 dc = $&ocm1
 alter vks dc = 1
+alter lh2 = 1e15
+alter lh1 = 1e15
 op
 
 * levels that the margins rest on: output common mode at half the supply, top plates at
@@ -120,6 +124,7 @@ let sn_phi1_mv = 1e3*((v(x1.sn_p)+v(x1.sn_n))/2 - v(x2.vrefn))
 let sp_phi1_mv = 1e3*((v(x1.sp_p)+v(x1.sp_n))/2 - v(x2.vrefp))
 echo levels: vicm $&v(vicm2) V / output cm $&ocm_phi2_mv and $&ocm_phi1_mv mV / top plates $&top_phi2_mv and $&top_phi1_mv mV
 echo levels: cascode sources from their references / nmos $&sn_phi2_mv and $&sn_phi1_mv mV / pmos $&sp_phi2_mv and $&sp_phi1_mv mV
+echo levels: cmfb control $&v(c2f) and $&v(c1f) V
 let off = (abs(ocm_phi2_mv) gt 50) + (abs(ocm_phi1_mv) gt 50) + (abs(top_phi2_mv) gt 5) + (abs(top_phi1_mv) gt 5)
 let off = off + (abs(sn_phi2_mv) gt 100) + (abs(sp_phi2_mv) gt 100) + (abs(sn_phi1_mv) gt 100) + (abs(sp_phi1_mv) gt 100)
 if off gt 0

@@ -33,7 +33,7 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 pulsett
 
 .control
 set num_threads=1
-save v(srcp) v(srcn) v(outp) v(outn) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(vcm) v(xload.p1) v(xload.p1db)
+save v(srcp) v(srcn) v(outp) v(outn) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(vcm) v(phi1) v(phi2) v(xload.p1) v(xload.p1db)
 + v(xload.bp) v(xload.tp) v(xload.bn) v(xload.tn) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
 tran 0.05n 1300n
 
@@ -46,11 +46,9 @@ let vrefd = v(vrefp)-v(vrefn)
 meas tran supply_start find v(vdd) at=1299e-9
 let half = 0.5*supply_start
 let held = (v(xload.bp)-v(xload.tp))-(v(xload.bn)-v(xload.tn))
-let vocm = (v(outp)+v(outn))/2
 foreach k 6 7 8 9 10 11 12
   let tin = $k*100e-9+40e-9
   let tcode = $k*100e-9+90e-9
-  let tcm = $k*100e-9+96e-9
   let tfall = $k*100e-9+97e-9
   meas tran ttop when v(xload.p1)=$&half fall=1 td=$&tfall
   meas tran tbottom when v(xload.p1db)=$&half rise=1 td=$&tfall
@@ -61,9 +59,13 @@ foreach k 6 7 8 9 10 11 12
   meas tran d0_$k find v(d0) at=$&tcode
   meas tran vref_$k find vrefd at=$&tcode
   meas tran supply_$k find v(vdd) at=$&tcode
-  meas tran vocm_$k find vocm at=$&tcm
-  meas tran vcm_$k find v(vcm) at=$&tcm
 end
+
+* the output common mode is read over every phase from the offset conversion on, by the
+* residue measurement
+let dout = v(outp)-v(outn)
+let vocm = (v(outp)+v(outn))/2
+wrdata levels.txt dout vocm v(vcm) v(phi1) v(phi2) v(vdd)
 
 * supply and reference power over the seven scored conversions
 let drawn = -v(vdd)*i(vvdd)-v(vrefp)*i(vvrefp)-v(vrefn)*i(vvrefn)-v(vcm)*i(vvcm)

@@ -29,28 +29,24 @@ set devices = ( DEVICES )
 * device parameters by name; ngspice reads $device[...] as a list index
 set vds = "[vds]"
 set vdsat = "[vdsat]"
-save v(outp) v(outn)
+save v(outp) v(outn) v(phi1) v(phi2) v(vdd)
 foreach device $devices
   save @m.$device$vds @m.$device$vdsat
 end
 tran 0.05n 800n
 
-* read just before phi2 falls, while the feedback is still closed
+* the lowest margin of any device at each instant; scripts/swing_bench.py reads it over the
+* settled part of each amplification phase and over each sampling phase
 let outd = v(outp)-v(outn)
-let worst = 10
-foreach k 6 7
-  let tread = $k*100e-9+96.8e-9
-  meas tran outd_$k find outd at=$&tread
-  foreach device $devices
-    let margin = abs(@m.$device$vds)-abs(@m.$device$vdsat)
-    meas tran margin_now find margin at=$&tread
-    if margin_now lt worst
-      let worst = margin_now
-    end
-  end
+let worst = 10 + 0*outd
+foreach device $devices
+  let margin = abs(@m.$device$vds)-abs(@m.$device$vdsat)
+  let lower = margin lt worst
+  let worst = lower*margin + (1-lower)*worst
 end
-let margin_mv = worst*1e3
-print margin_mv
+meas tran outd_6 find outd at=696.8e-9
+meas tran outd_7 find outd at=796.8e-9
+wrdata swing.txt outd worst v(phi1) v(phi2) v(vdd)
 rusage time
 .endc
 .end

@@ -3,6 +3,7 @@ import math
 import re
 import sys
 
+from . import levels as phase_levels
 from .waveform import MeasureError, read_figures
 
 FULL_SCALE = 1.2
@@ -103,7 +104,7 @@ def gather(figures):
     found = {}
     for name in names:
         one = {}
-        for part in needed + ("th", "vocm", "vcm"):
+        for part in needed + ("th",):
             key = f"{part}_{name}"
             if key in figures:
                 if math.isnan(figures[key]):
@@ -117,10 +118,31 @@ def gather(figures):
     return found
 
 
+LEVEL_VECTORS = ("dout", "vocm", "vcm", "phi1", "phi2", "vdd")
+
+
+def common_mode(path, begin):
+    """Output common-mode error in mV over the settled part of every amplification phase and over
+    every sampling phase from begin on, and its peak while the residue slews."""
+    time, vectors = phase_levels.read_levels(path, LEVEL_VECTORS)
+    supply = min(vectors["vdd"])
+    phases = phase_levels.Phases(time, vectors["dout"], vectors["phi1"], vectors["phi2"], supply, begin)
+    error = [cm - target for cm, target in zip(vectors["vocm"], vectors["vcm"])]
+    found = {
+        "vocm_phi2_mv": phases.worst(time, error, phases.settled) * 1e3,
+        "vocm_phi1_mv": phases.worst(time, error, phases.sampling) * 1e3,
+        "vocm_slew_mv": phases.worst(time, error, phases.slewing) * 1e3,
+    }
+    found["vocm_error_mv"] = max(found["vocm_phi2_mv"], found["vocm_phi1_mv"])
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="held-residue error of a run's conversions")
     parser.add_argument("log", help="ngspice log with the conversions' measures")
     parser.add_argument("--offset", default="offset", help="name of the conversion at 0 V (res_NAME)")
+    parser.add_argument("--levels", help="wrdata file of dout, vocm, vcm, phi1, phi2 and vdd, for the common mode")
+    parser.add_argument("--begin", type=float, default=0.0, help="phases that start before this time (s) are not read")
     parser.add_argument("--within", type=float, help="also print within = 1 when the worst error is at most this, in %%FS")
     arguments = parser.parse_args(argv)
     try:
@@ -137,9 +159,14 @@ def main(argv=None):
     worst = max(errors)
     print(f"conversions = {len(errors)}")
     print(f"error_pct = {worst:.5f}")
-    levels = [one for one in [offset, *found.values()] if "vocm" in one and "vcm" in one]
-    if levels:
-        print(f"vocm_error_mv = {max(abs(one['vocm'] - one['vcm']) for one in levels) * 1e3:.3f}")
+    if arguments.levels:
+        try:
+            common = common_mode(arguments.levels, arguments.begin)
+        except MeasureError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        for name, value in common.items():
+            print(f"{name} = {value:.3f}")
     if arguments.within is not None:
         print(f"within = {int(worst <= arguments.within)}")
     return 0

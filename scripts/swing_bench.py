@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Vds - Vdsat of every ota_core device at full-swing residues, on the netlist of the corner.
+"""Vds - Vdsat of every ota_core device over the settled full-swing phases, on the netlist of the corner.
 
 The drawn ota_core is extracted finger by finger under new names, so the device list is read
 from the netlist that the run is given and typed into the swing deck.
@@ -12,12 +12,17 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_bench as bench  # noqa: E402
+from measure import levels  # noqa: E402
 from measure.waveform import MeasureError, read_figures  # noqa: E402
 
 SWING_DECK = "benches/swing.sp"
 CELL = "ota_core"
 PATH = "xdut.xstage.xmdac.xamp.xopen.xcore"
 PLACE = "set devices = ( DEVICES )"
+
+# the full-swing conversions start with the seventh period
+BEGIN = 600e-9
+VECTORS = ("outd", "worst", "phi1", "phi2", "vdd")
 
 
 def cell_devices(netlist, cell=CELL):
@@ -81,8 +86,11 @@ def main(argv=None):
         log = workdir / "swing.log"
         bench.run_ngspice(deck, log, dict(os.environ, SPICE_USERINIT_DIR=str(bench.start_up(workdir))))
         figures = read_figures(log)
-        if "margin_mv" not in figures:
-            raise MeasureError(f"{log} holds no margin_mv")
+        time, vectors = levels.read_levels(workdir / "swing.txt", VECTORS)
+        phases = levels.Phases(time, vectors["outd"], vectors["phi1"], vectors["phi2"],
+                               min(vectors["vdd"]), BEGIN)
+        held = phases.lowest(time, vectors["worst"], phases.settled + phases.sampling)
+        slewing = phases.lowest(time, vectors["worst"], phases.slewing)
     except (bench.BenchError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -90,7 +98,8 @@ def main(argv=None):
     for name in ("outd_6", "outd_7"):
         if name in figures:
             print(f"{name} = {figures[name]:.6g}")
-    print(f"margin_mv = {figures['margin_mv']:.4f}")
+    print(f"margin_slew_mv = {slewing * 1e3:.4f}")
+    print(f"margin_mv = {held * 1e3:.4f}")
     return 0
 
 

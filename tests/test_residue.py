@@ -69,12 +69,27 @@ def test_worst_in_either_order(tmp_path, capsys, order):
     assert "within = 0" in printed
 
 
-def test_output_common_mode_distance(tmp_path, capsys):
+def test_output_common_mode_from_the_phases(tmp_path, capsys):
+    from test_levels import clocked_run, write_levels
     log = tmp_path / "run.log"
-    log.write_text(log_text({"offset": offset_conversion() | {"vocm": 0.91, "vcm": 0.9},
-                             "1": conversion(0.4, 1) | {"vocm": 0.87, "vcm": 0.9}}))
-    assert residue.main([str(log)]) == 0
-    assert "vocm_error_mv = 30.000" in capsys.readouterr().out
+    log.write_text(log_text({"offset": offset_conversion(), "1": conversion(0.4, 1)}))
+    levels = tmp_path / "levels.txt"
+    write_levels(levels, clocked_run(slew_cm=0.08, settled_cm=0.03, sampling_cm=-0.02))
+    assert residue.main([str(log), "--levels", str(levels)]) == 0
+    printed = capsys.readouterr().out
+    assert "vocm_phi2_mv = 30.000" in printed
+    assert "vocm_phi1_mv = 20.000" in printed
+    assert "vocm_slew_mv = 80.000" in printed
+    assert "vocm_error_mv = 30.000" in printed
+
+
+def test_garbled_levels_fail(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(log_text({"offset": offset_conversion(), "1": conversion(0.4, 1)}))
+    levels = tmp_path / "levels.txt"
+    levels.write_text("0 1 0 2\n1e-9 x 1e-9 2\n")
+    assert residue.main([str(log), "--levels", str(levels)]) == 1
+    assert residue.main([str(log), "--levels", str(tmp_path / "missing.txt")]) == 1
 
 
 def test_missing_offset_fails(tmp_path):
