@@ -643,28 +643,69 @@ Layout
 ------
 
 ota_core, booster_n and booster_p are drawn by one Magic Tcl script each in ``layout/``, and
-``make layout`` writes ``build/layout/CELL.gds``. Each script is complete in itself. It places
+``make layout`` writes ``build/layout/CELL.gds``. Each script draws its cell alone. It places
 the PDK's own device generators (the sky130 procedures behind Magic's parameter dialog) at
 coordinates that it computes row by row, and then draws the wires of each net as metal
-rectangles and vias under a comment naming the net. The few drawing procedures at the top of a
-script (a via, a metal1 stub, a track, a line, a guard ring) take the coordinates they are given
-and choose no route. The sizes are variables at the top of each script, and LVS holds them to
-the cell's xschem schematic.
+rectangles and vias under a comment naming the net. The few drawing procedures, which every
+script sources from ``layout/primitives.tcl`` (a via, a metal1 stub, a track, a line, a guard
+ring, a unit, a tied-off dummy), take the coordinates they are given and choose no route. The
+sizes are variables at the top of each script, and LVS holds them to the cell's xschem
+schematic.
 
 Every device is split into units of two fingers, or of one finger where it has fewer than four
 or where L is under 0.26 um, at which the generator would alternate its gate contacts. The units
 of each matched pair (sinks, cascodes, sources, CMFB devices) alternate in ABBA order in one row.
 The input pair of ota_core is a two-row common centroid, ABBA in one row and BAAB in the other,
-with a dummy at both ends of each row. The booster pairs are ABBA rows with dummies. A dummy has
-its gate, source and drain on the pair's common source, so it draws no current and LVS drops it.
+with a dummy at both ends of each row. The booster pairs are ABBA rows with dummies. A pair's
+dummy has its gate, source and drain on the pair's common source, so it draws no current and LVS
+drops it.
 A two-finger unit has its drain in the middle. Single-finger units are mirrored in turn, so that
 neighbouring units face each other with the same net (source to source, drain to drain), and
 each device of a pair has as many units of one orientation as of the other.
 
+Dummies at the row ends
+   Every other row of ota_core and booster_p that holds matched devices also ends in a tied-off
+   dummy at each side (unit name ``D``, grey in the pictures), so that no device of a pair has
+   the row's edge, or the well edge beyond it, on one side only. A dummy is one finger of the
+   row's model, width and length, 0.42 um from its neighbour like any unit, drawn by ``dummy``
+   in ``layout/primitives.tcl``: a metal1 plate under the diffusion joins its gate contact to
+   both diffusion contacts, and both contacts go up to a tie track, vss in the NMOS rows and vdd
+   in the PMOS rows. Where a row had no such track one was added in a free slot (ota_core: vss
+   between the NMOS cascodes' folding-node tracks, vdd between the PMOS cascodes' source tracks;
+   booster_p: vss above the sense pairs, vdd and vss in the cascode rows). Gate, source and drain
+   on one net make it a shorted dummy, which LVS drops and which needs no schematic line; merged
+   by ``scripts/merge_fingers.py`` the dummies of a row become one device with its drain on its
+   source, which ``scripts/swing_bench.py`` leaves out. The rows now read, left to right:
+
+   - ota_core sinks: D (M4 M5 M5 M4) x5 D; NMOS cascodes: D (M6 M7 M7 M6) x3 D; PMOS cascodes:
+     D (M8 M9 M9 M8) x4 D.
+   - ota_core sources, fingers in brackets: D, M10(2) M11(1) M10(1) M11(2) M11(2) M10(2) M11(2)
+     M10(2), then M12(2) M13(2) M13(2) M12(2) M12(1) M13(1) M13(1) M12(1) M12(2) M13(2) M13(2)
+     M12(2), D. The steered pair is ABBA three times, the middle ABBA in single fingers mirrored
+     about the centre, so M12 and M13 share a centroid; their earlier order, five two-finger
+     units each, left them 0.50 um apart. M10 and M11 have seven fingers each, for which no
+     order is symmetric; this one puts their centroids 0.03 um apart, against 0.48 um before.
+     Their two single fingers both keep the drain on the left, as before.
+   - booster_p sense pairs: D M14 M15 M17 M16 D; sources: D M4 M5 M5 M4 D; PMOS cascodes:
+     D M6 M7 D; NMOS cascodes: D M8 M9 D; sinks: D M12 M10 M1 M11 M13 D. Its single-finger
+     pairs cannot share a centroid in one row and stay mirror images about the row's centre.
+
+   W, L and finger counts are unchanged, and so are ota_core_gain and booster_p_gain at every
+   corner, to the last digit: the kit's models take no edge or well-proximity term from the
+   extraction, so what the dummies mend shows in no simulation. Only the wiring grows: ota_core
+   from 660.0 to 673.3 fF (sp_p and sp_n by about 3 fF each, sn_p and sn_n by 1.5 fF) and
+   booster_p from 133.5 to 150.5 fF, most of it on vdd and vss (its outputs by 0.5 fF each);
+   the areas go from 6297 to 6647 and from 2561 to 2601 um2. On the new extractions the stage
+   bench at slow_hot gives 0.01178 %FS, 2.434 mV and 1.1343 mW (0.01184 %FS, 2.475 mV and
+   1.1343 mW before), and the loops bench at fast_cold pm_main 88.14, pm_cm 79.66,
+   pm_booster_n 64.70, pm_booster_p 61.62, pm_booster_n_cm 93.46 and pm_booster_p_cm 87.33 deg
+   (88.15, 79.84, 64.54, 61.95, 93.55 and 87.32 before).
+
 Gate tracks run in metal2 below each row and source and drain tracks above it. Metal1 runs only
-vertically. Nets that join rows do so on vertical metal3 lines at the sides of the cell, and a
-port is labelled on its metal3 line or, where it stays in one row, on its metal2 track. NMOS rows
-sit inside a p-tap guard ring on vss. PMOS rows sit in n-wells with an n-tap guard ring, one well
+vertically, but for the gate bridges of two-finger units and the plates of the tied-off dummies.
+Nets that join rows do so on vertical metal3 lines at the sides of the cell, and a port is
+labelled on its metal3 line or, where it stays in one row, on its metal2 track. NMOS rows sit
+inside a p-tap guard ring on vss. PMOS rows sit in n-wells with an n-tap guard ring, one well
 for each body net: vdd, the pair's common source (tail) and, in booster_n, the common sources of
 the two CMFB sense pairs (ct1, ct2).
 
@@ -799,7 +840,8 @@ Wiring of the self-contained layouts
    their rows on short metal3 lines at the left edge, next to the rows, and the booster outputs
    join two facing cascode rows. The table gives the wiring capacitance of each net (the sum of
    the capacitors that Magic extracts from it to every other net, from ``signoff extract`` of
-   each cell's configuration) for the channel-routed layout and for the present one.
+   each cell's configuration) for the channel-routed layout, for the self-contained one before
+   the row-end dummies and for the present one with them.
 
    .. list-table::
       :header-rows: 1
@@ -807,46 +849,57 @@ Wiring of the self-contained layouts
       * - Cell
         - Nets
         - Channel-routed (fF)
-        - Present (fF)
+        - Self-contained (fF)
+        - With end dummies (fF)
       * - ota_core
         - sn_p, sn_n
         - 82.9, 85.9
         - 56.7, 56.1
+        - 58.3, 57.5
       * - ota_core
         - sp_p, sp_n
         - 55.3, 62.7
         - 40.7, 46.1
+        - 43.9, 49.1
       * - ota_core
         - gn_p, gn_n (booster_n outputs)
         - 14.4, 11.9
         - 5.0, 3.9
+        - 5.3, 4.1
       * - ota_core
         - gp_p, gp_n (booster_p outputs)
         - 21.5, 17.6
         - 13.4, 11.0
+        - 13.8, 11.3
       * - ota_core
         - outp, outn
         - 45.8, 55.5
         - 43.0, 46.8
+        - 43.5, 47.1
       * - booster_n
         - outp, outn
         - 21.5, 21.7
+        - 9.4, 10.4
         - 9.4, 10.4
       * - booster_n
         - fn, fp
         - 21.9, 24.6
         - 18.5, 19.3
+        - 18.5, 19.3
       * - booster_p
         - outp, outn
         - 19.1, 19.1
         - 9.1, 10.3
+        - 9.7, 10.8
       * - booster_p
         - fn, fp
         - 23.7, 25.4
         - 18.9, 19.1
+        - 19.4, 20.1
 
    Of what remains on each folding node, about 22 fF is to tail, the net of the pair's source
-   strips and of its n-well, and 14 to 16 fF is to vss, along the 74 um sink row.
+   strips and of its n-well, and 14 to 16 fF is to vss, along the 74 um sink row (before the
+   row-end dummies, which lengthen it by 4.4 um).
 
    The loops bench at slow_hot (``signoff sim signoff/pulsett.toml loops --corner slow_hot``,
    ota_core and both boosters extracted, the other cells schematic) was run once on each

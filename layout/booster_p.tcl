@@ -28,7 +28,7 @@ set ct2_x 22.2
 set vdd_x 23.4
 set vss_x 24.6
 
-# cmfb sense pairs, sources facing
+# cmfb sense pairs, sources facing, a tied-off dummy at each end on vss
 set sense_inp 1.19
 set sense_vref [expr {$sense_inp + 1.0}]
 set sense_inn [expr {$sense_inp + 2.0}]
@@ -40,10 +40,12 @@ set sense_ct2 [expr {$top + 1.45}]
 set sense_vdd [expr {$top + 2.45}]
 set sense_fn [expr {$top + 3.45}]
 set sense_fp [expr {$top + 4.45}]
-set x 1.0
+set sense_vss [expr {$top + 5.45}]
+set x [dummy D nfet_01v8_lvt $sense_w 0.25 1.0 $bottom $contact $sense_vss]
 foreach {name side} {M14 d M15 s M17 d M16 s} {
     set x [finger $name nfet_01v8_lvt $sense_w 0.25 $x $bottom $side]
 }
+set x [dummy D nfet_01v8_lvt $sense_w 0.25 $x $bottom $contact $sense_vss]
 set sense_right [expr {$x - 0.42}]
 
 # sense gates to inp and inn, reference gates to vref
@@ -68,10 +70,11 @@ track $sense_ct2 [expr {$source(M17) - 0.2}] [expr {$ct2_x + 0.19}]
 track $sense_vdd [expr {$drain(M15) - 0.2}] [expr {$vdd_x + 0.19}]
 track $sense_fn [expr {$drain(M14) - 0.2}] [expr {$fn_x + 0.19}]
 track $sense_fp [expr {$drain(M16) - 0.2}] [expr {$fp_x + 0.19}]
+track $sense_vss 1.0 [expr {$vss_x + 0.19}]
 
 # input pair, ABBA with dummies, sources facing
 set finger [expr {$pair_w / 2.0}]
-set pair_inp [expr {$sense_fp + 1.08}]
+set pair_inp [expr {$sense_vss + 1.08}]
 set pair_tail_gate [expr {$pair_inp + 1.0}]
 set pair_inn [expr {$pair_inp + 2.0}]
 set contact [expr {$pair_inn + 0.5}]
@@ -108,7 +111,7 @@ set pair_ring_top [expr {$pair_fp + 0.99}]
 ring n 0.2 0.2 [expr {max($sense_right, $pair_right) + 0.8}] $pair_ring_top
 track 0.2 0.6 [expr {$vss_x + 0.19}]
 
-# pmos sources M4 and M5, ABBA in units of two fingers
+# pmos sources M4 and M5, ABBA in units of two fingers, a tied-off dummy at each end on vdd
 set vdd_ring [expr {$pair_ring_top + 1.8}]
 set source_finger [expr {$source_w / 4.0}]
 set source_vbp [expr {$vdd_ring + 1.19}]
@@ -118,7 +121,7 @@ set top [expr {$bottom + $source_finger}]
 set source_fp [expr {$top + 0.45}]
 set source_vdd [expr {$top + 1.45}]
 set source_fn [expr {$top + 2.45}]
-set x 1.0
+set x [dummy D pfet_01v8 $source_finger 0.6 1.0 $bottom $contact $source_vdd]
 foreach name {M4 M5 M5 M4} {
     set xc [expr {$x + 1.035}]
     fet $name pfet_01v8 $source_finger 0.6 2 $xc [expr {$bottom + $source_finger / 2.0}]
@@ -128,6 +131,7 @@ foreach name {M4 M5 M5 M4} {
     stub [expr {$xc + 0.89}] $bottom $source_vdd
     set x [expr {$x + 2.49}]
 }
+set x [dummy D pfet_01v8 $source_finger 0.6 $x $bottom $contact $source_vdd]
 set source_right [expr {$x - 0.42}]
 
 # source gates on vbp, drains to fp and fn, sources to vdd
@@ -136,7 +140,7 @@ track $source_fp 1.0 [expr {$fp_x + 0.19}]
 track $source_fn 1.0 [expr {$fn_x + 0.19}]
 track $source_vdd 1.0 [expr {$vdd_x + 0.19}]
 
-# pmos cascodes, drains facing
+# pmos cascodes, drains facing, a tied-off dummy at each end on vdd
 set vcp_y [expr {$source_fn + 1.08}]
 set contact [expr {$vcp_y + 0.5}]
 set bottom [expr {$contact + 0.32}]
@@ -144,13 +148,17 @@ set top [expr {$bottom + $cascode_p_w}]
 set pcascode_fp [expr {$top + 0.45}]
 set pcascode_fn [expr {$top + 1.45}]
 set pcascode_outp [expr {$top + 2.45}]
+set pcascode_vdd [expr {$top + 3.45}]
 set pcascode_outn [expr {$top + 4.45}]
-set x [finger M6 pfet_01v8_lvt $cascode_p_w 0.35 1.0 $bottom s]
+set x [dummy D pfet_01v8_lvt $cascode_p_w 0.35 1.0 $bottom $contact $pcascode_vdd]
+set x [finger M6 pfet_01v8_lvt $cascode_p_w 0.35 $x $bottom s]
 set x [finger M7 pfet_01v8_lvt $cascode_p_w 0.35 $x $bottom d]
+set x [dummy D pfet_01v8_lvt $cascode_p_w 0.35 $x $bottom $contact $pcascode_vdd]
+set pcascode_right [expr {$x - 0.42}]
 
 # pmos cascode gates on vcp
 foreach xc [concat $gate(M6) $gate(M7)] {gate $xc 1 0 $contact $vcp_y}
-track $vcp_y 1.0 [expr {$x - 0.42}]
+track $vcp_y 1.0 $pcascode_right
 
 # pmos cascode sources to fp and fn, drains to outp and outn
 stub $source(M6) $bottom $pcascode_fp
@@ -161,27 +169,32 @@ track $pcascode_fp [expr {$source(M6) - 0.2}] [expr {$fp_x + 0.19}]
 track $pcascode_fn [expr {$source(M7) - 0.2}] [expr {$fn_x + 0.19}]
 track $pcascode_outp [expr {$drain(M6) - 0.2}] [expr {$outp_x + 0.19}]
 track $pcascode_outn [expr {$drain(M7) - 0.2}] [expr {$outn_x + 0.19}]
+track $pcascode_vdd 1.0 [expr {$vdd_x + 0.19}]
 
 set vdd_top [expr {$pcascode_outn + 0.99}]
-ring p 0.2 [expr {$vdd_ring + 0.2}] [expr {$source_right + 0.8}] $vdd_top
+ring p 0.2 [expr {$vdd_ring + 0.2}] [expr {max($source_right, $pcascode_right) + 0.8}] $vdd_top
 track [expr {$vdd_ring + 0.2}] 0.6 [expr {$vdd_x + 0.19}]
 
-# nmos cascodes just above, drains facing
+# nmos cascodes just above, drains facing, a tied-off dummy at each end on vss
 set nmos_ring [expr {$vdd_top + 1.8}]
 set vcn_y [expr {$nmos_ring + 1.19}]
 set contact [expr {$vcn_y + 0.5}]
 set bottom [expr {$contact + 0.275}]
 set top [expr {$bottom + $cascode_n_w}]
 set cascode_outp [expr {$top + 0.45}]
+set cascode_vss [expr {$top + 1.45}]
 set cascode_outn [expr {$top + 2.45}]
 set cascode_ap [expr {$top + 3.45}]
 set cascode_an [expr {$top + 4.45}]
-set x [finger M8 nfet_01v8_lvt $cascode_n_w 0.25 1.0 $bottom s]
+set x [dummy D nfet_01v8_lvt $cascode_n_w 0.25 1.0 $bottom $contact $cascode_vss]
+set x [finger M8 nfet_01v8_lvt $cascode_n_w 0.25 $x $bottom s]
 set x [finger M9 nfet_01v8_lvt $cascode_n_w 0.25 $x $bottom d]
+set x [dummy D nfet_01v8_lvt $cascode_n_w 0.25 $x $bottom $contact $cascode_vss]
+set cascode_right [expr {$x - 0.42}]
 
 # nmos cascode gates on vcn
 foreach xc [concat $gate(M8) $gate(M9)] {gate $xc 1 0 $contact $vcn_y}
-track $vcn_y 1.0 [expr {$x - 0.42}]
+track $vcn_y 1.0 $cascode_right
 
 # nmos cascode drains to outp and outn, sources to ap and an
 stub $drain(M8) $bottom $cascode_outp
@@ -192,8 +205,10 @@ track $cascode_outp [expr {$drain(M8) - 0.2}] [expr {$outp_x + 0.19}]
 track $cascode_outn [expr {$drain(M9) - 0.2}] [expr {$outn_x + 0.19}]
 track $cascode_ap [expr {$source(M8) - 0.2}] [expr {$ap_x + 0.19}]
 track $cascode_an [expr {$source(M9) - 0.2}] [expr {$an_x + 0.19}]
+track $cascode_vss 1.0 [expr {$vss_x + 0.19}]
 
-# sinks: cmfb tails M12, M13, cascode sinks M10, M11 and the pair tail M1, sources facing
+# sinks: cmfb tails M12, M13, cascode sinks M10, M11 and the pair tail M1, sources facing, a
+# tied-off dummy at each end on vss
 set vbn_y [expr {$cascode_an + 1.08}]
 set contact [expr {$vbn_y + 0.5}]
 set bottom [expr {$contact + 0.275}]
@@ -204,10 +219,11 @@ set sink_ct1 [expr {$top + 2.45}]
 set sink_ct2 [expr {$top + 3.45}]
 set sink_tail [expr {$top + 4.45}]
 set sink_vss [expr {$top + 5.45}]
-set x 1.0
+set x [dummy D nfet_01v8 $sink_w $sink_l 1.0 $bottom $contact $sink_vss]
 foreach {name side} {M12 d M10 s M1 d M11 s M13 d} {
     set x [finger $name nfet_01v8 $sink_w $sink_l $x $bottom $side]
 }
+set x [dummy D nfet_01v8 $sink_w $sink_l $x $bottom $contact $sink_vss]
 set sink_right [expr {$x - 0.42}]
 
 # sink gates on vbn, drains to their nets, sources to vss
@@ -218,10 +234,10 @@ foreach name {M10 M11 M12 M13 M1} net {ap an ct1 ct2 tail} {
     track [set sink_$net] [expr {$drain($name) - 0.2}] [expr {[set ${net}_x] + 0.19}]
 }
 foreach xs [concat $source(M12) $source(M10) $source(M1) $source(M11) $source(M13)] {stub $xs $bottom $sink_vss}
-track $sink_vss [lindex [span [concat $source(M12) $source(M13)]] 0] [expr {$vss_x + 0.19}]
+track $sink_vss 1.0 [expr {$vss_x + 0.19}]
 
 set nmos_top [expr {$sink_vss + 0.99}]
-ring n 0.2 [expr {$nmos_ring + 0.2}] [expr {$sink_right + 0.8}] $nmos_top
+ring n 0.2 [expr {$nmos_ring + 0.2}] [expr {max($sink_right, $cascode_right) + 0.8}] $nmos_top
 track [expr {$nmos_ring + 0.2}] 0.6 [expr {$vss_x + 0.19}]
 
 # compensation capacitors right of the lines, top plates to the outputs on metal4
@@ -282,13 +298,13 @@ line $ct2_x $sense_ct2 $sink_ct2
 via 2 $ct2_x $sense_ct2
 via 2 $ct2_x $sink_ct2
 
-# vdd: reference drains, well ring and sources
-line $vdd_x $sense_vdd $source_vdd
-foreach y [list $sense_vdd [expr {$vdd_ring + 0.2}] $source_vdd] {via 2 $vdd_x $y}
+# vdd: reference drains, well ring, sources and the pmos cascode dummies
+line $vdd_x $sense_vdd $pcascode_vdd
+foreach y [list $sense_vdd [expr {$vdd_ring + 0.2}] $source_vdd $pcascode_vdd] {via 2 $vdd_x $y}
 
-# vss: both rings, sink sources, capacitor bottom plates
+# vss: both rings, the sense and nmos cascode dummies, sink sources, capacitor bottom plates
 line $vss_x 0.2 $sink_vss
-foreach y [list 0.2 [expr {$nmos_ring + 0.2}] $sink_vss] {via 2 $vss_x $y}
+foreach y [list 0.2 $sense_vss [expr {$nmos_ring + 0.2}] $cascode_vss $sink_vss] {via 2 $vss_x $y}
 
 # ports
 port_label vdd metal3 $vdd_x $source_vdd

@@ -32,7 +32,7 @@ set outp_x 53.7
 set vdd_x 54.9
 set outn_x 56.1
 
-# sinks, ABBA
+# sinks, ABBA, a tied-off dummy at each end on vss
 set sink_step [expr {$sink_l + 0.29}]
 set sink_unit [expr {2 * $sink_step + 0.29}]
 set finger [expr {double($sink_w) / $sink_nf}]
@@ -43,7 +43,7 @@ set top [expr {$bottom + $finger}]
 set sink_sn_p [expr {$top + 0.45}]
 set sink_vss [expr {$top + 1.45}]
 set sink_sn_n [expr {$top + 2.45}]
-set x 1.0
+set x [dummy D nfet_01v8 $finger $sink_l 1.0 $bottom $contact $sink_vss]
 foreach name [lrepeat [expr {$sink_nf / 4}] M4 M5 M5 M4] {
     set xc [expr {$x + $sink_unit / 2.0}]
     fet $name nfet_01v8 $finger $sink_l 2 $xc [expr {$bottom + $finger / 2.0}]
@@ -51,6 +51,7 @@ foreach name [lrepeat [expr {$sink_nf / 4}] M4 M5 M5 M4] {
     lappend sink($name) $xc
     set x [expr {$x + $sink_unit + 0.42}]
 }
+set x [dummy D nfet_01v8 $finger $sink_l $x $bottom $contact $sink_vss]
 set sink_right [expr {$x - 0.42}]
 
 # sink gates on vbnc
@@ -69,7 +70,8 @@ foreach xc [concat $sink(M4) $sink(M5)] {
 }
 track $sink_vss [expr {$left_vss - 0.19}] [expr {$sink_right - 0.1}]
 
-# nmos cascodes, ABBA, single fingers mirrored so that sources face sources and drains face drains
+# nmos cascodes, ABBA, single fingers mirrored so that sources face sources and drains face drains,
+# a tied-off dummy at each end on vss
 set base [expr {$sink_sn_n + 0.89}]
 set cascode_step 0.54
 set cascode_unit [expr {$cascode_step + 0.29}]
@@ -80,10 +82,11 @@ set contact [expr {$gn_n_y + 0.5}]
 set bottom [expr {$contact + 0.275}]
 set top [expr {$bottom + $finger}]
 set cascode_sn_p [expr {$top + 0.45}]
+set cascode_vss [expr {$top + 1.45}]
 set cascode_sn_n [expr {$top + 2.45}]
 set cascode_outp [expr {$top + 4.45}]
 set cascode_outn [expr {$top + 5.45}]
-set x 1.0
+set x [dummy D nfet_01v8_lvt $finger 0.25 1.0 $bottom $contact $cascode_vss]
 set k 0
 foreach name [lrepeat [expr {$cascode_n_nf / 2}] M6 M7 M7 M6] {
     set xc [expr {$x + $cascode_unit / 2.0}]
@@ -95,6 +98,7 @@ foreach name [lrepeat [expr {$cascode_n_nf / 2}] M6 M7 M7 M6] {
     set x [expr {$x + $cascode_unit + 0.42}]
     incr k
 }
+set x [dummy D nfet_01v8_lvt $finger 0.25 $x $bottom $contact $cascode_vss]
 set cascode_right [expr {$x - 0.42}]
 
 # cascode gates to gn_p and gn_n, a free track between the halves
@@ -108,6 +112,9 @@ foreach xs $cascode_source(M6) {stub $xs $bottom $cascode_sn_p}
 foreach xs $cascode_source(M7) {stub $xs $bottom $cascode_sn_n}
 track $cascode_sn_p [expr {$left_p - 0.19}] [expr {[lindex $cascode_source(M6) end] + 0.2}]
 track $cascode_sn_n [expr {$left_n - 0.19}] [expr {[lindex $cascode_source(M7) end] + 0.2}]
+
+# cascode dummies to vss, between the folding-node tracks
+track $cascode_vss [expr {$left_vss - 0.19}] $cascode_right
 
 # cascode drains to outp and outn, two tracks above the folding nodes
 foreach xd $cascode_drain(M6) {stub $xd $bottom $cascode_outp}
@@ -191,7 +198,7 @@ foreach row {a b} {
     via 2 $inn_x $inn_y($row)
 }
 
-# pmos cascodes, ABBA
+# pmos cascodes, ABBA, a tied-off dummy at each end on vdd
 set vdd_ring_y [expr {$pair_ring_top + 1.8}]
 set base [expr {$vdd_ring_y + 1.0}]
 set finger [expr {double($cascode_p_w) / $cascode_p_nf}]
@@ -201,10 +208,11 @@ set contact [expr {$gp_n_y + 0.5}]
 set bottom [expr {$contact + 0.32}]
 set top [expr {$bottom + $finger}]
 set pcascode_sp_p [expr {$top + 0.45}]
+set pcascode_vdd [expr {$top + 1.45}]
 set pcascode_sp_n [expr {$top + 2.45}]
 set pcascode_outp [expr {$top + 4.45}]
 set pcascode_outn [expr {$top + 5.45}]
-set x 1.0
+set x [dummy D pfet_01v8_lvt $finger 0.35 1.0 $bottom $contact $pcascode_vdd]
 foreach name [lrepeat [expr {$cascode_p_nf / 4}] M8 M9 M9 M8] {
     set xc [expr {$x + $pair_unit / 2.0}]
     fet $name pfet_01v8_lvt $finger 0.35 2 $xc [expr {$bottom + $finger / 2.0}]
@@ -212,6 +220,7 @@ foreach name [lrepeat [expr {$cascode_p_nf / 4}] M8 M9 M9 M8] {
     lappend pcascode($name) $xc
     set x [expr {$x + $pair_unit + 0.42}]
 }
+set x [dummy D pfet_01v8_lvt $finger 0.35 $x $bottom $contact $pcascode_vdd]
 set pcascode_right [expr {$x - 0.42}]
 
 # pmos cascode gates to gp_p and gp_n
@@ -230,13 +239,20 @@ foreach xc $pcascode(M9) {
 track $pcascode_sp_p [expr {$left_p - 0.19}] [expr {[lindex $pcascode(M8) end] + $pair_step + 0.2}]
 track $pcascode_sp_n [expr {$left_n - 0.19}] [expr {[lindex $pcascode(M9) end] + $pair_step + 0.2}]
 
+# pmos cascode dummies to vdd, between the source tracks
+track $pcascode_vdd 1.0 [expr {$vdd_x + 0.19}]
+
 # pmos cascode drains to outp and outn
 foreach xc $pcascode(M8) {stub $xc $bottom $pcascode_outp}
 foreach xc $pcascode(M9) {stub $xc $bottom $pcascode_outn}
 track $pcascode_outp [expr {[lindex $pcascode(M8) 0] - 0.2}] [expr {$outp_x + 0.19}]
 track $pcascode_outn [expr {[lindex $pcascode(M9) 0] - 0.2}] [expr {$outn_x + 0.19}]
 
-# pmos sources: fixed share M10, M11 on vbp, steered share M12, M13 on vctrl
+# pmos sources: fixed share M10, M11 on vbp, steered share M12, M13 on vctrl, a tied-off dummy D
+# at each end of the row on vdd; each unit is name, fingers and, for one finger, the drain's
+# side (d left, s right). M10 and M11 have seven fingers each, so no order is symmetric: this
+# one puts their centroids 0.03 um apart. M12 and M13 are ABBA three times, the middle ABBA in
+# single fingers mirrored about the row's centre
 set base [expr {$pcascode_outn + 0.89}]
 set source_step 0.89
 set finger [expr {double($fixed_w) / $fixed_nf}]
@@ -248,10 +264,16 @@ set top [expr {$bottom + $finger}]
 set source_sp_p [expr {$top + 0.45}]
 set source_vdd [expr {$top + 1.45}]
 set source_sp_n [expr {$top + 2.45}]
-set units {M10 2 M11 2 M11 2 M10 2 M10 2 M11 2 M11 1 M10 1
-           M12 2 M13 2 M13 2 M12 2 M12 2 M13 2 M13 2 M12 2 M12 2 M13 2}
+set units {D 1 -
+           M10 2 - M11 1 d M10 1 d M11 2 - M11 2 - M10 2 - M11 2 - M10 2 -
+           M12 2 - M13 2 - M13 2 - M12 2 - M12 1 d M13 1 d M13 1 s M12 1 s M12 2 - M13 2 - M13 2 - M12 2 -
+           D 1 -}
 set x 1.0
-foreach {name f} $units {
+foreach {name f side} $units {
+    if {$name eq "D"} {
+        set x [dummy D pfet_01v8 $finger 0.6 $x $bottom $contact $source_vdd]
+        continue
+    }
     set width [expr {$f * $source_step + 0.29}]
     set xc [expr {$x + $width / 2.0}]
     fet $name pfet_01v8 $finger 0.6 $f $xc [expr {$bottom + $finger / 2.0}]
@@ -261,8 +283,9 @@ foreach {name f} $units {
         lappend source_drain($drain_net) $xc
         lappend source_vdd_x [expr {$xc - $source_step}] [expr {$xc + $source_step}]
     } else {
-        lappend source_drain($drain_net) [expr {$xc - $source_step / 2.0}]
-        lappend source_vdd_x [expr {$xc + $source_step / 2.0}]
+        set mirror [expr {$side eq "d" ? 1 : -1}]
+        lappend source_drain($drain_net) [expr {$xc - $mirror * $source_step / 2.0}]
+        lappend source_vdd_x [expr {$xc + $mirror * $source_step / 2.0}]
     }
     set x [expr {$x + $width + 0.42}]
 }
@@ -307,13 +330,12 @@ track $tail_drain_y 1.0 [expr {$tail_right - 0.2}]
 track $tail_vdd_y 1.0 [expr {$vdd_x + 0.19}]
 
 set vdd_ring_top [expr {$tail_vdd_y + 0.19 + 0.8}]
-ring p 0.2 [expr {$vdd_ring_y + 0.2}] [expr {$tail_right + 0.8}] $vdd_ring_top
+ring p 0.2 [expr {$vdd_ring_y + 0.2}] [expr {max($tail_right, $source_right, $pcascode_right) + 0.8}] $vdd_ring_top
 track [expr {$vdd_ring_y + 0.2}] 0.6 [expr {$vdd_x + 0.19}]
 
-# vss: ring and sink sources
-line $left_vss 0.2 $sink_vss
-via 2 $left_vss 0.2
-via 2 $left_vss $sink_vss
+# vss: ring, sink sources and the nmos cascode dummies
+line $left_vss 0.2 $cascode_vss
+foreach y [list 0.2 $sink_vss $cascode_vss] {via 2 $left_vss $y}
 
 # sn_p: sink and cascode rows, both pair rows
 line $left_p $sink_sn_p $pair_sn_p(b)
@@ -350,9 +372,9 @@ line $vbp_x $vbp_y $tail_vbp_y
 via 2 $vbp_x $vbp_y
 via 2 $vbp_x $tail_vbp_y
 
-# vdd: ring, source and tail rows
+# vdd: ring, pmos cascode dummies, source and tail rows
 line $vdd_x [expr {$vdd_ring_y + 0.2}] $tail_vdd_y
-foreach y [list [expr {$vdd_ring_y + 0.2}] $source_vdd $tail_vdd_y] {via 2 $vdd_x $y}
+foreach y [list [expr {$vdd_ring_y + 0.2}] $pcascode_vdd $source_vdd $tail_vdd_y] {via 2 $vdd_x $y}
 
 # ports
 port_label vdd metal3 $vdd_x $source_vdd

@@ -84,6 +84,20 @@ proc finger {name model w l x bottom side} {
     return [expr {$x + $step + 0.29 + 0.42}]
 }
 
+# tied-off dummy: one finger of a row's model, width and length from x, with the row's bottom and
+# gate contact height; metal1 under the diffusion joins its gate to both contacts, and both
+# contacts go up to the tie track (vss or vdd, or the row's own source rail), so that gate,
+# source and drain sit on one net: it never conducts, and LVS drops it as a shorted dummy
+proc dummy {name model w l x bottom contact track} {
+    set step [expr {$l + 0.29}]
+    set xc [expr {$x + ($step + 0.29) / 2.0}]
+    fet $name $model $w $l 1 $xc [expr {$bottom + $w / 2.0}]
+    rect m1 [expr {$xc - $step / 2.0 - 0.115}] [expr {$contact - 0.115}] [expr {$xc + $step / 2.0 + 0.115}] [expr {$bottom + 0.05}]
+    stub [expr {$xc - $step / 2.0}] $bottom $track
+    stub [expr {$xc + $step / 2.0}] $bottom $track
+    return [expr {$x + $step + 0.29 + 0.42}]
+}
+
 proc span {xs} {
     return [list [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
 }

@@ -51,3 +51,16 @@ def test_a_garbled_transistor_line_fails():
 def test_an_empty_netlist_fails():
     with pytest.raises(merge_fingers.MergeError):
         merge_fingers.merge("")
+
+
+def test_tied_off_dummies_merge_into_one_shorted_device_apart_from_the_row():
+    # a dummy at each end of a row, gate, source and drain on vss; Magic lumps a node's junction
+    # area on one finger, so the two carry different areas
+    dummies = ("X4 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=30.2 ps=236 w=2 l=0.6\n"
+               "X5 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0 ps=0 w=2 l=0.6\n")
+    text, fingers, count = merge_fingers.merge(EXTRACTED.replace("X3 a vss", dummies + "X3 a vss", 1))
+    assert (fingers, count) == (5, 3)
+    row, _, dummy = devices(text)
+    assert row[6:9] == ["w=4", "l=0.6", "nf=2"]
+    assert dummy[1:6] == ["vss", "vss", "vss", "vss", "sky130_fd_pr__nfet_01v8"]
+    assert dummy[6:] == ["w=4", "l=0.6", "nf=2", "ad=1.16", "as=30.2", "pd=9.16", "ps=236"]

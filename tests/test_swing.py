@@ -44,6 +44,26 @@ def test_extracted_fingers_count_and_shorted_dummies_do_not(tmp_path):
                                                  ("x3", "sky130_fd_pr__nfet_01v8")]
 
 
+def test_merged_dummies_do_not_count(tmp_path):
+    # the stage benches take the extraction with fingers merged: the tied-off dummies on vss or vdd
+    # become devices with their drain on their source, and every real device stays
+    import merge_fingers
+    extracted = """.subckt ota_core vdd vss inp inn
+X0 outn gp_n sp_n vdd sky130_fd_pr__pfet_01v8_lvt ad=0.725 pd=5.29 as=1.45 ps=10.58 w=5 l=0.35
+X1 sp_n gp_n outn vdd sky130_fd_pr__pfet_01v8_lvt ad=1.45 pd=10.58 as=0.725 ps=5.29 w=5 l=0.35
+X2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1.45 pd=10.58 as=84.9 ps=633 w=5 l=0.35
+X3 vss vbn sn_p vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1.2
+X4 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0 ps=0 w=2 l=1.2
+X5 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=30.2 ps=236 w=2 l=1.2
+C0 sn_p vss 1.2f
+.ends ota_core
+"""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(merge_fingers.merge(extracted)[0])
+    assert swing_bench.cell_devices(netlist) == [("xm0", "sky130_fd_pr__pfet_01v8_lvt"),
+                                                 ("xm2", "sky130_fd_pr__nfet_01v8")]
+
+
 def test_a_netlist_without_the_cell_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(SCHEMATIC.replace("ota_core", "nokit_core"))
