@@ -5,25 +5,27 @@ V {}
 S {}
 E {}
 T {gain booster of the nmos cascodes: folded cascode with pmos input and cmfb pairs} -850 -1020 0 0 0.5 0.5 {}
-T {cmfb tail 10 uA} -545 -792 0 1 0.2 0.2 {}
-T {9 uA, centres the cmfb pairs} -25 -792 0 1 0.2 0.2 {}
+T {cmfb tail 16 uA: +/-8 uA of range, 6 sigma of the imbalance} -545 -792 0 1 0.2 0.2 {}
+T {9 uA} -25 -792 0 1 0.2 0.2 {}
 T {tail 10 uA} 455 -792 0 1 0.2 0.2 {}
-T {9 uA, centres the cmfb pairs} 1025 -792 0 0 0.2 0.2 {}
-T {cmfb tail 10 uA} 1545 -792 0 0 0.2 0.2 {}
+T {9 uA} 1025 -792 0 0 0.2 0.2 {}
+T {cmfb tail 16 uA: +/-8 uA of range, 6 sigma of the imbalance} 1545 -792 0 0 0.2 0.2 {}
 T {reference side, current dumped} -645 -612 0 1 0.2 0.2 {}
-T {senses inn, gm 50 uS} -355 -612 0 0 0.2 0.2 {}
+T {senses inn, 8 uA} -355 -612 0 0 0.2 0.2 {}
 T {density of the bias cascode} -25 -612 0 1 0.2 0.2 {}
 T {5 uA, near weak inversion for gm} 305 -612 0 1 0.2 0.2 {}
 T {5 uA, near weak inversion for gm} 695 -612 0 0 0.2 0.2 {}
 T {density of the bias cascode} 1025 -612 0 0 0.2 0.2 {}
-T {senses inp, gm 50 uS} 1355 -612 0 1 0.2 0.2 {}
+T {senses inp, 8 uA} 1355 -612 0 1 0.2 0.2 {}
 T {reference side, current dumped} 1645 -612 0 0 0.2 0.2 {}
 T {cc 11 fF, ugf 400 MHz} 175 -400 0 0 0.2 0.2 {}
+T {clamp: holds outp above vcn - vth while the main pair slews} -735 -500 0 1 0.2 0.2 {}
+T {clamp: holds outn above vcn - vth while the main pair slews} 1735 -500 0 0 0.2 0.2 {}
 T {cc 11 fF, ugf 400 MHz} 825 -400 0 1 0.2 0.2 {}
 T {density of the bias cascode} -25 -372 0 1 0.2 0.2 {}
 T {density of the bias cascode} 1025 -372 0 0 0.2 0.2 {}
-T {sink 20 uA} -25 -152 0 1 0.2 0.2 {}
-T {sink 20 uA} 1025 -152 0 0 0.2 0.2 {}
+T {sink 22 uA, centres the cmfb pairs} -25 -152 0 1 0.2 0.2 {}
+T {sink 22 uA, centres the cmfb pairs} 1025 -152 0 0 0.2 0.2 {}
 N -850 -900 1500 -900 {}
 N -850 0 1600 0 {}
 N -500 -830 -500 -900 {}
@@ -86,6 +88,14 @@ N 20 -160 70 -160 {}
 N 980 -160 930 -160 {}
 N 20 -130 20 0 {}
 N 980 -130 980 0 {}
+N -680 -450 -680 -480 {}
+N -680 -390 -680 -360 {}
+N -680 -420 -640 -420 {}
+N -720 -420 -760 -420 {}
+N 1680 -450 1680 -480 {}
+N 1680 -390 1680 -360 {}
+N 1680 -420 1640 -420 {}
+N 1720 -420 1760 -420 {}
 C {devices/iopin.sym} -850 -900 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -850 0 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} -850 -540 0 0 {name=p3 lab=inp}
@@ -141,7 +151,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=M4
 L=0.6
-W=4
+W=4.4
 nf=2
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -155,7 +165,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -160 0 1 {name=M5
 L=0.6
-W=4
+W=4.4
 nf=2
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -253,7 +263,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1520 -800 0 1 {name=M12
 L=0.6
-W=7
+W=11.2
 nf=2
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -267,7 +277,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -520 -800 0 0 {name=M13
 L=0.6
-W=7
+W=11.2
 nf=2
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -281,7 +291,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -620 0 0 {name=M14
 L=0.35
-W=3
+W=4.8
 nf=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -295,7 +305,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 -620 0 1 {name=M15
 L=0.35
-W=3
+W=4.8
 nf=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -309,7 +319,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -380 -620 0 1 {name=M16
 L=0.35
-W=3
+W=4.8
 nf=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -323,7 +333,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -620 -620 0 0 {name=M17
 L=0.35
-W=3
+W=4.8
 nf=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -374,3 +384,39 @@ C {devices/lab_wire.sym} 20 -710 0 0 {name=l34 sig_type=std_logic lab=ap}
 C {devices/lab_wire.sym} 980 -710 0 0 {name=l35 sig_type=std_logic lab=an}
 C {devices/lab_wire.sym} -200 -270 0 0 {name=l36 sig_type=std_logic lab=fp}
 C {devices/lab_wire.sym} 1200 -270 0 0 {name=l37 sig_type=std_logic lab=fn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -420 0 0 {name=M18
+L=0.25
+W=4
+nf=2
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -420 0 1 {name=M19
+L=0.25
+W=4
+nf=2
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -680 -480 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -680 -360 0 1 {name=l39 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} -640 -420 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -760 -420 0 0 {name=l41 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 1680 -480 0 0 {name=l42 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1680 -360 0 0 {name=l43 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1640 -420 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1760 -420 0 1 {name=l45 sig_type=std_logic lab=vcn}
