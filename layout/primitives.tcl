@@ -84,6 +84,11 @@ proc finger {name model w l x bottom side} {
     return [expr {$x + $step + 0.29 + 0.42}]
 }
 
+# dummy finger: gate contact, source and drain in one metal1 piece down to its ring's lower side
+proc tie {x step contact bottom ring} {
+    rect m1 [expr {$x - $step / 2.0 - 0.115}] [expr {$ring - 0.085}] [expr {$x + $step / 2.0 + 0.115}] [expr {$bottom + 0.6}]
+}
+
 proc span {xs} {
     return [list [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
 }
