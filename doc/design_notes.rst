@@ -445,6 +445,53 @@ Third harmonic from the input tracking
    inversion there, each near 0.5 to 1.5 kohm alone at 0.81 to 0.86 V. No row covers that
    corner's distortion.
 
+   One more form was tried against the slow_cold figure: the p half's well follows the signal.
+   In phi1 a small transmission gate (1/0.15 um n, 1/0.35 um p) ties the well of the p half to
+   the input side, and when the switch is open a 1/0.35 um PMOS on en holds it at vrefp, so no
+   junction is forward biased in either phase. The p half then has no body effect. The trial
+   netlist carried the well's capacitance to the substrate as 30 fF per switch, estimated from
+   Magic's 0.12 fF/um2 for n-well over the p half's well. Both rows of the table below come from
+   the same commands on commit dfdbdce, with the drawn core, sw_ref, sw_fb, sw_top and sw_out
+   extracted and the trial sw_in netlist written by hand::
+
+      python3 scripts/track_harmonics.py --config build/track
+      python3 scripts/track_harmonics.py --config build/track/bulk --cell sw_in build/track/sw_in_bulk.spice
+      signoff sim -j 2 build/track/track.toml track --corner slow_cold,slow_hot
+      signoff sim -j 2 build/track/bulk/track.toml track --corner slow_cold,slow_hot
+      signoff sim build/track/bulk/track.toml switches --corner slow_cold
+
+   .. list-table::
+      :header-rows: 1
+
+      * - sw_in, 96 / 72 um
+        - Delay at slow_cold, at mid-scale and its spread (ps)
+        - HD3, HD5 at slow_cold (dBc)
+        - Delay at slow_hot, at mid-scale and its spread (ps)
+        - HD3, HD5 at slow_hot (dBc)
+        - Worst on-resistance at slow_cold (ohm)
+      * - well at vrefp
+        - 740.7, 63.8
+        - -65.0, -83.8
+        - 735.9, 30.7
+        - -81.0, -77.5
+        - 223.4
+      * - well on the signal in phi1
+        - 733.6, 59.9
+        - -65.5, -84.9
+        - 714.8, 19.7
+        - -95.4, -77.9
+        - 200.9
+
+   The form was a miss at slow_cold, and sw_in keeps its wells at vrefp. A scratch copy of the
+   path deck that also printed the phase at the input pins showed why. At slow_cold the pins'
+   own delay through the 200 ohm source moves by only 13 ps over the range (640.5 ps at
+   mid-scale, 627.5 ps at +/-0.6 V), so about 50 ps of the spread lies between the pins and
+   the bottom plates, in the on-resistance against the bottom-plate capacitance (100 ps at
+   mid-scale, 58 ps at the peaks). Removing the body effect lowered the worst on-resistance by
+   only 10% there, because near mid-scale the well at vrefp sits just 0.25 V above the p half's
+   source, while the well's own capacitance added about 17 fF to each pin at mid-scale and
+   widened the pins' spread to 20 ps. The form gains 14 dB at slow_hot, where no row misses.
+
    With 96/72 um and the wells at vrefp the tone gives a third harmonic of -77.8 dBc and an SFDR
    of 77.8 dB at slow_hot on the 16-bit back end (``make tone`` at slow_hot, extracted core, the
    change before its commit). On the 9-bit back end the SFDR is 68.8 dB, set by a quantisation
