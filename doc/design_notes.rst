@@ -450,9 +450,20 @@ Third harmonic from the input tracking
    the input side, and when the switch is open a 1/0.35 um PMOS on en holds it at vrefp, so no
    junction is forward biased in either phase. The p half then has no body effect. The trial
    netlist carried the well's capacitance to the substrate as 30 fF per switch, estimated from
-   Magic's 0.12 fF/um2 for n-well over the p half's well. Both rows of the table below come from
-   the same commands on commit dfdbdce, with the drawn core, sw_ref, sw_fb, sw_top and sw_out
-   extracted and the trial sw_in netlist written by hand::
+   Magic's 0.12 fF/um2 for n-well over the p half's well. The trial netlist was written by hand
+   into ``build/track/sw_in_bulk.spice``::
+
+      .subckt sw_in a b en enb well vss
+      XMP1 a enb b pb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=72 nf=12 (junctions as in sw_in)
+      XMN1 a en b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=96 nf=24 (junctions as in sw_in)
+      XMP2 pb enb a pb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+      XMN2 pb en a vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+      XMP3 pb en well pb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+      cwell pb vss 30f
+      .ends
+
+   Both rows of the table come from the commands below on commit 9367be8, with the drawn core,
+   sw_ref, sw_fb, sw_top and sw_out extracted::
 
       python3 scripts/track_harmonics.py --config build/track
       python3 scripts/track_harmonics.py --config build/track/bulk --cell sw_in build/track/sw_in_bulk.spice
