@@ -18,7 +18,7 @@ layers = {kind: layout.layer(db.LayerInfo(number, 0)) for kind, (number, _) in s
 for line in open(units):
     name, x, y, width, height = line.split()
     x, y, width, height = map(float, (x, y, width, height))
-    number = name[1:]
+    number = name.lstrip("ABCDEFGHIJKLMNOPQRSTUVWXYZ")
     kind = "even" if number.isdigit() and int(number) % 2 == 0 else "odd" if number.isdigit() else "dummy"
     top.shapes(layers[kind]).insert(db.DBox(x - width / 2, y - height / 2, x + width / 2, y + height / 2))
 
