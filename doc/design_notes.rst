@@ -341,6 +341,46 @@ Switch on-resistance read 8 to 10% low in the first sizing
    xschem symbols write. The gates were resized on the netlisted cells (sw_in 36/132 um,
    sw_ref and sw_fb 28/114 um, n and p widths).
 
+Extracted switches read apart from their schematics
+   The first extraction of sw_top read 273.3 ohm at slow_cold against 308.2 ohm on the
+   schematic, 11% low, while sw_ref read 297.7 against 289.2 ohm, 3% high (cell
+   configurations). The kit's models add a diffusion resistance of rsh times nrd and nrs, with
+   rsh near 466 ohm per square for the lvt NMOS, and Magic writes no nrd or nrs, so the models'
+   own default of 0.14/w squares replaces the 0.29/W that the xschem symbols write. The models'
+   threshold shift also grows with 1/w, where w is one finger's width in signoff's extraction
+   but the whole device's in the schematic and in the stage's merged netlist. In sw_ref the
+   second term wins at the slow_cold crossover. No change was made, since both are the kit's,
+   and the table gives the three netlists. The cell configurations judge signoff's own
+   extraction, finger by finger, and the stage benches the merged one.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cell, worst corner
+        - Extracted, finger by finger (ohm)
+        - Extracted and merged (ohm)
+        - Schematic (ohm)
+      * - sw_in, slow_cold
+        - 223.96
+        - 218.84
+        - 223.41
+      * - sw_ref and sw_fb, slow_cold
+        - 297.66
+        - 286.80
+        - 289.21
+      * - sw_out, slow_cold
+        - 1266.78
+        - 1228.7
+        - 1240.1
+      * - sw_top, slow_cold
+        - 273.29
+        - 273.29
+        - 308.21
+      * - sw_top, slow_hot
+        - 405.82
+        - 405.82
+        - 440.75
+
 Delay line too slow, then inverted
    Inverters at L 0.5 um loaded by 4 x 4 um MIM capacitors gave 2 ns at typical. The MIM loads
    were dropped and the two slow stages use L 0.6 um, for 0.55 ns at typical and 0.36 ns at
@@ -700,13 +740,14 @@ ngspice control-language traps in the transistor check
 Layout
 ------
 
-ota_core, booster_n and booster_p are drawn by one Magic Tcl script each in ``layout/``, and
-``make layout`` writes ``build/layout/CELL.gds``. Each script is complete in itself. It places
+ota_core, booster_n, booster_p and the five switch cells are drawn by one Magic Tcl script each
+in ``layout/``, and ``make layout`` writes ``build/layout/CELL.gds``. Each script is complete in
+itself apart from the drawing primitives of ``layout/primitives.tcl``, which it sources. It places
 the PDK's own device generators (the sky130 procedures behind Magic's parameter dialog) at
 coordinates that it computes row by row, and then draws the wires of each net as metal
-rectangles and vias under a comment naming the net. The few drawing procedures at the top of a
-script (a via, a metal1 stub, a track, a line, a guard ring) take the coordinates they are given
-and choose no route. The sizes are variables at the top of each script, and LVS holds them to
+rectangles and vias under a comment naming the net. The drawing primitives (a via, a metal1
+stub, a track, a line, a guard ring, a single finger, a dummy's tie) take the coordinates they
+are given and choose no route. The sizes are variables at the top of each script, and LVS holds them to
 the cell's xschem schematic.
 
 Every device is split into units of two fingers, or of one finger where it has fewer than four
@@ -758,6 +799,56 @@ pictures ``doc/layout_ota_core.png``, ``doc/layout_booster_n.png`` and
 of odd-numbered devices blue and the dummies grey, so the ABBA and BAAB rows of each pair can be
 read off.
 
+Each switch cell places its n half and its p half side by side in one band: the NMOS fingers in
+a p-tap guard ring on vss at the left, the PMOS fingers in their own n-well with an n-tap ring
+at the right, 2 um apart. The well of sw_in is its ``well`` port (vrefp in the mdac), and that of
+the other cells is vdd. The NMOS fingers at L 0.15 um are single-finger units, mirrored in turn,
+and the PMOS fingers at L 0.35 um are two-finger units with the ``a`` terminal in the middle, so
+that the input pin of sw_in and the bottom plate of sw_ref and sw_fb carry the smaller share of
+the p junctions. Each row ends on a dummy finger whose gate, source and drain are one metal1
+piece down to its ring, on vss or on the well. Each gate track runs in metal2 below its row to
+its port (en at the left, enb at the right). The two signal terminals are metal2 straps 0.6 um
+wide above both rows, and they cross the gap between the rings, so the two halves are joined
+there and nowhere else. Every cell keeps its schematic's W, L and number of fingers; the odd
+nineteenth finger of the p half of sw_ref and sw_fb is a single-finger unit at the row's end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - n half, W / L (um), fingers
+     - p half, W / L (um), units
+     - Well
+     - Area (um2)
+   * - sw_in
+     - 96 / 0.15, 24 of 4 um
+     - 72 / 0.35, 6 of two 6 um fingers
+     - well
+     - 552.5
+   * - sw_ref, sw_fb
+     - 28 / 0.15, 7 of 4 um
+     - 114 / 0.35, 9 of two 6 um fingers and one 6 um finger
+     - vdd
+     - 415.7
+   * - sw_out
+     - 8 / 0.15, 2 of 4 um
+     - 24 / 0.35, 3 of two 4 um fingers
+     - vdd
+     - 166.4
+   * - sw_top
+     - 4 / 0.15, 1 of 4 um
+     - none
+     - none
+     - 45.6
+
+Magic extracts 36.3 fF between ``a`` and ``b`` of sw_in, 24.3 fF in sw_ref and sw_fb, 5.9 fF in
+sw_out and 1.0 fF in sw_top. Nearly all of it lies between the neighbouring source and drain
+contact columns of each finger, which the kit's generator covers with metal1 over their whole
+height, and the schematic's device models hold none of it. It couples an open switch's two
+sides. The pictures ``doc/layout_sw_in.png``, ``doc/layout_sw_ref.png``, ``doc/layout_sw_fb.png``,
+``doc/layout_sw_out.png`` and ``doc/layout_sw_top.png`` show each device's units blue and the
+dummies grey.
+
 Each drawn cell has a configuration of kind analog with one row, from a testbench that holds
 that cell alone, because a row of such a configuration needs every cell of its testbench drawn.
 The bias network enters as top-level kit devices (``build/bench/cell_bias.spice``, made from
@@ -783,10 +874,37 @@ are hand-written lines with the sizes of ota_core, and must follow them when ota
      - booster_p_gain
      - booster_p around replicas of the ota_core PMOS sources and cascodes, gain at 1 Hz
      - at least 40 dB
+   * - sw_in
+     - sw_in_ron
+     - sw_in alone, well at vdd/2 + 0.3 V, largest on-resistance over 0.51 V to vdd/2 + 0.3 V
+     - at most 250 ohm
+   * - sw_ref, sw_fb
+     - sw_ref_ron, sw_fb_ron
+     - the cell alone, largest on-resistance over 0.51 V to vdd/2 + 0.3 V
+     - at most 300 ohm
+   * - sw_out
+     - sw_out_ron
+     - sw_out alone, largest on-resistance over 0.51 V to vdd/2 + 0.3 V
+     - at most 2 kohm
+   * - sw_top
+     - sw_top_ron
+     - sw_top alone, largest on-resistance over 0.2 to 0.4 V
+     - at most 500 ohm
 
 The limits follow the plan's split of the DC gain into about 45 dB from the folded cascode and
 40 dB from boosting. Each testbench prints the levels that its gain relies on and prints the gain
 as zero when one of them is off.
+
+The switch configurations add slow_cold to the three corners, because it is the worst corner of
+every transmission gate. sw_in, sw_ref and sw_fb take the bars of the project's own rows. The
+bar of sw_top comes from the lag that it adds to the sampled input against the comparators,
+which sample the pins: R times the 0.8 pF of Cs and Cf on each side's top plates is 0.4 ns at
+500 ohm, 7.5 mV of the sub-ADC's +/-150 mV redundancy for a full-scale 5 MHz input. The bar of
+sw_out comes from the short in phi1, which must bring the outputs from the last residue of up to
+0.6 V to each other through R C / 2, with about 0.5 pF on each output (an estimate); at 2 kohm
+the residue is below 0.01 %FS after 4.3 ns of phi1's 46 ns. Each switch testbench prints its
+gate drives, the 1 mV across the switch and the ends of its sweep, and stops with no figure when
+one of them is off.
 
 Figures on the extracted cells
    Single runs of ``signoff sim signoff/pulsett.toml BENCH --corner CORNER`` with ota_core,
@@ -1013,6 +1131,17 @@ Planted fault that no longer applied
    The pair_finger_crossed patch was written against the channel-routed ota_core script and
    failed to apply to the new one, which signoff counts as an error and not as a caught fault.
    The patch was made again against the new script and is caught as lvs:ota_core.
+
+Dummy tie beside a ring via
+   The first dummy tie of sw_top ran its metal1 down into the contact row on the lower side of
+   the p-tap ring, 0.07 um from the metal1 pad of the ring's first via, which stands 0.045 um
+   above the contact row (met1.2, Magic and KLayout). Each switch script now draws metal1 over
+   the whole lower side of its rings, 0.32 um high, so that the pads and the ties merge.
+
+Switch units shaded as dummies
+   layout/plot_layout.py took every name that was not M and a number for a dummy, so the
+   switch pictures showed MN1 and MP1 grey. It now strips every leading capital, so that DN and
+   DP stay dummies and MN1 and MP1 are shaded as device 1.
 
 Amplifier schematics
 --------------------

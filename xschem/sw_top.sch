@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {top-plate switch, lvt nmos} -200 -260 0 0 0.5 0.5 {}
-T {MN1: 308 ohm worst at 0.2-0.4 V,
-small for injection} 80 40 0 0 0.25 0.25 {}
+T {MN1: 441 ohm worst at 0.2-0.4 V
+(ss 85 C), small for injection} 80 40 0 0 0.25 0.25 {}
 N -30 0 -200 0 {lab=a}
 N 30 0 200 0 {lab=b}
 N 0 40 0 100 {lab=en}
