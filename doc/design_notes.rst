@@ -809,7 +809,7 @@ the p junctions. Each row ends on a dummy finger whose gate, source and drain ar
 piece down to its ring, on vss or on the well. Each gate track runs in metal2 below its row to
 its port (en at the left, enb at the right). The two signal terminals are metal2 straps 0.6 um
 wide above both rows, which take every contact column of their net in both halves and cross
-the gap between the rings, so the halves are joined by 3 um of strap. Every cell keeps its schematic's W, L and number of fingers; the odd
+the 2 um gap between the rings. Every cell keeps its schematic's W, L and number of fingers; the odd
 nineteenth finger of the p half of sw_ref and sw_fb is a single-finger unit at the row's end.
 
 .. list-table::
