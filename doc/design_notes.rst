@@ -809,8 +809,9 @@ the p junctions. Each row ends on a dummy finger whose gate, source and drain ar
 piece down to its ring, on vss or on the well. Each gate track runs in metal2 below its row to
 its port (en at the left, enb at the right). The two signal terminals are metal2 straps 0.6 um
 wide above both rows, which take every contact column of their net in both halves and cross
-the 2 um gap between the rings. Every cell keeps its schematic's W, L and number of fingers; the odd
-nineteenth finger of the p half of sw_ref and sw_fb is a single-finger unit at the row's end.
+the 2 um gap between the rings. sw_top is the n half alone. Every cell keeps its schematic's W,
+L and number of fingers. The odd nineteenth finger of the p half of sw_ref and sw_fb is a
+single-finger unit at the row's end.
 
 .. list-table::
    :header-rows: 1
