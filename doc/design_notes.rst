@@ -805,7 +805,8 @@ at the right, 2 um apart. The well of sw_in is its ``well`` port (vrefp in the m
 the other cells is vdd. The NMOS fingers at L 0.15 um are single-finger units, mirrored in turn,
 and the PMOS fingers at L 0.35 um are two-finger units with the ``a`` terminal in the middle, so
 that the input pin of sw_in and the bottom plate of sw_ref and sw_fb carry the smaller share of
-the p junctions. Each row ends on a dummy finger whose gate, source and drain are one metal1
+the p junctions. The p fingers of sw_out are single and mirrored like the n half's, so that outp
+and outn carry equal junctions. Each row ends on a dummy finger whose gate, source and drain are one metal1
 piece down to its ring, on vss or on the well. Each gate track runs in metal2 below its row to
 its port (en at the left, enb at the right). The two signal terminals are metal2 straps 0.6 um
 wide above both rows, which take every contact column of their net in both halves and cross
@@ -833,9 +834,9 @@ single-finger unit at the row's end.
      - 415.7
    * - sw_out
      - 8 / 0.15, 2 of 4 um
-     - 24 / 0.35, 3 of two 4 um fingers
+     - 24 / 0.35, 6 of 4 um
      - vdd
-     - 166.4
+     - 186.0
    * - sw_top
      - 4 / 0.15, 1 of 4 um
      - none

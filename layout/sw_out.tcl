@@ -37,23 +37,14 @@ foreach xc $gate(MN1) {gate $xc 1 0 $contact $gate_y}
 track $gate_y 0.6 [lindex [span $gate(MN1)] 1]
 foreach xc $gate(DN) {tie $xc 0.44 $contact $n_bottom 0.2}
 
-# p half: units of two fingers with a in the middle, an odd finger last, a dummy at each end
+# p half: single fingers mirrored in turn like the n half, so that outp and outn carry equal
+# junctions, a dummy at each end
 set p_ring_left [expr {$n_right + 0.8 + 2.0}]
 set p_step [expr {$p_l + 0.29}]
-set p_unit [expr {2 * $p_step + 0.29}]
 set x [expr {$p_ring_left + 0.8}]
 set x [finger DP pfet_01v8_lvt $p_finger $p_l $x $p_bottom s]
-for {set k 0} {$k < $p_nf / 2} {incr k} {
-    set xc [expr {$x + $p_unit / 2.0}]
-    fet MP1 pfet_01v8_lvt $p_finger $p_l 2 $xc [expr {$p_bottom + $p_finger / 2.0}]
-    gate $xc 2 $p_step $contact $gate_y
-    lappend drain(MP1) $xc
-    lappend source(MP1) [expr {$xc - $p_step}] [expr {$xc + $p_step}]
-    lappend gate(MP1) $xc
-    set x [expr {$x + $p_unit + 0.42}]
-}
-if {$p_nf % 2} {
-    set x [finger MP1 pfet_01v8_lvt $p_finger $p_l $x $p_bottom s]
+for {set k 0} {$k < $p_nf} {incr k} {
+    set x [finger MP1 pfet_01v8_lvt $p_finger $p_l $x $p_bottom [expr {$k % 2 ? "s" : "d"}]]
     gate [lindex $gate(MP1) end] 1 0 $contact $gate_y
 }
 set x [finger DP pfet_01v8_lvt $p_finger $p_l $x $p_bottom d]
