@@ -843,7 +843,7 @@ single-finger unit at the row's end.
      - none
      - 45.6
 
-Magic extracts 36.3 fF between ``a`` and ``b`` of sw_in, 24.3 fF in sw_ref and sw_fb, 5.9 fF in
+Magic extracts 36.3 fF between ``a`` and ``b`` of sw_in, 24.3 fF in sw_ref and sw_fb, 6.0 fF in
 sw_out and 1.0 fF in sw_top. Nearly all of it lies between the neighbouring source and drain
 contact columns of each finger, which the kit's generator covers with metal1 over their whole
 height, and the schematic's device models hold none of it. It couples an open switch's two
