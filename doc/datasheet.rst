@@ -11,9 +11,10 @@ gain-boosted by booster_n and the PMOS cascodes by booster_p, each with its own 
 CMFB, and a switched-capacitor CMFB holds the amplifier's output common mode at vdd/2. The
 decision register and the reference-select encoder are sky130_fd_sc_hd cells.
 
-ota_core, booster_n and booster_p are drawn in Magic. Every figure of the converting stage is
-simulated with those three cells extracted and the other cells as schematics with junction
-areas and estimated wire loads ("extracted core" below), unless the figure says otherwise.
+ota_core, booster_n, booster_p and the five switch cells are drawn in Magic. Every figure of
+the converting stage is simulated with the first three cells extracted and the other cells as
+schematics with junction areas and estimated wire loads ("extracted core" below), unless the
+figure says otherwise, because the run behind them came before the switch cells were drawn.
 
 Operating conditions
 --------------------
@@ -501,3 +502,18 @@ ota_core, booster_n and booster_p as drawn by ``layout/*.tcl``, with the A and B
 each matched pair shaded red and blue and the dummies grey. ota_core's input pair is a
 two-row common centroid (ABBA over BAAB) with dummies at both ends of each row. Each cell is
 DRC-clean in Magic and the kit's KLayout deck and matches its drawn schematic in netgen.
+
+.. image:: layout_sw_in.png
+
+.. image:: layout_sw_ref.png
+
+.. image:: layout_sw_fb.png
+
+.. image:: layout_sw_out.png
+
+.. image:: layout_sw_top.png
+
+sw_in, sw_ref, sw_fb, sw_out and sw_top as drawn, with the NMOS half in its p-tap ring at the
+left, the PMOS half in its own n-well at the right (sw_top is an NMOS alone), the fingers of
+each device blue and the dummies grey. Each is DRC-clean in Magic and the kit's KLayout deck
+and matches its schematic in netgen (``signoff run signoff/CELL.toml``).
