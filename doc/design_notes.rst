@@ -1134,6 +1134,33 @@ Planted fault that no longer applied
    failed to apply to the new one, which signoff counts as an error and not as a caught fault.
    The patch was made again against the new script and is caught as lvs:ota_core.
 
+Stage with the drawn switch cells
+   Single runs of ``signoff sim signoff/pulsett.toml stage --corner typical`` and ``switches
+   --corner slow_cold`` on commit 55ab10a, with the core and all five switch cells extracted
+   and merged, against the same stage run on commit 9f1a61e from a scratch copy of the
+   configuration without the switch cells' ``[[cell]]`` entries, which simulates the switch
+   schematics. The held-residue error of every conversion fell by about 30%, in proportion to
+   the residue. The cause was not isolated.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Switches extracted
+        - Switch schematics
+      * - stage error, typical
+        - 0.01106 %FS
+        - 0.01601 %FS
+      * - output_cm, typical
+        - 6.205 mV
+        - 6.124 mV
+      * - power, typical
+        - 1.3072 mW
+        - 1.2999 mW
+      * - switch_ron_in, ref, fb at slow_cold
+        - 218.84, 286.80, 286.80 ohm
+        - 223.41, 289.21, 289.21 ohm
+
 Dummy tie beside a ring via
    The first dummy tie of sw_top ran its metal1 down into the contact row on the lower side of
    the p-tap ring, 0.07 um from the metal1 pad of the ring's first via, which stands 0.045 um
