@@ -1137,9 +1137,9 @@ Planted fault that no longer applied
 Stage with the drawn switch cells
    Single runs of ``signoff sim signoff/pulsett.toml stage --corner typical`` and ``switches
    --corner slow_cold`` on commit 55ab10a, with the core and all five switch cells extracted
-   and merged, against the same stage run on commit 9f1a61e from a scratch copy of the
-   configuration without the switch cells' ``[[cell]]`` entries, which simulates the switch
-   schematics. The held-residue error of every conversion fell by about 30%, in proportion to
+   and merged, against the same runs from a scratch copy of the configuration without the
+   switch cells' ``[[cell]]`` entries, which simulates the switch schematics (the stage on
+   commit 9f1a61e, whose switch schematics are the same). The held-residue error of every conversion fell by about 30%, in proportion to
    the residue. The cause was not isolated.
 
    .. list-table::
