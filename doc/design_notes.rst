@@ -145,6 +145,67 @@ Booster CMFB range too small
    and the output-branch sources are sized (9 uA in booster_n) so the sense pair sits in the
    middle of its range.
 
+booster_n's common-mode control out of range under mismatch and slow after the slew
+   In mismatch sample 4 of the 40-sample run at slow_hot (extracted core, commit c493f88) the
+   full-scale conversion erred by 0.34 %FS. booster_n's sense pair took its whole 10 uA tail and
+   held ota_core's NMOS cascode sources at 0.19 V against a 0.34 V reference. Each side's
+   sense pair must supply the sink current less the output-branch source and half the input
+   pair, so every mismatch of the sinks, the sources and the bias mirrors that feeds them lands
+   on it. A 40-sample operating-point run of bias and booster_n alone at slow_hot (scratch deck
+   around replicas of ota_core's sinks and cascodes, schematic) gave a sense current of
+   5.3 uA of 10.5 uA with a sigma of 1.08 uA, so the range was about 5 sigma each way, and the
+   sinks alone spread by 1.95 uA (10%).
+
+   Without mismatch, at slow_cold, the same loop recovered slowly from every full-scale step.
+   The table gives the settle bench's two steps (slow_cold, schematic booster_n with the
+   extracted ota_core and booster_p; probes of the folding nodes sn_p and sn_n, the booster
+   outputs gn_p and gn_n and the output common mode). In the non-overlap gap the input
+   switches' turn-off charge kicks the open-loop amplifier, so the folding nodes part by
+   0.35 V and booster_n drives one cascode gate down. When phi2 starts the main pair slews the
+   other way, one folding node collapses to 0.02 V, and booster_n drives the other cascode gate
+   towards ground, to 0.30 V, while its partner stops at the upper rail, 0.38 V above its
+   level. The booster's common mode then sits 0.3 V low, both folding nodes fall under 0.2 V,
+   the sinks leave saturation and the output common mode moves by 70 mV until the gate has
+   climbed back on the 9 uA of the output branch, about 13 ns into phi2.
+
+   The sense pairs now run on 16 uA tails with 4.8/0.35 um devices, and the sinks carry 22 uA
+   so that each pair sits at half its tail. The same run gives 7.5 uA of 15.4 uA with a sigma of
+   1.26 uA, 6 sigma to either end of the range. A wider tail alone (16 or 20 uA) left the
+   recovery as it was, because the fall of the low cascode gate, not the common-mode gain, sets
+   it. Each output of booster_n now has a clamp, an nfet_01v8_lvt of 4/0.25 um from vdd with
+   its gate on vcn, which sources current once the cascode gate falls about a threshold below
+   vcn and holds it there. It is off by 0.4 to 0.5 V at every corner when the loop is settled,
+   so it takes nothing from the booster's gain (dc_gain 94.3 dB at slow_hot, schematic
+   booster_n).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - slow_cold, two full-scale steps
+        - before, extracted booster_n
+        - before, schematic booster_n
+        - after, schematic booster_n
+      * - settling to 0.6 mV (ns)
+        - 27.26, 27.62
+        - 28.26, 28.51
+        - 25.26, 25.01
+      * - lower folding node, least level (V)
+        - 0.029, 0.032
+        - 0.018, 0.020
+        - 0.011, 0.012
+      * - folding node back above 0.2 V (ns into phi2)
+        - 12.5, 12.9
+        - 13.1, 13.4
+        - 11.2, 11.3
+      * - output common mode back within 20 mV (ns)
+        - 17.7, 17.9
+        - 18.7, 18.9
+        - 16.4, 16.0
+      * - booster output common mode, least level (V)
+        - 0.728, 0.711
+        - 0.665, 0.651
+        - 0.689, 0.687
+
 Bias cascode in triode at slow_cold
    The cascoded pull-down that sets vbp left its cascode at Vds 0.14 V against a Vdsat of
    0.11 V, because vbp is only 0.39 V there. The cascode was removed. The plain mirror's 6%

@@ -55,8 +55,10 @@ def extreme(time, value, start, end):
 
 
 class Phases:
-    """The windows of a clocked run: the settled and slewing parts of each amplification phase
-    and each sampling phase, from the first phase that starts at or after begin."""
+    """The windows of a clocked run, from the first phase that starts at or after begin: the
+    settled and slewing parts of each amplification phase, and of each sampling phase the part
+    after the output short has collapsed the last residue (settled_sampling) and the part before
+    it (reset)."""
 
     def __init__(self, time, residue, phi1, phi2, supply, begin=0.0):
         half = supply / 2
@@ -70,6 +72,12 @@ class Phases:
             settled = settled_from(time, residue, rise, fall)
             self.settled.append((settled, fall))
             self.slewing.append((rise, settled))
+        self.settled_sampling = []
+        self.reset = []
+        for rise, fall in self.sampling:
+            settled = settled_from(time, residue, rise, fall)
+            self.settled_sampling.append((settled, fall))
+            self.reset.append((rise, settled))
 
     def worst(self, time, value, windows):
         """Largest |value| over the windows."""

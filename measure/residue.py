@@ -122,16 +122,16 @@ LEVEL_VECTORS = ("dout", "vocm", "vcm", "phi1", "phi2", "vdd")
 
 
 def common_mode(path, begin):
-    """Output common-mode error in mV over the settled part of every amplification phase and over
-    every sampling phase from begin on, and its peak while the residue slews."""
+    """Output common-mode error in mV over the settled part of every amplification and sampling
+    phase from begin on, and its peak while the residue slews or the output short collapses it."""
     time, vectors = phase_levels.read_levels(path, LEVEL_VECTORS)
     supply = min(vectors["vdd"])
     phases = phase_levels.Phases(time, vectors["dout"], vectors["phi1"], vectors["phi2"], supply, begin)
     error = [cm - target for cm, target in zip(vectors["vocm"], vectors["vcm"])]
     found = {
         "vocm_phi2_mv": phases.worst(time, error, phases.settled) * 1e3,
-        "vocm_phi1_mv": phases.worst(time, error, phases.sampling) * 1e3,
-        "vocm_slew_mv": phases.worst(time, error, phases.slewing) * 1e3,
+        "vocm_phi1_mv": phases.worst(time, error, phases.settled_sampling) * 1e3,
+        "vocm_slew_mv": phases.worst(time, error, phases.slewing + phases.reset) * 1e3,
     }
     found["vocm_error_mv"] = max(found["vocm_phi2_mv"], found["vocm_phi1_mv"])
     return found

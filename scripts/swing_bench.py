@@ -89,8 +89,8 @@ def main(argv=None):
         time, vectors = levels.read_levels(workdir / "swing.txt", VECTORS)
         phases = levels.Phases(time, vectors["outd"], vectors["phi1"], vectors["phi2"],
                                min(vectors["vdd"]), BEGIN)
-        held = phases.lowest(time, vectors["worst"], phases.settled + phases.sampling)
-        slewing = phases.lowest(time, vectors["worst"], phases.slewing)
+        held = phases.lowest(time, vectors["worst"], phases.settled + phases.settled_sampling)
+        slewing = phases.lowest(time, vectors["worst"], phases.slewing + phases.reset)
     except (bench.BenchError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

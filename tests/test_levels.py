@@ -11,7 +11,7 @@ TAU = 2e-9
 STEP = 0.5
 
 
-def clocked_run(periods=3, slew_cm=0.0, settled_cm=0.0, sampling_cm=0.0, dt=50e-12, step=STEP):
+def clocked_run(periods=3, slew_cm=0.0, settled_cm=0.0, sampling_cm=0.0, dt=50e-12, step=STEP, reset_cm=0.0):
     """Phases as the stage bench drives them; the residue settles exponentially in each phi2, and
     the common mode holds slew_cm until the residue is within 1%, then settled_cm, and
     sampling_cm in phi1."""
@@ -23,7 +23,11 @@ def clocked_run(periods=3, slew_cm=0.0, settled_cm=0.0, sampling_cm=0.0, dt=50e-
         phi1 = SUPPLY if 1e-9 <= into < 47e-9 else 0.0
         phi2 = SUPPLY if 51e-9 <= into < 97e-9 else 0.0
         if into < 50.5e-9:
-            dout, cm = 0.0, sampling_cm if phi1 else 0.0
+            # the output short collapses the last residue over the first nanoseconds of phi1
+            last = step if t >= PERIOD else 0.0
+            dout = last * math.exp(-into / TAU) if last else 0.0
+            shorted = abs(dout) > 1.5e-3
+            cm = reset_cm if phi1 and shorted else sampling_cm if phi1 else 0.0
         else:
             since = into - 50.5e-9
             dout = step * (1 - math.exp(-since / TAU))
@@ -117,3 +121,13 @@ def test_wrong_column_count_fails(tmp_path):
     path.write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
     with pytest.raises(MeasureError):
         levels.read_levels(path, ("a", "b", "c"))
+
+
+def test_output_short_transient_is_read_as_reset():
+    rows = clocked_run(reset_cm=0.3, sampling_cm=0.02)
+    time, dout, phi1, phi2 = vectors(rows)
+    phases = levels.Phases(time, dout, phi1, phi2, SUPPLY)
+    error = [row[2] - row[3] for row in rows]
+    assert phases.worst(time, error, phases.settled_sampling) == pytest.approx(0.02, abs=1e-9)
+    assert phases.worst(time, error, phases.reset) == pytest.approx(0.3, abs=1e-9)
+    assert phases.settled_sampling[1][0] == pytest.approx(100e-9 + TAU * math.log(STEP / 1e-3), abs=0.1e-9)
