@@ -1,14 +1,16 @@
 set pair_w 10
 set pair_l 0.35
 set pair_nf 2
-set sink_w 4
+set sink_w 4.4
 set sink_l 0.6
 set sink_nf 2
 set tail_w 7
+set cmfb_tail_w 11.2
 set cascode_n_w 1
 set cascode_p_w 6.6
 set source_w 6.3
-set sense_w 3
+set sense_w 4.8
+set clamp_w 4
 set cc_side 2
 
 cellname create booster_n
@@ -71,7 +73,8 @@ set pair_ring_top [expr {$pair_fp + 0.99}]
 ring p 0.2 0.2 [expr {$pair_right + 0.8}] $pair_ring_top
 track 0.2 0.6 [expr {$tail_x + 0.19}]
 
-# cmfb sense pairs, each in its own well on its common source
+# cmfb sense pairs, each in its own well on its common source, a tied-off dummy at each end on
+# that source: p+ at vdd inside a well at ct1 or ct2 would be a forward-biased diode
 set ring_y [expr {$pair_ring_top + 1.8}]
 foreach well {ct1 ct2} sense {M14 M16} reference {M15 M17} \
         input {inp inn} drain_net {fn fp} {
@@ -84,8 +87,10 @@ foreach well {ct1 ct2} sense {M14 M16} reference {M15 M17} \
     set sense_drain($well) [expr {$top + 0.45}]
     set sense_source($well) [expr {$top + 1.45}]
     set sense_vss($well) [expr {$top + 2.45}]
-    set x [finger $sense pfet_01v8_lvt $sense_w 0.35 1.0 $bottom d]
+    set x [dummy D pfet_01v8_lvt $sense_w 0.35 1.0 $bottom $contact $sense_source($well)]
+    set x [finger $sense pfet_01v8_lvt $sense_w 0.35 $x $bottom d]
     set x [finger $reference pfet_01v8_lvt $sense_w 0.35 $x $bottom s]
+    set x [dummy D pfet_01v8_lvt $sense_w 0.35 $x $bottom $contact $sense_source($well)]
     set sense_right [expr {$x - 0.42}]
 
     # sense gate to the input, reference gate to vref
@@ -100,7 +105,7 @@ foreach well {ct1 ct2} sense {M14 M16} reference {M15 M17} \
     stub $source($reference) $bottom $sense_source($well)
     stub $drain($reference) $bottom $sense_vss($well)
     track $sense_drain($well) [expr {$drain($sense) - 0.2}] [expr {[set ${drain_net}_x] + 0.19}]
-    track $sense_source($well) [expr {$source($sense) - 0.2}] [expr {[set ${well}_x] + 0.19}]
+    track $sense_source($well) 1.0 [expr {[set ${well}_x] + 0.19}]
     track $sense_vss($well) [expr {$drain($reference) - 0.2}] [expr {$vss_x + 0.19}]
 
     set well_top($well) [expr {$sense_vss($well) + 0.99}]
@@ -110,7 +115,7 @@ foreach well {ct1 ct2} sense {M14 M16} reference {M15 M17} \
     set ring_y [expr {$well_top($well) + 1.8}]
 }
 
-# sinks, ABBA, sources facing
+# sinks, ABBA, sources facing, a tied-off dummy at each end on vss
 set nmos_ring [expr {$well_top(ct2) + 1.8}]
 set sink_finger [expr {$sink_w / $sink_nf}]
 set vbn_y [expr {$nmos_ring + 1.19}]
@@ -120,10 +125,11 @@ set top [expr {$bottom + $sink_finger}]
 set sink_fp [expr {$top + 0.45}]
 set sink_vss [expr {$top + 1.45}]
 set sink_fn [expr {$top + 2.45}]
-set x 1.0
+set x [dummy D nfet_01v8 $sink_finger $sink_l 1.0 $bottom $contact $sink_vss]
 foreach {name side} {M4 d M5 s M5 d M4 s} {
     set x [finger $name nfet_01v8 $sink_finger $sink_l $x $bottom $side]
 }
+set x [dummy D nfet_01v8 $sink_finger $sink_l $x $bottom $contact $sink_vss]
 set sink_right [expr {$x - 0.42}]
 
 # sink gates on vbn
@@ -136,54 +142,71 @@ foreach xd $drain(M5) {stub $xd $bottom $sink_fn}
 foreach xs [concat $source(M4) $source(M5)] {stub $xs $bottom $sink_vss}
 track $sink_fp [lindex [span $drain(M4)] 0] [expr {$fp_x + 0.19}]
 track $sink_fn [lindex [span $drain(M5)] 0] [expr {$fn_x + 0.19}]
-track $sink_vss [lindex [span [concat $source(M4) $source(M5)]] 0] [expr {$vss_x + 0.19}]
+track $sink_vss 1.0 [expr {$vss_x + 0.19}]
 
-# nmos cascodes, drains facing
+# nmos cascodes and output clamps, mirrored about the centre so that each output's units face
+# on it, a tied-off dummy at each end on vss
+set clamp_finger [expr {$clamp_w / 2.0}]
 set vcn_y [expr {$sink_fn + 1.08}]
 set contact [expr {$vcn_y + 0.5}]
 set bottom [expr {$contact + 0.275}]
-set top [expr {$bottom + $cascode_n_w}]
+set top [expr {$bottom + max($cascode_n_w, $clamp_finger)}]
 set cascode_fp [expr {$top + 0.45}]
-set cascode_fn [expr {$top + 1.45}]
-set cascode_outp [expr {$top + 2.45}]
-set cascode_outn [expr {$top + 4.45}]
-set x [finger M6 nfet_01v8_lvt $cascode_n_w 0.25 1.0 $bottom s]
-set x [finger M7 nfet_01v8_lvt $cascode_n_w 0.25 $x $bottom d]
+set cascode_outp [expr {$top + 1.45}]
+set cascode_vss [expr {$top + 2.45}]
+set cascode_outn [expr {$top + 3.45}]
+set cascode_fn [expr {$top + 4.45}]
+set cascode_vdd [expr {$top + 5.45}]
+set x [dummy D nfet_01v8_lvt $clamp_finger 0.25 1.0 $bottom $contact $cascode_vss]
+foreach {name side} {M18 s M18 d M6 d M7 s M19 s M19 d} {
+    set width [expr {$name in {M6 M7} ? $cascode_n_w : $clamp_finger}]
+    set x [finger $name nfet_01v8_lvt $width 0.25 $x $bottom $side]
+}
+set x [dummy D nfet_01v8_lvt $clamp_finger 0.25 $x $bottom $contact $cascode_vss]
+set cascode_right [expr {$x - 0.42}]
 
-# cascode gates on vcn
-foreach xc [concat $gate(M6) $gate(M7)] {gate $xc 1 0 $contact $vcn_y}
-track $vcn_y 1.0 [expr {$x - 0.42}]
+# cascode and clamp gates on vcn
+foreach xc [concat $gate(M18) $gate(M6) $gate(M7) $gate(M19)] {gate $xc 1 0 $contact $vcn_y}
+track $vcn_y 1.0 $cascode_right
 
-# cascode sources to fp and fn, drains to outp and outn
+# cascode sources to fp and fn, cascode drains and clamp sources to outp and outn, clamp drains
+# to vdd
 stub $source(M6) $bottom $cascode_fp
 stub $source(M7) $bottom $cascode_fn
-stub $drain(M6) $bottom $cascode_outp
-stub $drain(M7) $bottom $cascode_outn
+foreach xd [concat $drain(M6) $source(M18)] {stub $xd $bottom $cascode_outp}
+foreach xd [concat $drain(M7) $source(M19)] {stub $xd $bottom $cascode_outn}
+foreach xd [concat $drain(M18) $drain(M19)] {stub $xd $bottom $cascode_vdd}
 track $cascode_fp [expr {$source(M6) - 0.2}] [expr {$fp_x + 0.19}]
 track $cascode_fn [expr {$source(M7) - 0.2}] [expr {$fn_x + 0.19}]
-track $cascode_outp [expr {$drain(M6) - 0.2}] [expr {$outp_x + 0.19}]
-track $cascode_outn [expr {$drain(M7) - 0.2}] [expr {$outn_x + 0.19}]
+track $cascode_outp [lindex [span [concat $drain(M6) $source(M18)]] 0] [expr {$outp_x + 0.19}]
+track $cascode_outn [lindex [span [concat $drain(M7) $source(M19)]] 0] [expr {$outn_x + 0.19}]
+track $cascode_vss 1.0 [expr {$vss_x + 0.19}]
+track $cascode_vdd [lindex [span [concat $drain(M18) $drain(M19)]] 0] [expr {$vdd_x + 0.19}]
 
-set nmos_top [expr {$cascode_outn + 0.99}]
-ring n 0.2 [expr {$nmos_ring + 0.2}] [expr {$sink_right + 0.8}] $nmos_top
+set nmos_top [expr {$cascode_vdd + 0.99}]
+ring n 0.2 [expr {$nmos_ring + 0.2}] [expr {max($sink_right, $cascode_right) + 0.8}] $nmos_top
 track [expr {$nmos_ring + 0.2}] 0.6 [expr {$vss_x + 0.19}]
 
-# pmos cascodes just above, drains facing
+# pmos cascodes just above, drains facing, a tied-off dummy at each end on vdd
 set vdd_ring [expr {$nmos_top + 1.8}]
 set vcp_y [expr {$vdd_ring + 1.19}]
 set contact [expr {$vcp_y + 0.5}]
 set bottom [expr {$contact + 0.32}]
 set top [expr {$bottom + $cascode_p_w}]
 set pcascode_outp [expr {$top + 0.45}]
+set pcascode_vdd [expr {$top + 1.45}]
 set pcascode_outn [expr {$top + 2.45}]
 set pcascode_ap [expr {$top + 3.45}]
 set pcascode_an [expr {$top + 4.45}]
-set x [finger M8 pfet_01v8_lvt $cascode_p_w 0.35 1.0 $bottom s]
+set x [dummy D pfet_01v8_lvt $cascode_p_w 0.35 1.0 $bottom $contact $pcascode_vdd]
+set x [finger M8 pfet_01v8_lvt $cascode_p_w 0.35 $x $bottom s]
 set x [finger M9 pfet_01v8_lvt $cascode_p_w 0.35 $x $bottom d]
+set x [dummy D pfet_01v8_lvt $cascode_p_w 0.35 $x $bottom $contact $pcascode_vdd]
+set pcascode_right [expr {$x - 0.42}]
 
 # pmos cascode gates on vcp
 foreach xc [concat $gate(M8) $gate(M9)] {gate $xc 1 0 $contact $vcp_y}
-track $vcp_y 1.0 [expr {$x - 0.42}]
+track $vcp_y 1.0 $pcascode_right
 
 # pmos cascode drains to outp and outn, sources to ap and an
 stub $drain(M8) $bottom $pcascode_outp
@@ -194,19 +217,23 @@ track $pcascode_outp [expr {$drain(M8) - 0.2}] [expr {$outp_x + 0.19}]
 track $pcascode_outn [expr {$drain(M9) - 0.2}] [expr {$outn_x + 0.19}]
 track $pcascode_ap [expr {$source(M8) - 0.2}] [expr {$ap_x + 0.19}]
 track $pcascode_an [expr {$source(M9) - 0.2}] [expr {$an_x + 0.19}]
+track $pcascode_vdd 1.0 [expr {$vdd_x + 0.19}]
 
-# cascode sources M10 and M11, ABBA, sources facing
+# cascode sources M10 and M11, ABBA, sources facing, a tied-off dummy at each end on vdd
+set source_finger [expr {$source_w / 2.0}]
 set source_vbp [expr {$pcascode_an + 1.08}]
 set contact [expr {$source_vbp + 0.5}]
 set bottom [expr {$contact + 0.32}]
-set top [expr {$bottom + $source_w / 2.0}]
+set top [expr {$bottom + $source_finger}]
 set source_ap [expr {$top + 0.45}]
 set source_vdd [expr {$top + 1.45}]
 set source_an [expr {$top + 2.45}]
-set x 1.0
+set x [dummy D pfet_01v8 $source_finger 0.6 1.0 $bottom $contact $source_vdd]
 foreach {name side} {M10 d M11 s M11 d M10 s} {
-    set x [finger $name pfet_01v8 [expr {$source_w / 2.0}] 0.6 $x $bottom $side]
+    set x [finger $name pfet_01v8 $source_finger 0.6 $x $bottom $side]
 }
+set x [dummy D pfet_01v8 $source_finger 0.6 $x $bottom $contact $source_vdd]
+set source_right [expr {$x - 0.42}]
 
 # their gates on vbp, drains to ap and an, sources to vdd
 foreach xc [concat $gate(M10) $gate(M11)] {gate $xc 1 0 $contact $source_vbp}
@@ -216,21 +243,25 @@ foreach xs [concat $source(M10) $source(M11)] {stub $xs $bottom $source_vdd}
 track $source_vbp 1.0 [expr {$vbp_x + 0.19}]
 track $source_ap [lindex [span $drain(M10)] 0] [expr {$ap_x + 0.19}]
 track $source_an [lindex [span $drain(M11)] 0] [expr {$an_x + 0.19}]
-track $source_vdd [lindex [span [concat $source(M10) $source(M11)]] 0] [expr {$vdd_x + 0.19}]
+track $source_vdd 1.0 [expr {$vdd_x + 0.19}]
 
-# cmfb tails M12, M13 and the pair tail M1
+# cmfb tails M12, M13 and the pair tail M1 on one centroid, mirrored about the centre, a tied-off
+# dummy at each end on vdd
+set cmfb_tail_finger [expr {$cmfb_tail_w / 2.0}]
 set tail_vbp [expr {$source_an + 1.08}]
 set contact [expr {$tail_vbp + 0.5}]
 set bottom [expr {$contact + 0.32}]
-set top [expr {$bottom + $tail_w / 2.0}]
+set top [expr {$bottom + max($cmfb_tail_w, $tail_w) / 2.0}]
 set tail_ct1 [expr {$top + 0.45}]
 set tail_ct2 [expr {$top + 1.45}]
 set tail_tail [expr {$top + 2.45}]
 set tail_vdd [expr {$top + 3.45}]
-set x 1.0
-foreach {name side} {M12 d M13 s M13 d M12 s M1 d M1 s} {
-    set x [finger $name pfet_01v8 [expr {$tail_w / 2.0}] 0.6 $x $bottom $side]
+set x [dummy D pfet_01v8 $cmfb_tail_finger 0.6 1.0 $bottom $contact $tail_vdd]
+foreach {name side} {M12 d M13 s M1 d M1 s M13 d M12 s} {
+    set width [expr {$name eq "M1" ? $tail_w : $cmfb_tail_w}]
+    set x [finger $name pfet_01v8 [expr {$width / 2.0}] 0.6 $x $bottom $side]
 }
+set x [dummy D pfet_01v8 $cmfb_tail_finger 0.6 $x $bottom $contact $tail_vdd]
 set tail_right [expr {$x - 0.42}]
 
 # their gates on vbp, drains to ct1, ct2 and tail, sources to vdd
@@ -243,10 +274,10 @@ track $tail_vbp 1.0 [expr {$vbp_x + 0.19}]
 track $tail_ct1 [lindex [span $drain(M12)] 0] [expr {$ct1_x + 0.19}]
 track $tail_ct2 [lindex [span $drain(M13)] 0] [expr {$ct2_x + 0.19}]
 track $tail_tail [lindex [span $drain(M1)] 0] [expr {$tail_x + 0.19}]
-track $tail_vdd [lindex [span [concat $source(M12) $source(M13) $source(M1)]] 0] [expr {$vdd_x + 0.19}]
+track $tail_vdd 1.0 [expr {$vdd_x + 0.19}]
 
 set vdd_top [expr {$tail_vdd + 0.99}]
-ring p 0.2 [expr {$vdd_ring + 0.2}] [expr {$tail_right + 0.8}] $vdd_top
+ring p 0.2 [expr {$vdd_ring + 0.2}] [expr {max($pcascode_right, $source_right, $tail_right) + 0.8}] $vdd_top
 track [expr {$vdd_ring + 0.2}] 0.6 [expr {$vdd_x + 0.19}]
 
 # compensation capacitors right of the lines, top plates to the outputs on metal4
@@ -299,9 +330,9 @@ line $vbp_x $source_vbp $tail_vbp
 via 2 $vbp_x $source_vbp
 via 2 $vbp_x $tail_vbp
 
-# vdd
-line $vdd_x [expr {$vdd_ring + 0.2}] $tail_vdd
-foreach y [list [expr {$vdd_ring + 0.2}] $source_vdd $tail_vdd] {via 2 $vdd_x $y}
+# vdd: clamp drains, well ring, pmos cascode dummies, sources and tails
+line $vdd_x $cascode_vdd $tail_vdd
+foreach y [list $cascode_vdd [expr {$vdd_ring + 0.2}] $pcascode_vdd $source_vdd $tail_vdd] {via 2 $vdd_x $y}
 
 # fn: pair, sense pair, sink and cascode
 line $fn_x $pair_fn $cascode_fn
@@ -321,9 +352,9 @@ foreach y [list [expr {$well_ring(ct1) + 0.2}] $sense_source(ct1) $tail_ct1] {vi
 line $ct2_x [expr {$well_ring(ct2) + 0.2}] $tail_ct2
 foreach y [list [expr {$well_ring(ct2) + 0.2}] $sense_source(ct2) $tail_ct2] {via 2 $ct2_x $y}
 
-# vss: reference drains, nmos ring, sinks, capacitor bottom plates
+# vss: reference drains, nmos ring, sinks, nmos cascode dummies, capacitor bottom plates
 line $vss_x $sense_vss(ct1) $plate_vss
-foreach y [list $sense_vss(ct1) $sense_vss(ct2) [expr {$nmos_ring + 0.2}] $sink_vss] {via 2 $vss_x $y}
+foreach y [list $sense_vss(ct1) $sense_vss(ct2) [expr {$nmos_ring + 0.2}] $sink_vss $cascode_vss] {via 2 $vss_x $y}
 
 # ports
 port_label vdd metal3 $vdd_x $source_vdd
