@@ -762,18 +762,22 @@ neighbouring units face each other with the same net (source to source, drain to
 each device of a pair has as many units of one orientation as of the other.
 
 Dummies at the row ends
-   Every other row of ota_core and booster_p that holds matched devices also ends in a tied-off
-   dummy at each side (unit name ``D``, grey in the pictures), so that no device of a pair has
-   the row's edge, or the well edge beyond it, on one side only. A dummy is one finger of the
-   row's model, width and length, 0.42 um from its neighbour like any unit, drawn by ``dummy``
-   in ``layout/primitives.tcl``: a metal1 plate under the diffusion joins its gate contact to
-   both diffusion contacts, and both contacts go up to a tie track, vss in the NMOS rows and vdd
-   in the PMOS rows. Where a row had no such track one was added in a free slot (ota_core: vss
-   between the NMOS cascodes' folding-node tracks, vdd between the PMOS cascodes' source tracks;
-   booster_p: vss above the sense pairs, vdd and vss in the cascode rows). Gate, source and drain
-   on one net make it a shorted dummy, which LVS drops and which needs no schematic line; merged
-   by ``scripts/merge_fingers.py`` the dummies of a row become one device with its drain on its
-   source, which ``scripts/swing_bench.py`` leaves out. The rows now read, left to right:
+   Every other row of ota_core, booster_n and booster_p that holds matched devices also ends in
+   a tied-off dummy at each side (unit name ``D``, grey in the pictures), so that no device of a
+   pair has the row's edge, or the well edge beyond it, on one side only. A dummy is one finger
+   of the row's model, width and length, 0.42 um from its neighbour like any unit, drawn by
+   ``dummy`` in ``layout/primitives.tcl``: a metal1 plate under the diffusion joins its gate
+   contact to both diffusion contacts, and both contacts go up to a tie track, vss in the NMOS
+   rows and vdd in the PMOS rows. The dummies of booster_n's CMFB sense rows are tied to their
+   own well's common source (ct1 or ct2) instead, because p+ at vdd inside a well at ct1 or ct2
+   would be a forward-biased diode. Where a row had no such track one was added in a free slot
+   (ota_core: vss between the NMOS cascodes' folding-node tracks, vdd between the PMOS cascodes'
+   source tracks; booster_p: vss above the sense pairs, vdd and vss in the cascode rows;
+   booster_n: vdd between the PMOS cascodes' output tracks, vss between the outputs of the NMOS
+   cascode row). Gate, source and drain on one net make it a shorted dummy, which LVS drops and
+   which needs no schematic line; merged by ``scripts/merge_fingers.py`` the dummies of a row
+   become one device with its drain on its source, which ``scripts/swing_bench.py`` leaves out.
+   The rows now read, left to right:
 
    - ota_core sinks: D (M4 M5 M5 M4) x5 D; NMOS cascodes: D (M6 M7 M7 M6) x3 D; PMOS cascodes:
      D (M8 M9 M9 M8) x4 D.
@@ -787,6 +791,15 @@ Dummies at the row ends
    - booster_p sense pairs: D M14 M15 M17 M16 D; sources: D M4 M5 M5 M4 D; PMOS cascodes:
      D M6 M7 D; NMOS cascodes: D M8 M9 D; sinks: D M12 M10 M1 M11 M13 D. Its single-finger
      pairs cannot share a centroid in one row and stay mirror images about the row's centre.
+   - booster_n sense pairs: D M14 M15 D in the ct1 well and D M16 M17 D in the ct2 well; sinks:
+     D M4 M5 M5 M4 D; NMOS cascodes and output clamps: D M18 M18 M6 M7 M19 M19 D; PMOS
+     cascodes: D M8 M9 D; sources: D M10 M11 M11 M10 D; tails: D M12 M13 M1 M1 M13 M12 D.
+     The tails were M12 M13 M13 M12 M1 M1, with M1 at one end, and are now mirrored about the
+     row's centre, so M12, M13 and M1 share a centroid. The clamps take vcn like the NMOS
+     cascodes, so they share that row and its gate track, mirrored about the centre, and each
+     clamp's inner finger faces the cascode drain of its own output. The row's tracks run fp,
+     outp, vss, outn, fn and vdd from the bottom, so each output lies between its own side's
+     folding node and vss, where outp used to run beside fn.
 
    W, L and finger counts are unchanged, and so are ota_core_gain and booster_p_gain at every
    corner, to the last digit: the kit's models take no edge or well-proximity term from the
@@ -798,6 +811,16 @@ Dummies at the row ends
    1.1343 mW before), and the loops bench at fast_cold pm_main 88.14, pm_cm 79.66,
    pm_booster_n 64.70, pm_booster_p 61.62, pm_booster_n_cm 93.46 and pm_booster_p_cm 87.33 deg
    (88.15, 79.84, 64.54, 61.95, 93.55 and 87.32 before).
+
+   booster_n was redrawn with its dummies on its new schematic (sinks of 4.4 um, CMFB tails of
+   11.2 um, sense devices of 4.8 um and the output clamps M18 and M19), so its figures move with
+   the circuit as well as with the layout. ``signoff run signoff/booster_n.toml`` on commit
+   706aa0a gives booster_n_gain 48.09, 45.50 and 48.96 dB at typical, slow_hot and fast_cold
+   (extracted booster_n). The former layout on the former schematic gave 47.49, 44.91 and
+   48.44 dB, from a scratch copy of that configuration which netlists the schematic of commit
+   9bd7cd9 and draws the layout of commit 496a802. The area goes from 3442 to 3766 um2 and the
+   wiring from 194.7 to 241.0 fF, most of it on vdd (68.2 to 96.4 fF) and vss (122.4 to
+   152.2 fF).
 
 Gate tracks run in metal2 below each row and source and drain tracks above it. Metal1 runs only
 vertically, but for the gate bridges of two-finger units and the plates of the tied-off dummies.
@@ -820,8 +843,8 @@ the two CMFB sense pairs (ct1, ct2).
      - sn_p and sp_p, vss, sn_n and sp_n
      - tail, inp, inn beside the pair; vbp, outp, vdd, outn past the widest row
    * - booster_n
-     - tail well (pair), ct1 well, ct2 well, p-tap ring (sinks, NMOS cascodes), vdd well (PMOS
-       cascodes, sources, CMFB tails and tail device)
+     - tail well (pair), ct1 well, ct2 well, p-tap ring (sinks, NMOS cascodes and output
+       clamps), vdd well (PMOS cascodes, sources, CMFB tails and tail device)
      - inp, vref, inn
      - outp, ap, outn, an, vbp, vdd, fn, tail, fp, ct1, ct2, vss, then the capacitors
    * - booster_p
@@ -1057,12 +1080,12 @@ Wiring of the self-contained layouts
         - outp, outn
         - 21.5, 21.7
         - 9.4, 10.4
-        - 9.4, 10.4
+        - 11.6, 13.2
       * - booster_n
         - fn, fp
         - 21.9, 24.6
         - 18.5, 19.3
-        - 18.5, 19.3
+        - 20.7, 20.7
       * - booster_p
         - outp, outn
         - 19.1, 19.1
@@ -1074,9 +1097,14 @@ Wiring of the self-contained layouts
         - 18.9, 19.1
         - 19.4, 20.1
 
-   Of what remains on each folding node, about 22 fF is to tail, the net of the pair's source
-   strips and of its n-well, and 14 to 16 fF is to vss, along the 74 um sink row (before the
-   row-end dummies, which lengthen it by 4.4 um).
+   The last column of booster_n is the redrawn cell on its new schematic. The clamps' contact
+   columns add about 2 fF to each output, most of it to vdd (outp 1.1 to 3.1 fF), and the vss
+   track between the outputs takes outp to outn from 3.4 to 2.7 fF. outn stays 1.5 fF above
+   outp, and its line stands 2.4 um further right, so each of its tracks is that much longer.
+
+   Of what remains on each folding node of ota_core, about 22 fF is to tail, the net of the
+   pair's source strips and of its n-well, and 14 to 16 fF is to vss, along the 74 um sink row
+   (before the row-end dummies, which lengthen it by 4.4 um).
 
    The loops bench at slow_hot (``signoff sim signoff/pulsett.toml loops --corner slow_hot``,
    ota_core and both boosters extracted, the other cells schematic) was run once on each
