@@ -8,7 +8,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc via {level x y} {
-    set half [lindex {0 0.13 0.14 0.16} $level]
+    set half [lindex {0 0.13 0.14 0.16 0.59} $level]
     magic::box values [on_grid [expr {$x - $half}]]um [on_grid [expr {$y - $half}]]um [on_grid [expr {$x + $half}]]um [on_grid [expr {$y + $half}]]um
     sky130::via${level}_draw
 }
@@ -39,6 +39,20 @@ proc fet {name model w l f x y} {
     magic::box values 0 0 0 0
     getcell $generated($key) child 0 0 parent [on_grid $x]um [on_grid [expr {$y - (0.035 + $gate_gap) / 2.0}]]um
     lappend placed [list $name [on_grid $x] [on_grid $y] [on_grid [expr {$f * ($l + 0.29) + 0.29}]] [on_grid $w]]
+}
+
+# one mim unit with its plate centred at x y, the generator's bottom-plate contact column at the
+# right, or at the left where mirrored
+proc cap {name w x y {mirrored 0}} {
+    global generated placed
+    set key "cap_mim_m3_1 $w"
+    if {![info exists generated($key)]} {
+        set generated($key) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w]
+    }
+    set shift [expr {$mirrored ? -0.73 : 0.73}]
+    magic::box values 0 0 0 0
+    getcell $generated($key) {*}[expr {$mirrored ? "h" : ""}] child 0 0 parent [on_grid [expr {$x + $shift}]]um [on_grid $y]um
+    lappend placed [list $name [on_grid $x] [on_grid $y] $w $w]
 }
 
 # gate contacts of a unit bridged and taken down to its gate track
