@@ -4,7 +4,7 @@ signoff's extraction writes one transistor a finger, so the drawn ota_core holds
 them and a stage transient takes 2.5 times as long as on the schematic. Fingers that share
 model, length, width, gate, bulk and the two channel nets are one device with nf fingers, as
 the schematic has it: widths, junction areas and perimeters add, and the wiring capacitors
-stay as they are.
+stay as they are. A netlist of capacitors alone (cap_array) is written back unchanged.
 """
 import argparse
 import re
@@ -62,8 +62,8 @@ def merge(text):
         group["pd"] += values["ps" if flipped else "pd"]
         group["ps"] += values["pd" if flipped else "ps"]
         group["count"] += 1
-    if not order:
-        raise MergeError("no transistor")
+    if not order and not any(line[:1].lower() == "x" for line in others):
+        raise MergeError("no device")
     devices = []
     for index, key in enumerate(order):
         model, length, width, gate, bulk, _ = key

@@ -51,3 +51,15 @@ def test_a_garbled_transistor_line_fails():
 def test_an_empty_netlist_fails():
     with pytest.raises(merge_fingers.MergeError):
         merge_fingers.merge("")
+
+
+def test_a_capacitor_array_is_kept_as_it_is():
+    array = "\n".join(line for line in EXTRACTED.splitlines() if " sky130_fd_pr__nfet" not in line) + "\n"
+    text, fingers, count = merge_fingers.merge(array)
+    assert (fingers, count) == (0, 0)
+    assert text == array
+
+
+def test_a_netlist_without_devices_fails():
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge(".subckt cell a b\nCw0 a b 1e-16\n.ends cell\n")
