@@ -14,25 +14,8 @@ xnet vdd vss vcm vrefp vrefn vicm inp inn sump sumn outp outn
 .subckt mdac_network vdd vss vcm vrefp vrefn vicm inp inn sump sumn outp outn
 + p1 p1b p1d p1db p2 p2b p2d p2db refp refpb ref0 ref0b refm refmb
 
-* positive half: Cs and Cf as four 100 fF units each
-xcsp1 sump bsp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
-xcsp2 sump bsp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
-xcsp3 sump bsp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
-xcsp4 sump bsp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
-xcfp1 sump bfp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
-xcfp2 sump bfp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
-xcfp3 sump bfp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
-xcfp4 sump bfp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
-
-* negative half
-xcsn1 sumn bsn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
-xcsn2 sumn bsn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
-xcsn3 sumn bsn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
-xcsn4 sumn bsn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
-xcfn1 sumn bfn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
-xcfn2 sumn bfn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
-xcfn3 sumn bfn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
-xcfn4 sumn bfn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1
+* Cs and Cf of both halves, 4 x 100 fF units each, with their dummies and shield on vss
+xcaps sump sumn bsp bfp bsn bfn vss cap_array
 
 * sampling in phi1
 * the input switches' p wells sit at vrefp, the top of the signal range, so the p halves see less
