@@ -56,6 +56,17 @@ eqb qb qb1 xloadb.bp xloadb.bn -1
 itesta xa.sumn xa.sump dc 0 ac 0
 itestb xloadb.tn xloadb.tp dc 0 ac 0
 
+* Cs and Cf of the positive half from two loose copies of the array, each with one bottom plate
+* driven and its summing node held; the drawn array's own units are renumbered by extraction
+xprobes tops holds drives holds holds holds 0 cap_array
+vtops tops 0 dc 0 ac 0
+vholds holds 0 dc 0 ac 0
+vdrives drives 0 dc 0 ac 1
+xprobef topf holdf holdf drivef holdf holdf 0 cap_array
+vtopf topf 0 dc 0 ac 0
+vholdf holdf 0 dc 0 ac 0
+vdrivef drivef 0 dc 0 ac 1
+
 .control
 set num_threads=1
 op
@@ -86,8 +97,8 @@ alter @vinp[acmag] = 0
 alter @itesta[acmag] = 1
 alter @itestb[acmag] = 1
 ac lin 1 1meg 1meg
-let cs = @c.xa.xnet.xcsp1.c1[capacitance] + @c.xa.xnet.xcsp2.c1[capacitance] + @c.xa.xnet.xcsp3.c1[capacitance] + @c.xa.xnet.xcsp4.c1[capacitance]
-let cf = @c.xa.xnet.xcfp1.c1[capacitance] + @c.xa.xnet.xcfp2.c1[capacitance] + @c.xa.xnet.xcfp3.c1[capacitance] + @c.xa.xnet.xcfp4.c1[capacitance]
+let cs = imag(i(vtops))/(2*pi*1e6)
+let cf = imag(i(vtopf))/(2*pi*1e6)
 let cnext = @c.xloadb.xcp1.c1[capacitance] + @c.xloadb.xcp2.c1[capacitance] + @c.xloadb.xcp3.c1[capacitance] + @c.xloadb.xcp4.c1[capacitance]
 let ctop_a = imag(2/v(xa.sump,xa.sumn))/(2*pi*1e6)
 let ctop_b = imag(2/v(xloadb.tp,xloadb.tn))/(2*pi*1e6)
