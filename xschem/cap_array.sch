@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 T {capacitor array of the mdac: Cs and Cf of each half, 100 fF units} -200 -560 0 0 0.5 0.5 {}
-T {Cs, positive half: 4 x 100 fF, 6.9 um units
-mismatch 0.07% a unit, 0.03% on four} -60 -60 0 0 0.25 0.25 {}
+T {Cs, positive half: 4 x 100 fF units of 6.9 um,
+400 fF for the kT/C budget, 0.034% sigma on four} -60 -60 0 0 0.25 0.25 {}
 T {Cf, positive half: four units as Cs,
-so that Cs/Cf is a count of units} 540 -60 0 0 0.25 0.25 {}
-T {Cs, negative half: 4 x 100 fF, 6.9 um units} 1140 -60 0 0 0.25 0.25 {}
+so that the gain of 2 is a count of units} 540 -60 0 0 0.25 0.25 {}
+T {Cs, negative half: as the positive half,
+mirrored in the layout} 1140 -60 0 0 0.25 0.25 {}
 T {Cf, negative half: four units as Cs} 1740 -60 0 0 0.25 0.25 {}
 T {dummy ring of 24 units in the layout, both plates on vss; LVS drops them as shorted} -200 60 0 0 0.25 0.25 {}
 N 0 -230 0 -300 {lab=sump}
