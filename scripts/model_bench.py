@@ -231,6 +231,35 @@ def servo_steps():
     return (0.0,) + SERVO_STEPS
 
 
+def array_units(netlist):
+    """cap_array's MIM units by (Cs or Cf, half), as named in the netlist of the run: extraction
+    numbers them in its own order, so each is known by its two plates."""
+    plates = {("s", "p"): ("sump", "bsp"), ("f", "p"): ("sump", "bfp"),
+              ("s", "n"): ("sumn", "bsn"), ("f", "n"): ("sumn", "bfn")}
+    units = {key: [] for key in plates}
+    inside = found = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "cap_array"
+            found = found or inside
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][:1].lower() == "x" and len(words) > 3 \
+                and words[3].lower() == "sky130_fd_pr__cap_mim_m3_1":
+            for key, nets in plates.items():
+                if tuple(words[1:3]) == nets:
+                    units[key].append(words[0].lower())
+    if not found:
+        raise BenchError(f"{netlist} holds no subcircuit cap_array")
+    for (kind, side), names in units.items():
+        if len(names) != UNITS_PER_CAP:
+            raise BenchError(f"cap_array in {netlist} has {len(names)} units of C{kind} on side {side}")
+    return units
+
+
 def offset_deck(root, header, netlist, copies):
     """The sub-ADC front end, one copy for each number given, with the input of each servoed onto
     one comparator's trip point by halving steps.
@@ -274,11 +303,12 @@ cwlow{copy} low{copy} 0 5f
 ctrim{copy} trim{copy} 0 1
 btrim{copy} 0 trim{copy} i=v(gate)*v(step)/{GATE_AREA}*((v({decided}) > 0.5*v(vdd)) ? -1 : 1)""")
     measures = []
+    names = array_units(netlist)
     for copy in copies:
         measures.append(f"meas tran trim_{copy} find v(trim{copy}) at={stop - 5e-9:.4e}")
         for side in ("p", "n"):
-            units = [f"@c.xnet{copy}.xc{kind}{side}{unit}.c1[capacitance]" for kind in ("s", "f")
-                     for unit in range(1, UNITS_PER_CAP + 1)]
+            units = [f"@c.xnet{copy}.xcaps.{name}.c1[capacitance]" for kind in ("s", "f")
+                     for name in names[(kind, side)]]
             sampling = " + ".join(units[:UNITS_PER_CAP])
             feedback = " + ".join(units[UNITS_PER_CAP:])
             measures += [f"let ratio_{side}_{copy} = ({sampling})/({feedback}) - 1",

@@ -313,3 +313,32 @@ def test_held_input_is_sampled_whole_whatever_the_tracking(tmp_path):
     for row, (ideal, code) in zip(rows, [(0.58, 1), (-0.2, -1), (0.2, 0)], strict=True):
         assert float(row[2]) == pytest.approx(ideal, abs=1e-9)
         assert int(row[3]) == code
+
+
+ARRAY = """.subckt cap_array sump sumn bsp bfp bsn bfn vss
+X0 vss vss sky130_fd_pr__cap_mim_m3_1 l=6.9 w=6.9
+{units}
+Cw0 bsp sump 1.9e-14
+.ends cap_array
+"""
+
+
+def array_netlist(tmp_path, units):
+    lines = [f"X{index} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 l=6.9 w=6.9"
+             for index, (top, bottom) in enumerate(units, start=1)]
+    path = tmp_path / "cells.spice"
+    path.write_text(ARRAY.format(units="\n".join(lines)))
+    return path
+
+
+def test_array_units_are_known_by_their_plates(tmp_path):
+    plates = [("sump", "bsp"), ("sump", "bfp"), ("sumn", "bsn"), ("sumn", "bfn")] * 4
+    units = model_bench.array_units(array_netlist(tmp_path, plates))
+    assert units[("s", "p")] == ["x1", "x5", "x9", "x13"]
+    assert units[("f", "n")] == ["x4", "x8", "x12", "x16"]
+
+
+def test_an_array_short_of_a_unit_fails(tmp_path):
+    plates = [("sump", "bsp"), ("sump", "bfp"), ("sumn", "bsn"), ("sumn", "bfn")] * 4
+    with pytest.raises(model_bench.BenchError):
+        model_bench.array_units(array_netlist(tmp_path, plates[:-1]))
