@@ -569,11 +569,13 @@ def extract_step(time, dout, dsum, window, hold_time):
     spread = max(1, int(round(SLOPE_SPAN / SLOPE_GRID)))
     slew_rate = float(numpy.convolve(slope, numpy.ones(spread) / spread, mode="valid").max())
 
-    # ringing and doublet, from where the error is under FIT_START of the step
-    inside = numpy.nonzero(error < FIT_START * abs(final))[0]
-    if len(inside) == 0 or len(error) - inside[0] < 50:
+    # ringing and doublet, from where the error last comes under FIT_START of the step; the
+    # switches' spike at phi2's start can cross the band for one point long before that
+    outside = numpy.nonzero(error >= FIT_START * abs(final))[0]
+    entry = outside[-1] + 1 if len(outside) else 0
+    if len(error) - entry < 50:
         raise MeasureError("the step has too few points in its settling window")
-    fit = slice(inside[0], None)
+    fit = slice(entry, None)
     tau, omega, doublet_tau, (cosine, sine, slow) = fit_tail(t[fit] - t[fit][0], error[fit],
                                                              FIT_FLOOR * abs(final))
     if hold_time > t[-1]:
