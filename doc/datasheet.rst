@@ -497,7 +497,11 @@ Layout
 
 .. image:: layout_booster_p.png
 
+.. image:: layout_cap_array.png
+
 ota_core, booster_n and booster_p as drawn by ``layout/*.tcl``, with the A and B fingers of
 each matched pair shaded red and blue and the dummies grey. ota_core's input pair is a
-two-row common centroid (ABBA over BAAB) with dummies at both ends of each row. Each cell is
-DRC-clean in Magic and the kit's KLayout deck and matches its drawn schematic in netgen.
+two-row common centroid (ABBA over BAAB) with dummies at both ends of each row. cap_array
+holds Cs and Cf of the positive half (red, blue) and of the negative half (orange, green) on
+one centroid in each half, inside a ring of dummy units (grey). Each cell is DRC-clean in
+Magic and the kit's KLayout deck and matches its drawn schematic in netgen.

@@ -590,8 +590,20 @@ Model bench stops on a slower amplifier
    the input switch's n half was 1.5 um long (model bench at slow_hot, extracted core): its
    settling fit found a ring that starts on the far side of the final value, or missed its own
    step at the hold by more than 20 uV. A bench that stops is no catch for signoff's fault check.
-   The planted fault is the long Cs unit above, which the bench measures, and the fit's reach on
-   a much slower amplifier stays a limit of the settling table.
+   The planted fault was the long Cs unit above, which the bench measures, and the fit's reach on
+   a much slower amplifier stays a limit of the settling table. Since the capacitors are drawn
+   the fault is a bottom-plate wire load written onto sump (Layout, Circuit faults on the
+   removed capacitor lines).
+
+Settling fit started on the switches' spike
+   With cap_array extracted in the stage, the model bench stopped at typical with "the fitted
+   ringing starts on the far side of the final value (-7.365 mV)" (``signoff sim
+   signoff/pulsett.toml model --corner typical`` at commit 81968bd). The step at vin = 0.4 V and
+   D = 1 has a spike at phi2's start that crosses the final value for one point at 0.6 ns, and
+   the fit started where the error first came under 10% of the step, so it fitted the whole
+   slewing. The fit now starts where the error last comes under 10%. That step's fit moves to
+   11.0 ns with a positive ringing amplitude of 21.1 mV, and the other five steps of the grid
+   keep their fits to the digit (the same run's steps, refitted).
 
 Decision logic
 --------------
@@ -700,6 +712,35 @@ pictures ``doc/layout_ota_core.png``, ``doc/layout_booster_n.png`` and
 of odd-numbered devices blue and the dummies grey, so the ABBA and BAAB rows of each pair can be
 read off.
 
+cap_array holds the sixteen 100 fF units of the MDAC (cap_mim_m3_1, 6.9 by 6.9 um) in two rows
+of eight, inside a ring of 24 dummy units, so the array is 10 units wide and 4 high
+(``layout/cap_array.tcl``, placed with the PDK's MIM generator through the ``cap`` primitive).
+The positive half takes the left five columns and the negative half is its mirror image. In each
+half the upper row reads Cf Cs Cs Cf and the lower row Cs Cf Cf Cs from the outer column
+inwards, so Cs and Cf share one centroid. Every other column is mirrored, so that the top plates
+of neighbouring units face each other and their bottom-plate contact columns face each other
+too. No summing node then lies beside another unit's bottom plate, except across a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Layer and route
+   * - sump, sumn
+     - metal5, one 2 um line up the middle of each column from its two units to the half's bus
+       above the array
+   * - bsp, bfp, bsn, bfn
+     - metal2 under each row (Cs below the units' centre, Cf above), tapped by a via2 on each
+       unit's bottom plate beside its MIM, and taken down to the ports below the array
+   * - vss
+     - metal4 frame, a 0.4 um line between rows and a 1 um line between the halves, every dummy's
+       plates, and a p-tap ring around the array
+
+The top plates and their metal5 lines only ever cross the metal4 shield, the dummies and their
+own units. The bottom-plate tracks run under the units' metal3 plates. The picture
+``doc/layout_cap_array.png`` shades Cs and Cf of the positive half red and blue, of the
+negative half orange and green, and the dummies grey.
+
 Each drawn cell has a configuration of kind analog with one row, from a testbench that holds
 that cell alone, because a row of such a configuration needs every cell of its testbench drawn.
 The bias network enters as top-level kit devices (``build/bench/cell_bias.spice``, made from
@@ -725,10 +766,25 @@ are hand-written lines with the sizes of ota_core, and must follow them when ota
      - booster_p_gain
      - booster_p around replicas of the ota_core PMOS sources and cascodes, gain at 1 Hz
      - at least 40 dB
+   * - cap_array
+     - cap_array_ratio
+     - cap_array alone, every net held by a source at vdd/2 (vss at 0) and each one driven in turn
+       at 1 MHz, worse \|Cs/Cf - 1\| of the two halves
+     - at most 0.05 %
 
 The limits follow the plan's split of the DC gain into about 45 dB from the folded cascode and
 40 dB from boosting. Each testbench prints the levels that its gain relies on and prints the gain
 as zero when one of them is off.
+
+The capacitor row reads each Cs and Cf as the current that its bottom-plate net drives into the
+held summing node. It counts the units and every coupling between that net and the summing node,
+routes included. Capacitance of the bottom plates to vss, to each other and to the other half is
+not counted, because it does not enter the ratio. The bench prints no figure when a capacitance
+lies more than 7% from four units at the corner's MIM density (``sw_cap_mim_ca`` and
+``sw_cap_mim_dw`` of the kit), which a missing or misplaced unit exceeds. The window is wider
+than the units' spread because extraction adds 20 fF to each (Extraction counts metal4 over the
+MIM, below). The row holds no mismatch, so it judges the layout's own asymmetry. The units'
+mismatch sigma of about 0.05% on Cs/Cf enters the stage's mismatch row.
 
 Figures on the extracted cells
    Single runs of ``signoff sim signoff/pulsett.toml BENCH --corner CORNER`` with ota_core,
@@ -955,6 +1011,155 @@ Planted fault that no longer applied
    The pair_finger_crossed patch was written against the channel-routed ota_core script and
    failed to apply to the new one, which signoff counts as an error and not as a caught fault.
    The patch was made again against the new script and is caught as lvs:ota_core.
+
+Capacitor array on the extracted stage
+   The table gives cap_array's row and the extracted capacitances of each half from
+   ``signoff run signoff/cap_array.toml`` at commit 1e0d002. The two halves agree to the last
+   digit printed.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Four units, kit (fF)
+        - Cs, Cf extracted (fF)
+        - \|Cs/Cf - 1\| (%)
+      * - typical
+        - 397.62
+        - 417.508, 417.527
+        - 0.0044
+      * - slow_hot, slow_cold
+        - 455.38
+        - 475.264, 475.282
+        - 0.0039
+      * - fast_cold
+        - 344.41
+        - 364.297, 364.316
+        - 0.0050
+
+   The table below gives the capacitance of each summing node that lies outside the units, from
+   the same extraction (the same on sumn with the halves exchanged). The 19.9 fF to each
+   bottom-plate net of its own half is the overlap term of the next note, and counts in Cs and
+   Cf alike.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - sump to
+        - Extracted (fF)
+      * - vss (shield, dummies, ring)
+        - 27.96
+      * - bsp, bfp
+        - 19.888, 19.907
+      * - sumn
+        - 0.023
+      * - bsn, bfn
+        - 0.005, 0.021
+
+   The feedback factor at D = 0 was read with ``benches/beta.sp`` through a scratch copy of the
+   configuration (``build/beta/beta.toml``, signoff/pulsett.toml with ``name = "beta"`` and that
+   deck as a bench) by ``signoff sim build/beta/beta.toml beta --corner typical,slow_cold``, at
+   commit 351c905. The deck drives the outputs for beta and then each summing node for its total
+   capacitance and the amplifier's input capacitance (Cin). The schematic column is the same run
+   with spice/mdac.spice and signoff/pulsett.toml of commit 6bd055d, whose sixteen units are
+   schematic lines.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typical, array extracted
+        - typical, schematic units
+        - slow_cold, array extracted
+        - slow_cold, schematic units
+      * - total capacitance of each summing node (fF)
+        - 1025.8
+        - 958.0
+        - 1126.0
+        - 1058.2
+      * - Cin (fF)
+        - 152.1
+        - 152.1
+        - 136.4
+        - 136.4
+      * - beta
+        - 0.4070
+        - 0.4151
+        - 0.4221
+        - 0.4303
+
+   The array's 28 fF to vss is 2.7% of the summing node at typical and 2.5% at slow_cold, and
+   without it beta would be 0.418 and 0.433. The rest of the node is Cs, Cf, Cin, the 8 fF wire
+   load between the leaves and the top-plate switch. Against the schematic units beta falls by
+   1.9% at both corners.
+
+   The stage and settle benches were run once each on commit 9b5404d with the array extracted,
+   and once each with the schematic units as above. The array leaves the function error at
+   typical where it was and shortens the settling slightly, though beta falls. These runs do
+   not separate the cause. The extracted Cf is 5% larger, and the array adds 13 to 14 fF from
+   each bottom-plate net to vss.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Command
+        - Array extracted
+        - Schematic units
+      * - ``signoff sim signoff/pulsett.toml stage --corner typical``
+        - 0.01586 %FS, 6.124 mV, 1.300 mW
+        - 0.01601 %FS, 6.124 mV, 1.300 mW
+      * - ``signoff sim signoff/pulsett.toml settle --corner slow_cold``
+        - 27.11 ns
+        - 27.62 ns
+
+   Both use the extracted ota_core and boosters. The stage transient took 269 s of analysis
+   time with the array, on a machine with a load of about 15.
+
+Extraction counts metal4 over the MIM
+   The first extraction gave 417.3 fF for each group of four units against 397.6 fF from the
+   kit's model. Magic's SKY130 rules take the metal4 of each top plate as overlapping the metal3
+   bottom plate below the MIM (84 aF/um\ :sup:`2` and the fringe), about 5 fF a unit, although
+   the MIM's own top plate lies between them and the kit's model already holds the device. The
+   term is the same on every unit, so the ratio keeps it out, and it adds about 5% to Cs and Cf
+   in every stage bench. The capacitor bench's window allows for it.
+
+Shield lines beside the top plates
+   The first array had a metal4 vss line 0.4 um from every side of every unit, between each top
+   plate and its neighbour's bottom-plate contact column. It gave 36.8 fF from each summing node
+   to vss, most of it sidewall to those lines. Mirroring every other column puts plate beside
+   plate and contact column beside contact column, so the lines between columns are gone, the
+   lines between rows are 0.4 um wide at 1.25 um from the plates, and the figure is 28.0 fF.
+
+Bottom-plate contact columns too close
+   With the columns mirrored at a 10.6 um pitch, the facing metal3 bottom plates stood 0.38 um
+   apart against 0.4 um for metal3 over 3 um wide (met3.3d in Magic, m3.3cd in KLayout). Those
+   columns now sit 10.8 um apart.
+
+Metal3 pad of the ring's via stack below its minimum area
+   The via2 and via3 that join the p-tap ring's metal2 strap to the metal4 frame left a metal3
+   pad of 0.2 um\ :sup:`2` against 0.24 (met3.6). A 0.8 um square of metal3 is drawn there.
+
+Circuit faults on the removed capacitor lines
+   The two circuit faults of the stage configuration edited the sixteen unit lines of
+   mdac_network, which cap_array replaced, so their patches no longer applied. signoff's
+   extraction refuses a layout that does not match its schematic, so a slip in the drawn array
+   cannot reach the stage benches and is caught by LVS in cap_array's own configuration (a Cf
+   unit's top plate left off sump, ``cf_top_plate_open``). The stage faults are now a Cf input
+   switch on inn (``cf_input_crossed``, function_typical) and the 6 fF wire load of bsp written
+   onto sump (``cs_load_on_sump``, model_sndr), which raises Cs/Cf of that half by 1.4%.
+
+Benches that read the capacitor units by name
+   The noise bench took Cs and Cf from the capacitance parameters of the units xcsp1 to xcfp4
+   of mdac_network, and the model bench's offset run took each unit's mismatch draw the same
+   way. Inside the extracted cap_array the units are X0 to X39 in Magic's order, so both would
+   have stopped. The noise bench now measures Cs and Cf on two loose copies of cap_array in the
+   same deck, each with one bottom-plate net driven at 1 MHz and its summing node held, and
+   printed cs_cf_ff = 835.04 and an input noise of 203.26 uV at typical and 85 C
+   (``signoff sim signoff/pulsett.toml noise --corner typical`` at commit 11d88d6). The model
+   bench finds each unit by its two plates in the netlist of the run (``array_units`` in
+   ``scripts/model_bench.py``). Its offset deck for copy 0, run by hand in ngspice with the
+   typical header of a stage run and the extracted array, gave Cs/Cf errors of 1.19e-4 and
+   1.24e-4 on the two halves under mismatch.
 
 Amplifier schematics
 --------------------

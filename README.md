@@ -132,7 +132,7 @@ are present.
 |---|---|
 | `xschem/` | leaf cells and the two subcells of clock_gen, each drawn with wires and given a symbol |
 | `spice/` | hand-written levels above the leaves: `amplifier`, `mdac`, `stage`, `pulsett` |
-| `layout/` | Magic scripts of the drawn cells, ota_core, booster_n and booster_p |
+| `layout/` | Magic scripts of the drawn cells, ota_core, booster_n, booster_p and cap_array |
 | `rtl/` | the decision logic |
 | `benches/` | ngspice testbenches, one for each figure of the specification |
 | `measure/` | the settling, held-residue and spectrum measurements, with tests in `tests/` |
