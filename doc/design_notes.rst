@@ -603,7 +603,9 @@ Settling fit started on the switches' spike
    the fit started where the error first came under 10% of the step, so it fitted the whole
    slewing. The fit now starts where the error last comes under 10%. That step's fit moves to
    11.0 ns with a positive ringing amplitude of 21.1 mV, and the other five steps of the grid
-   keep their fits to the digit (the same run's steps, refitted).
+   keep their fits to the digit (the same run's steps, refitted). The model bench at typical then
+   gave an SNDR of 60.23 dB and an SFDR of 81.52 dB, with beta = 0.4070 and a capacitor ratio of
+   0.999997 from the grid (the same command at commit eac9522, extracted core and cap_array).
 
 Decision logic
 --------------
@@ -1146,7 +1148,11 @@ Circuit faults on the removed capacitor lines
    cannot reach the stage benches and is caught by LVS in cap_array's own configuration (a Cf
    unit's top plate left off sump, ``cf_top_plate_open``). The stage faults are now a Cf input
    switch on inn (``cf_input_crossed``, function_typical) and the 6 fF wire load of bsp written
-   onto sump (``cs_load_on_sump``, model_sndr), which raises Cs/Cf of that half by 1.4%.
+   onto sump (``cs_load_on_sump``, model_sndr), which raises Cs/Cf of that half by 1.4%. Each was
+   run once on a copy of the project with its patch applied. The stage bench at typical gave
+   49.19 %FS with the first (copy of commit 81968bd), and the model bench at typical gave an SNDR
+   of 54.98 dB with the second (copy of commit eac9522), whose grid read a capacitor ratio of
+   1.0072 over the two halves. signoff's own fault check of the stage configuration was not run.
 
 Benches that read the capacitor units by name
    The noise bench took Cs and Cf from the capacitance parameters of the units xcsp1 to xcfp4
