@@ -606,6 +606,11 @@ Settling fit started on the switches' spike
    keep their fits to the digit (the same run's steps, refitted). The model bench at typical then
    gave an SNDR of 60.23 dB and an SFDR of 81.52 dB, with beta = 0.4070 and a capacitor ratio of
    0.999997 from the grid (the same command at commit eac9522, extracted core and cap_array).
+   The agreement bench at typical gave 0.1158 mV (``signoff sim signoff/pulsett.toml agreement
+   --corner typical``, same commit). At the other corners (``signoff sim signoff/pulsett.toml
+   model --corner slow_cold,slow_hot,fast_cold -j 2``, same commit) the SNDR was 59.21, 60.01
+   and 60.50 dB and the SFDR 65.33, 77.01 and 82.78 dB, so the stretch SFDR at slow_cold stays
+   missed as on the pending list.
 
 Decision logic
 --------------
