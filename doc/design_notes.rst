@@ -1021,7 +1021,7 @@ Planted fault that no longer applied
 
 Capacitor array on the extracted stage
    The table gives cap_array's row and the extracted capacitances of each half from
-   ``signoff run signoff/cap_array.toml`` at commit 1e0d002. The two halves agree to the last
+   ``signoff run signoff/cap_array.toml`` at commit f6e3455. The two halves agree to the last
    digit printed.
 
    .. list-table::
@@ -1118,6 +1118,11 @@ Capacitor array on the extracted stage
       * - ``signoff sim signoff/pulsett.toml settle --corner slow_cold``
         - 27.11 ns
         - 27.62 ns
+
+   At the same commit the stage bench at fast_cold gave 0.02593 %FS and 13.922 mV, and the loops
+   bench at slow_hot, slow_cold and fast_cold gave worst margins of 88.12 deg (pm_main), 70.56
+   (pm_cm), 64.59 (pm_booster_n), 61.95 (pm_booster_p), 92.17 (pm_booster_n_cm) and 87.32 deg
+   (pm_booster_p_cm), with the array extracted. Neither was run with the schematic units.
 
    Both use the extracted ota_core and boosters. The stage transient took 269 s of analysis
    time with the array, on a machine with a load of about 15.
