@@ -1122,7 +1122,10 @@ Capacitor array on the extracted stage
    At the same commit the stage bench at fast_cold gave 0.02593 %FS and 13.922 mV, and the loops
    bench at slow_hot, slow_cold and fast_cold gave worst margins of 88.12 deg (pm_main), 70.56
    (pm_cm), 64.59 (pm_booster_n), 61.95 (pm_booster_p), 92.17 (pm_booster_n_cm) and 87.32 deg
-   (pm_booster_p_cm), with the array extracted. Neither was run with the schematic units.
+   (pm_booster_p_cm), with the array extracted. Single runs at the README's worst corners gave a
+   saturation margin of 49.48 mV (swing, slow_hot), a DC gain of 93.85 dB (dc_gain, slow_hot), a
+   redundancy error of 0.02979 %FS (band, fast_cold) and a start-up error of 0.03015 %FS
+   (startup, slow_cold). None of these was run with the schematic units.
 
    Both use the extracted ota_core and boosters. The stage transient took 269 s of analysis
    time with the array, on a machine with a load of about 15.
