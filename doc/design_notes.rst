@@ -1119,10 +1119,10 @@ Capacitor array on the extracted stage
         - 27.11 ns
         - 27.62 ns
 
-   At the same commit the stage bench at fast_cold gave 0.02593 %FS and 13.922 mV, and the loops
+   At commit f6e3455 the stage bench at fast_cold gave 0.02593 %FS and 13.922 mV, and the loops
    bench at slow_hot, slow_cold and fast_cold gave worst margins of 88.12 deg (pm_main), 70.56
    (pm_cm), 64.59 (pm_booster_n), 61.95 (pm_booster_p), 92.17 (pm_booster_n_cm) and 87.32 deg
-   (pm_booster_p_cm), with the array extracted. Single runs at the README's worst corners gave a
+   (pm_booster_p_cm), with the array extracted. Single runs at commit 680e0fc at the README's worst corners gave a
    saturation margin of 49.48 mV (swing, slow_hot), a DC gain of 93.85 dB (dc_gain, slow_hot), a
    redundancy error of 0.02979 %FS (band, fast_cold) and a start-up error of 0.03015 %FS
    (startup, slow_cold). None of these was run with the schematic units.
