@@ -1125,7 +1125,11 @@ Capacitor array on the extracted stage
    (pm_booster_p_cm), with the array extracted. Single runs at commit 680e0fc at the README's worst corners gave a
    saturation margin of 49.48 mV (swing, slow_hot), a DC gain of 93.85 dB (dc_gain, slow_hot), a
    redundancy error of 0.02979 %FS (band, fast_cold) and a start-up error of 0.03015 %FS
-   (startup, slow_cold). None of these was run with the schematic units.
+   (startup, slow_cold). None of these was run with the schematic units. The mismatch bench at
+   slow_hot (``signoff sim -j 2 signoff/pulsett.toml mismatch --corner slow_hot --samples 20``,
+   commit 93429d2) held 19 of 20 samples within 0.1 %FS. Sample 4 erred by 0.29 %FS, the
+   sample of booster_n's CMFB range on the pending list, and the worst of the others by
+   0.042 %FS (sample 16).
 
    Both use the extracted ota_core and boosters. The stage transient took 269 s of analysis
    time with the array, on a machine with a load of about 15.
