@@ -1178,7 +1178,8 @@ Benches that read the capacitor units by name
    have stopped. The noise bench now measures Cs and Cf on two loose copies of cap_array in the
    same deck, each with one bottom-plate net driven at 1 MHz and its summing node held, and
    printed cs_cf_ff = 835.04 and an input noise of 203.26 uV at typical and 85 C
-   (``signoff sim signoff/pulsett.toml noise --corner typical`` at commit 11d88d6). The model
+   (``signoff sim signoff/pulsett.toml noise --corner typical`` at commit 11d88d6), and
+   213.96 uV at fast_cold and 85 C, the row's worst corner, at commit 3a2319e. The model
    bench finds each unit by its two plates in the netlist of the run (``array_units`` in
    ``scripts/model_bench.py``). Its offset deck for copy 0, run by hand in ngspice with the
    typical header of a stage run and the extracted array, gave Cs/Cf errors of 1.19e-4 and
