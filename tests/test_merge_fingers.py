@@ -64,3 +64,15 @@ def test_tied_off_dummies_merge_into_one_shorted_device_apart_from_the_row():
     assert row[6:9] == ["w=4", "l=0.6", "nf=2"]
     assert dummy[1:6] == ["vss", "vss", "vss", "vss", "sky130_fd_pr__nfet_01v8"]
     assert dummy[6:] == ["w=4", "l=0.6", "nf=2", "ad=1.16", "as=30.2", "pd=9.16", "ps=236"]
+
+
+def test_a_capacitor_array_is_kept_as_it_is():
+    array = "\n".join(line for line in EXTRACTED.splitlines() if " sky130_fd_pr__nfet" not in line) + "\n"
+    text, fingers, count = merge_fingers.merge(array)
+    assert (fingers, count) == (0, 0)
+    assert text == array
+
+
+def test_a_netlist_without_devices_fails():
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge(".subckt cell a b\nCw0 a b 1e-16\n.ends cell\n")
