@@ -1252,6 +1252,23 @@ Switch units shaded as dummies
    switch pictures showed MN1 and MP1 grey. It now strips every leading capital, so that DN and
    DP stay dummies and MN1 and MP1 are shaded as device 1.
 
+Loops transient stopped on the merged booster_n
+   With the redrawn booster_n (commit 4741dd2, ``make``), ``signoff sim signoff/pulsett.toml
+   loops --corner slow_hot`` stopped 1 ps into its transient with "Timestep too small", naming
+   node ib2, so none of its rows was measured. The same bench ran at typical, slow_cold and
+   fast_cold (pm_booster_n 65.01, 65.81 and 63.70 deg). At slow_hot it also ran from scratch
+   copies of the configuration that simulate the finger-by-finger extraction, the merged netlist
+   without its shorted dummies, and the merged netlist with the dummies' junction areas and
+   perimeters set to zero. The last two gave the same figures to the last digit (pm_main 88.24,
+   pm_booster_n 66.11 and pm_booster_n_cm 88.59 deg), so the dummies do nothing in the circuit,
+   and the failure comes with the junction areas that Magic lumps on one dummy of each net
+   (30.0 um2 and 220 um of perimeter on vdd, 11.6 um2 on ct1 and on ct2). The kit's FET model
+   cards in libs.ref set rbodymod = 1, which puts each junction behind internal body
+   resistors, and that is the likely way by which a device with every terminal on one net
+   reaches the time step.
+   Leaving such devices out in ``scripts/merge_fingers.py`` would be exact, but that script and
+   its test keep them on purpose, so the change is on the project's list and is not made here.
+
 Amplifier schematics
 --------------------
 
