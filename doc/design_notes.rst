@@ -820,7 +820,10 @@ Dummies at the row ends
    48.44 dB, from a scratch copy of that configuration which netlists the schematic of commit
    9bd7cd9 and draws the layout of commit 496a802. The area goes from 3442 to 3766 um2 and the
    wiring from 194.7 to 241.0 fF, most of it on vdd (68.2 to 96.4 fF) and vss (122.4 to
-   152.2 fF).
+   152.2 fF). The stage bench at slow_hot (``signoff sim signoff/pulsett.toml stage --corner
+   slow_hot`` on commit 4741dd2, every drawn cell extracted) gives 0.01003 %FS, 27.93 mV and
+   1.1578 mW, against 0.00967 %FS, 32.44 mV and 1.1574 mW from a scratch copy of the
+   configuration that simulates booster_n's schematic and the other drawn cells extracted.
 
 Gate tracks run in metal2 below each row and source and drain tracks above it. Metal1 runs only
 vertically, but for the gate bridges of two-finger units and the plates of the tied-off dummies.
