@@ -900,7 +900,10 @@ Dummies at the row ends
    48.44 dB, from a scratch copy of that configuration which netlists the schematic of commit
    9bd7cd9 and draws the layout of commit 496a802. The area goes from 3442 to 3766 um2 and the
    wiring from 194.7 to 241.0 fF, most of it on vdd (68.2 to 96.4 fF) and vss (122.4 to
-   152.2 fF).
+   152.2 fF). The stage bench at slow_hot (``signoff sim signoff/pulsett.toml stage --corner
+   slow_hot`` on commit 4741dd2, every drawn cell extracted) gives 0.01003 %FS, 27.93 mV and
+   1.1578 mW, against 0.00967 %FS, 32.44 mV and 1.1574 mW from a scratch copy of the
+   configuration that simulates booster_n's schematic and the other drawn cells extracted.
 
 Gate tracks run in metal2 below each row and source and drain tracks above it. Metal1 runs only
 vertically, but for the gate bridges of two-finger units and the plates of the tied-off dummies.
@@ -1542,6 +1545,23 @@ Benches that read the capacitor units by name
    ``scripts/model_bench.py``). Its offset deck for copy 0, run by hand in ngspice with the
    typical header of a stage run and the extracted array, gave Cs/Cf errors of 1.19e-4 and
    1.24e-4 on the two halves under mismatch.
+
+Loops transient stopped on the merged booster_n
+   With the redrawn booster_n (commit 4741dd2, ``make``), ``signoff sim signoff/pulsett.toml
+   loops --corner slow_hot`` stopped 1 ps into its transient with "Timestep too small", naming
+   node ib2, so none of its rows was measured. The same bench ran at typical, slow_cold and
+   fast_cold (pm_booster_n 65.01, 65.81 and 63.70 deg). At slow_hot it also ran from scratch
+   copies of the configuration that simulate the finger-by-finger extraction, the merged netlist
+   without its shorted dummies, and the merged netlist with the dummies' junction areas and
+   perimeters set to zero. The last two gave the same figures to the last digit (pm_main 88.24,
+   pm_booster_n 66.11 and pm_booster_n_cm 88.59 deg), so the dummies do nothing in the circuit,
+   and the failure comes with the junction areas that Magic lumps on one dummy of each net
+   (30.0 um2 and 220 um of perimeter on vdd, 11.6 um2 on ct1 and on ct2). The kit's FET model
+   cards in libs.ref set rbodymod = 1, which puts each junction behind internal body
+   resistors, and that is the likely way by which a device with every terminal on one net
+   reaches the time step.
+   Leaving such devices out in ``scripts/merge_fingers.py`` would be exact, but that script and
+   its test keep them on purpose, so the change is on the project's list and is not made here.
 
 Amplifier schematics
 --------------------
