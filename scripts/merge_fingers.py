@@ -4,7 +4,11 @@ signoff's extraction writes one transistor a finger, so the drawn ota_core holds
 them and a stage transient takes 2.5 times as long as on the schematic. Fingers that share
 model, length, width, gate, bulk and the two channel nets are one device with nf fingers, as
 the schematic has it: widths, junction areas and perimeters add, and the wiring capacitors
-stay as they are. A netlist of capacitors alone (cap_array) is written back unchanged.
+stay as they are. A tied-off dummy, whose four terminals are one net, is left out: it carries
+no current, and every junction that Magic lumps onto it lies between that net and itself. Left
+in, such a device with a large lumped junction behind the models' body resistors stopped a
+transient in its first picosecond. A netlist of capacitors alone (cap_array) is written back
+unchanged.
 """
 import argparse
 import re
@@ -38,6 +42,7 @@ def merge(text):
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise MergeError("no subcircuit")
     groups, order, others = {}, [], []
+    shorted = 0
     for line in lines:
         if line.startswith("+"):
             raise MergeError("continuation lines are not expected in an extracted netlist")
@@ -49,6 +54,9 @@ def merge(text):
             continue
         _, drain, gate, source, bulk, model, rest = match.groups()
         values = parameters(rest)
+        if drain == gate == source == bulk:
+            shorted += 1
+            continue
         if values.get("nf", 1) != 1 or values.get("m", 1) != 1:
             raise MergeError(f"a finger already has nf or m: {line}")
         key = (model, values["l"], values["w"], gate, bulk, frozenset((drain, source)))
@@ -77,7 +85,7 @@ def merge(text):
     head, tail = others[:ends[0]], others[ends[0]:]
     subckt = [index for index, line in enumerate(head) if line.lower().startswith(".subckt")][0]
     return "\n".join(head[:subckt + 1] + devices + head[subckt + 1:] + tail) + "\n", sum(
-        group["count"] for group in groups.values()), len(devices)
+        group["count"] for group in groups.values()) + shorted, len(devices)
 
 
 def main(argv=None):

@@ -53,17 +53,27 @@ def test_an_empty_netlist_fails():
         merge_fingers.merge("")
 
 
-def test_tied_off_dummies_merge_into_one_shorted_device_apart_from_the_row():
+def test_tied_off_dummies_are_left_out_and_counted_as_fingers():
     # a dummy at each end of a row, gate, source and drain on vss; Magic lumps a node's junction
     # area on one finger, so the two carry different areas
     dummies = ("X4 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=30.2 ps=236 w=2 l=0.6\n"
                "X5 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0 ps=0 w=2 l=0.6\n")
     text, fingers, count = merge_fingers.merge(EXTRACTED.replace("X3 a vss", dummies + "X3 a vss", 1))
-    assert (fingers, count) == (5, 3)
-    row, _, dummy = devices(text)
+    assert (fingers, count) == (5, 2)
+    assert "vss vss vss vss" not in text
+    row = devices(text)[0]
     assert row[6:9] == ["w=4", "l=0.6", "nf=2"]
-    assert dummy[1:6] == ["vss", "vss", "vss", "vss", "sky130_fd_pr__nfet_01v8"]
-    assert dummy[6:] == ["w=4", "l=0.6", "nf=2", "ad=1.16", "as=30.2", "pd=9.16", "ps=236"]
+
+
+def test_a_device_with_three_terminals_on_one_net_is_kept():
+    diode = "X6 vss vss vss a sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.6\n"
+    text, fingers, count = merge_fingers.merge(EXTRACTED.replace("X3 a vss", diode + "X3 a vss", 1))
+    assert "vss vss vss a" in text
+
+
+def test_a_netlist_of_dummies_alone_is_no_device_netlist():
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge(".subckt cell a\nX1 a a a a sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1\n.ends cell\n")
 
 
 def test_a_capacitor_array_is_kept_as_it_is():

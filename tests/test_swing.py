@@ -45,8 +45,8 @@ def test_extracted_fingers_count_and_shorted_dummies_do_not(tmp_path):
 
 
 def test_merged_dummies_do_not_count(tmp_path):
-    # the stage benches take the extraction with fingers merged: the tied-off dummies on vss or vdd
-    # become devices with their drain on their source, and every real device stays
+    # the stage benches take the extraction with fingers merged, which leaves out the tied-off
+    # dummies on vss or vdd and keeps every real device
     import merge_fingers
     extracted = """.subckt ota_core vdd vss inp inn
 X0 outn gp_n sp_n vdd sky130_fd_pr__pfet_01v8_lvt ad=0.725 pd=5.29 as=1.45 ps=10.58 w=5 l=0.35
@@ -61,7 +61,7 @@ C0 sn_p vss 1.2f
     netlist = tmp_path / "cells.spice"
     netlist.write_text(merge_fingers.merge(extracted)[0])
     assert swing_bench.cell_devices(netlist) == [("xm0", "sky130_fd_pr__pfet_01v8_lvt"),
-                                                 ("xm2", "sky130_fd_pr__nfet_01v8")]
+                                                 ("xm1", "sky130_fd_pr__nfet_01v8")]
 
 
 def test_a_netlist_without_the_cell_fails(tmp_path):
