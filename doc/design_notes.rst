@@ -1560,8 +1560,8 @@ Loops transient stopped on the merged booster_n
    cards in libs.ref set rbodymod = 1, which puts each junction behind internal body
    resistors, and that is the likely way by which a device with every terminal on one net
    reaches the time step.
-   Leaving such devices out in ``scripts/merge_fingers.py`` would be exact, but that script and
-   its test keep them on purpose, so the change is on the project's list and is not made here.
+   ``scripts/merge_fingers.py`` now leaves out every device whose four terminals are one net,
+   which is exact, because every junction lumped on it lies between that net and itself.
 
 Amplifier schematics
 --------------------

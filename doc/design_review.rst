@@ -263,3 +263,72 @@ test or recorded run that would fail if the fault came back.
        block simulations at the corner.
      - ``model_agreement`` row; ``tests/test_agreement.py`` (the recorded run fails without the
        doublet, the slew or either kick); ``model_sndr`` row
+   * - 27
+     - booster_n's common-mode control. In mismatch sample 4 at slow_hot (extracted core,
+       commit c493f88) its sense pair took the whole 10 uA tail and the full-scale conversion
+       erred by 0.34 %FS. Without mismatch, at slow_cold, every full-scale step left one of
+       ota_core's NMOS folding nodes under 0.2 V, its sink in triode, until 12.5 to 12.9 ns
+       into phi2, and the output common mode more than 20 mV off until 17.7 to 17.9 ns.
+     - high
+     - The sense pairs run on 16 uA tails, centred by 22 uA sinks, which gives 6 sigma of range
+       to either end against the imbalance of mirror, sink and source mismatch (40-sample
+       operating-point run of bias and booster_n at slow_hot, sigma 1.26 uA). The fall of the
+       low cascode gate set the recovery, not the loop's gain, so each booster output has a
+       clamp from vdd with its gate on vcn that holds it a threshold below vcn while the main
+       pair slews. Design notes, booster_n's common-mode control, give the folding nodes and
+       the output common mode through phi2 at slow_cold before and after.
+     - ``mismatch`` and ``settling`` rows; ``make mismatch40`` recorded in the design notes
+   * - 28
+     - The output common mode was read 96 ns into each period and the swing margins 0.7 ns
+       before phi2 fell, so the excursion of case 27 was never seen.
+     - high
+     - Both are read over the settled part of every amplification phase (from the instant the
+       residue is within 1% of its final value, or 1 mV) and of every sampling phase (from the
+       instant the output short has brought the differential output within the same band of
+       its final value). The peak before those instants is printed beside each row as
+       ``vocm_slew_mv`` and ``margin_slew_mv``. The windows come from the phases in the
+       waveform, not from fixed instants.
+     - ``output_cm`` and ``saturation`` rows at every corner; ``tests/test_levels.py``
+   * - 29
+     - The matched rows of the drawn core ended on one device: ota_core's sinks (M4 M5 M5 M4
+       repeated) on M4 at both ends, the NMOS cascodes on M6, the PMOS cascodes on M8, the PMOS
+       sources from M10 to M13, and booster_n and booster_p likewise. Every edge and
+       well-proximity shift landed on one side of a pair, which no extraction shows.
+     - medium
+     - Every matched row of ota_core, booster_n and booster_p ends on a tied-off dummy at both
+       ends, and the steered sources share a centroid. Dummies extract as shorted devices and
+       LVS drops them.
+     - The layout scripts and their pictures in ``doc/``; LVS of each cell
+   * - 30
+     - cell_ota_core.sp drove the CMFB control node from a B-source (0.7 V plus ten times the
+       output common-mode error), and dc_gain.sp and loops.sp held it through 1 Gohm from a
+       controlled source, which closed the common-mode loop at the 10 Hz where the gain is read.
+     - medium
+     - The control node is held through an inductor, a short at DC and 1e15 H (open) from the
+       operating point on, so the operating point is the one that the transient settles at and
+       only the cmfb's own capacitors close the loop where a figure is read. Each bench prints
+       the level. The DC gain at slow_hot read 93.85 dB before and after.
+     - ``dc_gain``, every ``pm_*`` row and ``ota_core_gain``
+   * - 31
+     - The crossings were run on be08b16, before the input switches were resized and their wells
+       moved to vrefp.
+     - medium
+     - ``make crossings`` rerun on the final design and recorded in doc/crossings.rst.
+     - doc/crossings.rst
+   * - 32
+     - The function error at fast_cold rose from 0.011 to 0.026 %FS, a gain error of about
+       0.05% of the residue, with the resized input switches.
+     - medium
+     - A next-stage load with its input switches' wells on vrefp, as a real next stage would
+       have them, gave 0.0256 against 0.0260 %FS (stage bench at fast_cold, extracted core), so
+       the wells are not the cause. With the switch cells and the capacitor array drawn the
+       error is 0.017 %FS at fast_cold. The remaining gain error is not isolated and stands on
+       the pending list.
+     - ``function`` row at fast_cold
+   * - 33
+     - The three layout scripts repeated about a hundred lines of drawing helpers.
+     - low
+     - One file of drawing primitives, ``layout/primitives.tcl``, which every cell script
+       sources. Placement, routing and matching stay in each cell's own script. The three
+       layouts came out identical to the last byte after the change.
+     - ``make layout``; LVS of each cell
