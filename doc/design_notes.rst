@@ -1375,6 +1375,41 @@ Dummy tie beside a ring via
    above the contact row (met1.2, Magic and KLayout). Each switch script now draws metal1 over
    the whole lower side of its rings, 0.32 um high, so that the pads and the ties merge.
 
+Settling at slow_hot slower with the drawn switches
+   With every leaf that is drawn now in the stage, the settle bench read 29.76 ns at slow_hot
+   (``signoff sim signoff/pulsett.toml settle``, commit 05ec23c), against 23.59 ns with only the
+   core drawn (commit c493f88), and the main loop's unity-gain frequency there fell from 42.0 to
+   35.6 MHz (loops bench). Runs of the settle bench at slow_hot from scratch copies of the
+   configuration, each with booster_n as a schematic without its clamps and one switch cell
+   drawn, split the loss. The drawn sw_in costs most. In phi2 the open input switch of Cf hangs
+   its extracted coupling between terminals (36 fF, which the schematic does not hold) and its
+   drawn junctions on the output. How the loss divides between the two was not run. The stretch row of 30 ns is then met with 0.2 ns to spare at slow_hot, and the
+   specification's 40 ns with 10 ns. No change is made to the switches, whose sizes the
+   on-resistance rows and the third harmonic at slow_cold hold.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Drawn switches in the stage (slow_hot, settle bench)
+        - settle_ns
+      * - none (cap_array drawn)
+        - 23.43
+      * - sw_ref alone
+        - 24.73
+      * - sw_fb alone
+        - 24.91
+      * - sw_in alone
+        - 27.93
+      * - all five
+        - 31.02 (31.14 with the clamps, 29.76 with booster_n drawn)
+
+Mismatch sample 4 with the new booster_n
+   The 40-sample run's failing sample was rerun on commit c493f88 with only booster_n's schematic
+   and layout replaced by the new ones (``signoff sim signoff/pulsett.toml mismatch --samples 5``
+   at slow_hot, the same seed base). Sample 4 now errs by 0.0146 %FS, against 0.354 %FS before,
+   and the other four stay within 0.025 %FS. The new booster_n draws its own mismatch in another
+   order, so the sample holds the same draws for every cell but booster_n.
+
 Switch units shaded as dummies
    layout/plot_layout.py took every name that was not M and a number for a dummy, so the
    switch pictures showed MN1 and MP1 grey. It now strips every leading capital, so that DN and
