@@ -72,7 +72,8 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole, with the CPU time of each bench; then the pending list
+# every configuration, whole, with the ngspice analysis time of each bench and fault, the CPU and
+# wall time of all the runs; then the pending list
 signoff: all
 	@status=0; rm -f build/signoff_cpu.txt; for config in $(CONFIGS); do \
 	  /usr/bin/time -a -o build/signoff_cpu.txt -f "%U %S %e $$config" signoff run $$config || status=1; \
@@ -82,7 +83,9 @@ signoff: all
 	/usr/bin/time -a -o build/signoff_cpu.txt -f "%U %S %e stage on the schematic core" \
 	  signoff sim signoff/pulsett.toml stage --corner typical --schematic --out build/stage_schematic > build/stage_schematic.log || status=1; \
 	$(PYTHON) scripts/cpu_report.py --stage build/signoff/pulsett build/stage_schematic || status=1; \
-	awk '/^[0-9]/ {cpu += $$1 + $$2; runs++} END {printf "signoff CPU total over %d runs: %.0f s, %.1f CPU-minutes\n", runs, cpu, cpu / 60}' build/signoff_cpu.txt; \
+	awk '/^[0-9]/ {cpu += $$1 + $$2; wall += $$3; runs++} END { \
+	  printf "CI CPU time, user and system of every signoff run with its commands, faults and tools and of the schematic stage transient: %.0f s, %.1f CPU-minutes over %d runs\n", cpu, cpu / 60, runs; \
+	  printf "CI wall time of the same runs, one after another: %.0f s, %.1f minutes\n", wall, wall / 60}' build/signoff_cpu.txt; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI;

@@ -1,4 +1,8 @@
-"""Print the ngspice analysis time of each bench of a signoff run, summed over its runs."""
+"""Print the ngspice analysis time of each bench of a signoff run, and of each planted fault's rerun.
+
+ngspice's 'Total analysis time' is elapsed time, so on a shared machine it runs above the CPU time
+that /usr/bin/time gives for the whole run.
+"""
 
 import re
 import sys
@@ -8,28 +12,46 @@ from pathlib import Path
 TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
 
 
+def run_logs(folder):
+    """The ngspice log of every deck that one run holds: a deck bench's run.log, or each deck that a
+    command bench wrote and ran, known by the deck of the same name beside it."""
+    return sorted(path for path in folder.glob("*.log") if path.with_suffix(".sp").is_file())
+
+
+def bench_times(spec):
+    """Seconds, runs, decks without a time and decks, by bench, over spec/BENCH/RUN folders."""
+    seconds, runs, missing, decks = defaultdict(float), defaultdict(int), defaultdict(int), defaultdict(int)
+    for folder in sorted(path for path in spec.glob("*/*") if path.is_dir()):
+        bench = folder.parent.name
+        logs = run_logs(folder)
+        times = [TIME.findall(log.read_text(errors="replace")) for log in logs]
+        runs[bench] += 1
+        decks[bench] += len(logs)
+        seconds[bench] += sum(float(value) for found in times for value in found)
+        missing[bench] += sum(1 for found in times if not found)
+    return seconds, runs, missing, decks
+
+
 def main(folder):
     spec = Path(folder) / "spec"
     if not spec.is_dir():
         print(f"error: {spec} holds no runs", file=sys.stderr)
         return 1
-    seconds, runs, missing = defaultdict(float), defaultdict(int), defaultdict(int)
-    for log in sorted(spec.glob("*/*/run.log")):
-        bench = log.parent.parent.name
-        found = TIME.findall(log.read_text(errors="replace"))
-        if found:
-            seconds[bench] += sum(map(float, found))
-            runs[bench] += 1
-        else:
-            missing[bench] += 1
-    print(f"{'bench':12} {'runs':>5} {'cpu_s':>9}")
-    for bench in sorted(set(seconds) | set(missing)):
-        note = f"  ({missing[bench]} runs without a time)" if missing[bench] else ""
-        print(f"{bench:12} {runs[bench]:5d} {seconds[bench]:9.1f}{note}")
-    commands = sorted({log.parent.parent.name for log in spec.glob("*/*/command.log")})
-    for bench in commands:
-        print(f"{bench:12}     -         -  (a command bench, not timed here)")
-    print(f"{'total':12} {sum(runs.values()):5d} {sum(seconds.values()):9.1f}")
+    seconds, runs, missing, decks = bench_times(spec)
+    print(f"{'bench':12} {'runs':>5} {'decks':>6} {'analysis_s':>11}")
+    for bench in sorted(runs):
+        if not decks[bench]:
+            print(f"{bench:12} {runs[bench]:5d}      -           -  (no ngspice deck)")
+            continue
+        note = f"  ({missing[bench]} decks without a time)" if missing[bench] else ""
+        print(f"{bench:12} {runs[bench]:5d} {decks[bench]:6d} {seconds[bench]:11.1f}{note}")
+    print(f"{'total':12} {sum(runs.values()):5d} {sum(decks.values()):6d} {sum(seconds.values()):11.1f}")
+    for fault in sorted(path for path in (Path(folder) / "faults").glob("*") if path.is_dir()):
+        seconds, runs, missing, decks = bench_times(fault / "run" / "spec")
+        benches = ", ".join(sorted(runs)) or "no bench"
+        note = f" ({sum(missing.values())} decks without a time)" if sum(missing.values()) else ""
+        print(f"fault {fault.name}: {benches}, {sum(runs.values())} runs, {sum(decks.values())} decks, "
+              f"{sum(seconds.values()):.1f} s{note}")
     return 0
 
 
