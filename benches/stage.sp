@@ -2,6 +2,7 @@ Pulsett stage: conversions at 10 MS/s into the next stage's sampling network
 .include ../spice/pulsett.spice
 .include load.spice
 .include harness.spice
+.include cmfb_start.spice
 .param vdd=1.8
 .param vref=0.6
 
@@ -17,17 +18,16 @@ vphi1 phi1 0 pulse(0 {vdd} 0 1n 1n 46n 100n)
 vphi2 phi2 0 pulse(0 {vdd} 50n 1n 1n 46n 100n)
 vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
 
-* input: six warm-up conversions for the bias and CMFB, the offset conversion at 0 V, then six
-vind vind 0 pwl(0 0.3 98.5n 0.3 99.5n -0.3 198.5n -0.3 199.5n 0.3 298.5n 0.3 299.5n -0.3
-+ 398.5n -0.3 399.5n 0.3 498.5n 0.3 499.5n 0.0 698.5n 0.0 699.5n 0.59 798.5n 0.59 799.5n -0.59
-+ 898.5n -0.59 899.5n 0.17 998.5n 0.17 999.5n -0.17 1098.5n -0.17 1099.5n 0.4
-+ 1198.5n 0.4 1199.5n -0.1)
+* input: four warm-up conversions from the settled cmfb charge, the offset conversion at 0 V,
+* then six
+vind vind 0 pwl(0 0.3 98.5n 0.3 99.5n -0.3 198.5n -0.3 199.5n 0.3 298.5n 0.3 299.5n 0.0
++ 498.5n 0.0 499.5n 0.59 598.5n 0.59 599.5n -0.59 698.5n -0.59 699.5n 0.17 798.5n 0.17
++ 799.5n -0.17 898.5n -0.17 899.5n 0.4 998.5n 0.4 999.5n -0.1)
 
 * next stage holds the opposite full-scale residue from its previous cycle
 vpre vpre 0 pwl(0 0.6 99.2n 0.6 99.7n -0.6 199.2n -0.6 199.7n 0.6 299.2n 0.6 299.7n -0.6
 + 399.2n -0.6 399.7n 0.6 499.2n 0.6 499.7n -0.6 599.2n -0.6 599.7n 0.6 699.2n 0.6 699.7n -0.6
-+ 799.2n -0.6 799.7n 0.6 899.2n 0.6 899.7n -0.6 999.2n -0.6 999.7n 0.6 1099.2n 0.6 1099.7n -0.6
-+ 1199.2n -0.6 1199.7n 0.6)
++ 799.2n -0.6 799.7n 0.6 899.2n 0.6 899.7n -0.6 999.2n -0.6 999.7n 0.6)
 
 xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 pulsett
 
@@ -35,18 +35,36 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 pulsett
 set num_threads=1
 save v(srcp) v(srcn) v(outp) v(outn) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(vcm) v(phi1) v(phi2) v(xload.p1) v(xload.p1db)
 + v(xload.bp) v(xload.tp) v(xload.bn) v(xload.tn) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-tran 0.05n 1300n
++ v(xdut.xstage.xmdac.xamp.vctrl) v(xdut.xstage.xmdac.xamp.xopen.vbp)
+tran 0.05n 1100n
 
-* conversions 6 (offset) to 12
+* the cmfb's start: control node and output common mode in the operating point, and the output
+* common mode at the end of the first sampling phase
+let start_ctrl = v(xdut.xstage.xmdac.xamp.vctrl)-v(xdut.xstage.xmdac.xamp.xopen.vbp)
+let start_cm = (v(outp)+v(outn))/2-v(vcm)
+meas tran start_ctrl_v find start_ctrl at=0
+meas tran start_cm_v find start_cm at=0
+meas tran first_cm_v find start_cm at=46e-9
+let start_ctrl_mv = start_ctrl_v*1e3
+let start_cm_mv = start_cm_v*1e3
+let first_cm_mv = first_cm_v*1e3
+print start_ctrl_mv start_cm_mv first_cm_mv
+let off = (abs(start_ctrl_mv-start_cm_mv) gt 1) + (abs(start_cm_mv) gt 50) + (abs(first_cm_mv) gt 50)
+if off gt 0
+  echo error: the cmfb does not start from its settled charge, so no conversion is scored
+  quit 1
+end
+
+* conversions 4 (offset) to 10
 let vind = v(srcp)-v(srcn)
 let vrefd = v(vrefp)-v(vrefn)
 * the next stage's charge is read halfway between its top plates opening and its bottom-plate
 * switches starting to open. The edges of those large switches move the voltage across the
 * floating capacitors, but not the top-plate charge that the next stage converts.
-meas tran supply_start find v(vdd) at=1299e-9
+meas tran supply_start find v(vdd) at=1099e-9
 let half = 0.5*supply_start
 let held = (v(xload.bp)-v(xload.tp))-(v(xload.bn)-v(xload.tn))
-foreach k 6 7 8 9 10 11 12
+foreach k 4 5 6 7 8 9 10
   let tin = $k*100e-9+40e-9
   let tcode = $k*100e-9+90e-9
   let tfall = $k*100e-9+97e-9
@@ -69,7 +87,7 @@ wrdata levels.txt dout vocm v(vcm) v(phi1) v(phi2) v(vdd)
 
 * supply and reference power over the seven scored conversions
 let drawn = -v(vdd)*i(vvdd)-v(vrefp)*i(vvrefp)-v(vrefn)*i(vvrefn)-v(vcm)*i(vvcm)
-meas tran drawn_avg avg drawn from=600e-9 to=1300e-9
+meas tran drawn_avg avg drawn from=400e-9 to=1100e-9
 let power_mw = drawn_avg*1e3
 print power_mw
 rusage time

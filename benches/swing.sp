@@ -2,6 +2,7 @@ Pulsett stage: Vds - Vdsat of every ota_core device at full-swing residues, loop
 .include ../spice/pulsett.spice
 .include load.spice
 .include harness.spice
+.include cmfb_start.spice
 .param vdd=1.8
 .param vref=0.6
 
@@ -14,11 +15,9 @@ vphi1 phi1 0 pulse(0 {vdd} 0 1n 1n 46n 100n)
 vphi2 phi2 0 pulse(0 {vdd} 50n 1n 1n 46n 100n)
 vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
 
-* six warm-up conversions, then +0.6 V and -0.6 V for residues of +/-0.6 V, the full swing
-vind vind 0 pwl(0 0.3 98.5n 0.3 99.5n -0.3 198.5n -0.3 199.5n 0.3 298.5n 0.3 299.5n -0.3
-+ 398.5n -0.3 399.5n 0.3 498.5n 0.3 499.5n -0.3 598.5n -0.3 599.5n 0.6 698.5n 0.6 699.5n -0.6)
-vpre vpre 0 pwl(0 0.6 99.2n 0.6 99.7n -0.6 199.2n -0.6 199.7n 0.6 299.2n 0.6 299.7n -0.6
-+ 399.2n -0.6 399.7n 0.6 499.2n 0.6 499.7n -0.6 699.2n -0.6 699.7n 0.6)
+* two warm-up conversions, then +0.6 V and -0.6 V for residues of +/-0.6 V, the full swing
+vind vind 0 pwl(0 0.3 98.5n 0.3 99.5n -0.3 198.5n -0.3 199.5n 0.6 298.5n 0.6 299.5n -0.6)
+vpre vpre 0 pwl(0 0.6 99.2n 0.6 99.7n -0.6 299.2n -0.6 299.7n 0.6)
 
 xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 pulsett
 
@@ -29,11 +28,29 @@ set devices = ( DEVICES )
 * device parameters by name; ngspice reads $device[...] as a list index
 set vds = "[vds]"
 set vdsat = "[vdsat]"
-save v(outp) v(outn) v(phi1) v(phi2) v(vdd)
+save v(outp) v(outn) v(phi1) v(phi2) v(vdd) v(vcm) v(xdut.xstage.xmdac.xamp.vctrl)
++ v(xdut.xstage.xmdac.xamp.xopen.vbp)
 foreach device $devices
   save @m.$device$vds @m.$device$vdsat
 end
-tran 0.05n 800n
+tran 0.05n 400n
+
+* the cmfb's start: control node and output common mode in the operating point, and the output
+* common mode at the end of the first sampling phase
+let start_ctrl = v(xdut.xstage.xmdac.xamp.vctrl)-v(xdut.xstage.xmdac.xamp.xopen.vbp)
+let start_cm = (v(outp)+v(outn))/2-v(vcm)
+meas tran start_ctrl_v find start_ctrl at=0
+meas tran start_cm_v find start_cm at=0
+meas tran first_cm_v find start_cm at=46e-9
+let start_ctrl_mv = start_ctrl_v*1e3
+let start_cm_mv = start_cm_v*1e3
+let first_cm_mv = first_cm_v*1e3
+print start_ctrl_mv start_cm_mv first_cm_mv
+let off = (abs(start_ctrl_mv-start_cm_mv) gt 1) + (abs(start_cm_mv) gt 50) + (abs(first_cm_mv) gt 50)
+if off gt 0
+  echo error: the cmfb does not start from its settled charge, so no conversion is scored
+  quit 1
+end
 
 * the lowest margin of any device at each instant; scripts/swing_bench.py reads it over the
 * settled part of each amplification phase and over each sampling phase
@@ -44,8 +61,8 @@ foreach device $devices
   let lower = margin lt worst
   let worst = lower*margin + (1-lower)*worst
 end
-meas tran outd_6 find outd at=696.8e-9
-meas tran outd_7 find outd at=796.8e-9
+meas tran outd_2 find outd at=296.8e-9
+meas tran outd_3 find outd at=396.8e-9
 wrdata swing.txt outd worst v(phi1) v(phi2) v(vdd)
 rusage time
 .endc

@@ -20,8 +20,8 @@ CELL = "ota_core"
 PATH = "xdut.xstage.xmdac.xamp.xopen.xcore"
 PLACE = "set devices = ( DEVICES )"
 
-# the full-swing conversions start with the seventh period
-BEGIN = 600e-9
+# the full-swing conversions start with the third period
+BEGIN = 200e-9
 VECTORS = ("outd", "worst", "phi1", "phi2", "vdd")
 
 
@@ -95,7 +95,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"devices = {count}")
-    for name in ("outd_6", "outd_7"):
+    for name in ("outd_2", "outd_3"):
         if name in figures:
             print(f"{name} = {figures[name]:.6g}")
     print(f"margin_slew_mv = {slewing * 1e3:.4f}")
