@@ -21,11 +21,16 @@ OFFSET_PHASE = 47e-9
 # the largest transistor error must stand well above the row's 0.3 mV, or the comparison cannot fail
 LEAST_SETTLING_ERROR = 1e-3
 
+# The settling-limited conversions still move after two warm-up conversions from the settled cmfb
+# charge: the first full-scale pair at 15 ns by 0.10 and 0.06 mV at typical, which doubled the
+# row's figure. The model bench's long steps do not, so only this deck keeps six.
+WARM_UP = 6
+
 
 def agreement_conversions():
     """Warm-up, the offset conversion at 0 V, then the scored conversions, as model_bench conversions
     (vin, phi2 width, previous residue, decision)."""
-    warm_up = bench.step_conversions()[0][:bench.WARM_UP]
+    warm_up = bench.warm_up_conversions(WARM_UP)
     offset = [(0.0, OFFSET_PHASE, bench.PREVIOUS_RESIDUE, 0)]
     scored = []
     for phase in SHORT_PHASES:

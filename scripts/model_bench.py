@@ -17,6 +17,8 @@ import sampling_path  # noqa: E402
 from measure.waveform import MeasureError, read_columns, read_figures  # noqa: E402
 
 STAGE_DECK = "benches/stage.sp"
+CMFB_START = "benches/cmfb_start.spice"
+STAGE_PATH = "xdut.xstage."
 NOISE_DECK = "benches/noise.sp"
 LOGIC = "build/logic/decision.spice"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -43,7 +45,7 @@ LAG_PHASE = 10e-9
 PREVIOUS_RESIDUE = 0.6
 PHASE = 47e-9
 LONG_PHASE = 100e-9
-WARM_UP = 6
+WARM_UP = 2
 KICK_SPAN = 3e-9
 EVEN_SPAN = 25e-9
 FIT_START = 0.1
@@ -126,18 +128,53 @@ def pwl(points, supply=False):
     return "pwl(" + " ".join(f"{time:.4e} {{{value:.6g}{unit}}}" for time, value in points) + ")"
 
 
+def pair(vin, phase, decision):
+    return [(vin, phase, -PREVIOUS_RESIDUE, decision), (-vin, phase, PREVIOUS_RESIDUE, -decision)]
+
+
+def warm_up_conversions(count=WARM_UP):
+    """Full-scale pairs at the normal phase, count conversions in all."""
+    return [one for _ in range(count // 2) for one in pair(STEP_INPUT, PHASE, 1)]
+
+
 def step_conversions():
     """Warm-up, the grid of long steps, the short pair and the pair at the normal phase, with the
     index of the first conversion of each group."""
-    def pair(vin, phase, decision):
-        return [(vin, phase, -PREVIOUS_RESIDUE, decision), (-vin, phase, PREVIOUS_RESIDUE, -decision)]
-
-    warm_up = [one for _ in range(WARM_UP // 2) for one in pair(STEP_INPUT, PHASE, 1)]
+    warm_up = warm_up_conversions()
     grid = [one for vin, decision in GRID for one in pair(vin, LONG_PHASE, decision)]
     lag = pair(LAG_INPUT, LAG_PHASE, 1)
     normal = pair(STEP_INPUT, PHASE, 1)
     groups = {"grid": len(warm_up), "lag": len(warm_up) + len(grid), "normal": len(warm_up) + len(grid) + 2}
     return warm_up + grid + lag + normal, groups
+
+
+def cmfb_start(root):
+    """The stage benches' start of the cmfb from its settled charge, for a deck whose mdac is the
+    top-level instance xmdac."""
+    text = (root / CMFB_START).read_text()
+    if f"{STAGE_PATH}xmdac.xamp." not in text:
+        raise BenchError(f"{CMFB_START} names no node under {STAGE_PATH}xmdac")
+    return text.replace(f"{STAGE_PATH}xmdac.", "xmdac.")
+
+
+def start_check(what):
+    """Control lines that print the cmfb's start and stop the deck where it is off: vctrl - vbp
+    against the output common mode in the operating point, and the output common mode there and
+    at the end of the first sampling phase."""
+    return f"""let start_ctrl = v(xmdac.xamp.vctrl)-v(xmdac.xamp.xopen.vbp)
+let start_cm = (v(outp)+v(outn))/2-v(vcm)
+meas tran start_ctrl_v find start_ctrl at=0
+meas tran start_cm_v find start_cm at=0
+meas tran first_cm_v find start_cm at=46e-9
+let start_ctrl_mv = start_ctrl_v*1e3
+let start_cm_mv = start_cm_v*1e3
+let first_cm_mv = first_cm_v*1e3
+print start_ctrl_mv start_cm_mv first_cm_mv
+let off = (abs(start_ctrl_mv-start_cm_mv) gt 1) + (abs(start_cm_mv) gt 50) + (abs(first_cm_mv) gt 50)
+if off gt 0
+  echo error: the cmfb does not start from its settled charge, so no {what} is read
+  quit 1
+end"""
 
 
 def conversion_deck(root, header, netlist, conversions, measured, title, waveform="steps.txt"):
@@ -177,7 +214,7 @@ xclock vdd 0 phi1 phi2 selp sel0 selm p1 p1b p1d p1db p2 p2b p2d p2db cmpclk
 xmdac vdd 0 ibias vcm vrefp vrefn inp inn outp outn p1 p1b p1d p1db p2 p2b p2d p2db
 + refp refpb ref0 ref0b refm refmb mdac
 cwcmpclk cmpclk 0 10f
-
+{cmfb_start(root)}
 * next stage with the opposite full-scale residue from its previous cycle
 bprep prep 0 v=v(vcm)+v(vpre)/2
 bpren pren 0 v=v(vcm)-v(vpre)/2
@@ -187,8 +224,9 @@ xload vdd 0 outp outn phi2 phi1 vicmnext prep pren next_stage
 .control
 set num_threads=1
 save v(outp) v(outn) v(xmdac.sump) v(xmdac.sumn) v(vdd) v(xload.p1) v(xload.p1db)
-+ v(xload.bp) v(xload.tp) v(xload.bn) v(xload.tn)
++ v(xload.bp) v(xload.tp) v(xload.bn) v(xload.tn) v(vcm) v(xmdac.xamp.vctrl) v(xmdac.xamp.xopen.vbp)
 tran 0.1n {stop:.4e}
+{start_check("held residue")}
 wrdata {waveform} v(outp)-v(outn) v(xmdac.sump)-v(xmdac.sumn)
 
 * held residue across the next stage's capacitors, halfway between its top-plate and bottom-plate edges
@@ -196,6 +234,7 @@ meas tran supply find v(vdd) at=1e-9
 let half = 0.5*supply
 let held = (v(xload.bp)-v(xload.tp))-(v(xload.bn)-v(xload.tn))
 {measures}
+rusage time
 .endc
 .end
 """
@@ -299,6 +338,7 @@ set num_threads=1
 save v(vdd) {" ".join(f"v(trim{copy})" for copy in copies)}
 tran 0.1n {stop:.4e} uic
 {measures}
+rusage time
 .endc
 .end
 """, stop
@@ -376,6 +416,7 @@ end
 ac lin 1 1meg 1meg
 let beta = mag(v(sump)-v(sumn))
 print beta
+rusage time
 .endc
 .end
 """
