@@ -32,7 +32,12 @@ vpre vpre 0 pwl(0 0.6 99.2n 0.6 99.7n -0.6 199.2n -0.6 199.7n 0.6 299.2n 0.6 299
 + 399.2n -0.6 399.7n 0.6 499.2n 0.6 499.7n -0.6 599.2n -0.6 599.7n 0.6 699.2n 0.6 699.7n -0.6
 + 799.2n -0.6 799.7n 0.6)
 
-xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 thp thn stage
+* the stage sits at the instance path that it has in pulsett, where cmfb_start.spice reaches
+* its cmfb
+.subckt band_stage vdd vss inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 thp thn
+xstage vdd vss inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 thp thn stage
+.ends band_stage
+xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 thp thn band_stage
 
 .control
 set num_threads=1
