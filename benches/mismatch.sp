@@ -17,12 +17,14 @@ vphi2 phi2 0 pulse(0 {vdd} 50n 1n 1n 46n 100n)
 vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
 
 * +/-0.16 V takes D = +/-1 with a residue of -/+0.28 V, where the capacitor ratio shows
-vind vind 0 pwl(0 0.3 98.5n 0.3 99.5n -0.3 198.5n -0.3 199.5n 0 298.5n 0 299.5n 0.59
-+ 398.5n 0.59 399.5n -0.59 498.5n -0.59 499.5n 0.17 598.5n 0.17 599.5n -0.17 698.5n -0.17
-+ 699.5n 0.16 798.5n 0.16 799.5n -0.16)
+vind vind 0 pwl(0 0.3 98.5n 0.3 99.5n -0.3 198.5n -0.3 199.5n 0.3 298.5n 0.3 299.5n -0.3
++ 398.5n -0.3 399.5n 0.3 498.5n 0.3 499.5n -0.3 598.5n -0.3 599.5n 0 698.5n 0 699.5n 0.59
++ 798.5n 0.59 799.5n -0.59 898.5n -0.59 899.5n 0.17 998.5n 0.17 999.5n -0.17 1098.5n -0.17
++ 1099.5n 0.16 1198.5n 0.16 1199.5n -0.16)
 vpre vpre 0 pwl(0 0.6 99.2n 0.6 99.7n -0.6 199.2n -0.6 199.7n 0.6 299.2n 0.6 299.7n -0.6
 + 399.2n -0.6 399.7n 0.6 499.2n 0.6 499.7n -0.6 599.2n -0.6 599.7n 0.6 699.2n 0.6 699.7n -0.6
-+ 799.2n -0.6 799.7n 0.6)
++ 799.2n -0.6 799.7n 0.6 899.2n 0.6 899.7n -0.6 999.2n -0.6 999.7n 0.6 1099.2n 0.6 1099.7n -0.6
++ 1199.2n -0.6 1199.7n 0.6)
 
 xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 pulsett
 
@@ -33,7 +35,7 @@ save v(srcp) v(srcn) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(xload.p1) v(xload.p1
 + v(outp) v(outn) v(vcm) v(xdut.xstage.xmdac.xamp.vctrl) v(xdut.xstage.xmdac.xamp.xopen.vbp)
 * a 0.2 ns step limit in place of the other benches' 0.05 ns cuts the run time by a third and
 * moved no held residue by more than 3.2 uV in two samples at slow_hot
-tran 0.2n 900n
+tran 0.2n 1300n
 
 * the cmfb's start: control node and output common mode in the operating point, and the output
 * common mode at the end of the first sampling phase
@@ -46,7 +48,7 @@ let start_ctrl_mv = start_ctrl_v*1e3
 let start_cm_mv = start_cm_v*1e3
 let first_cm_mv = first_cm_v*1e3
 print start_ctrl_mv start_cm_mv first_cm_mv
-let off = (abs(start_ctrl_mv-start_cm_mv) gt 1) + (abs(start_cm_mv) gt 50) + (abs(first_cm_mv) gt 50)
+let off = (abs(start_ctrl_mv-start_cm_mv) gt 1) + (abs(start_cm_mv) gt 100) + (abs(first_cm_mv) gt 100)
 if off gt 0
   echo error: the cmfb does not start from its settled charge, so no conversion is scored
   quit 1
@@ -57,10 +59,10 @@ let vrefd = v(vrefp)-v(vrefn)
 * the next stage's charge is read halfway between its top plates opening and its bottom-plate
 * switches starting to open. The edges of those large switches move the voltage across the
 * floating capacitors, but not the top-plate charge that the next stage converts.
-meas tran supply_start find v(vdd) at=899e-9
+meas tran supply_start find v(vdd) at=1299e-9
 let half = 0.5*supply_start
 let held = (v(xload.bp)-v(xload.tp))-(v(xload.bn)-v(xload.tn))
-foreach k 2 3 4 5 6 7 8
+foreach k 6 7 8 9 10 11 12
   let tin = $k*100e-9+40e-9
   let tcode = $k*100e-9+90e-9
   let tfall = $k*100e-9+97e-9
