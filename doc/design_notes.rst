@@ -45,6 +45,40 @@ Benches read the stage before the CMFB had settled
    common-mode error at typical fell to 11 mV, the slow_cold swing margin to +100 mV and the
    slow_cold settling time to 28.5 ns.
 
+CMFB start at vbp railed the operating point
+   To shorten the warm-up, the operating point held the CMFB's control node at vbp and its
+   refresh capacitors between vcm and vbp. The output common mode then sat 717 mV above vcm at
+   typical and 570 mV below it at slow_cold (stage bench, extracted core), and the CMFB took
+   its six periods again. The switched-capacitor CMFB settles where vctrl - vbp equals the
+   output's offset from vcm, and that offset, -17 to +25 mV over the corners, times the 60 dB
+   from the control node to the outputs is far more than the output range. The start
+   (``benches/cmfb_start.spice``) now holds the control node at vbp plus the output common mode
+   less vcm, as the noise bench does. The operating point then gives vctrl - vbp of 6.4 mV at
+   typical and -2.2 mV at slow_cold, equal to the output's offset, and the output common mode at
+   the end of the first sampling phase is 8.9 and 13.6 mV below vcm, the charge that the CMFB's
+   own switches leave. Held through 1 MH inductors, the stage transient at typical stopped at
+   498.5 ns with a time step too small on the control node, so each hold is a behavioural
+   1 mS conductance that is zero from the first time step on. The band bench at slow_cold then
+   found a second operating point with the output common mode 186 mV high, which the bench's
+   check of the start stopped on. The outputs now start the search at half the supply
+   (``.nodeset``), which gives the -2.2 mV solution there as in the stage bench.
+
+Two warm-up conversions left the stage's slow state behind
+   From the settled CMFB charge the output common mode at the end of each sampling phase is
+   within 0.9 mV of its final value after two periods, but the control node still drifts by
+   about 0.2 mV a period after five, and some figures follow it. With two warm-up conversions
+   the stage bench read the output common-mode error at typical as 32.77 mV against 34.42 mV
+   with six, both from the settled charge, a tenth of the row's margin. In the agreement bench
+   the first full-scale pair cut to 15 ns held 0.10 and 0.06 mV less error, which moved the
+   row's figure from 0.089 to 0.193 mV. In the mismatch bench at slow_hot the offset conversion
+   of one sample moved by 0.19 mV and a scored error by 0.0134 %FS, and with four warm-up
+   conversions still by 0.0048 %FS (extracted core, three samples). Each bench keeps the fewest
+   warm-up conversions whose figures stay within 5% of their margin of the six-conversion run:
+   four in the stage bench, two in the settle, band and swing benches and in the model bench's
+   block simulation, and six in the mismatch bench and in the agreement bench's conversions.
+   The startup bench still starts from zero. The figures of each run are in the README
+   (Verification cost).
+
 Comparator thresholds outside +/-Vref/4 in the stage
    At typical the stage put out D = 0 for inputs of +/-0.21 V and D = +/-1 only at
    +/-0.23 V, so both thresholds lay 60 to 80 mV outside +/-0.15 V (a ramp of conversions

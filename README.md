@@ -90,13 +90,95 @@ asserted at four places in the period.
 
 ## Verification cost
 
-The run above took 5,841 CPU-seconds (97.4 CPU-minutes) in its four signoff runs and the
-schematic stage transient, and the pulsett run took 17.1 minutes on 8 cores. The 20 mismatch
-samples are the largest part, then the model bench's block simulations at two corners and the
-agreement bench's. One stage transient at typical took 150.1 s of ngspice analysis time with
-the extracted core, while other runs shared the machine, and 97.1 s with the schematic core,
-run alone at the end. `make test` prints each bench's analysis time, the total and this
-comparison.
+`make test` prints three kinds of time. After each configuration's `signoff run` it prints the
+run's user, system and wall time as /usr/bin/time measures it, which holds all that the run
+did: the deck benches, the command benches with their own simulations, the planted faults, and
+the tools (Magic, Netgen, Icarus, Yosys, the OpenROAD flow). Then `scripts/cpu_report.py` prints
+ngspice's analysis time of each bench, summed over its corners and over every deck that a
+command bench runs, and of each planted fault's rerun. ngspice's analysis time is elapsed time,
+so it reads above the CPU time when other jobs share the machine. The last two lines are the
+whole figure: `CI CPU time` is the user and system time of every signoff run and of the
+schematic stage transient, and it is the figure that the 100 CPU-minute budget holds, and
+`CI wall time` is the wall time of the same runs, one after another. Neither counts the build
+or the unit tests.
+
+`make test` on commit c493f88, 25 December 2026, with other simulations sharing the machine,
+took 156.5 CPU-minutes and 35.3 minutes of wall time, 154.5 CPU-minutes and 33.6 minutes of it
+in the pulsett run. The time went as below (analysis times from that run's logs, wall times from
+its files where the decks printed none).
+
+| Part | Runs | ngspice analysis time | Share of the analysis time |
+|---|---|---|---|
+| mismatch | 20 samples at slow_hot | 4,289 s | 31% |
+| loops | 4 corners | 2,297 s | 17% |
+| band | 4 corners | 1,758 s | 13% |
+| stage | 4 corners | 957 s | 7% |
+| settle | 4 corners | 854 s | 6% |
+| swing | 4 corners | 726 s | 5% |
+| startup | 4 corners | 568 s | 4% |
+| dc_gain, noise, switches | 4 corners each | 105 s | 1% |
+| model | slow_hot, slow_cold | about 12 minutes wall each | 16% with agreement |
+| agreement | typical | about 12 minutes wall | |
+| logic, reset, flow | one each | 2 s and 65 s wall | |
+| thresholds | not in CI | | |
+
+The three planted faults of the pulsett configuration ran in 243 s of wall time side by side.
+cf_three_units reran the stage bench at typical (87.5 s), cs_unit_long the model bench at
+slow_hot and slow_cold (4 minutes wall for the pair, the largest), and code_bits_swapped the
+logic bench (1 s). The block configurations took 9.7 s (booster_n), 9.7 s (booster_p) and
+16.4 s (ota_core, with its layout fault) of CPU time, and the schematic stage transient 82.6 s.
+In the model bench the flip-around steps take about 40% of a corner's time and the ten
+comparator copies about a third, each copy a deck of its own.
+
+Every stage bench but startup now starts the switched-capacitor CMFB from its settled charge
+(`benches/cmfb_start.spice`) and runs fewer warm-up conversions (design notes, "Two warm-up
+conversions left the stage's slow state behind").
+
+The table compares each changed bench with its six-conversion version on commit 9bd7cd9 (both
+`signoff sim signoff/pulsett.toml BENCH --corner CORNER`, with `--samples 3` for mismatch,
+extracted core). A cut is kept where every figure stays within 5% of its margin to the row's
+limit. The CPU time is the user time of
+the whole `signoff sim`, on a machine that other simulations shared, so the same deck read from
+91 to 132 s in two runs.
+
+| Bench | Warm-up | Figure | Corner | Six conversions | Cut | CPU time, s |
+|---|---|---|---|---|---|---|
+| stage | 4 | error_pct, %FS | typical | 0.01598 | 0.01578 | 165.8 to 90.8 |
+| | | vocm_error_mv | typical | 34.344 | 33.981 | |
+| | | vocm_slew_mv | typical | 157.98 | 157.64 | |
+| | | error_pct, %FS | slow_cold | 0.01031 | 0.01005 | 164.7 to 123.7 |
+| | | vocm_error_mv | slow_cold | 62.974 | 63.175 | |
+| settle | 2 | settle_ns | typical | 19.2975 | 19.3001 | 102.9 to 79.7 |
+| | | settle_ns | slow_cold | 27.6273 | 27.6381 | 113.7 to 57.9 |
+| band | 2 | error_pct, %FS | typical | 0.01981 | 0.01971 | 137.4 to 66.6 |
+| | | error_pct, %FS | slow_cold | 0.01222 | 0.01183 | 134.7 to 66.8 |
+| swing | 2 | margin_mv | typical | -40.490 | -38.971 | 73.9 to 48.6 |
+| | | margin_mv | slow_cold | 16.538 | 17.109 | 87.3 to 32.0 |
+| model | 2 | sndr_db | slow_cold | 59.378 | 59.391 | 254.2 to 232.9 |
+| | | sfdr_db | slow_cold | 65.781 | 65.814 | |
+| | | sndr_db | slow_hot | 60.076 | 60.068 | 245.2 to 236.9 |
+| | | sfdr_db | slow_hot | 77.316 | 77.235 | |
+| agreement | 6, steps 2 | residue_mv | typical | 0.0894 | 0.0869 | 265.9 to 198.0 |
+| mismatch | 6 | error_pct of samples 1, 2, 3, %FS | slow_hot | 0.01604, 0.01109, 0.00862 | 0.01617, 0.01103, 0.00864 | 249.8 to 168.9 for the three, the first run three at once |
+
+In the stage bench every conversion's error stays within 0.0005 %FS of the six-conversion run,
+and in the band bench within 0.0015 %FS. The model's gain, feedback factor, kicks, slew rate,
+hold delay, capacitor ratio and freeze gain error move by 0.15% or less, while the settling rows'
+small tail terms move more (at slow_hot the lag amplitude of one row from 1.158 to 1.274 mV at
+the start of the phase, which decays in 5 ns), and the model's own errors on the agreement's
+conversions move by 4 uV or less. Two warm-up conversions in the stage bench read the output
+common-mode error 1.6 mV low at typical, a tenth of its margin, in the agreement bench doubled
+its figure (0.193 mV), and in the mismatch bench moved a sample's error by up to 0.0134 %FS; four
+in the mismatch bench still moved one by 0.0048 %FS (5.2% of its margin). The output_cm row at
+slow_cold and the saturation row at typical are missed on commit 9bd7cd9 with six conversions,
+and the cut moves neither across its limit.
+
+The cut is not yet measured on a whole run. Scaled by each bench's simulated time, it takes
+about 10% off the run on c493f88, and by the CPU times of the single runs above, which also hold
+the start's own effect, about 15%: 133 to 140 CPU-minutes for that run, still 33 to 40
+CPU-minutes over the budget. The 20 mismatch
+samples remain the largest part and keep their six warm-up conversions. The loops bench is next:
+its 3 us transient, which finds the CMFB's level before the AC runs, could take the same start.
 
 ## Set-up
 
