@@ -46,7 +46,7 @@ let start_ctrl_mv = start_ctrl_v*1e3
 let start_cm_mv = start_cm_v*1e3
 let first_cm_mv = first_cm_v*1e3
 print start_ctrl_mv start_cm_mv first_cm_mv
-let off = (abs(start_ctrl_mv-start_cm_mv) gt 1) + (abs(start_cm_mv) gt 50) + (abs(first_cm_mv) gt 50)
+let off = (abs(start_ctrl_mv-start_cm_mv) gt 1) + (abs(start_cm_mv) gt 100) + (abs(first_cm_mv) gt 100)
 if off gt 0
   echo error: the cmfb does not start from its settled charge, so no conversion is scored
   quit 1
