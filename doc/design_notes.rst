@@ -542,7 +542,9 @@ Settling fit failed on an unsettled step
    carried the CMFB's start-up ringing and the fit missed the held error (0.141 mV simulated,
    -0.003 mV fitted at typical). The block simulation now runs six warm-up conversions into a
    next stage that holds the opposite residue, as the stage bench does, and the model settles
-   with a slew segment, a damped ring and a doublet.
+   with a slew segment, a damped ring and a doublet. Since the CMFB starts from its settled
+   charge (Stage timing, "CMFB start at vbp railed the operating point") two warm-up
+   conversions serve again, and the fit meets the held error at typical, slow_hot and slow_cold.
 
 Rising and falling steps held different errors
    After the loop closed earlier and the sinks moved to their own bias leg, the model bench
