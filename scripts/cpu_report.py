@@ -43,13 +43,13 @@ def main(folder):
         if not decks[bench]:
             print(f"{bench:12} {runs[bench]:5d}      -           -  (no ngspice deck)")
             continue
-        note = f"  ({missing[bench]} decks without a time)" if missing[bench] else ""
+        note = f"  ({missing[bench]} untimed)" if missing[bench] else ""
         print(f"{bench:12} {runs[bench]:5d} {decks[bench]:6d} {seconds[bench]:11.1f}{note}")
     print(f"{'total':12} {sum(runs.values()):5d} {sum(decks.values()):6d} {sum(seconds.values()):11.1f}")
     for fault in sorted(path for path in (Path(folder) / "faults").glob("*") if path.is_dir()):
         seconds, runs, missing, decks = bench_times(fault / "run" / "spec")
         benches = ", ".join(sorted(runs)) or "no bench"
-        note = f" ({sum(missing.values())} decks without a time)" if sum(missing.values()) else ""
+        note = f" ({sum(missing.values())} untimed)" if sum(missing.values()) else ""
         print(f"fault {fault.name}: {benches}, {sum(runs.values())} runs, {sum(decks.values())} decks, "
               f"{sum(seconds.values()):.1f} s{note}")
     return 0
