@@ -146,7 +146,7 @@ the whole `signoff sim`, on a machine that other simulations shared, so the same
 | stage | 4 | error_pct, %FS | typical | 0.01598 | 0.01578 | 165.8 to 90.8 |
 | | | vocm_error_mv | typical | 34.344 | 33.981 | |
 | | | vocm_slew_mv | typical | 157.98 | 157.64 | |
-| | | error_pct, %FS | slow_cold | 0.01031 | 0.01005 | 164.7 to 123.7 |
+| | | error_pct, %FS | slow_cold | 0.01031 | 0.01005 | 164.7 to 78.7 |
 | | | vocm_error_mv | slow_cold | 62.974 | 63.175 | |
 | settle | 2 | settle_ns | typical | 19.2975 | 19.3001 | 102.9 to 79.7 |
 | | | settle_ns | slow_cold | 27.6273 | 27.6381 | 113.7 to 57.9 |
@@ -159,7 +159,7 @@ the whole `signoff sim`, on a machine that other simulations shared, so the same
 | | | sndr_db | slow_hot | 60.076 | 60.068 | 245.2 to 236.9 |
 | | | sfdr_db | slow_hot | 77.316 | 77.235 | |
 | agreement | 6, steps 2 | residue_mv | typical | 0.0894 | 0.0869 | 265.9 to 198.0 |
-| mismatch | 6 | error_pct of samples 1, 2, 3, %FS | slow_hot | 0.01604, 0.01109, 0.00862 | 0.01617, 0.01103, 0.00864 | 249.8 to 168.9 for the three, the first run three at once |
+| mismatch | 6 | error_pct of samples 1, 2, 3, %FS | slow_hot | 0.01604, 0.01109, 0.00862 | 0.01609, 0.01103, 0.00873 | 249.8 to 168.9 for the three, the first run three at once |
 
 In the stage bench every conversion's error stays within 0.0005 %FS of the six-conversion run,
 and in the band bench within 0.0015 %FS. The model's gain, feedback factor, kicks, slew rate,
