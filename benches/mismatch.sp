@@ -3,6 +3,7 @@ Pulsett stage: one mismatch sample, conversions at 0, +/- 0.59, +/- 0.17 and +/-
 .include ../spice/pulsett.spice
 .include load.spice
 .include harness.spice
+.include cmfb_start.spice
 .param vdd=1.8
 .param vref=0.6
 
@@ -31,9 +32,27 @@ xdut vdd 0 inp inn vrefp vrefn vcm ibias phi1 phi2 rst_n outp outn d1 d0 pulsett
 set num_threads=1
 save v(srcp) v(srcn) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(xload.p1) v(xload.p1db)
 + v(xload.bp) v(xload.tp) v(xload.bn) v(xload.tn)
++ v(outp) v(outn) v(vcm) v(xdut.xstage.xmdac.xamp.vctrl) v(xdut.xstage.xmdac.xamp.xopen.vbp)
 * a 0.2 ns step limit in place of the other benches' 0.05 ns cuts the run time by a third and
 * moved no held residue by more than 3.2 uV in two samples at slow_hot
 tran 0.2n 1300n
+
+* the cmfb's start: control node and output common mode in the operating point, and the output
+* common mode at the end of the first sampling phase
+let start_ctrl = v(xdut.xstage.xmdac.xamp.vctrl)-v(xdut.xstage.xmdac.xamp.xopen.vbp)
+let start_cm = (v(outp)+v(outn))/2-v(vcm)
+meas tran start_ctrl_v find start_ctrl at=0
+meas tran start_cm_v find start_cm at=0
+meas tran first_cm_v find start_cm at=46e-9
+let start_ctrl_mv = start_ctrl_v*1e3
+let start_cm_mv = start_cm_v*1e3
+let first_cm_mv = first_cm_v*1e3
+print start_ctrl_mv start_cm_mv first_cm_mv
+let off = (abs(start_ctrl_mv-start_cm_mv) gt 1) + (abs(start_cm_mv) gt 100) + (abs(first_cm_mv) gt 100)
+if off gt 0
+  echo error: the cmfb does not start from its settled charge, so no conversion is scored
+  quit 1
+end
 
 let vind = v(srcp)-v(srcn)
 let vrefd = v(vrefp)-v(vrefn)
