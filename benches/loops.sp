@@ -72,20 +72,13 @@ ibp1n 0 b1pn dc 0 ac 0
 vcm1 c1f c1 dc 0 ac 0
 icm1 0 c1f dc 0 ac 0
 
-* The cmfb control node is held at the value the transient settles at, trimmed by the output
-* common mode, because its gain to the outputs is near 60 dB and the transient value alone
-* puts the op point at a rail. The inductors are a short at DC. They are 1 MH in the transient,
-* where they pass under a picoampere, and 1e15 H from the operating point on, which is open from
-* 10 Hz up, so the loops are measured through the cmfb's own capacitors.
-lh2 c2f h2 1e6
-bh2 h2 0 v = v(hb2) + v(ks)*((v(o2p)+v(o2n))/2 - v(ht2))
-vhb2 hb2 0 dc 0.7
-vht2 ht2 0 dc {vdd/2}
-lh1 c1f h1 1e6
-bh1 h1 0 v = v(hb1) + v(ks)*((v(o1p)+v(o1n))/2 - v(ht1))
-vhb1 hb1 0 dc 0.7
-vht1 ht1 0 dc {vdd/2}
-vks ks 0 dc 0
+* The switched-capacitor cmfb settles where vctrl - vbp equals the output common mode less vcm,
+* so the operating point holds each control node there through an inductor. 1e15 H is a short
+* at DC and open from 10 Hz up, so the loops are measured through the cmfb's own capacitors.
+lh2 c2f h2 1e15
+bh2 h2 0 v = v(x2.vbp) + (v(o2p)+v(o2n))/2 - v(vcm)
+lh1 c1f h1 1e15
+bh1 h1 0 v = v(x1.vbp) + (v(o1p)+v(o1n))/2 - v(vcm)
 
 .control
 set num_threads=1
@@ -95,21 +88,7 @@ save v(vdd) v(c2f) v(c1f) v(o2p) v(o2n) v(o1p) v(o1n) v(i2p) v(i2n) v(vicm2) v(i
 + v(b2np) v(g2np) vbn2p#branch v(b2nn) v(g2nn) vbn2n#branch v(b2pp) v(g2pp) vbp2p#branch
 + v(b2pn) v(g2pn) vbp2n#branch vcm2#branch v(b1np) v(g1np) vbn1p#branch v(b1nn) v(g1nn)
 + vbn1n#branch v(b1pp) v(g1pp) vbp1p#branch v(b1pn) v(g1pn) vbp1n#branch vcm1#branch vm2p#branch
-+ vm2n#branch
-tran 0.1n 3u
-meas tran hold2 find v(c2f) at=2945n
-meas tran hold1 find v(c1f) at=2945n
-let ocm2t = (v(o2p)+v(o2n))/2
-let ocm1t = (v(o1p)+v(o1n))/2
-meas tran ocm2 find ocm2t at=2945n
-meas tran ocm1 find ocm1t at=2945n
-alter vhb2 dc = $&hold2
-alter vhb1 dc = $&hold1
-alter vht2 dc = $&ocm2
-alter vht1 dc = $&ocm1
-alter vks dc = 1
-alter lh2 = 1e15
-alter lh1 = 1e15
++ vm2n#branch v(x2.vbp) v(x1.vbp)
 op
 
 * levels that the margins rest on: output common mode at half the supply, top plates at
