@@ -104,8 +104,9 @@ crossings: all
 thresholds: all
 	signoff sim -j 2 signoff/pulsett.toml thresholds --corner typical,slow_hot,slow_cold,fast_cold
 
+MISMATCH_JOBS ?= 2
 mismatch40: all
-	signoff sim -j 2 signoff/pulsett.toml mismatch --samples 40
+	signoff sim -j $(MISMATCH_JOBS) signoff/pulsett.toml mismatch --samples 40 --out build/mismatch40
 
 # 64 conversions of a near-Nyquist tone on the transistors and on the model, recorded in doc/tone.rst
 TONE_CORNERS ?= slow_hot,typical

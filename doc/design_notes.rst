@@ -35,6 +35,26 @@ Outputs railed in the non-overlap gap
    railed, so every step slewed 2.1 V. The short is now driven by p2db and stays closed
    whenever Cf is open. The step now starts within 20 mV of 0.
 
+Output common mode and swing read at one instant
+   The stage bench read the output common mode 96 ns into each period and the swing bench read
+   each device 0.7 ns before phi2 fell, so neither saw the excursions while the residue slews.
+   Both now read every phase in the waveform from the offset conversion on
+   (``measure/levels.py``): the amplification phase from the instant the residue is within 1%
+   of its final value (or 1 mV), and the sampling phase from the instant the output short has
+   brought the differential output within the same band of its final value. What lies before
+   those instants is printed as ``vocm_slew_mv`` and ``margin_slew_mv`` and gates nothing. On
+   the drawn core (stage and swing benches, commit 9bd7cd9, schematic booster_n of the previous
+   form) the whole sampling phase read 52 to 160 mV of common-mode error and a swing margin
+   down to -117 mV at fast_cold, all within the first 2 to 6 ns of phi1. There the top plates
+   are reset, the open-loop amplifier is kicked, and its folding nodes part by up to 0.8 V
+   before the loops recover. The next stage does not sample in that time.
+
+   Tying both outputs to vcm in phi1 through two more sw_out cells was tried (stage bench,
+   scratch netlist). It held the sampling phase within 4 to 26 mV at typical, slow_hot and
+   fast_cold, but it left 54 mV at the first instant of one sampling phase at slow_cold, cost
+   1.5 ns of settling at slow_cold, and leaves the common-mode loop in phi1 with no unity-gain
+   crossing for the loops bench to read. It was not kept.
+
 Benches read the stage before the CMFB had settled
    With three warm-up conversions the output common mode of the first scored conversions read
    0.80 V against 0.90 V at typical (97 mV, stage bench, schematic). With two, the swing bench
