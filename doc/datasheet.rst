@@ -11,10 +11,11 @@ gain-boosted by booster_n and the PMOS cascodes by booster_p, each with its own 
 CMFB, and a switched-capacitor CMFB holds the amplifier's output common mode at vdd/2. The
 decision register and the reference-select encoder are sky130_fd_sc_hd cells.
 
-ota_core, booster_n, booster_p and the five switch cells are drawn in Magic. Every figure of
-the converting stage is simulated with the first three cells extracted and the other cells as
-schematics with junction areas and estimated wire loads ("extracted core" below), unless the
-figure says otherwise, because the run behind them came before the switch cells were drawn.
+ota_core, booster_n, booster_p, the capacitor array and the five switch cells are drawn in
+Magic. Every figure of the converting stage is simulated with these cells extracted and the
+other cells (bias, cmfb, comparator, ladder, clock_gen and the logic) as schematics with
+junction areas and estimated wire loads ("extracted cells" below), unless the figure says
+otherwise.
 
 Operating conditions
 --------------------
@@ -161,8 +162,12 @@ Decision logic
 Amplifier
    The folded-cascode OTA runs its input pair at 200 uA and each NMOS sink at 200 uA. The
    boosters hold the cascode sources at vrefn and vrefp, which come from diode-follower
-   references in the bias cell, so the headroom that they protect tracks the devices. The
-   output CMFB samples the outputs on p1 and refreshes its control charge on p2.
+   references in the bias cell, so the headroom that they protect tracks the devices. Each
+   booster's continuous-time CMFB steers a share of its own tail into the folding nodes, and
+   booster_n's runs on 16 uA tails, 6 sigma of range against mismatch. Each output of booster_n
+   has a clamp that holds the NMOS cascode gate a threshold below vcn while the main pair slews,
+   so the folding nodes recover sooner. The output CMFB samples the outputs on p1 and refreshes
+   its control charge on p2.
 
 Real-number model
 -----------------
@@ -501,7 +506,8 @@ Layout
 .. image:: layout_cap_array.png
 
 ota_core, booster_n and booster_p as drawn by ``layout/*.tcl``, with the A and B fingers of
-each matched pair shaded red and blue and the dummies grey. ota_core's input pair is a
+each matched pair shaded red and blue and the dummies grey. Every matched row ends on a
+tied-off dummy at both ends. ota_core's input pair is a
 two-row common centroid (ABBA over BAAB) with dummies at both ends of each row. cap_array
 holds Cs and Cf of the positive half (red, blue) and of the negative half (orange, green) on
 one centroid in each half, inside a ring of dummy units (grey). Each cell is DRC-clean in
