@@ -47,9 +47,9 @@ def write_table(table, out, commit):
              "Each block's shortest bench, run by ``make crossings`` at the crossings of the",
              "specification's ranges below. The second table is the sign-off command's own table of",
              "that run, retyped by scripts/crossings.py, with the worst value over the crossings and",
-             f"its verdict. The run was made on commit {commit} with ota_core, booster_n and booster_p",
-             "extracted and the other cells as schematics; signoff calls a row whose bench holds any",
-             "schematic cell 'met on the schematic'.", "",
+             f"its verdict. The run was made on commit {commit} with ota_core, booster_n, booster_p,",
+             "cap_array and the five switch cells extracted and the other cells as schematics; signoff",
+             "calls a row whose bench holds any schematic cell 'met on the schematic'.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Crossing", "     - Process, supply, temperature, passives"]
     for where, (process, vdd, temp, passives) in CROSSINGS.items():
