@@ -1433,7 +1433,7 @@ Dummy tie beside a ring via
 
 Settling at slow_hot slower with the drawn switches
    With every leaf that is drawn now in the stage, the settle bench read 29.76 ns at slow_hot
-   (``signoff sim signoff/pulsett.toml settle``, commit 05ec23c), against 23.59 ns with only the
+   (``signoff sim signoff/pulsett.toml settle``, commit 05ec23c; 31.26 ns in the whole run on a clean clone of 06dddf4), against 23.59 ns with only the
    core drawn (commit c493f88), and the main loop's unity-gain frequency there fell from 42.0 to
    35.6 MHz (loops bench). Runs of the settle bench at slow_hot from scratch copies of the
    configuration, each with booster_n as a schematic without its clamps and one switch cell
