@@ -32,57 +32,64 @@ inp, inn   +----v-------------------------+    |
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 4f5f80e, 25 December 2026, whose four `signoff run`s
-each ended `SIGNOFF PASS`. ota_core, booster_n and booster_p are drawn in Magic, and every
-stage bench simulates their extraction (each device's fingers merged) with the other cells as
-schematics with junction areas and estimated wire loads; that is "extracted core" below.
-signoff itself calls such a row "met on the schematic", because its bench holds undrawn cells.
-Noise is an estimate from .noise. The model rows take every parameter from block simulations
-on the extracted core at the same corner: gain, the capacitor ratio, settling, slew, the kicks
-at phi2's start and the held-residue timing from steps of the MDAC, beta from its feedback
-network, the noise from the noise bench, comparator offsets and capacitor ratio sigma from a
-fixed-seed mismatch run of the sub-ADC front end, and the input tracking from the sampling path.
+From `make test` on a clean clone of commit 4f38b1e, 25 December 2026, with one other
+simulation job on the machine. ota_core, booster_n, booster_p, cap_array and the five switch
+cells are drawn in Magic, and every stage bench simulates their extraction (each device's
+fingers merged, tied-off dummies left out) with bias, cmfb, the comparators, the ladder,
+clock_gen and the logic as schematics with junction areas and estimated wire loads; that is
+"extracted cells" below. signoff itself calls such a row "met on the schematic", because its
+bench holds undrawn cells. Noise is an estimate from .noise. The model rows take every
+parameter from block simulations on the same netlists at the same corner: gain, the capacitor
+ratio, settling, slew, the kicks at phi2's start and the held-residue timing from steps of the
+MDAC, beta from its feedback network, the noise from the noise bench, comparator offsets and
+capacitor ratio sigma from a fixed-seed mismatch run of the sub-ADC front end, and the input
+tracking from the sampling path. The output common mode and the swing margin are read over the
+settled part of every amplification and sampling phase; the peaks while the residue slews or
+the output short collapses it are printed beside them (`vocm_slew_mv`, at most 151.8 mV at
+fast_cold, and `margin_slew_mv`, at least -134.8 mV at typical) and gate nothing.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_typical | at most 0.1 %FS | 0.01601 %FS | typical | extracted core | met |
-| function | at most 0.1 %FS | 0.02599 %FS | fast_cold | extracted core | met |
-| output_cm | at most 50 mV | 13.922 mV | fast_cold | extracted core | met |
-| power | at most 3 mW | 1.2999 mW | typical | extracted core | met |
-| settling | at most 40 ns | 27.62 ns | slow_cold | extracted core | met |
-| settling_30ns | at most 30 ns | 27.62 ns | slow_cold | extracted core | met (stretch) |
-| dc_gain | at least 80 dB | 93.847 dB | slow_hot | extracted core | met |
-| mismatch | at least 0.95 | 0.95 | slow_hot, 20 samples | extracted core | met |
-| pm_main | at least 60 deg | 88.052 deg | slow_hot | extracted core | met |
-| pm_cm | at least 55 deg | 70.562 deg | slow_cold | extracted core | met |
-| pm_booster_n | at least 45 deg | 64.537 deg | fast_cold | extracted core | met |
-| pm_booster_p | at least 45 deg | 61.954 deg | fast_cold | extracted core | met |
-| pm_booster_n_cm | at least 45 deg | 92.167 deg | slow_cold | extracted core | met |
-| pm_booster_p_cm | at least 45 deg | 87.325 deg | fast_cold | extracted core | met |
-| noise | at most 250 uV | 215.5 uV | fast_cold, 85 C | extracted core | met |
-| model_sndr | at least 57 dB | 59.381 dB | slow_cold | model | met |
-| model_sfdr | at least 70 dB | 65.798 dB | slow_cold | model | missed (stretch) |
-| model_agreement | at most 0.3 mV | 0.0916 mV | typical | model and extracted core | met |
-| redundancy | at most 0.1 %FS | 0.02923 %FS | fast_cold | extracted core | met |
-| saturation | at least 0 mV | 49.503 mV | slow_hot | extracted core | met |
-| startup | at most 0.1 %FS | 0.03041 %FS | slow_cold | extracted core | met |
+| function_typical | at most 0.1 %FS | 0.01013 %FS | typical | extracted cells | met |
+| function | at most 0.1 %FS | 0.01708 %FS | fast_cold | extracted cells | met |
+| output_cm | at most 50 mV | 38.425 mV | fast_cold | extracted cells | met |
+| power | at most 3 mW | 1.3249 mW | typical | extracted cells | met |
+| settling | at most 40 ns | 31.219 ns | slow_hot | extracted cells | met |
+| settling_30ns | at most 30 ns | 31.219 ns | slow_hot | extracted cells | missed (stretch) |
+| dc_gain | at least 80 dB | 94.302 dB | slow_hot | extracted cells | met |
+| mismatch | at least 0.95 | 1 (20 of 20, worst 0.0314 %FS) | slow_hot, 20 samples | extracted cells | met |
+| pm_main | at least 60 deg | 88.194 deg | slow_cold | extracted cells | met |
+| pm_cm | at least 55 deg | 70.169 deg | slow_cold | extracted cells | met |
+| pm_booster_n | at least 45 deg | 63.747 deg | fast_cold | extracted cells | met |
+| pm_booster_p | at least 45 deg | 61.567 deg | fast_cold | extracted cells | met |
+| pm_booster_n_cm | at least 45 deg | 88.53 deg | typical | extracted cells | met |
+| pm_booster_p_cm | at least 45 deg | 86.993 deg | fast_cold | extracted cells | met |
+| noise | at most 250 uV | 206.69 uV | fast_cold, 85 C | extracted cells | met |
+| model_sndr | at least 57 dB | 58.98 dB | slow_cold | model | met |
+| model_sfdr | at least 70 dB | 64.404 dB | slow_cold | model | missed (stretch) |
+| model_agreement | at most 0.3 mV | 0.6874 mV | typical | model and extracted cells | missed |
+| redundancy | at most 0.1 %FS | 0.02242 %FS | fast_cold | extracted cells | met |
+| saturation | at least 0 mV | 37.162 mV | slow_hot | extracted cells | met |
+| startup | at most 0.1 %FS | 0.02702 %FS | slow_cold | extracted cells | met |
 | logic_bench | at most 0 | 0 | typical | RTL and gates, behind the model | met |
 | logic_reset | at most 0 | 0 | typical | RTL and gates | met |
 | logic_routed | at most 0 | 0 | typical | routed logic | met |
 | logic_slack_slow | at least 0 ns | 0.265 ns | typical | routed logic | met |
 | logic_slack_fast | at least 0 ns | 0.42 ns | typical | routed logic | met |
-| switch_ron_in | at most 250 ohm | 223.41 ohm | slow_cold | schematic | met |
-| switch_ron_ref | at most 300 ohm | 289.21 ohm | slow_cold | schematic | met |
-| switch_ron_fb | at most 300 ohm | 289.21 ohm | slow_cold | schematic | met |
+| switch_ron_in | at most 250 ohm | 218.84 ohm | slow_cold | extracted cells | met |
+| switch_ron_ref | at most 300 ohm | 286.8 ohm | slow_cold | extracted cells | met |
+| switch_ron_fb | at most 300 ohm | 286.8 ohm | slow_cold | extracted cells | met |
 
-The mismatch row is met at exactly 19 of 20 samples. The sample that misses, and its cause
-in booster_n's CMFB range, stand on the pending list. The model's stretch SFDR is missed at
-slow_cold (65.8 dB, 77.3 dB at slow_hot), where the input switches' halves cross over in weak
-inversion; it too stands on the pending list. The three drawn cells have one row each in their
-own configurations (`signoff/ota_core.toml`, `booster_n.toml`, `booster_p.toml`), which also
-hold DRC, LVS and the planted layout fault. The datasheet (`doc/datasheet.rst`) gives the
-loops, the settling, the model's spectrum and the layouts, and `doc/tone.rst` the tone through
-the transistors and the model.
+The model's agreement with the transistors is missed: the drawn switch cells made the stage
+settle slower, so the conversions that the agreement bench cuts short now err by up to 18 mV on
+the transistors, and the model settles a few percent slower than they do. It stands on the
+pending list, and the run ends `SIGNOFF OPEN` while it does. The two stretch rows are missed at
+one corner each, the model's SFDR at slow_cold and the 30 ns settling at slow_hot, and both stand
+on the pending list with their causes. Each drawn cell has one row in its own configuration
+(`signoff/CELL.toml`), which also holds its DRC, its LVS and, for ota_core and cap_array, a
+planted layout fault. The datasheet (`doc/datasheet.rst`) gives the loops, the settling, the
+model's spectrum and the layouts, and `doc/tone.rst` the tone through the transistors and the
+model.
 
 The logic bench drives the RTL and the synthesised netlist from the real-number model's
 comparators and checks the selects and the codes against the model's inputs, with rst_n
@@ -102,10 +109,18 @@ schematic stage transient, and it is the figure that the 100 CPU-minute budget h
 `CI wall time` is the wall time of the same runs, one after another. Neither counts the build
 or the unit tests.
 
-`make test` on commit c493f88, 25 December 2026, with other simulations sharing the machine,
-took 156.5 CPU-minutes and 35.3 minutes of wall time, 154.5 CPU-minutes and 33.6 minutes of it
-in the pulsett run. The time went as below (analysis times from that run's logs, wall times from
-its files where the decks printed none).
+The run above took 62.4 CPU-minutes (3,746 s of user and system time) and 12.7 minutes of
+wall time on 8 cores, 60.4 CPU-minutes and 11.1 minutes of it in the pulsett run, with one
+other simulation job on the machine. ngspice's analysis time in that run, summed by bench:
+mismatch 1,051 s (20 samples), stage 389 s, startup 364 s, model 349 s (two corners), band
+279 s, settle 256 s, agreement 178 s, swing 132 s, dc_gain 97 s, loops 66 s, noise 7 s. The
+three planted faults of the pulsett configuration took 202 s of wall time side by side. One
+stage transient at typical takes about twice its time on the schematic cells.
+
+`make test` on commit c493f88, before the cuts below, with other simulations sharing the
+machine, took 156.5 CPU-minutes and 35.3 minutes of wall time, 154.5 CPU-minutes and 33.6
+minutes of it in the pulsett run. The time went as below (analysis times from that run's logs,
+wall times from its files where the decks printed none).
 
 | Part | Runs | ngspice analysis time | Share of the analysis time |
 |---|---|---|---|
@@ -173,12 +188,11 @@ in the mismatch bench still moved one by 0.0048 %FS (5.2% of its margin). The ou
 slow_cold and the saturation row at typical are missed on commit 9bd7cd9 with six conversions,
 and the cut moves neither across its limit.
 
-The cut is not yet measured on a whole run. Scaled by each bench's simulated time, it takes
-about 10% off the run on c493f88, and by the CPU times of the single runs above, which also hold
-the start's own effect, about 15%: 133 to 140 CPU-minutes for that run, still 33 to 40
-CPU-minutes over the budget. The 20 mismatch
-samples remain the largest part and keep their six warm-up conversions. The loops bench is next:
-its 3 us transient, which finds the CMFB's level before the AC runs, could take the same start.
+The loops bench no longer runs a 3 us transient to find the CMFB's level before its AC runs.
+Its operating point holds each control node where the switched-capacitor CMFB settles (vctrl
+less vbp at the output common mode less vcm), which moved every margin by at most 0.01 deg at
+typical and slow_hot and took its analysis time from 437.7 s to 66.4 s over the four corners.
+The 20 mismatch samples remain the largest part and keep their six warm-up conversions.
 
 ## Set-up
 
