@@ -115,7 +115,7 @@ other simulation job on the machine. ngspice's analysis time in that run, summed
 mismatch 1,051 s (20 samples), stage 389 s, startup 364 s, model 349 s (two corners), band
 279 s, settle 256 s, agreement 178 s, swing 132 s, dc_gain 97 s, loops 66 s, noise 7 s. The
 three planted faults of the pulsett configuration took 202 s of wall time side by side. One
-stage transient at typical takes about twice its time on the schematic cells.
+stage transient at typical took 100.6 s of analysis time with the extracted cells and 67.6 s on the schematic cells.
 
 `make test` on commit c493f88, before the cuts below, with other simulations sharing the
 machine, took 156.5 CPU-minutes and 35.3 minutes of wall time, 154.5 CPU-minutes and 33.6
