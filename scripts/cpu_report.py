@@ -56,7 +56,7 @@ def main(folder):
 
 
 def stage_cost(extracted, schematic):
-    """Analysis time of one stage transient at typical in two runs: extracted core, schematic core."""
+    """Analysis time of one stage transient at typical in two runs: extracted cells, schematic cells."""
     found = []
     for folder in (extracted, schematic):
         log = Path(folder) / "spec" / "stage" / "typical" / "run.log"
@@ -65,8 +65,8 @@ def stage_cost(extracted, schematic):
             print(f"error: {log} holds no single analysis time", file=sys.stderr)
             return 1
         found.append(float(times[0]))
-    print(f"one stage transient at typical: {found[0]:.1f} s with the extracted core, "
-          f"{found[1]:.1f} s with the schematic core, ratio {found[0] / found[1]:.2f}")
+    print(f"one stage transient at typical: {found[0]:.1f} s with the extracted cells, "
+          f"{found[1]:.1f} s with the schematic cells, ratio {found[0] / found[1]:.2f}")
     return 0
 
 
