@@ -50,9 +50,9 @@ layout-png: $(LAYOUTS)
 RUN := build/signoff/pulsett/spec
 plots:
 	$(PYTHON) scripts/plot_datasheet.py bode $(RUN)/loops/slow_hot doc/loops_slow_hot.png \
-	  --title "loop gains at slow_hot (ss, 1.62 V, 85 C), extracted core"
-	$(PYTHON) scripts/plot_settle.py $(RUN)/settle/slow_cold doc/settle_slow_cold.png \
-	  --title "settle bench at slow_cold (ss, 1.62 V, -40 C), extracted core"
+	  --title "loop gains at slow_hot (ss, 1.62 V, 85 C), extracted cells"
+	$(PYTHON) scripts/plot_settle.py $(RUN)/settle/slow_hot doc/settle_slow_hot.png \
+	  --title "settle bench at slow_hot (ss, 1.62 V, 85 C), extracted cells"
 	$(PYTHON) scripts/plot_datasheet.py model $(RUN)/model/slow_hot doc/model_slow_hot.png \
 	  --title "model at slow_hot, 4096 samples, 1993 cycles"
 

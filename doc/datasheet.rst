@@ -141,9 +141,8 @@ Sampling
    corner. The p halves' n-wells sit at vrefp, the top of the signal range, so they see less
    body effect and the n half can carry most of the range with a twentieth of the p half's
    channel charge per unit of conductance. What remains of the level-dependent delay from the
-   source to the bottom plates (30 ps over the range at slow_hot, 59 ps at slow_cold, from the
-   model bench's sampling-path simulation in the run under Results, schematic switches with the
-   extracted core) is the
+   source to the bottom plates (33 ps over the range at slow_hot, from the model bench's
+   sampling-path simulation in the run under Results, extracted cells) is the
    stage's main source of harmonic distortion at high input frequency. An input above vrefp,
    such as the 0.9 V overrange, forward biases those wells' junctions.
 
@@ -199,52 +198,53 @@ the corner it runs at, on the same netlists as the stage benches.
    * - beta
      - summing nodes over outputs at 1 MHz, amplification phase at D = 0, closed as the loops
        bench closes it
-     - 0.419
+     - 0.411
    * - cap_ratio
      - Cs/Cf fitted to the settled outputs of the grid through the finite gain
-     - 1.00001
+     - 0.99999
    * - settling rows, slew_rate
      - six pairs of 100 ns steps, three at D = 0 and three at D = +/-1, travels 0.23 to 0.68 V,
        each into a next stage that holds the opposite full-scale residue
-     - 102 V/us, main time constant 3.7 to 4.3 ns
+     - 88 V/us, main time constant 4.2 to 4.8 ns
    * - kick_load, kick_ref
      - the output's turning point in the first 3 ns of the same steps
-     - 0.273, 0.121
+     - 0.261, 0.163
    * - hold_delay
      - a pair cut to 10 ns, where the held residue equals the moving output
      - 0.12 ns after phi2 falls
    * - freeze_gain_error
      - held residues of a full-scale pair at the normal phase
-     - -1.0e-4
+     - -4.5e-5
    * - ktc_noise, amp_noise
      - the noise bench at the corner's temperature, sampled input-referred and amplified
        output-referred
-     - 108 uV, 330 uV
+     - 107 uV, 310 uV
    * - offset_sigma, mean offsets
      - ten copies of the sub-ADC front end (clock_gen, sampling network, ladder, both
        comparators) under the kit's mismatch at fixed seeds, each input servoed onto one
        comparator's trip point in halving steps, kickback included
-     - 5.6 mV; +5.5 mV high, -0.7 mV low
+     - 5.4 mV; -0.3 mV high, -1.9 mV low
    * - cap_sigma
      - the Cs/Cf ratio of both halves of the same ten copies, from the kit's MIM mismatch model
-     - 0.036%
+     - 0.038%
    * - tracking time constants
      - the sampling path with its 200 ohm source at 25 DC levels 0.05 V apart, phi1 and phi1d
        held
-     - 701 ps at mid-scale, 30 ps less at full scale
+     - 783 ps at mid-scale, 21 ps less at full scale
 
-The values are from the model bench at slow_hot in the clean-clone run named under Results,
-on the extracted core.
+The values are from the model bench at slow_hot in the run named under Results, on the
+extracted cells.
 
 Results
 -------
 
-From ``.ci/run`` on a clean clone of commit 4f5f80e, 25 December 2026, whose four ``signoff
-run`` commands each ended ``SIGNOFF PASS``. "Extracted core" means that ota_core, booster_n
-and booster_p are simulated from their Magic extraction, with each device's fingers merged,
+From ``make test`` on a clean clone of commit 4f38b1e, 25 December 2026. "Extracted cells"
+means that ota_core, booster_n, booster_p, cap_array and the five switch cells are simulated
+from their Magic extraction, with each device's fingers merged and tied-off dummies left out,
 and the other cells from their schematics with junction areas and estimated wire loads. Noise
 is an estimate from .noise. The model rows run the model on parameters from block simulations
-on the extracted core at the same corner.
+on the same netlists at the same corner. The output common mode and the swing margin are read
+over the settled part of every amplification and sampling phase.
 
 .. list-table::
    :header-rows: 1
@@ -257,129 +257,129 @@ on the extracted core at the same corner.
      - Status
    * - function_typical
      - at most 0.1 %FS
-     - 0.01601 %FS
+     - 0.01013 %FS
      - typical
-     - extracted core
+     - extracted cells
      - met
    * - function
      - at most 0.1 %FS
-     - 0.02599 %FS
+     - 0.01708 %FS
      - fast_cold
-     - extracted core
+     - extracted cells
      - met
    * - output_cm
      - at most 50 mV
-     - 13.922 mV
+     - 38.425 mV
      - fast_cold
-     - extracted core
+     - extracted cells
      - met
    * - power
      - at most 3 mW
-     - 1.2999 mW
+     - 1.3249 mW
      - typical
-     - extracted core
+     - extracted cells
      - met
    * - settling
      - at most 40 ns
-     - 27.62 ns
-     - slow_cold
-     - extracted core
+     - 31.219 ns
+     - slow_hot
+     - extracted cells
      - met
    * - settling_30ns
      - at most 30 ns
-     - 27.62 ns
-     - slow_cold
-     - extracted core
-     - met (stretch)
+     - 31.219 ns
+     - slow_hot
+     - extracted cells
+     - missed (stretch)
    * - dc_gain
      - at least 80 dB
-     - 93.847 dB
+     - 94.302 dB
      - slow_hot
-     - extracted core
+     - extracted cells
      - met
    * - mismatch
      - at least 0.95
-     - 0.95
+     - 1 (20 of 20, worst 0.0314 %FS)
      - slow_hot, 20 samples
-     - extracted core
+     - extracted cells
      - met
    * - pm_main
      - at least 60 deg
-     - 88.052 deg
-     - slow_hot
-     - extracted core
+     - 88.194 deg
+     - slow_cold
+     - extracted cells
      - met
    * - pm_cm
      - at least 55 deg
-     - 70.562 deg
+     - 70.169 deg
      - slow_cold
-     - extracted core
+     - extracted cells
      - met
    * - pm_booster_n
      - at least 45 deg
-     - 64.537 deg
+     - 63.747 deg
      - fast_cold
-     - extracted core
+     - extracted cells
      - met
    * - pm_booster_p
      - at least 45 deg
-     - 61.954 deg
+     - 61.567 deg
      - fast_cold
-     - extracted core
+     - extracted cells
      - met
    * - pm_booster_n_cm
      - at least 45 deg
-     - 92.167 deg
-     - slow_cold
-     - extracted core
+     - 88.53 deg
+     - typical
+     - extracted cells
      - met
    * - pm_booster_p_cm
      - at least 45 deg
-     - 87.325 deg
+     - 86.993 deg
      - fast_cold
-     - extracted core
+     - extracted cells
      - met
    * - noise
      - at most 250 uV
-     - 215.5 uV
+     - 206.69 uV
      - fast_cold, 85 C
-     - extracted core
+     - extracted cells
      - met
    * - model_sndr
      - at least 57 dB
-     - 59.381 dB
+     - 58.98 dB
      - slow_cold
      - model
      - met
    * - model_sfdr
      - at least 70 dB
-     - 65.798 dB
+     - 64.404 dB
      - slow_cold
      - model
      - missed (stretch)
    * - model_agreement
      - at most 0.3 mV
-     - 0.0916 mV
+     - 0.6874 mV
      - typical
-     - model and extracted core
-     - met
+     - model and extracted cells
+     - missed
    * - redundancy
      - at most 0.1 %FS
-     - 0.02923 %FS
+     - 0.02242 %FS
      - fast_cold
-     - extracted core
+     - extracted cells
      - met
    * - saturation
      - at least 0 mV
-     - 49.503 mV
+     - 37.162 mV
      - slow_hot
-     - extracted core
+     - extracted cells
      - met
    * - startup
      - at most 0.1 %FS
-     - 0.03041 %FS
+     - 0.02702 %FS
      - slow_cold
-     - extracted core
+     - extracted cells
      - met
    * - logic_bench
      - at most 0
@@ -413,28 +413,29 @@ on the extracted core at the same corner.
      - met
    * - switch_ron_in
      - at most 250 ohm
-     - 223.41 ohm
+     - 218.84 ohm
      - slow_cold
-     - schematic
+     - extracted cells
      - met
    * - switch_ron_ref
      - at most 300 ohm
-     - 289.21 ohm
+     - 286.8 ohm
      - slow_cold
-     - schematic
+     - extracted cells
      - met
    * - switch_ron_fb
      - at most 300 ohm
-     - 289.21 ohm
+     - 286.8 ohm
      - slow_cold
-     - schematic
+     - extracted cells
      - met
 
-The mismatch row is met at exactly 19 of 20 samples, and a 40-sample run gives 39 of 40; the
-sample that misses, and its cause in booster_n's CMFB range, stand on the pending list. The
-model's stretch SFDR is 77.3 dB at slow_hot and 65.8 dB at slow_cold, where the two halves of
-each input switch cross over in weak inversion near mid-scale and the delay from the source to
-the bottom plates spreads by 59 ps over the range. The model's SNDR is 60.1 dB at slow_hot.
+
+Every mismatch sample holds its full-scale residue within 0.032 %FS (20 of 20). The model's
+stretch SFDR is 75.6 dB at slow_hot and 64.4 dB at slow_cold, where the two halves of each input
+switch cross over in weak inversion near mid-scale, and the stretch settling is missed at
+slow_hot (31.2 ns). The model's agreement with the transistors is missed (0.69 mV). The three
+stand on the pending list with their causes. The model's SNDR is 60.1 dB at slow_hot.
 
 Loop gains
 ----------
@@ -442,19 +443,22 @@ Loop gains
 .. image:: loops_slow_hot.png
 
 Loop gain and phase of the amplifier's loops at slow_hot, from the loops bench's Tian
-injection in the same run (extracted core). The main loop closes through the stage's own
-switches and capacitors into the next stage's sampling network. The dots mark each unity-gain
-crossing, with the phase margin in the legend. The booster loops cross at 4 to 5 times the
-main loop's unity-gain frequency, inside the window that the boosters' sensed-node poles leave.
+injection in the same run (extracted cells). The main loop closes through the stage's own
+switches and capacitors into the next stage's sampling network, and crosses unity at 35.7 MHz.
+The dots mark each unity-gain crossing, with the phase margin in the legend. booster_n crosses
+at 194 MHz and booster_p at 162 MHz, 2.7 and 2.3 times twice the main loop's crossing and
+inside the window that the boosters' sensed-node poles leave.
 
 Settling
 --------
 
-.. image:: settle_slow_cold.png
+.. image:: settle_slow_hot.png
 
-The settle bench's two full-scale steps at slow_cold, the slowest corner, from the same run
-(extracted core). The dashed lines are the 0.05% band of 0.6 mV. The steps settle in 27.6 ns
-at slow_cold and 16.7 ns at fast_cold.
+The settle bench's two full-scale steps at slow_hot, the slowest corner, from the same run
+(extracted cells). The dashed lines are the 0.05% band of 0.6 mV. The steps settle in 31.2 ns
+at slow_hot, 25.3 ns at typical, 20.9 ns at fast_cold and 19.4 ns at slow_cold. The spike at
+the start of phi2 is the reference switches' step on the bottom plates before Cf closes the
+loop.
 
 Model
 -----
@@ -463,13 +467,14 @@ Model
 
 Spectrum and code histogram of the model's 4096-point near-Nyquist tone (1993 cycles,
 -0.5 dBFS) at slow_hot, with noise, comparator offsets and capacitor mismatch drawn at the
-run's seed, from the same run. The largest spur is the fifth harmonic at -77.3 dBc, with the
-third at -79.4 dBc, both from the input tracking.
+run's seed, from the same run. The largest spur lies at -75.6 dBc, with the third harmonic at
+-79.6 dBc.
 
 The agreement bench converts full-scale (D = +/-1) and mid-scale (D = 0) inputs with phi2 cut
-to 15, 17 and 20 ns, where the transistors still err by up to 8.0 mV at typical, and the model
-follows them within 0.092 mV. A model without its doublet, its slew or either kick misses the
-recorded typical run by 1.9 mV or more (``tests/test_agreement.py``).
+to 15, 17 and 20 ns, where the transistors still err by up to 18.2 mV at typical. The model
+errs by up to 18.9 mV on the same conversions, 0.69 mV apart, against the 0.3 mV that the
+specification allows. A model without its doublet, its slew or either kick misses the
+recorded typical run of an earlier commit by 1.9 mV or more (``tests/test_agreement.py``).
 
 Tone test
 ---------
