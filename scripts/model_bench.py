@@ -754,6 +754,33 @@ def even_part(time, dout, rise, fall, start):
     return best[1], best[2]
 
 
+def kick_terms(levels):
+    """kick_load and kick_ref from the kicked levels of the grid, each (decision, level in the
+    direction of its step), into a next stage that holds the opposite full-scale residue: the mean
+    level at D = 0 is the load's kick, and the mean at D = +/-1 less that is the references' own."""
+    by_reference = {0: [], 1: []}
+    for decision, level in levels:
+        if decision not in by_reference:
+            raise BenchError(f"a grid step has the decision {decision}")
+        by_reference[decision].append(level)
+    if not by_reference[0] or not by_reference[1]:
+        raise BenchError("the grid needs steps at D = 0 and at D = +/-1")
+    kick_load = -sum(by_reference[0]) / len(by_reference[0]) / PREVIOUS_RESIDUE
+    kick_ref = (sum(by_reference[1]) / len(by_reference[1]) + kick_load * PREVIOUS_RESIDUE) / VREF
+    return kick_load, kick_ref
+
+
+def modelled_travel(final, decision, kick_load, kick_ref):
+    """Travel of a grid step from the start that the model gives it.
+
+    The kicked level rises with the step's final value, by about a tenth of it, and the model's
+    start does not. A row counted from its own kick then sits up to 16 mV of travel away from a
+    conversion with the same final value, which the table slides by the slew time of that.
+    """
+    start = -kick_load * PREVIOUS_RESIDUE + kick_ref * decision * VREF
+    return abs(final) - start
+
+
 def check_hold(steps, rows, hold_time):
     """Each fitted row must reproduce its own step where the stage holds it."""
     for step, row in zip(steps, rows):
@@ -805,25 +832,27 @@ def extract(workdir, root, header, netlist):
         raise MeasureError(f"the summing node gives no gain ({gain:.3g})")
     slew_rate = min(rise["slew_rate"], fall["slew_rate"])
 
-    # one settling row for each step of the grid, from the part of the pair that turns with it;
-    # the travel runs from where the next stage's and the references' charge leaves the output
-    steps, table, kicks = [], [], {0: [], 1: []}
+    # the part of each pair of the grid that turns with it, and where the next stage's and the
+    # references' charge leaves its output
+    steps, levels = [], []
     for number, (_, decision) in enumerate(GRID):
         index = groups["grid"] + 2 * number
         grid, output, summing, window = odd_part(time, dout, dsum, windows[index], windows[index + 1])
         start, _ = kick_level(grid, output)
         step = extract_step(grid, output, summing, window, hold_time)
-        travel = abs(step["final"] - start)
         steps.append(step)
+        levels.append((decision, start * math.copysign(1, step["final"])))
+    kick_load, kick_ref = kick_terms(levels)
+
+    # one settling row for each step, its travel counted from the model's kicked start
+    table = []
+    for number, ((_, decision), step) in enumerate(zip(GRID, steps)):
+        index = groups["grid"] + 2 * number
+        travel = modelled_travel(step["final"], decision, kick_load, kick_ref)
         even_amplitude, even_tau = even_part(time, dout, windows[index], windows[index + 1], step["fit_start"])
         table.append(dict(step_parameters(step, min(step["slew_rate"], slew_rate), travel), reference=decision,
                           even_amplitude=even_amplitude, even_tau=even_tau))
-        kicks[decision].append(start * math.copysign(1, step["final"]))
     check_hold(steps, table, hold_time)
-    if not kicks[0] or not kicks[1]:
-        raise BenchError("the grid needs steps at D = 0 and at D = +/-1")
-    kick_load = -sum(kicks[0]) / len(kicks[0]) / PREVIOUS_RESIDUE
-    kick_ref = (sum(kicks[1]) / len(kicks[1]) + kick_load * PREVIOUS_RESIDUE) / VREF
     table.sort(key=lambda row: (row["reference"], row["travel"]))
 
     # the short pair at D = +/-1: the references' kick, and the instant at which the held residue
