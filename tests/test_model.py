@@ -103,6 +103,29 @@ def test_kick_level_is_the_early_turning_point():
     assert instant == pytest.approx(1e-9, abs=0.02e-9)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_kick_terms_known_answer_in_either_order(order):
+    levels = [(0, -0.15), (0, -0.17), (1, -0.07), (1, -0.05)][::order]
+    kick_load, kick_ref = model_bench.kick_terms(levels)
+    assert kick_load == pytest.approx(0.16 / model_bench.PREVIOUS_RESIDUE)
+    assert kick_ref == pytest.approx(0.1 / model_bench.VREF)
+
+
+@pytest.mark.parametrize("levels", [[(0, -0.15)], [(1, -0.06)], [(0, -0.15), (1, -0.06), (2, -0.01)]])
+def test_kick_terms_need_both_references_and_no_other(levels):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.kick_terms(levels)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_row_travel_is_the_model_travel_at_the_row_final(sign):
+    kick_load, kick_ref = 0.25, 0.1
+    travel = model_bench.modelled_travel(sign * 0.6, 1, kick_load, kick_ref)
+    start = kick_load * -model_bench.PREVIOUS_RESIDUE + kick_ref * model_bench.VREF
+    assert travel == pytest.approx(0.6 - start)
+    assert travel == pytest.approx(0.69)
+
+
 def test_odd_part_keeps_the_step_and_drops_a_common_drift():
     time, rise_output, summing, rise = synthetic_step(1)
     _, fall_output, _, _ = synthetic_step(-1)
