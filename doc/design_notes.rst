@@ -807,6 +807,40 @@ Settling fit started on the switches' spike
    and 60.50 dB and the SFDR 65.33, 77.01 and 82.78 dB, so the stretch SFDR at slow_cold stays
    missed as on the pending list.
 
+Model settled behind the transistors at full scale
+   With booster_n's clamps and the drawn switches, the agreement bench at typical read 0.6874 mV
+   against the specification's 0.3 mV (``signoff sim signoff/pulsett.toml agreement --corner
+   typical`` at commit 4f38b1e, and 0.6891 mV in the whole run of commit 06dddf4). On the
+   full-scale conversion cut to 15 ns the model erred by -18.87 mV and the transistors by
+   -18.20 mV, and at 17 ns by -10.09 against -9.67 mV. The fitted row of the 0.6 V block step
+   follows that step within 0.13 mV from 15 ns on, so the model missed in the table and not in
+   the fit. The conversion, whose final value is 0.58 V, runs 0.17 ns (at 40 mV of error) to
+   0.11 ns (at 4 mV) ahead of the 0.6 V step, and its kicked level lies within 0.2 mV of the
+   step's, so it has 20 mV less to travel. The table slid it by only 0.04 ns. Each row counted
+   its travel from its own step's kicked level, which rises by about a tenth of the final value
+   across the grid (-76.8, -61.0 and -44.8 mV for 0.2, 0.4 and 0.6 V at D = +/-1), while the
+   model starts every step of one reference from the grid's mean level. The full-scale row
+   therefore stood 16 mV of travel from where the model put a step with the same final value,
+   and the mid-scale row 13 mV.
+
+   Each row's travel is now counted from the model's own start, so a conversion with a row's
+   final value takes that row unchanged and one beside it is slid by the slew time of the
+   difference in final value (0.21 ns for the full-scale conversions). The agreement bench at
+   typical then gave 0.1677 mV (the same command at commit 336f644), with the model at -18.27
+   against -18.20 mV at 15 ns. The largest difference left is 0.17 mV, on the full-scale
+   conversion cut to 17 ns, where the interpolation still takes a tenth of the 0.4 V row and its
+   slower tail. The model bench gave an SNDR of 60.09 dB at slow_hot and 58.98 dB at slow_cold
+   (``signoff sim signoff/pulsett.toml model --corner slow_hot,slow_cold -j 2`` at commit
+   d591fa5). The rows of the same run refitted offline with the bench's code of commit 4f38b1e
+   gave the same SNDR and SFDR to the printed digit, because the steps have settled at the
+   normal phase. The SFDR at slow_cold, 64.40 dB, stays under the stretch 70 dB as on the
+   pending list. The runs at commits 4f38b1e, 336f644 and d591fa5 hold the extracted core,
+   switches and capacitor array, with bias, cmfb, the comparators, the ladder and clock_gen as
+   schematics. The agreement test's record, from commit 07ae95e, counts its rows from each
+   step's own kick as the bench did then, so its table is no longer what the bench writes. Its
+   full-scale row stands 16 mV from the model's start as well, and why that cost little on the
+   earlier circuit was not run.
+
 Decision logic
 --------------
 

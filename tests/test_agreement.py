@@ -11,7 +11,9 @@ import model_agreement  # noqa: E402
 import model_bench  # noqa: E402
 
 # written by the agreement bench (scripts/model_agreement.py, agreement.json in its run folder) at
-# typical on the extracted core, in the run of commit 07ae95e (signoff sim agreement --corner typical)
+# typical on the extracted core, in the run of commit 07ae95e (signoff sim agreement --corner typical).
+# Its rows count their travel from each step's own kick, as the bench did before commit 336f644, so
+# the record checks the model's equations but not the bench's present table.
 RECORD = ROOT / "tests" / "data" / "agreement_typical.json"
 LIMIT = 0.3e-3
 
