@@ -287,7 +287,11 @@ test or recorded run that would fail if the fault came back.
        instant the output short has brought the differential output within the same band of
        its final value). The peak before those instants is printed beside each row as
        ``vocm_slew_mv`` and ``margin_slew_mv``. The windows come from the phases in the
-       waveform, not from fixed instants.
+       waveform, not from fixed instants. On the whole run of commit 4f38b1e the output common
+       mode stays within 38.4 mV and every device keeps at least 37.2 mV of swing margin at every
+       corner, while the printed peaks reach 151.8 mV and -134.8 mV. The whole sampling phase,
+       its first nanoseconds included, read up to 160 mV before (design notes, Output common
+       mode and swing read at one instant).
      - ``output_cm`` and ``saturation`` rows at every corner; ``tests/test_levels.py``
    * - 29
      - The matched rows of the drawn core ended on one device: ota_core's sinks (M4 M5 M5 M4
@@ -305,9 +309,11 @@ test or recorded run that would fail if the fault came back.
        controlled source, which closed the common-mode loop at the 10 Hz where the gain is read.
      - medium
      - The control node is held through an inductor, a short at DC and 1e15 H (open) from the
-       operating point on, so the operating point is the one that the transient settles at and
-       only the cmfb's own capacitors close the loop where a figure is read. Each bench prints
-       the level. The DC gain at slow_hot read 93.85 dB before and after.
+       operating point on, so only the cmfb's own capacitors close the loop where a figure is
+       read. In dc_gain the held level is the one that the transient settles at; in loops it is
+       where the switched-capacitor CMFB settles (vctrl - vbp at the output common mode less
+       vcm), which moved every margin by at most 0.01 deg against the transient's level. Each
+       bench prints the level. The DC gain at slow_hot read 93.85 dB before and after.
      - ``dc_gain``, every ``pm_*`` row and ``ota_core_gain``
    * - 31
      - The crossings were run on be08b16, before the input switches were resized and their wells
