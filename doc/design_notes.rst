@@ -232,6 +232,17 @@ booster_n's common-mode control out of range under mismatch and slow after the s
    so it takes nothing from the booster's gain (dc_gain 94.3 dB at slow_hot, schematic
    booster_n).
 
+   The first three columns come from the settle bench with probes on the amplifier's nodes at
+   commits c493f88 and 9bd7cd9, with ota_core and booster_p extracted and the other cells as
+   schematics. The last is the same probe on commit ce8190a, with booster_n redrawn and the
+   capacitor array and the switch cells drawn too, whose loads shorten the slew at slow_cold.
+
+   ``make mismatch40`` on commit ce8190a, every drawn cell extracted, at slow_hot on the unchanged
+   seed base, holds all 40 samples within 0.1 %FS, the worst at 0.0314 %FS (sample 19). Its
+   first 20 samples are the CI's. Drawing the cells drew every sample afresh, so sample 4 of
+   this run is not the sample that failed before (Mismatch sample 4 with the new booster_n,
+   below).
+
    .. list-table::
       :header-rows: 1
 
@@ -239,26 +250,32 @@ booster_n's common-mode control out of range under mismatch and slow after the s
         - before, extracted booster_n
         - before, schematic booster_n
         - after, schematic booster_n
+        - after, every drawn cell extracted
       * - settling to 0.6 mV (ns)
         - 27.26, 27.62
         - 28.26, 28.51
         - 25.26, 25.01
+        - 19.59, 19.30
       * - lower folding node, least level (V)
         - 0.029, 0.032
         - 0.018, 0.020
         - 0.011, 0.012
+        - 0.072, 0.076
       * - folding node back above 0.2 V (ns into phi2)
         - 12.5, 12.9
         - 13.1, 13.4
         - 11.2, 11.3
+        - 10.1, 10.3
       * - output common mode back within 20 mV (ns)
         - 17.7, 17.9
         - 18.7, 18.9
         - 16.4, 16.0
+        - 13.3, 13.4
       * - booster output common mode, least level (V)
         - 0.728, 0.711
         - 0.665, 0.651
         - 0.689, 0.687
+        - 0.760, 0.749
 
 Bias cascode in triode at slow_cold
    The cascoded pull-down that sets vbp left its cascode at Vds 0.14 V against a Vdsat of
