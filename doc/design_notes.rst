@@ -237,7 +237,7 @@ booster_n's common-mode control out of range under mismatch and slow after the s
    schematics. The last is the same probe on commit ce8190a, with booster_n redrawn and the
    capacitor array and the switch cells drawn too, whose loads shorten the slew at slow_cold.
 
-   ``make mismatch40`` on commit ce8190a, every drawn cell extracted, at slow_hot on the unchanged
+   ``make mismatch40`` on commit 43d6a7b, every drawn cell extracted, at slow_hot on the unchanged
    seed base, holds all 40 samples within 0.1 %FS, the worst at 0.0314 %FS (sample 19). Its
    first 20 samples are the CI's. Drawing the cells drew every sample afresh, so sample 4 of
    this run is not the sample that failed before (Mismatch sample 4 with the new booster_n,
