@@ -235,7 +235,8 @@ booster_n's common-mode control out of range under mismatch and slow after the s
    The first three columns come from the settle bench with probes on the amplifier's nodes at
    commits c493f88 and 9bd7cd9, with ota_core and booster_p extracted and the other cells as
    schematics. The last is the same probe on commit ce8190a, with booster_n redrawn and the
-   capacitor array and the switch cells drawn too, whose loads shorten the slew at slow_cold.
+   capacitor array and the switch cells drawn too. With them the slow_cold steps settle sooner
+   still, which was not split further by cell.
 
    ``make mismatch40`` on commit 43d6a7b, every drawn cell extracted, at slow_hot on the unchanged
    seed base, holds all 40 samples within 0.1 %FS, the worst at 0.0314 %FS (sample 19). Its
