@@ -4,9 +4,9 @@ Crossings
 Each block's shortest bench, run by ``make crossings`` at the crossings of the
 specification's ranges below. The second table is the sign-off command's own table of
 that run, retyped by scripts/crossings.py, with the worst value over the crossings and
-its verdict. The run was made on commit be08b16 with ota_core, booster_n and booster_p
-extracted and the other cells as schematics; signoff calls a row whose bench holds any
-schematic cell 'met on the schematic'.
+its verdict. The run was made on commit 43d6a7b with ota_core, booster_n, booster_p,
+cap_array and the five switch cells extracted and the other cells as schematics; signoff
+calls a row whose bench holds any schematic cell 'met on the schematic'.
 
 .. list-table::
    :header-rows: 1
@@ -49,140 +49,137 @@ schematic cell 'met on the schematic'.
      - Status
    * - worst held-residue error over a conversion sequence, against the code put out, offset removed; a code that redundancy cannot correct counts as 100 %FS (transistors)
      - at most 0.1
-     - 0.02023
+     - 0.01516
      - %FS
      - ff_lv_hot
-     - 0.00354
-     - 0.02023
+     - 0.00816
+     - 0.01516
      - met on the schematic
    * - worst held-residue error over a conversion sequence, against the code put out, offset removed; a code that redundancy cannot correct counts as 100 %FS (transistors)
      - at most 0.1
-     - 0.02023
+     - 0.01516
      - %FS
      - ff_lv_hot
-     - 0.00354
-     - 0.02023
+     - 0.00816
+     - 0.01516
      - met on the schematic
    * - largest distance of the output common mode from half the supply (transistors)
      - at most 50
-     - 15.4
+     - 40.372
      - mV
      - ss_rclow_hv_cold
-     - 3.755
-     - 15.4
+     - 12.787
+     - 40.372
      - met on the schematic
    * - average power from the supply and references over whole conversions (transistors)
      - at most 3
-     - 1.5231
+     - 1.5506
      - mW
      - ff_rchigh_hv_hot
-     - 1.0955
-     - 1.5231
+     - 1.1145
+     - 1.5506
      - met on the schematic
    * - open-loop DC differential gain of the gain-boosted amplifier (extracted)
      - at least 80
-     - 85.439
+     - 85.995
      - dB
      - ff_rchigh_lv_hot
-     - 85.439
-     - 103.3
+     - 85.995
+     - 103.58
      - met on the schematic
    * - phase margin of the main differential loop in the amplification phase (extracted)
      - at least 60
-     - 87.82
+     - 87.76
      - deg
-     - ff_lv_hot
-     - 87.82
-     - 88.561
+     - ss_rclow_lv_cold
+     - 87.76
+     - 88.512
      - met on the schematic
    * - phase margin of the main amplifier's common-mode loop (extracted)
      - at least 55
-     - 69.757
+     - 70.208
      - deg
      - ss_rclow_lv_cold
-     - 69.757
-     - 77.79
+     - 70.208
+     - 80.277
      - met on the schematic
    * - phase margin of the loaded booster that serves the NMOS cascodes (extracted)
      - at least 45
-     - 62.024
+     - 61.391
      - deg
      - ss_rclow_hv_cold
-     - 62.024
-     - 71.211
+     - 61.391
+     - 70.545
      - met on the schematic
    * - phase margin of the loaded booster that serves the PMOS cascodes (extracted)
      - at least 45
-     - 62.148
+     - 61.819
      - deg
      - ss_rclow_hv_hot
-     - 62.148
-     - 64.4
+     - 61.819
+     - 64.098
      - met on the schematic
    * - phase margin of the common-mode loop of the booster that serves the NMOS cascodes (extracted)
      - at least 45
-     - 90.031
+     - 86.362
      - deg
-     - ff_rchigh_lv_hot
-     - 90.031
-     - 93.66
+     - ff_rchigh_hv_hot
+     - 86.362
+     - 90.692
      - met on the schematic
    * - phase margin of the common-mode loop of the booster that serves the PMOS cascodes (extracted)
      - at least 45
-     - 87.772
+     - 87.371
      - deg
      - ff_rchigh_hv_cold
-     - 87.772
-     - 89.573
+     - 87.371
+     - 89.305
      - met on the schematic
    * - input-referred rms noise with sampled kT/C, an estimate from .noise (transistors)
      - at most 250
-     - 222
+     - 214.68
      - uV
      - ff_lv_hot temp=85
-     - 186.17
-     - 222
+     - 181.02
+     - 214.68
      - met on the schematic
    * - least Vds - Vdsat of any main-amplifier device over the full output swing (transistors)
      - at least 0
-     - 41.725
+     - 36.268
      - mV
-     - ff_lv_hot
-     - 41.725
-     - 104.23
+     - ss_rclow_lv_hot
+     - 36.268
+     - 82.299
      - met on the schematic
    * - held-residue error of a conversion soon after the supply ramps up from zero (transistors)
      - at most 0.1
-     - 0.03596
+     - 0.03062
      - %FS
      - ss_rclow_lv_cold
-     - 0.00721
-     - 0.03596
+     - 0.00852
+     - 0.03062
      - met on the schematic
    * - largest on-resistance of the input sampling switch over 0.51 V to vdd/2 + 0.3 V (transistors)
      - at most 250
-     - 240.72
+     - 218.84
      - ohm
      - ss_rclow_lv_cold
-     - 40.221
-     - 240.72
-     - met on the schematic
+     - 53.304
+     - 218.84
+     - met
    * - largest on-resistance of the reference switch over 0.51 V to vdd/2 + 0.3 V (transistors)
      - at most 300
-     - 289.21
+     - 286.8
      - ohm
      - ss_rclow_lv_cold
-     - 46.576
-     - 289.21
-     - met on the schematic
+     - 42.976
+     - 286.8
+     - met
    * - largest on-resistance of the feedback switch over 0.51 V to vdd/2 + 0.3 V (transistors)
      - at most 300
-     - 289.21
+     - 286.8
      - ohm
      - ss_rclow_lv_cold
-     - 46.576
-     - 289.21
-     - met on the schematic
-
-An earlier run of the same target, before the CMFB's refresh capacitors were doubled, missed
-the start-up row at ss_rclow_lv_cold with 0.185 %FS. The design notes give its cause and fix.
+     - 42.976
+     - 286.8
+     - met
