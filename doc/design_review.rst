@@ -319,7 +319,11 @@ test or recorded run that would fail if the fault came back.
      - The crossings were run on be08b16, before the input switches were resized and their wells
        moved to vrefp.
      - medium
-     - ``make crossings`` rerun on the final design and recorded in doc/crossings.rst.
+     - ``make crossings`` rerun on commit 43d6a7b, with every drawn cell extracted, and
+       recorded in doc/crossings.rst. Every row is met at the eleven crossings. The least
+       margins are 40.4 mV of output common mode at ss, 1.98 V, -40 C with low passives, 86.0 dB
+       of DC gain at ff, 1.62 V, 85 C with high passives, and 36.3 mV of swing at ss, 1.62 V,
+       85 C with low passives.
      - doc/crossings.rst
    * - 32
      - The function error at fast_cold rose from 0.011 to 0.026 %FS, a gain error of about
