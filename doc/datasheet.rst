@@ -214,7 +214,7 @@ the corner it runs at, on the same netlists as the stage benches.
      - 0.12 ns after phi2 falls
    * - freeze_gain_error
      - held residues of a full-scale pair at the normal phase
-     - -4.5e-5
+     - -4.3e-5
    * - ktc_noise, amp_noise
      - the noise bench at the corner's temperature, sampled input-referred and amplified
        output-referred
@@ -238,7 +238,8 @@ extracted cells.
 Results
 -------
 
-From ``make test`` on a clean clone of commit 4f38b1e, 25 December 2026. "Extracted cells"
+From ``make test`` on a clean clone of commit 6f7612b, 25 December 2026, whose eleven
+``signoff run`` commands each ended ``SIGNOFF PASS``. "Extracted cells"
 means that ota_core, booster_n, booster_p, cap_array and the five switch cells are simulated
 from their Magic extraction, with each device's fingers merged and tied-off dummies left out,
 and the other cells from their schematics with junction areas and estimated wire loads. Noise
@@ -359,10 +360,10 @@ over the settled part of every amplification and sampling phase.
      - missed (stretch)
    * - model_agreement
      - at most 0.3 mV
-     - 0.6874 mV
+     - 0.1677 mV
      - typical
      - model and extracted cells
-     - missed
+     - met
    * - redundancy
      - at most 0.1 %FS
      - 0.02242 %FS
@@ -434,8 +435,7 @@ over the settled part of every amplification and sampling phase.
 Every mismatch sample holds its full-scale residue within 0.032 %FS (20 of 20). The model's
 stretch SFDR is 75.6 dB at slow_hot and 64.4 dB at slow_cold, where the two halves of each input
 switch cross over in weak inversion near mid-scale, and the stretch settling is missed at
-slow_hot (31.2 ns). The model's agreement with the transistors is missed (0.69 mV). The three
-stand on the pending list with their causes. The model's SNDR is 60.1 dB at slow_hot.
+slow_hot (31.2 ns). The two stretch rows stand on the pending list with their causes. The model's SNDR is 60.1 dB at slow_hot.
 
 Loop gains
 ----------
@@ -471,9 +471,8 @@ run's seed, from the same run. The largest spur lies at -75.6 dBc, with the thir
 -79.6 dBc.
 
 The agreement bench converts full-scale (D = +/-1) and mid-scale (D = 0) inputs with phi2 cut
-to 15, 17 and 20 ns, where the transistors still err by up to 18.2 mV at typical. The model
-errs by up to 18.9 mV on the same conversions, 0.69 mV apart, against the 0.3 mV that the
-specification allows. A model without its doublet, its slew or either kick misses the
+to 15, 17 and 20 ns, where the transistors still err by up to 18.2 mV at typical, and the model
+follows them within 0.168 mV. A model without its doublet, its slew or either kick misses the
 recorded typical run of an earlier commit by 1.9 mV or more (``tests/test_agreement.py``).
 
 Tone test

@@ -32,8 +32,8 @@ inp, inn   +----v-------------------------+    |
 
 ## Results
 
-From `make test` on a clean clone of commit 4f38b1e, 25 December 2026, with one other
-simulation job on the machine. ota_core, booster_n, booster_p, cap_array and the five switch
+From `make test` on a clean clone of commit 6f7612b, 25 December 2026, whose eleven `signoff
+run`s each ended `SIGNOFF PASS`. ota_core, booster_n, booster_p, cap_array and the five switch
 cells are drawn in Magic, and every stage bench simulates their extraction (each device's
 fingers merged, tied-off dummies left out) with bias, cmfb, the comparators, the ladder,
 clock_gen and the logic as schematics with junction areas and estimated wire loads; that is
@@ -67,7 +67,7 @@ fast_cold, and `margin_slew_mv`, at least -134.8 mV at typical) and gate nothing
 | noise | at most 250 uV | 206.69 uV | fast_cold, 85 C | extracted cells | met |
 | model_sndr | at least 57 dB | 58.98 dB | slow_cold | model | met |
 | model_sfdr | at least 70 dB | 64.404 dB | slow_cold | model | missed (stretch) |
-| model_agreement | at most 0.3 mV | 0.6874 mV | typical | model and extracted cells | missed |
+| model_agreement | at most 0.3 mV | 0.1677 mV | typical | model and extracted cells | met |
 | redundancy | at most 0.1 %FS | 0.02242 %FS | fast_cold | extracted cells | met |
 | saturation | at least 0 mV | 37.162 mV | slow_hot | extracted cells | met |
 | startup | at most 0.1 %FS | 0.02702 %FS | slow_cold | extracted cells | met |
@@ -80,16 +80,16 @@ fast_cold, and `margin_slew_mv`, at least -134.8 mV at typical) and gate nothing
 | switch_ron_ref | at most 300 ohm | 286.8 ohm | slow_cold | extracted cells | met |
 | switch_ron_fb | at most 300 ohm | 286.8 ohm | slow_cold | extracted cells | met |
 
-The model's agreement with the transistors is missed: the drawn switch cells made the stage
-settle slower, so the conversions that the agreement bench cuts short now err by up to 18 mV on
-the transistors, and the model settles a few percent slower than they do. It stands on the
-pending list, and the run ends `SIGNOFF OPEN` while it does. The two stretch rows are missed at
-one corner each, the model's SFDR at slow_cold and the 30 ns settling at slow_hot, and both stand
-on the pending list with their causes. Each drawn cell has one row in its own configuration
-(`signoff/CELL.toml`), which also holds its DRC, its LVS and, for ota_core and cap_array, a
-planted layout fault. The datasheet (`doc/datasheet.rst`) gives the loops, the settling, the
-model's spectrum and the layouts, and `doc/tone.rst` the tone through the transistors and the
-model.
+The two stretch rows are missed at one corner each, the model's SFDR at slow_cold and the 30 ns
+settling at slow_hot, and both stand on the pending list with their causes. The drawn switch
+cells made the stage settle slower at slow_hot and typical (design notes, Settling at slow_hot
+slower with the drawn switches); the specification's 40 ns holds with 8.8 ns to spare. Each drawn
+cell has one row in its own configuration (`signoff/CELL.toml`), which also holds its DRC, its
+LVS and, for ota_core and cap_array, a planted layout fault. `make mismatch40` holds all 40
+samples within 0.1 %FS at slow_hot (worst 0.0314 %FS), and `make crossings` meets every row at
+the eleven crossings (`doc/crossings.rst`). The datasheet (`doc/datasheet.rst`) gives the loops,
+the settling, the model's spectrum and the layouts, and `doc/tone.rst` the tone through the
+transistors and the model on an earlier commit.
 
 The logic bench drives the RTL and the synthesised netlist from the real-number model's
 comparators and checks the selects and the codes against the model's inputs, with rst_n
@@ -109,13 +109,18 @@ schematic stage transient, and it is the figure that the 100 CPU-minute budget h
 `CI wall time` is the wall time of the same runs, one after another. Neither counts the build
 or the unit tests.
 
-The run above took 62.4 CPU-minutes (3,746 s of user and system time) and 12.7 minutes of
-wall time on 8 cores, 60.4 CPU-minutes and 11.1 minutes of it in the pulsett run, with one
-other simulation job on the machine. ngspice's analysis time in that run, summed by bench:
-mismatch 1,051 s (20 samples), stage 389 s, startup 364 s, model 349 s (two corners), band
-279 s, settle 256 s, agreement 178 s, swing 132 s, dc_gain 97 s, loops 66 s, noise 7 s. The
-three planted faults of the pulsett configuration took 202 s of wall time side by side. One
-stage transient at typical took 100.6 s of analysis time with the extracted cells and 67.6 s on the schematic cells.
+The run above took 108.7 CPU-minutes (6,523 s of user and system time) and 20.0 minutes of
+wall time on 8 cores, 106.2 CPU-minutes and 18.0 minutes of it in the pulsett run, with no other
+job of the project on the machine. The machine was not quiet all the same: the startup deck at
+typical took 210.2 s of analysis time in that run and 84.2 s when it was rerun alone right
+after, and the same decks on commit 4f38b1e (the same circuits and benches but for the model
+bench's settling rows) took 62.4 CPU-minutes and 12.7 minutes of wall time in all, with one
+other simulation job on the machine. ngspice's analysis time in the run above, summed by bench:
+mismatch 1,473 s (20 samples), startup 839 s, band 775 s, model 664 s (two corners), stage
+538 s, settle 360 s, agreement 357 s, swing 282 s, loops 120 s, dc_gain 98 s, noise 7 s. The
+three planted faults of the pulsett configuration reran their rows in 582 s of analysis time.
+One stage transient at typical took 139.2 s of analysis time with the extracted cells and
+76.8 s on the schematic cells.
 
 `make test` on commit c493f88, before the cuts below, with other simulations sharing the
 machine, took 156.5 CPU-minutes and 35.3 minutes of wall time, 154.5 CPU-minutes and 33.6
