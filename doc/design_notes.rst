@@ -1491,7 +1491,12 @@ Settling at slow_hot slower with the drawn switches
    configuration, each with booster_n as a schematic without its clamps and one switch cell
    drawn, split the loss. The drawn sw_in costs most. In phi2 the open input switch of Cf hangs
    its extracted coupling between terminals (36 fF, which the schematic does not hold) and its
-   drawn junctions on the output. How the loss divides between the two was not run. The stretch row of 30 ns is then met with 0.2 ns to spare at slow_hot, and the
+   drawn junctions on the output. Its n half is drawn as 24 single fingers, each with its own
+   source and drain, so its junction areas are twice the schematic's (27.8 against 13.9 and
+   15.1 um2). With every cell drawn (commit c9e7839), the settle bench at slow_hot read
+   31.22 ns; a scratch copy of sw_in's merged extraction without the 36 fF read 30.36 ns, and one
+   with the n half's junctions at the schematic's areas 30.21 ns. Fingers that share their
+   diffusion in pairs would take back about a nanosecond. The stretch row of 30 ns is then met with 0.2 ns to spare at slow_hot, and the
    specification's 40 ns with 10 ns. No change is made to the switches, whose sizes the
    on-resistance rows and the third harmonic at slow_cold hold.
 
