@@ -74,6 +74,9 @@ unit:
 
 # every configuration, whole, with the ngspice analysis time of each bench and fault, the CPU and
 # wall time of all the runs; then the pending list
+# The stage transient on the schematic cells times the extraction's cost. Its rows are printed
+# and judged by no one, since the extracted cells are what signs off; a run that printed no
+# analysis time fails in cpu_report.
 signoff: all
 	@status=0; rm -f build/signoff_cpu.txt; for config in $(CONFIGS); do \
 	  /usr/bin/time -a -o build/signoff_cpu.txt -f "%U %S %e $$config" signoff run $$config || status=1; \
@@ -81,7 +84,8 @@ signoff: all
 	  $(PYTHON) scripts/cpu_report.py build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
 	/usr/bin/time -a -o build/signoff_cpu.txt -f "%U %S %e stage on the schematic core" \
-	  signoff sim signoff/pulsett.toml stage --corner typical --schematic --out build/stage_schematic > build/stage_schematic.log || status=1; \
+	  signoff sim signoff/pulsett.toml stage --corner typical --schematic --out build/stage_schematic > build/stage_schematic.log; \
+	grep '^row' build/stage_schematic.log | sed 's/^/schematic cells, not signed off: /'; \
 	$(PYTHON) scripts/cpu_report.py --stage build/signoff/pulsett build/stage_schematic || status=1; \
 	awk '/^[0-9]/ {cpu += $$1 + $$2; wall += $$3; runs++} END { \
 	  printf "CI CPU time, user and system of every signoff run with its commands, faults and tools and of the schematic stage transient: %.0f s, %.1f CPU-minutes over %d runs\n", cpu, cpu / 60, runs; \
