@@ -111,11 +111,20 @@ or the unit tests.
 
 The run above took 108.7 CPU-minutes (6,523 s of user and system time) and 20.0 minutes of
 wall time on 8 cores, 106.2 CPU-minutes and 18.0 minutes of it in the pulsett run, with no other
-job of the project on the machine. The machine was not quiet all the same: the startup deck at
-typical took 210.2 s of analysis time in that run and 84.2 s when it was rerun alone right
-after, and the same decks on commit 4f38b1e (the same circuits and benches but for the model
-bench's settling rows) took 62.4 CPU-minutes and 12.7 minutes of wall time in all, with one
-other simulation job on the machine. ngspice's analysis time in the run above, summed by bench:
+job of the project on the machine. The same decks, on the same circuits, have taken from 62.4 to
+110.2 CPU-minutes in whole runs of this day, as the table shows, because this machine's speed
+varies with what its host runs: the startup deck at typical took 210.2 s of analysis time inside
+the run above and 84.2 s when it was rerun alone right after. The 100 CPU-minute budget is
+therefore met in some runs and missed in others, and stands on the pending list.
+
+| Run | Other jobs on the machine | CPU time | Wall time |
+|---|---|---|---|
+| `make test`, clean clone of 4f38b1e (model bench's settling rows before their fix) | one simulation job | 62.4 CPU-minutes | 12.7 minutes |
+| `.ci/run`, clean clone of d46a049 | none | 87.3 CPU-minutes | 16.4 minutes |
+| `make test`, clean clone of 6f7612b (the run above) | none | 108.7 CPU-minutes | 20.0 minutes |
+| `.ci/run`, clean clone of 9e8dd25 | none | 110.2 CPU-minutes | 20.0 minutes |
+
+ngspice's analysis time in the run above, summed by bench:
 mismatch 1,473 s (20 samples), startup 839 s, band 775 s, model 664 s (two corners), stage
 538 s, settle 360 s, agreement 357 s, swing 282 s, loops 120 s, dc_gain 98 s, noise 7 s. The
 three planted faults of the pulsett configuration reran their rows in 582 s of analysis time.
