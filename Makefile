@@ -8,7 +8,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/primitives.tcl,$(wildcard layout/*.tcl)))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 .PHONY: all netlists layout pex layout-png test unit signoff crossings thresholds mismatch40 tone plots clean
 
@@ -24,7 +24,7 @@ build/bench/cell_bias.spice: build/xschem/bias.spice
 	@mkdir -p $(@D)
 	sed -e '/^\*/d' -e '/^\.end/d' -e 's/\bvss\b/0/g' $< > $@
 
-build/layout/%.gds: layout/%.tcl layout/primitives.tcl
+build/layout/%.gds: layout/%.tcl layout/common/primitives.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1

@@ -930,7 +930,7 @@ Layout
 
 ota_core, booster_n, booster_p and the five switch cells are drawn by one Magic Tcl script each
 in ``layout/``, and ``make layout`` writes ``build/layout/CELL.gds``. Each script is complete in
-itself apart from the drawing primitives of ``layout/primitives.tcl``, which it sources. It places
+itself apart from the drawing primitives of ``layout/common/primitives.tcl``, which it sources. It places
 the PDK's own device generators (the sky130 procedures behind Magic's parameter dialog) at
 coordinates that it computes row by row, and then draws the wires of each net as metal
 rectangles and vias under a comment naming the net. The drawing primitives (a via, a metal1
@@ -954,7 +954,7 @@ Dummies at the row ends
    a tied-off dummy at each side (unit name ``D``, grey in the pictures), so that no device of a
    pair has the row's edge, or the well edge beyond it, on one side only. A dummy is one finger
    of the row's model, width and length, 0.42 um from its neighbour like any unit, drawn by
-   ``dummy`` in ``layout/primitives.tcl``: a metal1 plate under the diffusion joins its gate
+   ``dummy`` in ``layout/common/primitives.tcl``: a metal1 plate under the diffusion joins its gate
    contact to both diffusion contacts, and both contacts go up to a tie track, vss in the NMOS
    rows and vdd in the PMOS rows. The dummies of booster_n's CMFB sense rows are tied to their
    own well's common source (ct1 or ct2) instead, because p+ at vdd inside a well at ct1 or ct2

@@ -338,7 +338,7 @@ test or recorded run that would fail if the fault came back.
    * - 33
      - The three layout scripts repeated about a hundred lines of drawing helpers.
      - low
-     - One file of drawing primitives, ``layout/primitives.tcl``, which every cell script
+     - One file of drawing primitives, ``layout/common/primitives.tcl``, which every cell script
        sources. Placement, routing and matching stay in each cell's own script. The three
        layouts came out identical to the last byte after the change.
      - ``make layout``; LVS of each cell

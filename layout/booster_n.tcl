@@ -16,7 +16,7 @@ set cc_side 2
 cellname create booster_n
 load booster_n
 
-source [file join [file dirname [info script]] primitives.tcl]
+source [file join [file dirname [info script]] common primitives.tcl]
 
 # vertical metal3 lines: inputs and vref at the left, outputs nearest the rows at the right and apart
 set inp_x -1.0

@@ -6,7 +6,7 @@ set rows 4
 cellname create cap_array
 load cap_array
 
-source [file join [file dirname [info script]] primitives.tcl]
+source [file join [file dirname [info script]] common primitives.tcl]
 
 # plate edges from a unit's centre, generator layout at w 6.9 (normal orientation)
 set plate_half 3.255

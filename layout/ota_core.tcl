@@ -18,7 +18,7 @@ set steered_nf 10
 cellname create ota_core
 load ota_core
 
-source [file join [file dirname [info script]] primitives.tcl]
+source [file join [file dirname [info script]] common primitives.tcl]
 
 # vertical metal3 lines: folding nodes and vss at the left, bias, outputs and vdd at the right
 set left_p -1.0

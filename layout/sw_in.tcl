@@ -7,7 +7,7 @@ set p_nf 12
 cellname create sw_in
 load sw_in
 
-source [file join [file dirname [info script]] primitives.tcl]
+source [file join [file dirname [info script]] common primitives.tcl]
 
 set n_finger [expr {double($n_w) / $n_nf}]
 set p_finger [expr {double($p_w) / $p_nf}]

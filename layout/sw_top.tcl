@@ -4,7 +4,7 @@ set n_nf 1
 cellname create sw_top
 load sw_top
 
-source [file join [file dirname [info script]] primitives.tcl]
+source [file join [file dirname [info script]] common primitives.tcl]
 
 set finger [expr {double($n_w) / $n_nf}]
 set en_y 1.19
