@@ -30,6 +30,9 @@ build/layout/%.gds: layout/%.tcl layout/common/primitives.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || (tail -20 build/layout/$*.log; exit 1)
 
+# sw_fb and sw_in draw sw_ref's transmission gate at their own sizes
+build/layout/sw_fb.gds build/layout/sw_in.gds: layout/sw_ref.tcl
+
 # signoff's extraction writes a transistor a finger; the stage benches simulate the same netlist
 # with each device's fingers merged, which holds every wiring capacitor and runs 2.5 times faster
 DRAWN := $(basename $(notdir $(LAYOUTS)))

@@ -928,9 +928,12 @@ ngspice control-language traps in the transistor check
 Layout
 ------
 
-ota_core, booster_n, booster_p and the five switch cells are drawn by one Magic Tcl script each
-in ``layout/``, and ``make layout`` writes ``build/layout/CELL.gds``. Each script is complete in
-itself apart from the drawing primitives of ``layout/common/primitives.tcl``, which it sources. It places
+ota_core, booster_n, booster_p, cap_array and the five switch cells are drawn by one Magic Tcl
+script each in ``layout/``, and ``make layout`` writes ``build/layout/CELL.gds``. Each script is
+complete in itself apart from the drawing primitives of ``layout/common/primitives.tcl``, which
+it sources. sw_fb and sw_in are the same transmission gate as sw_ref at their own sizes, so
+their scripts set the cell name, the sizes and the well net and source ``layout/sw_ref.tcl``.
+It places
 the PDK's own device generators (the sky130 procedures behind Magic's parameter dialog) at
 coordinates that it computes row by row, and then draws the wires of each net as metal
 rectangles and vias under a comment naming the net. The drawing primitives (a via, a metal1

@@ -1,11 +1,17 @@
-set n_w 28
-set n_nf 7
-set p_w 114
-set p_l 0.35
-set p_nf 19
+# sw_fb and sw_in are the same transmission gate: their scripts set the cell, its sizes and its
+# well net, then source this one
+if {![info exists cell]} {
+    set cell sw_ref
+    set n_w 28
+    set n_nf 7
+    set p_w 114
+    set p_l 0.35
+    set p_nf 19
+    set well_net vdd
+}
 
-cellname create sw_ref
-load sw_ref
+cellname create $cell
+load $cell
 
 source [file join [file dirname [info script]] common primitives.tcl]
 
@@ -62,7 +68,7 @@ ring p $p_ring_left 0.2 [expr {$p_right + 0.8}] $ring_top
 track 0.2 [expr {$p_ring_left + 0.4}] [expr {$p_right + 0.4}]
 rect m1 [expr {$p_ring_left + 0.4}] 0.04 [expr {$p_right + 0.4}] 0.36
 
-# p gates to enb, dummies to vdd
+# p gates to enb, dummies to the well
 track $gate_y [lindex [span $gate(MP1)] 0] [expr {$p_right + 0.4}]
 foreach xc $gate(DP) {tie $xc $p_step $contact $p_bottom 0.2}
 
@@ -80,6 +86,6 @@ port_label b metal2 $middle $b_y
 port_label en metal2 0.8 $gate_y
 port_label enb metal2 [expr {$p_right + 0.2}] $gate_y
 port_label vss metal2 1.0 0.2
-port_label vdd metal2 [expr {$p_right + 0.2}] 0.2
+port_label $well_net metal2 [expr {$p_right + 0.2}] 0.2
 
-finish sw_ref
+finish $cell
